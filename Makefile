@@ -1,0 +1,43 @@
+# oloprim build and test
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG = signoff/oloprim.toml
+VALUES = build/signoff/oloprim/spec/values.csv
+
+.PHONY: all setup cells test pytest signoff handcalc clean
+
+all: setup cells
+
+# install the Python packages the library imports
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# every layout and netlist of the cell list
+cells: setup
+	$(PYTHON) -m oloprim build
+
+test: all pytest signoff handcalc
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+# run signoff whole; a SIGNOFF FAIL or ERROR stops make
+signoff: cells
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; \
+	last=$$(tail -n 1 build/signoff.log); \
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: signoff ended in: $$last"; exit 1;; esac; \
+	exit $$status
+
+handcalc: signoff
+	$(PYTHON) -m oloprim.handcalc $(VALUES)
+
+clean:
+	rm -rf build

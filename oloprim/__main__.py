@@ -1,0 +1,97 @@
+# oloprim command line
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import cells, fets, spice
+
+DRAWERS = {
+    fets.FetArray: fets.draw_array,
+}
+
+
+def layout(params):
+    for kind, drawer in DRAWERS.items():
+        if isinstance(params, kind):
+            return drawer(params)
+    raise ValueError(f"cell: no layout generator for {type(params).__name__}")
+
+
+def stage(path, writer):
+    """Writes a temporary file beside its final place and returns its name."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=path.suffix, dir=path.parent)
+    os.close(handle)
+    try:
+        writer(temporary)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+    return temporary
+
+
+def build(names, out, params_file=cells.DEFAULT):
+    known = cells.load(params_file)
+    if not names:
+        raise ValueError("cells: the cell list is empty")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError(f"cells: {', '.join(unknown)} not in {params_file} (known: {', '.join(known)})")
+
+    # check and draw every cell before anything is written
+    drawn = []
+    for name in names:
+        params = known[name]
+        drawn.append((name, layout(params), spice.write(params)))
+
+    # write every file beside its place first, then move them all in
+    out = Path(out)
+    staged = []
+    try:
+        for name, canvas, netlist in drawn:
+            gds = out / "gds" / f"{name}.gds"
+            sp = out / "spice" / f"{name}.spice"
+            staged.append((stage(gds, canvas.write), gds))
+            staged.append((stage(sp, lambda path: Path(path).write_text(netlist)), sp))
+    except BaseException:
+        for temporary, _ in staged:
+            os.unlink(temporary)
+        raise
+    for temporary, final in staged:
+        os.replace(temporary, final)
+    for name, _, _ in drawn:
+        print(f"built {name}: {out / 'gds' / (name + '.gds')} {out / 'spice' / (name + '.spice')}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m oloprim")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_parser = commands.add_parser("build", help="write build/gds/CELL.gds and build/spice/CELL.spice")
+    build_parser.add_argument("cells", nargs="*", help="cells to build (default: every cell of the parameter file)")
+    build_parser.add_argument("--out", default="build", help="build folder")
+    build_parser.add_argument("--params", default=str(cells.DEFAULT), help="parameter file")
+    list_parser = commands.add_parser("list", help="print the cell list")
+    list_parser.add_argument("--params", default=str(cells.DEFAULT), help="parameter file")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "list":
+            for name in cells.load(args.params):
+                print(name)
+        elif args.command == "build":
+            names = args.cells or list(cells.load(args.params))
+            build(names, Path(args.out), args.params)
+    except ValueError as error:
+        print(f"oloprim: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"oloprim: {error.filename or ''}: {error.strerror}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+# Cell list from a parameter file
+
+import inspect
+import tomllib
+from pathlib import Path
+
+from . import fets
+
+DEFAULT = Path(__file__).with_name("cells.toml")
+
+KINDS = {
+    "pair": fets.pair,
+    "mirror": fets.mirror,
+}
+
+
+def make(entry):
+    """Turns one [[cell]] table into a checked parameter object."""
+    if not isinstance(entry, dict):
+        raise ValueError("cell: every [[cell]] entry must be a table")
+    entry = dict(entry)
+    name = entry.pop("name", None)
+    if not name:
+        raise ValueError("cell: an entry has no name")
+    kind = entry.pop("kind", None)
+    if kind not in KINDS:
+        raise ValueError(f"cell {name}: kind '{kind}' is not one of {', '.join(KINDS)}")
+    factory = KINDS[kind]
+    accepted = set(inspect.signature(factory).parameters) - {"name"}
+    unknown = sorted(set(entry) - accepted)
+    if unknown:
+        raise ValueError(f"cell {name}: {', '.join(unknown)} is not a parameter of a {kind} (known: {', '.join(sorted(accepted))})")
+    for key, value in entry.items():
+        if isinstance(value, list):
+            entry[key] = tuple(value)
+    try:
+        return factory(name, **entry)
+    except ValueError as error:
+        raise ValueError(f"cell {name}: {error}") from None
+
+
+def load(path=DEFAULT):
+    """Reads a parameter file; every cell is checked before any is returned."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise ValueError(f"params: {path} is not UTF-8 text") from None
+    except FileNotFoundError:
+        raise ValueError(f"params: {path} does not exist") from None
+    except OSError as error:
+        raise ValueError(f"params: {path} cannot be read ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"params: {path} is not valid TOML ({error})") from None
+    unknown = sorted(set(data) - {"cell"})
+    if unknown:
+        raise ValueError(f"params: {path} has unknown keys {', '.join(unknown)}")
+    entries = data.get("cell", [])
+    if not isinstance(entries, list) or not entries:
+        raise ValueError(f"cells: {path} lists no [[cell]]")
+    cells = {}
+    for entry in entries:
+        params = make(entry)
+        if params.name in cells:
+            raise ValueError(f"cell {params.name}: listed twice")
+        cells[params.name] = params
+    return cells

@@ -1,0 +1,525 @@
+# FET arrays, common-centroid pairs and mirror arrays
+
+import re
+from dataclasses import dataclass, field
+
+from . import draw, guard, tech
+from .params import check_length, check_name, check_count
+
+DUMMY = "D"
+LETTERS = [letter for letter in "ABCEFGHIJKLMNOPQRSTUVWXYZ"]
+ROW = re.compile(r"^[A-Z]+$")
+
+# Drawn pitches in um, each larger than the rules it serves
+SD = 0.50           # diffusion between gates: licon.11 + licon.1 + licon.11 with room for a 0.26 um met1 strap
+ISLAND_GAP = 0.30   # difftap.3
+POLY_END = 0.15     # poly.8
+TRACK = 0.30        # met2 strap height, holds via2.4 around a via2
+TRACK_PITCH = 0.46
+FIRST_LEVEL = 0.45  # diffusion top to the first poly contact, licon.14 with margin
+LEVEL_PITCH = 0.55
+BUS = 0.30          # met1 gate bus height
+LI_PAD = (0.25, 0.33)
+ROW_SPACE = 0.45
+GATE_SPINE = (0.40, 0.30)    # met2 width and spacing
+NET_SPINE = (0.50, 0.40)     # met3 width and spacing
+SPINE_MARGIN = 0.60
+TAP_HEIGHT = 0.41
+RING_SPACE = 0.60
+
+
+@dataclass(frozen=True)
+class Terminal:
+    letter: str
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass(frozen=True)
+class FetArray:
+    name: str
+    device: str
+    w: float
+    l: float
+    pattern: str
+    terminals: tuple
+    rail: str
+    ports: tuple
+    guard: bool = True
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        tech.check_kit(self.kit)
+        info = tech.check_device(self.device)
+        check_length("w", self.w, info["w_min"], "difftap.2 and the model's smallest W")
+        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L")
+        check_name("rail", self.rail)
+        if not isinstance(self.guard, bool):
+            raise ValueError(f"guard: {self.guard!r} must be true or false")
+        check_pattern(self.pattern)
+        letters = {letter for letter in self.pattern if letter not in "/" + DUMMY}
+        given = [terminal.letter for terminal in self.terminals]
+        if len(set(given)) != len(given):
+            raise ValueError("terminals: a device letter is given twice")
+        for terminal in self.terminals:
+            if terminal.letter not in LETTERS:
+                raise ValueError(f"terminals: '{terminal.letter}' is not a device letter (A to Z without D)")
+            for role in ("drain", "gate", "source"):
+                check_name(f"terminals {terminal.letter} {role}", getattr(terminal, role))
+        missing = letters - set(given)
+        if missing:
+            raise ValueError(f"pattern: devices {', '.join(sorted(missing))} have no terminals")
+        unused = set(given) - letters
+        if unused:
+            raise ValueError(f"terminals: devices {', '.join(sorted(unused))} are not in the pattern")
+        check_centroid(self.pattern)
+        nets = set(self.nets())
+        if set(self.ports) != nets or len(self.ports) != len(nets):
+            raise ValueError(f"ports: {' '.join(self.ports)} must list each of the nets {' '.join(sorted(nets))} once")
+
+    @property
+    def rows(self):
+        return self.pattern.split("/")
+
+    @property
+    def polarity(self):
+        return tech.DEVICES[self.device]["polarity"]
+
+    @property
+    def model(self):
+        return tech.DEVICES[self.device]["model"]
+
+    def terminal(self, letter):
+        """Drain, gate and source of a finger; a dummy sits on the rail."""
+        if letter == DUMMY:
+            return (self.rail, self.rail, self.rail)
+        for terminal in self.terminals:
+            if terminal.letter == letter:
+                return (terminal.drain, terminal.gate, terminal.source)
+        raise KeyError(letter)
+
+    def nets(self):
+        found = [self.rail]
+        for terminal in self.terminals:
+            for net in (terminal.drain, terminal.gate, terminal.source):
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+def check_pattern(pattern):
+    if not isinstance(pattern, str):
+        raise ValueError(f"pattern: {pattern!r} is not a string of finger letters")
+    if not pattern:
+        raise ValueError("pattern: empty")
+    rows = pattern.split("/")
+    for row in rows:
+        if not ROW.match(row):
+            raise ValueError(f"pattern: row '{row}' must hold only the letters A to Z")
+        if len(row) < 3 or row[0] != DUMMY or row[-1] != DUMMY:
+            raise ValueError(f"pattern: row '{row}' must start and end with a dummy '{DUMMY}' around its devices")
+        if set(row) == {DUMMY}:
+            raise ValueError(f"pattern: row '{row}' holds dummies only")
+    if len({len(row) for row in rows}) != 1:
+        raise ValueError("pattern: every row must hold the same number of fingers")
+
+
+def centroids(pattern):
+    """Finger count and the sums of column and row indices of each device."""
+    sums = {}
+    for y, row in enumerate(pattern.split("/")):
+        for x, letter in enumerate(row):
+            if letter == DUMMY:
+                continue
+            count, sum_x, sum_y = sums.get(letter, (0, 0, 0))
+            sums[letter] = (count + 1, sum_x + x, sum_y + y)
+    return sums
+
+
+def check_centroid(pattern):
+    sums = centroids(pattern)
+    if not sums:
+        raise ValueError(f"pattern: '{pattern}' holds dummies only")
+    letters = sorted(sums)
+    first = letters[0]
+    count_a, x_a, y_a = sums[first]
+    for letter in letters[1:]:
+        count_b, x_b, y_b = sums[letter]
+        if x_a * count_b != x_b * count_a or y_a * count_b != y_b * count_a:
+            centre_a = (x_a / count_a, y_a / count_a)
+            centre_b = (x_b / count_b, y_b / count_b)
+            raise ValueError(
+                f"pattern: devices {first} and {letter} do not share a centroid "
+                f"({centre_a[0]:g}, {centre_a[1]:g}) against ({centre_b[0]:g}, {centre_b[1]:g}), common-centroid rule"
+            )
+
+
+def pair(name, device="nfet_01v8", w=2.0, l=1.0, pattern="DABBAD/DBAABD", guard=True, kit=tech.KIT):
+    """Two devices with a common source in common centroid."""
+    tech.check_kit(kit)
+    info = tech.check_device(device)
+    rail = "vss" if info["polarity"] == "n" else "vdd"
+    terminals = (Terminal("A", "da", "ga", "s"), Terminal("B", "db", "gb", "s"))
+    ports = ("da", "db", "ga", "gb", "s", rail)
+    return FetArray(name, device, w, l, pattern, terminals, rail, ports, guard, kit)
+
+
+def mirror_pattern(units, fingers=2):
+    """One symmetric row: half of every device's units on each side of the centre.
+
+    Units are doubled where more than one count is odd, so that every device
+    keeps the centroid. Within a half, each device is spread evenly by taking
+    next the one furthest behind its share.
+    """
+    counts = list(units)
+    if sum(count % 2 for count in counts) > 1:
+        counts = [2 * count for count in counts]
+    letters = LETTERS[: len(counts)]
+    halves = {letter: count // 2 for letter, count in zip(letters, counts)}
+    centre = [letter for letter, count in zip(letters, counts) if count % 2]
+    total = sum(halves.values())
+    placed = {letter: 0 for letter in letters}
+    half = []
+    for position in range(total):
+        def behind(letter):
+            return (position + 1) * halves[letter] / total - placed[letter]
+
+        candidates = [letter for letter in letters if placed[letter] < halves[letter]]
+        letter = max(candidates, key=lambda item: (behind(item), -letters.index(item)))
+        half.append(letter)
+        placed[letter] += 1
+    row = half + centre + half[::-1]
+    return DUMMY + "".join(letter * fingers for letter in row) + DUMMY
+
+
+def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(), fingers=2, pattern=None, guard=True, kit=tech.KIT):
+    """N devices on one gate with sources on the rail; ratios by unit count."""
+    tech.check_kit(kit)
+    info = tech.check_device(device)
+    if not isinstance(units, (tuple, list)) or len(units) < 2:
+        raise ValueError("units: a mirror needs at least two devices")
+    for index, count in enumerate(units):
+        check_count(f"units[{index}]", count, 1)
+    check_count("fingers", fingers, 1)
+    if len(units) > len(LETTERS):
+        raise ValueError(f"units: at most {len(LETTERS)} devices")
+    rail = "vss" if info["polarity"] == "n" else "vdd"
+    letters = LETTERS[: len(units)]
+    for letter in separate:
+        if letter not in letters:
+            raise ValueError(f"separate: '{letter}' is not one of the devices {''.join(letters)}")
+    terminals = tuple(
+        Terminal(letter, f"d{letter.lower()}", f"g{letter.lower()}" if letter in separate else "g", rail) for letter in letters
+    )
+    if pattern is None:
+        pattern = mirror_pattern(units, fingers)
+    else:
+        check_pattern(pattern)
+        sums = centroids(pattern)
+        counts = [sums.get(letter, (0, 0, 0))[0] for letter in letters]
+        for letter, count in zip(letters[1:], counts[1:]):
+            if count * units[0] != counts[0] * units[letters.index(letter)]:
+                raise ValueError(f"pattern: finger counts {counts} do not give the ratio {':'.join(map(str, units))}")
+    ports = tuple(terminal.drain for terminal in terminals)
+    gates = []
+    for terminal in terminals:
+        if terminal.gate not in gates:
+            gates.append(terminal.gate)
+    ports = ports + tuple(gates) + (rail,)
+    return FetArray(name, device, w, l, pattern, terminals, rail, ports, guard, kit)
+
+
+# Layout
+
+
+def plan_row(array, row):
+    """Splits a row into diffusion islands and picks each finger's orientation
+    so that neighbours share a diffusion only where it is one net."""
+    islands = []
+    current = []
+    right = None
+    for index, letter in enumerate(row):
+        drain, _, source = array.terminal(letter)
+        if current and source == right:
+            left, right = source, drain
+        elif current and drain == right:
+            left, right = drain, source
+        else:
+            if current:
+                islands.append(current)
+            current = []
+            left, right = source, drain
+            if index + 1 < len(row):
+                next_drain, _, next_source = array.terminal(row[index + 1])
+                if source in (next_drain, next_source) and drain not in (next_drain, next_source):
+                    left, right = drain, source
+        current.append((letter, left, right))
+    islands.append(current)
+    return islands
+
+
+@dataclass
+class RowGeometry:
+    base: float
+    islands: list
+    regions: list = field(default_factory=list)   # (x_left, net)
+    fingers: list = field(default_factory=list)   # (x_left, letter, gate, island, index)
+    tracks: dict = field(default_factory=dict)    # net -> (bottom, top)
+    levels: dict = field(default_factory=dict)    # gate net -> licon bottom
+    bottom: float = 0.0
+    top: float = 0.0
+    right: float = 0.0
+
+
+class FetDrawing:
+    def __init__(self, array):
+        self.array = array
+        self.canvas = draw.Canvas(array.name)
+        self.w = array.w
+        self.l = array.l
+        self.pitch = tech.snap(array.l + SD)
+        self.gate_nets = []
+        self.net_order = [array.rail]
+        for terminal in array.terminals:
+            if terminal.gate not in self.gate_nets:
+                self.gate_nets.append(terminal.gate)
+            for net in (terminal.drain, terminal.source):
+                if net not in self.net_order:
+                    self.net_order.append(net)
+
+    # geometry of one row, relative to its diffusion bottom
+    def layout_row(self, row, base):
+        geometry = RowGeometry(base, plan_row(self.array, row))
+        x = 0.0
+        for island_index, island in enumerate(geometry.islands):
+            if island_index:
+                x = tech.snap(x + ISLAND_GAP)
+            start = x
+            geometry.regions.append((start, island[0][1]))
+            for index, (letter, _, right) in enumerate(island):
+                poly_left = tech.snap(start + SD + index * self.pitch)
+                gate = self.array.terminal(letter)[1]
+                geometry.fingers.append((poly_left, letter, gate, island_index, index))
+                geometry.regions.append((tech.snap(poly_left + self.l), right))
+            x = tech.snap(start + SD + len(island) * self.pitch)
+        geometry.right = x
+
+        # met2 straps, one for each net of the row, from the diffusion top down
+        nets = [net for net in self.net_order if any(net == region_net for _, region_net in geometry.regions)]
+        for index, net in enumerate(nets):
+            top = tech.snap(base + self.w - index * TRACK_PITCH)
+            geometry.tracks[net] = (tech.snap(top - TRACK), top)
+
+        # poly contact levels above the diffusion, one for each gate net
+        for index, net in enumerate(self.gate_nets):
+            geometry.levels[net] = tech.snap(base + self.w + FIRST_LEVEL + index * LEVEL_PITCH)
+        lowest_track = min(bottom for bottom, _ in geometry.tracks.values())
+        geometry.bottom = min(base - POLY_END, lowest_track - 0.1)
+        geometry.top = max(geometry.levels.values()) + 0.17 + 0.08
+        return geometry
+
+    def plan(self):
+        rows = []
+        base = 0.0
+        for row in self.array.rows:
+            trial = self.layout_row(row, 0.0)
+            base = tech.snap(base - trial.bottom) if not rows else tech.snap(rows[-1].top + ROW_SPACE - trial.bottom)
+            rows.append(self.layout_row(row, base))
+        return rows
+
+    def draw(self):
+        canvas = self.canvas
+        rows = self.plan()
+        width = max(row.right for row in rows)
+        licon = tech.rule("licon.1")
+        mcon = tech.rule("ct.1")
+        via = tech.rule("via.1a")
+        implant = "nsdm" if self.array.polarity == "n" else "psdm"
+        tap_implant = "psdm" if self.array.polarity == "n" else "nsdm"
+
+        buses = {}
+        contact_xs = []
+        for geometry in rows:
+            base = geometry.base
+            top_diff = tech.snap(base + self.w)
+
+            # diffusion islands
+            for island_index, island in enumerate(geometry.islands):
+                fingers = [finger for finger in geometry.fingers if finger[3] == island_index]
+                left = tech.snap(fingers[0][0] - SD)
+                right = tech.snap(fingers[-1][0] + self.l + SD)
+                canvas.box("diff", left, base, right, top_diff)
+
+            # source and drain contacts with their met1 straps and vias
+            for x_left, net in geometry.regions:
+                x_centre = tech.snap(x_left + SD / 2)
+                licon_box = (x_centre - licon / 2, base, x_centre + licon / 2, top_diff)
+                ys = draw.cut_positions(base, top_diff, licon, tech.rule("licon.2"), tech.rule("licon.5c"))
+                for y in ys:
+                    canvas.box("licon", licon_box[0], y, licon_box[2], y + licon)
+                li_bottom = tech.snap(ys[0] - tech.rule("li.5"))
+                li_top = tech.snap(ys[-1] + licon + tech.rule("li.5"))
+                canvas.box("li", licon_box[0], li_bottom, licon_box[2], li_top)
+                mcon_ys = draw.cut_positions(li_bottom, li_top, mcon, tech.rule("ct.2"), 0.0)
+                for y in mcon_ys:
+                    canvas.box("mcon", x_centre - mcon / 2, y, x_centre + mcon / 2, y + mcon)
+                track_bottom, track_top = geometry.tracks[net]
+                via_centre = tech.snap((track_bottom + track_top) / 2)
+                strap_bottom = min(mcon_ys[0] - tech.rule("m1.5"), via_centre - via / 2 - tech.rule("via.5a"))
+                strap_top = max(mcon_ys[-1] + mcon + tech.rule("m1.5"), via_centre + via / 2 + tech.rule("via.5a"))
+                canvas.box("met1", x_centre - 0.13, tech.snap_down(strap_bottom), x_centre + 0.13, tech.snap_up(strap_top))
+                canvas.box("via", x_centre - via / 2, via_centre - via / 2, x_centre + via / 2, via_centre + via / 2)
+
+            # gates, with a poly contact at the level of their net
+            for x_left, letter, gate, island_index, index in geometry.fingers:
+                level = geometry.levels[gate] if letter != DUMMY else geometry.levels[self.gate_nets[0]]
+                x_centre = tech.snap(x_left + self.l / 2)
+                pad_half = max(self.l, licon + 2 * tech.rule("licon.8")) / 2
+                pad_bottom = tech.snap(level - tech.rule("licon.8a"))
+                pad_top = tech.snap(level + licon + tech.rule("licon.8a"))
+                canvas.box("poly", x_left, base - POLY_END, x_left + self.l, pad_top)
+                canvas.box("poly", tech.snap_down(x_centre - pad_half), pad_bottom, tech.snap_up(x_centre + pad_half), pad_top)
+                canvas.box("licon", x_centre - licon / 2, level, x_centre + licon / 2, level + licon)
+                li_half_w, li_half_h = LI_PAD[0] / 2, LI_PAD[1] / 2
+                level_centre = level + licon / 2
+                canvas.box("li", x_centre - li_half_w, level_centre - li_half_h, x_centre + li_half_w, level_centre + li_half_h)
+                contact_xs.append((x_centre, level, geometry))
+                if letter == DUMMY:
+                    self.tie_dummy(geometry, x_left, island_index, index, level)
+                    continue
+                canvas.box("mcon", x_centre - mcon / 2, level, x_centre + mcon / 2, level + mcon)
+                bus = buses.setdefault((gate, id(geometry)), [level_centre, x_centre, x_centre])
+                bus[1] = min(bus[1], x_centre)
+                bus[2] = max(bus[2], x_centre)
+
+            # npc over the row's poly contacts
+            row_contacts = [item for item in contact_xs if item[2] is geometry]
+            xs = [item[0] for item in row_contacts]
+            levels = [item[1] for item in row_contacts]
+            npc = tech.rule("licon.15")
+            pad_half = max(self.l, licon + 2 * tech.rule("licon.8")) / 2
+            canvas.box(
+                "npc",
+                tech.snap_down(min(xs) - pad_half - npc),
+                tech.snap_down(min(levels) - npc),
+                tech.snap_up(max(xs) + pad_half + npc),
+                tech.snap_up(max(levels) + licon + npc),
+            )
+
+        # left spines on met2 for the gate nets, joined to each met1 bus by a via
+        spine_width, spine_space = GATE_SPINE
+        gate_spines = {}
+        for index, net in enumerate(reversed(self.gate_nets)):
+            right = tech.snap(-SPINE_MARGIN - index * (spine_width + spine_space))
+            gate_spines[net] = (tech.snap(right - spine_width), right)
+        for (net, _), (centre, _, x_right) in buses.items():
+            spine_left, spine_right = gate_spines[net]
+            spine_centre = tech.snap((spine_left + spine_right) / 2)
+            canvas.box("met1", spine_left, tech.snap(centre - BUS / 2), tech.snap_up(x_right + mcon / 2 + tech.rule("m1.5")), tech.snap(centre + BUS / 2))
+            canvas.box("via", spine_centre - via / 2, tech.snap(centre - via / 2), spine_centre + via / 2, tech.snap(centre + via / 2))
+        for net, (spine_left, spine_right) in gate_spines.items():
+            centres = [centre for (bus_net, _), (centre, _, _) in buses.items() if bus_net == net]
+            bottom = tech.snap_down(min(centres) - via / 2 - tech.rule("m2.5"))
+            top = tech.snap_up(max(centres) + via / 2 + tech.rule("m2.5"))
+            if top - bottom < 0.6:
+                top = tech.snap(bottom + 0.6)
+            canvas.box("met2", spine_left, bottom, spine_right, top)
+            canvas.label("met2", net, (spine_left + spine_right) / 2, (bottom + top) / 2, (spine_left, bottom, spine_right, top))
+
+        # right spines on met3 for source, drain and rail nets
+        spine_width, spine_space = NET_SPINE
+        net_spines = {}
+        for index, net in enumerate(self.net_order):
+            left = tech.snap(width + SPINE_MARGIN + index * (spine_width + spine_space))
+            net_spines[net] = (left, tech.snap(left + spine_width))
+        via2 = tech.rule("via2.1a")
+        spine_extent = {}
+        for geometry in rows:
+            for net, (bottom, top) in geometry.tracks.items():
+                spine_left, spine_right = net_spines[net]
+                spine_centre = tech.snap((spine_left + spine_right) / 2)
+                canvas.box("met2", 0.0, bottom, spine_right, top)
+                centre = tech.snap((bottom + top) / 2)
+                canvas.box("via2", spine_centre - via2 / 2, centre - via2 / 2, spine_centre + via2 / 2, centre + via2 / 2)
+                low, high = spine_extent.get(net, (centre, centre))
+                spine_extent[net] = (min(low, centre), max(high, centre))
+
+        # body tap below the first row
+        first = rows[0]
+        diff_bottom = first.base
+        implant_bottom = diff_bottom - tech.rule("nsd.5a")
+        tap_top = tech.snap_down(min(implant_bottom - tech.rule("nsd.5a") - 0.05, first.bottom - 0.3))
+        tap_bottom = tech.snap(tap_top - TAP_HEIGHT)
+        right_edge = max(spine_right for _, spine_right in net_spines.values())
+        left_edge = min(spine_left for spine_left, _ in gate_spines.values())
+        tap_left = tech.snap(left_edge)
+        tap_right = tech.snap(right_edge)
+        canvas.box("tap", tap_left, tap_bottom, tap_right, tap_top)
+        draw.cuts(canvas, "licon", (tap_left, tap_bottom, tap_right, tap_top), licon, tech.rule("licon.2"), tech.rule("licon.7"), tech.rule("licon.7"))
+        canvas.box("li", tap_left, tap_bottom + 0.04, tap_right, tap_top - 0.04)
+        draw.cuts(canvas, "mcon", (tap_left, tap_bottom, tap_right, tap_top), mcon, tech.rule("ct.2"), 0.12, 0.12)
+        tap_m1 = (tap_left, tap_bottom, tap_right, tap_top)
+        canvas.rect("met1", tap_m1)
+        canvas.box(tap_implant, tap_left - 0.125, tap_bottom - 0.125, tap_right + 0.125, tap_top + 0.125)
+
+        # rail spine down to the tap
+        rail_centre = tech.snap((tap_bottom + tap_top) / 2)
+        spine_left, spine_right = net_spines[self.array.rail]
+        spine_centre = tech.snap((spine_left + spine_right) / 2)
+        draw.via_stack(canvas, spine_centre, rail_centre, "met1", "met3")
+        low, high = spine_extent.get(self.array.rail, (rail_centre, rail_centre))
+        spine_extent[self.array.rail] = (min(low, rail_centre), high)
+
+        for net, (low, high) in spine_extent.items():
+            spine_left, spine_right = net_spines[net]
+            bottom = tech.snap_down(low - via2 / 2 - tech.rule("m3.4") - 0.05)
+            top = tech.snap_up(high + via2 / 2 + tech.rule("m3.4") + 0.05)
+            if top - bottom < 0.6:
+                top = tech.snap(bottom + 0.6)
+            canvas.box("met3", spine_left, bottom, spine_right, top)
+            if net != self.array.rail:
+                canvas.label("met3", net, (spine_left + spine_right) / 2, (bottom + top) / 2, (spine_left, bottom, spine_right, top))
+
+        # implant over every diffusion
+        diff_box = canvas.region("diff").bbox()
+        grow = tech.rule("nsd.5a")
+        canvas.box(implant, diff_box.left * tech.DBU - grow, diff_box.bottom * tech.DBU - grow, diff_box.right * tech.DBU + grow, diff_box.top * tech.DBU + grow)
+
+        content = canvas.bbox()
+        if self.array.guard:
+            kind = "ptap" if self.array.polarity == "n" else "ntap"
+            ring = guard.ring_around(kind, self.array.rail, content, RING_SPACE)
+            ring_m1 = guard.draw_ring(canvas, ring)
+            canvas.box("met1", ring_m1[0], tap_bottom, ring_m1[2], tap_top)
+            canvas.label("met1", self.array.rail, tech.snap((ring_m1[0] + ring_m1[2]) / 2), tech.snap(ring_m1[1] + guard.MET1 / 2), (ring_m1[0], ring_m1[1], ring_m1[2], ring_m1[1] + guard.MET1))
+            if self.array.polarity == "p":
+                canvas.rect("nwell", guard.grow(ring.outer, guard.WELL))
+        else:
+            canvas.label("met1", self.array.rail, tech.snap((tap_left + tap_right) / 2), tech.snap((tap_bottom + tap_top) / 2), tap_m1)
+            if self.array.polarity == "p":
+                canvas.rect("nwell", guard.grow(content, tech.rule("difftap.8")))
+        return canvas
+
+    def tie_dummy(self, geometry, x_left, island_index, index, level):
+        """Joins a dummy gate to the diffusion on its outer side with li."""
+        canvas = self.canvas
+        licon = tech.rule("licon.1")
+        island = geometry.islands[island_index]
+        row_fingers = geometry.fingers
+        position = row_fingers.index(next(finger for finger in row_fingers if finger[0] == x_left))
+        outer_left = position < len(row_fingers) / 2
+        region_x = tech.snap(x_left - SD) if outer_left else tech.snap(x_left + self.l)
+        region_centre = tech.snap(region_x + SD / 2)
+        x_centre = tech.snap(x_left + self.l / 2)
+        li_half = tech.rule("li.1") / 2
+        level_centre = level + licon / 2
+        bottom = tech.snap(level_centre - LI_PAD[1] / 2)
+        top = tech.snap(level_centre + LI_PAD[1] / 2)
+        canvas.box("li", min(region_centre, x_centre) - li_half, bottom, max(region_centre, x_centre) + li_half, top)
+        canvas.box("li", region_centre - li_half, geometry.base + self.w - 0.2, region_centre + li_half, top)
+
+
+def draw_array(array):
+    return FetDrawing(array).draw()

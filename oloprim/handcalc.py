@@ -1,0 +1,119 @@
+# Hand calculations against the sign-off figures
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+from . import cells as cell_list
+from . import fets
+
+# Threshold mismatch of one device in V um, the kit's sw_mm_vth0 parameters
+MISMATCH = {
+    "nfet_01v8": 3.356e-3,
+    "pfet_01v8": 5.856e-3,
+}
+
+# A sigma from 30 samples lies within about 25 % of the true one at two
+# standard errors, so the window takes that and still refuses a factor of 2.
+PELGROM_WINDOW = (0.7, 1.4)
+MIRROR_LIMIT_PCT = 10.0
+
+ROWS = {
+    "pair_offset_n": ("pelgrom", "nfet_pair_w2_l1"),
+    "pair_offset_p": ("pelgrom", "pfet_pair_w2_l1"),
+    "mirror_error_b_n": ("ratio", "nfet_mirror_1_1_2"),
+    "mirror_error_c_n": ("ratio", "nfet_mirror_1_1_2"),
+    "mirror_error_b_p": ("ratio", "pfet_mirror_1_1_2"),
+    "mirror_error_c_p": ("ratio", "pfet_mirror_1_1_2"),
+}
+
+
+def device_scale(array):
+    """The kit scales the nfet_01v8 mismatch term with W and L; the pfet_01v8's is not scaled."""
+    if array.device != "nfet_01v8":
+        return 1.0
+    w, l = array.w, array.l
+    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+
+
+def pelgrom_offset_mv(array):
+    """Sigma of the input offset of a two-device pair, from Pelgrom's law.
+
+    Every finger has its own threshold sample of sigma A / sqrt(W L), so a
+    device of n fingers averages n of them, and the pair's offset is the
+    difference of two devices.
+    """
+    counts = fets.centroids(array.pattern)
+    if len(counts) != 2:
+        raise ValueError(f"cell {array.name}: a pair needs exactly two devices")
+    per_finger = MISMATCH[array.device] * device_scale(array) / math.sqrt(array.w * array.l)
+    variance = sum(per_finger**2 / count for count, _, _ in counts.values())
+    return 1000 * math.sqrt(variance)
+
+
+def read_values(path):
+    """Rows of signoff's values.csv as {row: [(where, value), ...]}."""
+    path = Path(path)
+    try:
+        handle = path.open(newline="")
+    except FileNotFoundError:
+        raise ValueError(f"values: {path} does not exist; run signoff first") from None
+    with handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"values: {path} has no row, where and value columns")
+        values = {}
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"values: {path} line {number}: '{record['value']}' is not a number") from None
+            if not math.isfinite(value):
+                raise ValueError(f"values: {path} line {number}: {value} is not finite")
+            values.setdefault(record["row"], []).append((record["where"], value))
+    return values
+
+
+def compare(values, cells):
+    """Checks every listed row; returns report lines and the number of misses."""
+    lines = []
+    misses = 0
+    for row, (kind, cell) in ROWS.items():
+        if row not in values:
+            raise ValueError(f"values: row {row} is missing")
+        if cell not in cells:
+            raise ValueError(f"cells: {cell} is not in the cell list")
+        array = cells[cell]
+        for where, value in values[row]:
+            if kind == "pelgrom":
+                expected = pelgrom_offset_mv(array)
+                ratio = value / expected
+                low, high = PELGROM_WINDOW
+                good = low <= ratio <= high
+                lines.append(f"{row} {where}: {value:.3f} mV against Pelgrom {expected:.3f} mV, ratio {ratio:.2f} ({'ok' if good else 'miss'})")
+            else:
+                good = abs(value) <= MIRROR_LIMIT_PCT
+                lines.append(f"{row} {where}: {value:+.3f} % against the unit-count ratio ({'ok' if good else 'miss'})")
+            misses += not good
+    return lines, misses
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m oloprim.handcalc VALUES_CSV", file=sys.stderr)
+        return 2
+    try:
+        lines, misses = compare(read_values(argv[0]), cell_list.load())
+    except ValueError as error:
+        print(f"handcalc: {error}", file=sys.stderr)
+        return 2
+    for line in lines:
+        print(line)
+    print(f"handcalc: {len(lines) - misses} of {len(lines)} figures agree with the hand calculation")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

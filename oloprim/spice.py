@@ -1,0 +1,48 @@
+# SPICE subcircuits from parameter objects
+
+from . import fets
+
+
+def number(value):
+    """Writes a length in um exactly to the 1 nm of the database unit."""
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text if text not in ("", "-0") else "0"
+
+
+def fet_lines(array, prefix="X"):
+    """One device line for each finger, dummies included, in pattern order."""
+    lines = []
+    counts = {}
+    for row in array.rows:
+        for letter in row:
+            counts[letter] = counts.get(letter, 0) + 1
+            drain, gate, source = array.terminal(letter)
+            name = f"{prefix}{letter}{counts[letter]}"
+            lines.append(f"{name} {drain} {gate} {source} {array.rail} {array.model} w={number(array.w)} l={number(array.l)}")
+    return lines
+
+
+def subcircuit(name, ports, lines, title=None):
+    text = []
+    if title:
+        text.append(f"* {title}")
+    text.append(f".subckt {name} {' '.join(ports)}")
+    text.extend(lines)
+    text.append(f".ends {name}")
+    return "\n".join(text) + "\n"
+
+
+def fet_array(array):
+    return subcircuit(array.name, array.ports, fet_lines(array), f"{array.name}: {array.device} W={number(array.w)} L={number(array.l)} pattern {array.pattern}")
+
+
+WRITERS = {
+    fets.FetArray: fet_array,
+}
+
+
+def write(params):
+    for kind, writer in WRITERS.items():
+        if isinstance(params, kind):
+            return writer(params)
+    raise ValueError(f"cell: no SPICE writer for {type(params).__name__}")

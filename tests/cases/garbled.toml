@@ -1,0 +1,3 @@
+[[cell]
+name = "nfet_pair_w2_l1
+kind = pair

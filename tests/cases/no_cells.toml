@@ -1,0 +1,1 @@
+# Parameter file without any cell

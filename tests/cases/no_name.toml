@@ -1,0 +1,4 @@
+[[cell]]
+kind = "pair"
+w = 2.0
+l = 1.0

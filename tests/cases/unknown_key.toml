@@ -1,0 +1,4 @@
+[[cell]]
+name = "nfet_pair_w2"
+kind = "pair"
+width = 2.0

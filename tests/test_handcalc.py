@@ -1,0 +1,128 @@
+# Hand calculations against sign-off figures
+
+import csv
+import math
+from pathlib import Path
+
+import pytest
+
+from oloprim import cells, handcalc
+
+CELLS = cells.load()
+
+# values.csv as a signoff run of the project wrote it
+GOOD = Path(__file__).parent / "fixtures" / "values_good.csv"
+
+
+def rows(cases):
+    with GOOD.open(newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def write(path, records, fields=("row", "where", "value", "unit", "netlist")):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(records)
+    return path
+
+
+def with_value(records, row, value, where=None):
+    changed = []
+    for record in records:
+        record = dict(record)
+        if record["row"] == row and (where is None or record["where"] == where):
+            record["value"] = str(value)
+        changed.append(record)
+    return changed
+
+
+# Pelgrom estimate
+def test_pelgrom_nfet_pair_by_hand():
+    # 3.356 mV um over sqrt(2 um x 1 um) per finger, times the nfet model's
+    # W and L scaling of 1.056 x 1.0875 x 1.027, four fingers a device, two devices
+    per_finger = 3.356 / math.sqrt(2.0) * 1.056 * 1.0875 * 1.027
+    expected = math.sqrt(2) * per_finger / math.sqrt(4)
+    assert handcalc.pelgrom_offset_mv(CELLS["nfet_pair_w2_l1"]) == pytest.approx(expected, rel=2e-3)
+
+
+def test_pelgrom_pfet_pair_by_hand():
+    expected = math.sqrt(2) * 5.856 / math.sqrt(2.0) / math.sqrt(4)
+    assert handcalc.pelgrom_offset_mv(CELLS["pfet_pair_w2_l1"]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_pelgrom_refuses_a_mirror():
+    with pytest.raises(ValueError, match="exactly two devices"):
+        handcalc.pelgrom_offset_mv(CELLS["nfet_mirror_1_1_2"])
+
+
+def test_good_values_agree(cases):
+    lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
+    assert misses == 0
+    assert len(lines) == 22
+
+
+# Window edges
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (0.5, 1), (2.0, 1)])
+def test_pelgrom_window(cases, tmp_path, ratio, misses):
+    expected = handcalc.pelgrom_offset_mv(CELLS["nfet_pair_w2_l1"])
+    records = with_value(rows(cases), "pair_offset_n", expected * ratio)
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("error, misses", [(9.9, 0), (10.1, 1), (-9.9, 0), (-10.1, 1), (-50.0, 1)])
+def test_mirror_limit(cases, tmp_path, error, misses):
+    records = with_value(rows(cases), "mirror_error_c_p", error, where="ss_1v62")
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_every_corner_is_judged(cases, tmp_path):
+    records = with_value(rows(cases), "mirror_error_b_n", 12.0, where="ff_1v98")
+    records = with_value(records, "mirror_error_b_n", 11.0, where="tt")
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    assert handcalc.compare(values, CELLS)[1] == 2
+
+
+# Missing and garbled input
+def test_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="^values: .* does not exist"):
+        handcalc.read_values(tmp_path / "none.csv")
+
+
+def test_missing_row(cases, tmp_path):
+    records = [record for record in rows(cases) if record["row"] != "pair_offset_p"]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="^values: row pair_offset_p is missing"):
+        handcalc.compare(values, CELLS)
+
+
+@pytest.mark.parametrize("value", ["", "abc", "nan", "inf"])
+def test_garbled_value(cases, tmp_path, value):
+    records = with_value(rows(cases), "pair_offset_n", value)
+    with pytest.raises(ValueError, match="^values: .* line 2"):
+        handcalc.read_values(write(tmp_path / "values.csv", records))
+
+
+def test_missing_column(cases, tmp_path):
+    path = write(tmp_path / "values.csv", rows(cases), fields=("row", "where"))
+    with pytest.raises(ValueError, match="^values: .* no row, where and value columns"):
+        handcalc.read_values(path)
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("")
+    with pytest.raises(ValueError, match="^values:"):
+        handcalc.read_values(path)
+
+
+# Command line
+def test_main_codes(cases, tmp_path, capsys):
+    assert handcalc.main([str(GOOD)]) == 0
+    assert "22 of 22" in capsys.readouterr().out
+    records = with_value(rows(cases), "pair_offset_p", 0.1)
+    assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
+    assert handcalc.main([str(tmp_path / "none.csv")]) == 2
+    assert handcalc.main([]) == 2

@@ -1,0 +1,110 @@
+# SPICE writer checks
+
+import re
+
+import pytest
+
+from oloprim import fets, spice
+
+ARRAYS = [
+    pytest.param(lambda: fets.pair("nfet_pair_w2_l1"), id="nfet_pair"),
+    pytest.param(lambda: fets.pair("pfet_pair_w2_l1", device="pfet_01v8"), id="pfet_pair"),
+    pytest.param(lambda: fets.pair("nfet_pair_row", w=0.42, l=0.15, pattern="DABBAD"), id="nfet_pair_row"),
+    pytest.param(lambda: fets.mirror("nfet_mirror_1_1_2"), id="nfet_mirror"),
+    pytest.param(lambda: fets.mirror("pfet_mirror_1_2", device="pfet_01v8", w=1.5, l=0.5, units=(1, 2)), id="pfet_mirror"),
+    pytest.param(lambda: fets.mirror("nfet_mirror_split", units=(1, 1), separate=("B",), pattern="DABBAD/DBAABD"), id="nfet_mirror_split"),
+]
+
+
+def parse(text):
+    lines = text.splitlines()
+    devices = [line.split() for line in lines if line and line[0] not in "*."]
+    return lines, devices
+
+
+def settings(fields):
+    return dict(field.split("=", 1) for field in fields if "=" in field)
+
+
+@pytest.fixture(params=ARRAYS)
+def array(request):
+    return request.param()
+
+
+def test_one_line_per_finger(array):
+    _, devices = parse(spice.write(array))
+    fingers = array.pattern.replace("/", "")
+    assert len(devices) == len(fingers)
+    assert [device[0][1] for device in devices] == list(fingers)
+
+
+def test_device_names_unique(array):
+    _, devices = parse(spice.write(array))
+    names = [device[0] for device in devices]
+    assert len(set(names)) == len(names)
+
+
+def test_terminals_and_body(array):
+    _, devices = parse(spice.write(array))
+    fingers = array.pattern.replace("/", "")
+    for letter, device in zip(fingers, devices):
+        drain, gate, source, body = device[1:5]
+        if letter == fets.DUMMY:
+            assert (drain, gate, source, body) == (array.rail,) * 4
+        else:
+            assert (drain, gate, source) == array.terminal(letter)
+            assert body == array.rail
+
+
+def test_port_order(array):
+    lines, _ = parse(spice.write(array))
+    subckt = [line.split() for line in lines if line.startswith(".subckt")]
+    assert len(subckt) == 1
+    assert subckt[0][1] == array.name
+    assert tuple(subckt[0][2:]) == array.ports
+
+
+def test_ends_names_cell(array):
+    lines, _ = parse(spice.write(array))
+    assert lines[-1] == f".ends {array.name}"
+    assert sum(line.startswith(".ends") for line in lines) == 1
+
+
+def test_no_multiplier(array):
+    for line in spice.write(array).splitlines():
+        assert not re.search(r"\b(m|mult)\s*=", line, re.IGNORECASE), line
+
+
+def test_w_and_l_on_every_line(array):
+    _, devices = parse(spice.write(array))
+    for device in devices:
+        values = settings(device)
+        assert float(values["w"]) == array.w
+        assert float(values["l"]) == array.l
+
+
+def test_model_name(array):
+    _, devices = parse(spice.write(array))
+    model = f"sky130_fd_pr__{array.device}"
+    assert array.model == model
+    assert all(device[5] == model for device in devices)
+
+
+def test_unknown_object():
+    with pytest.raises(ValueError, match=r"^cell: no SPICE writer"):
+        spice.write(object())
+
+
+# Wide and long devices
+@pytest.mark.parametrize("w, l", [(100.005, 0.15), (2.0, 123.455)])
+def test_six_digit_sizes(w, l):
+    _, devices = parse(spice.write(fets.pair("x", w=w, l=l)))
+    values = settings(devices[0])
+    assert (float(values["w"]), float(values["l"])) == (w, l)
+
+
+@pytest.mark.parametrize("w, l", [(1000.005, 0.15), (2.0, 1234.565)])
+def test_seven_digit_sizes(w, l):
+    _, devices = parse(spice.write(fets.pair("x", w=w, l=l)))
+    values = settings(devices[0])
+    assert (float(values["w"]), float(values["l"])) == (w, l)

@@ -1,0 +1,41 @@
+# oloprim
+
+oloprim draws analog primitives for the SkyWater SKY130 PDK (sky130A) with klayout.db and writes a matching SPICE subcircuit for each one. The geometry is the library's own, taken from the SKY130 periphery design rules. Every cell is built from a parameter object that is checked on entry, and the same object feeds both the layout and the netlist.
+
+The first release is the integrating current-to-pulse-width channel of "A Wideband Ultra-Low-Current On-Chip Ammeter". It is built only from these primitives on 1.8 V devices. What is built so far is listed under Status.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Installs the Python packages of `requirements.txt` and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
+| `make test` | Runs pytest, the build, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
+
+`make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+
+You can build single cells, or cells from a parameter file of your own:
+
+    python3 -m oloprim build nfet_pair_w2_l1
+    python3 -m oloprim build --params my_cells.toml --out my_build
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the build machine. It runs the PDK's KLayout and Magic DRC decks, Magic extraction with netgen LVS, parasitic extraction, and the benches in `benches/` on the extracted netlists at the corners of `signoff/oloprim.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the open list `signoff/pending`, so it is not signed off either. The list names every binding row not met yet and every part of the specification not built yet. No release is cut while it holds a row.
+
+The locked files (`signoff/oloprim.limits.toml`, `signoff/yield.limits.toml`) are copies that must not be edited.
+
+## Other tools
+
+The build and the benches use the tools of the machine as installed: Python 3.11 with the klayout module, ngspice, Magic and netgen (through `signoff`), and the sky130A PDK under `$PDK_ROOT`.
+
+## Status
+
+| Part | State |
+|---|---|
+| FET arrays, common-centroid pairs, mirror arrays | Built, in sign-off |
+| Guard rings (p-tap, n-tap) | Built, around every FET cell |
+| Isolated p-well, charge-compensated switch | Not built |
+| MiM arrays, resistor strings, PNP arrays | Not built |
+| Channel, controller, benches | Not built |
+
+The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `design_review.rst` for the review of the channel plan.
