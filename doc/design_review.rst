@@ -15,9 +15,9 @@ budgets. The table gives each fault with its failing case, its severity, the
 change made to the plan and the test or run that will cover it. Rows 10 and 11
 come from a second review of the plan.
 
-At present only the FET arrays (common-centroid pairs and mirror arrays) and
-the guard rings are built. The channel and its benches, the Verilog controller,
-the charge-compensated switch, the MiM arrays and every other part are not
+At present the FET arrays (common-centroid pairs and mirror arrays), the guard
+rings, the isolated p-well and the switches are built. The channel and its
+benches, the Verilog controller, the MiM arrays and every other part are not
 built yet, so no test or run in the last column exists yet. When you build a
 part, the last column tells you which test or run must come with it. Names such
 as integrator_overshoot are rows of the specification table that signoff
@@ -138,8 +138,9 @@ checks.
      - Moderate
      - S3 is placed on the substrate body. Only S1 and S2 stay in the
        isolated well.
-     - The range bench at -100 pA and the guard-ring layout check. Come with
-       the switch, the channel layout and the range bench. Not built yet.
+     - The range bench at -100 pA and the guard-ring layout check. The
+       substrate-body switch is built (``switch_plain_w1``). The range bench
+       and the guard-ring check come with the channel. Not built yet.
    * - 10
      - At 1 pA the charge from S5 opening pulls V_N a few millivolts below
        vcmp, and ``out`` starts a slow rise. V_P steps to vth_hi 0.2 us later.

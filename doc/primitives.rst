@@ -136,6 +136,89 @@ Every FET cell of the cell list has a ring 0.60 um outside its content, tied to
 the rail, with the body tap strap run into it on met1. The pfet arrays sit in
 one n-well that reaches out to the ring.
 
+Isolated p-well
+~~~~~~~~~~~~~~~
+
+An nfet array with ``isolated = true`` sits in a p-well of its own. Its p-tap
+ring is the body tap and carries the rail (``vref`` for S1), so the ring is a
+guard at the potential of the devices inside it. A deep n-well lies under the
+ring and reaches 1.03 um under an n-well ring 1.43 um wide, which overhangs the
+deep n-well by 0.4 um (nwell.5a). The n-well ring carries an n-tap ring of its
+own, tied to the port ``well_net`` (``vdd`` in the switch). Keep other n-wells
+4.5 um from the deep n-well (nwell.7); the switch stack does this for you.
+
+Switch
+------
+
+``switch.Switch`` is an ``nfet_01v8`` switch Q_S from ``a`` to ``b`` with its
+drivers, as in Fig. 4(c) of "A Wideband Ultra-Low-Current On-Chip Ammeter"
+(Section IV.A). With the dummy, Q_S is two fingers of w/2 and the dummy Q_D is
+one finger of w/2 whose drain and source both sit on ``a``, the switched node.
+When Q_S turns off, half its channel charge goes to ``a``, and Q_D takes the
+same charge back as it turns on, because its channel is half as large. An
+inverter drives Q_S's gate from ``ctl``, and three more inverters give Q_D the
+complement of that gate, so Q_D's gate rises after Q_S's gate falls. The
+control pin closes the switch at 0, which is the state of every d_cosim output
+at the operating point.
+
+The core and its two driver arrays (nfet and pfet, dummies at both ends) are
+stacked, each in its own guard ring, and every net runs on one met2 or met3
+spine through the stack. A net that is a gate in one array and a drain in
+another is joined by a met4 strap above the stack. With ``body =
+"isolated"`` the core sits in an isolated p-well whose tap ring is tied to
+``body_net``, with the n-well ring on ``vdd``. With ``body = "substrate"`` the
+core's body is ``vss``.
+
+.. list-table:: Parameters of a switch
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Rule
+   * - ``w``, ``l``
+     - Width and length of Q_S in um
+     - L at least 0.15 um; with the dummy w at least 0.84 um, w/2 on the 5 nm grid
+   * - ``dummy``
+     - Half-size dummy Q_D on ``a`` (default on)
+     - 
+   * - ``dummy_ratio``
+     - Size of Q_D against Q_S
+     - 0.5 only
+   * - ``body``
+     - ``isolated`` or ``substrate``
+     - 
+   * - ``body_net``
+     - Port of the isolated p-well's tap ring (default ``vref``)
+     - Needed with ``isolated``, not a pin name of the switch
+   * - ``driver_wn``, ``driver_wp``, ``driver_l``
+     - Finger sizes of the driver inverters (0.42, 0.84 and 0.15 um)
+     - Model minimums
+
+.. list-table:: Pins of a switch
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Use
+   * - ``a``
+     - met3
+     - Switched node, where Q_D sits (``iin`` for S1)
+   * - ``b``
+     - met3
+     - Other side of Q_S (node X for S1)
+   * - ``ctl``
+     - met2
+     - Control, 0 closes the switch
+   * - ``vdd``, ``vss``
+     - met3
+     - Driver supplies, ``vdd`` also on the isolated well's n-well ring
+   * - ``vref`` (``body_net``)
+     - met3
+     - Body and guard ring of an isolated switch
+
+The nets ``gs`` and ``gd`` (the gates of Q_S and Q_D) carry text labels so that
+a testbench can probe them as ``v(xdut.gs)`` and ``v(xdut.gd)``.
+
 Datasheet
 ---------
 
@@ -160,11 +243,11 @@ mismatch samples at tt.
    * - ``nfet_pair_w2_l1``
      - 2.29
      - 1.98
-     - 198
+     - 199
    * - ``pfet_pair_w2_l1``
      - 2.31
      - 2.93
-     - 202
+     - 203
 
 The Pelgrom estimate uses the PDK's threshold mismatch parameters
 (3.356 mV um for ``nfet_01v8``, 5.856 mV um for ``pfet_01v8``) with the W and
@@ -214,4 +297,61 @@ the unit-count ratio (1 for B, 2 for C).
 
 The error comes from the drain voltage of the outputs, which differs from the
 diode's, and it is the same for B and C because every unit is alike. The areas
-of the mirror cells are 217 um² (nfet) and 221 um² (pfet).
+of the mirror cells are 219 um² (nfet) and 223 um² (pfet).
+
+The switch benches hold ``b`` at 0.8 V and put 45 fF on ``a``, as at the
+integrator's input. ``ctl`` rises at 2 ns with 100 ps edges. The charge is
+45 fF times the step on ``a`` after the switch has opened. A second, closed
+instance carries 1 uA from ``a`` to ``b`` for the on-resistance.
+``switch_compensated_w1`` has the dummy and its body in an isolated p-well at
+vref, and ``switch_plain_w1`` has no dummy and its body on vss. Both have
+W = 1 um and L = 0.15 um.
+
+.. list-table:: Charge left on 45 fF at 0.8 V, in fC
+   :header-rows: 1
+
+   * - Corner
+     - With dummy
+     - Without dummy
+     - Q_D gate after Q_S gate (ps)
+   * - tt 1.80 V
+     - -0.074
+     - -0.634
+     - 470
+   * - ss 1.62 V
+     - -0.067
+     - -0.483
+     - 746
+   * - ss 1.98 V
+     - -0.073
+     - -0.731
+     - 503
+   * - ff 1.62 V
+     - -0.067
+     - -0.540
+     - 462
+   * - ff 1.98 V
+     - -0.059
+     - -0.792
+     - 337
+
+The dummy cuts the charge by a factor of 7.2 to 13. What is left comes from
+the part of Q_S's channel charge that does not split evenly and from the
+wiring between ``a`` and the gate nets. Without the dummy, the hand
+calculation gives -0.474 fC at tt: half the channel charge,
+W Leff Cox (VDD - 0.8 V - Vth) / 2 = 0.061 fC with Vth = 0.887 V at a body
+bias of 0.8 V, plus the overlap of the gate with ``a`` over the rest of the
+gate swing, W Cgso (0.8 V + Vth) = 0.413 fC. The simulated figure is 1.34 times
+that, which leaves 0.16 fC for the extracted wiring between ``a`` and the
+gate net and for the uneven split. ``python3 -m oloprim.handcalc`` fails
+when the ratio leaves 0.7 to 1.4, so a charge of the wrong sign or twice the
+size is caught. The row ``switch_gd_after_gs`` is binding in the project's
+configuration, and the fault ``dummy_edge_swapped`` shows that it fails when
+the edges are swapped.
+
+At ss 1.62 V with the node at 0.8 V, the on-resistance is 17.1 kOhm for
+``switch_compensated_w1`` and 568 kOhm for ``switch_plain_w1``. The plain
+switch's body sits 0.8 V below its source, which raises its threshold to
+0.92 V there, so less than 0.1 V of gate drive is left. Note this when you use
+the plain switch at 0.8 V at the low supply: 568 kOhm with 45 fF is a time
+constant of 26 ns. The areas are 806 um² (compensated) and 263 um² (plain).

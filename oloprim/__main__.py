@@ -6,10 +6,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import cells, fets, spice
+from . import cells, fets, spice, switch
 
 DRAWERS = {
     fets.FetArray: fets.draw_array,
+    switch.Switch: switch.draw_switch,
 }
 
 

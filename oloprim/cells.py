@@ -4,13 +4,14 @@ import inspect
 import tomllib
 from pathlib import Path
 
-from . import fets
+from . import fets, switch
 
 DEFAULT = Path(__file__).with_name("cells.toml")
 
 KINDS = {
     "pair": fets.pair,
     "mirror": fets.mirror,
+    "switch": switch.Switch,
 }
 
 

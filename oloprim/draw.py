@@ -12,13 +12,26 @@ def dbu(value):
 
 
 class Canvas:
-    """A layout with one top cell, drawn in microns."""
+    """A cell of a layout, drawn in microns."""
 
-    def __init__(self, name):
-        self.layout = kdb.Layout()
-        self.layout.dbu = tech.DBU
+    def __init__(self, name, layout=None):
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = tech.DBU
+        self.layout = layout
         self.cell = self.layout.create_cell(name)
         self.name = name
+
+    def child(self, name):
+        """A new cell in the same layout, to be placed with place()."""
+        return Canvas(f"{self.name}_{name}", self.layout)
+
+    def place(self, child, dx, dy):
+        self.cell.insert(kdb.CellInstArray(child.cell.cell_index(), kdb.Trans(dbu(dx), dbu(dy))))
+
+    def flatten(self):
+        """Flattens every placed child into this cell and drops the children."""
+        self.cell.flatten(-1, True)
 
     def layer(self, name):
         layer, datatype = tech.LAYERS[name]
@@ -150,11 +163,12 @@ AREA = {"li": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m
 
 
 def pad_area(layer, half_w, half_h):
-    """Grows a pad in its longer direction until it meets the layer's minimum area."""
+    """Grows a pad in its longer direction, upright when square, until it
+    meets the layer's minimum area."""
     need = tech.rule(AREA[layer]) * 1.05
     if 4 * half_w * half_h >= need:
         return half_w, half_h
-    if half_w >= half_h:
+    if half_w > half_h:
         half_w = tech.snap_up(need / (4 * half_h))
     else:
         half_h = tech.snap_up(need / (4 * half_w))

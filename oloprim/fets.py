@@ -48,6 +48,9 @@ class FetArray:
     ports: tuple
     guard: bool = True
     kit: str = tech.KIT
+    matched: bool = True
+    isolated: bool = False
+    well_net: str = ""
 
     def __post_init__(self):
         check_name("name", self.name)
@@ -74,7 +77,20 @@ class FetArray:
         unused = set(given) - letters
         if unused:
             raise ValueError(f"terminals: devices {', '.join(sorted(unused))} are not in the pattern")
-        check_centroid(self.pattern)
+        if not isinstance(self.matched, bool):
+            raise ValueError(f"matched: {self.matched!r} must be true or false")
+        if self.matched:
+            check_centroid(self.pattern)
+        if self.isolated:
+            if self.polarity != "n":
+                raise ValueError("isolated: only an nfet array can sit in an isolated p-well")
+            if not self.guard:
+                raise ValueError("isolated: an isolated p-well needs its guard ring, the well's tap")
+            if not self.well_net:
+                raise ValueError("well_net: an isolated p-well needs the port of its n-well ring")
+            check_name("well_net", self.well_net)
+        elif self.well_net:
+            raise ValueError("well_net: only an isolated p-well has an n-well ring")
         nets = set(self.nets())
         if set(self.ports) != nets or len(self.ports) != len(nets):
             raise ValueError(f"ports: {' '.join(self.ports)} must list each of the nets {' '.join(sorted(nets))} once")
@@ -104,6 +120,24 @@ class FetArray:
         found = [self.rail]
         for terminal in self.terminals:
             for net in (terminal.drain, terminal.gate, terminal.source):
+                if net not in found:
+                    found.append(net)
+        if self.well_net and self.well_net not in found:
+            found.append(self.well_net)
+        return found
+
+    def gate_nets(self):
+        found = []
+        for terminal in self.terminals:
+            if terminal.gate not in found:
+                found.append(terminal.gate)
+        return found
+
+    def channel_nets(self):
+        """Rail first, then drains and sources in order of the terminals."""
+        found = [self.rail]
+        for terminal in self.terminals:
+            for net in (terminal.drain, terminal.source):
                 if net not in found:
                     found.append(net)
         return found
@@ -273,21 +307,63 @@ class RowGeometry:
     right: float = 0.0
 
 
+@dataclass
+class Columns:
+    """Spine positions shared by every array of a stack.
+
+    Gate nets get met2 spines at the left of the arrays, the last one nearest;
+    channel nets (rails, drains, sources) get met3 spines at the right, the
+    first one nearest.
+    """
+
+    gates: list
+    nets: list
+    width: float
+
+    def gate_x(self, net):
+        width, space = GATE_SPINE
+        index = self.gates.index(net)
+        right = tech.snap(-SPINE_MARGIN - (len(self.gates) - 1 - index) * (width + space))
+        return (tech.snap(right - width), right)
+
+    def net_x(self, net):
+        width, space = NET_SPINE
+        index = self.nets.index(net)
+        left = tech.snap(self.width + SPINE_MARGIN + index * (width + space))
+        return (left, tech.snap(left + width))
+
+    def left(self):
+        return self.gate_x(self.gates[0])[0] if self.gates else -SPINE_MARGIN
+
+    def right(self):
+        return self.net_x(self.nets[-1])[1]
+
+
 class FetDrawing:
-    def __init__(self, array):
+    def __init__(self, array, canvas=None, columns=None, labels=True):
         self.array = array
-        self.canvas = draw.Canvas(array.name)
+        self.canvas = canvas or draw.Canvas(array.name)
+        self.labels = labels
         self.w = array.w
         self.l = array.l
         self.pitch = tech.snap(array.l + SD)
-        self.gate_nets = []
-        self.net_order = [array.rail]
-        for terminal in array.terminals:
-            if terminal.gate not in self.gate_nets:
-                self.gate_nets.append(terminal.gate)
-            for net in (terminal.drain, terminal.source):
-                if net not in self.net_order:
-                    self.net_order.append(net)
+        self.gate_nets = array.gate_nets()
+        self.net_order = array.channel_nets()
+        self.rows = self.plan()
+        width = max(row.right for row in self.rows)
+        if columns is None:
+            columns = Columns(list(self.gate_nets), list(self.net_order), width)
+        missing = [net for net in self.gate_nets if net not in columns.gates] + [net for net in self.net_order if net not in columns.nets]
+        if missing or columns.width < width - 1e-9:
+            raise ValueError(f"columns: the stack's columns miss {', '.join(missing) or 'the array width'}")
+        self.columns = columns
+        self.pins = {}
+
+    def pin(self, net, layer, box):
+        self.pins.setdefault(net, []).append((layer, tuple(box)))
+        if self.labels:
+            left, bottom, right, top = box
+            self.canvas.label(layer, net, tech.snap((left + right) / 2), tech.snap((bottom + top) / 2), box)
 
     # geometry of one row, relative to its diffusion bottom
     def layout_row(self, row, base):
@@ -322,84 +398,51 @@ class FetDrawing:
 
     def plan(self):
         rows = []
-        base = 0.0
         for row in self.array.rows:
             trial = self.layout_row(row, 0.0)
-            base = tech.snap(base - trial.bottom) if not rows else tech.snap(rows[-1].top + ROW_SPACE - trial.bottom)
+            base = tech.snap(-trial.bottom) if not rows else tech.snap(rows[-1].top + ROW_SPACE - trial.bottom)
             rows.append(self.layout_row(row, base))
         return rows
 
     def draw(self):
         canvas = self.canvas
-        rows = self.plan()
-        width = max(row.right for row in rows)
+        rows = self.rows
         licon = tech.rule("licon.1")
         mcon = tech.rule("ct.1")
         via = tech.rule("via.1a")
+        via2 = tech.rule("via2.1a")
         implant = "nsdm" if self.array.polarity == "n" else "psdm"
         tap_implant = "psdm" if self.array.polarity == "n" else "nsdm"
+        pad_half = max(self.l, licon + 2 * tech.rule("licon.8")) / 2
 
         buses = {}
-        contact_xs = []
         for geometry in rows:
-            base = geometry.base
-            top_diff = tech.snap(base + self.w)
-
-            # diffusion islands
-            for island_index, island in enumerate(geometry.islands):
-                fingers = [finger for finger in geometry.fingers if finger[3] == island_index]
-                left = tech.snap(fingers[0][0] - SD)
-                right = tech.snap(fingers[-1][0] + self.l + SD)
-                canvas.box("diff", left, base, right, top_diff)
-
-            # source and drain contacts with their met1 straps and vias
-            for x_left, net in geometry.regions:
-                x_centre = tech.snap(x_left + SD / 2)
-                licon_box = (x_centre - licon / 2, base, x_centre + licon / 2, top_diff)
-                ys = draw.cut_positions(base, top_diff, licon, tech.rule("licon.2"), tech.rule("licon.5c"))
-                for y in ys:
-                    canvas.box("licon", licon_box[0], y, licon_box[2], y + licon)
-                li_bottom = tech.snap(ys[0] - tech.rule("li.5"))
-                li_top = tech.snap(ys[-1] + licon + tech.rule("li.5"))
-                canvas.box("li", licon_box[0], li_bottom, licon_box[2], li_top)
-                mcon_ys = draw.cut_positions(li_bottom, li_top, mcon, tech.rule("ct.2"), 0.0)
-                for y in mcon_ys:
-                    canvas.box("mcon", x_centre - mcon / 2, y, x_centre + mcon / 2, y + mcon)
-                track_bottom, track_top = geometry.tracks[net]
-                via_centre = tech.snap((track_bottom + track_top) / 2)
-                strap_bottom = min(mcon_ys[0] - tech.rule("m1.5"), via_centre - via / 2 - tech.rule("via.5a"))
-                strap_top = max(mcon_ys[-1] + mcon + tech.rule("m1.5"), via_centre + via / 2 + tech.rule("via.5a"))
-                canvas.box("met1", x_centre - 0.13, tech.snap_down(strap_bottom), x_centre + 0.13, tech.snap_up(strap_top))
-                canvas.box("via", x_centre - via / 2, via_centre - via / 2, x_centre + via / 2, via_centre + via / 2)
+            self.draw_diffusion(geometry)
+            contacts = []
 
             # gates, with a poly contact at the level of their net
             for x_left, letter, gate, island_index, index in geometry.fingers:
                 level = geometry.levels[gate] if letter != DUMMY else geometry.levels[self.gate_nets[0]]
                 x_centre = tech.snap(x_left + self.l / 2)
-                pad_half = max(self.l, licon + 2 * tech.rule("licon.8")) / 2
                 pad_bottom = tech.snap(level - tech.rule("licon.8a"))
                 pad_top = tech.snap(level + licon + tech.rule("licon.8a"))
-                canvas.box("poly", x_left, base - POLY_END, x_left + self.l, pad_top)
+                canvas.box("poly", x_left, geometry.base - POLY_END, x_left + self.l, pad_top)
                 canvas.box("poly", tech.snap_down(x_centre - pad_half), pad_bottom, tech.snap_up(x_centre + pad_half), pad_top)
                 canvas.box("licon", x_centre - licon / 2, level, x_centre + licon / 2, level + licon)
-                li_half_w, li_half_h = LI_PAD[0] / 2, LI_PAD[1] / 2
                 level_centre = level + licon / 2
-                canvas.box("li", x_centre - li_half_w, level_centre - li_half_h, x_centre + li_half_w, level_centre + li_half_h)
-                contact_xs.append((x_centre, level, geometry))
+                canvas.box("li", x_centre - LI_PAD[0] / 2, level_centre - LI_PAD[1] / 2, x_centre + LI_PAD[0] / 2, level_centre + LI_PAD[1] / 2)
+                contacts.append((x_centre, level))
                 if letter == DUMMY:
-                    self.tie_dummy(geometry, x_left, island_index, index, level)
+                    self.tie_dummy(geometry, x_left, level)
                     continue
                 canvas.box("mcon", x_centre - mcon / 2, level, x_centre + mcon / 2, level + mcon)
-                bus = buses.setdefault((gate, id(geometry)), [level_centre, x_centre, x_centre])
-                bus[1] = min(bus[1], x_centre)
-                bus[2] = max(bus[2], x_centre)
+                bus = buses.setdefault((gate, id(geometry)), [level_centre, x_centre])
+                bus[1] = max(bus[1], x_centre)
 
             # npc over the row's poly contacts
-            row_contacts = [item for item in contact_xs if item[2] is geometry]
-            xs = [item[0] for item in row_contacts]
-            levels = [item[1] for item in row_contacts]
             npc = tech.rule("licon.15")
-            pad_half = max(self.l, licon + 2 * tech.rule("licon.8")) / 2
+            xs = [x for x, _ in contacts]
+            levels = [level for _, level in contacts]
             canvas.box(
                 "npc",
                 tech.snap_down(min(xs) - pad_half - npc),
@@ -408,108 +451,135 @@ class FetDrawing:
                 tech.snap_up(max(levels) + licon + npc),
             )
 
-        # left spines on met2 for the gate nets, joined to each met1 bus by a via
-        spine_width, spine_space = GATE_SPINE
-        gate_spines = {}
-        for index, net in enumerate(reversed(self.gate_nets)):
-            right = tech.snap(-SPINE_MARGIN - index * (spine_width + spine_space))
-            gate_spines[net] = (tech.snap(right - spine_width), right)
-        for (net, _), (centre, _, x_right) in buses.items():
-            spine_left, spine_right = gate_spines[net]
+        # met1 gate buses to met2 spines at the left
+        gate_extent = {}
+        for (net, _), (centre, x_right) in buses.items():
+            spine_left, spine_right = self.columns.gate_x(net)
             spine_centre = tech.snap((spine_left + spine_right) / 2)
             canvas.box("met1", spine_left, tech.snap(centre - BUS / 2), tech.snap_up(x_right + mcon / 2 + tech.rule("m1.5")), tech.snap(centre + BUS / 2))
             canvas.box("via", spine_centre - via / 2, tech.snap(centre - via / 2), spine_centre + via / 2, tech.snap(centre + via / 2))
-        for net, (spine_left, spine_right) in gate_spines.items():
-            centres = [centre for (bus_net, _), (centre, _, _) in buses.items() if bus_net == net]
-            bottom = tech.snap_down(min(centres) - via / 2 - tech.rule("m2.5"))
-            top = tech.snap_up(max(centres) + via / 2 + tech.rule("m2.5"))
+            low, high = gate_extent.get(net, (centre, centre))
+            gate_extent[net] = (min(low, centre), max(high, centre))
+        for net, (low, high) in gate_extent.items():
+            spine_left, spine_right = self.columns.gate_x(net)
+            bottom = tech.snap_down(low - via / 2 - tech.rule("m2.5"))
+            top = tech.snap_up(high + via / 2 + tech.rule("m2.5"))
             if top - bottom < 0.6:
                 top = tech.snap(bottom + 0.6)
             canvas.box("met2", spine_left, bottom, spine_right, top)
-            canvas.label("met2", net, (spine_left + spine_right) / 2, (bottom + top) / 2, (spine_left, bottom, spine_right, top))
+            self.pin(net, "met2", (spine_left, bottom, spine_right, top))
 
-        # right spines on met3 for source, drain and rail nets
-        spine_width, spine_space = NET_SPINE
-        net_spines = {}
-        for index, net in enumerate(self.net_order):
-            left = tech.snap(width + SPINE_MARGIN + index * (spine_width + spine_space))
-            net_spines[net] = (left, tech.snap(left + spine_width))
-        via2 = tech.rule("via2.1a")
-        spine_extent = {}
+        # met2 straps to met3 spines at the right
+        net_extent = {}
         for geometry in rows:
             for net, (bottom, top) in geometry.tracks.items():
-                spine_left, spine_right = net_spines[net]
+                spine_left, spine_right = self.columns.net_x(net)
                 spine_centre = tech.snap((spine_left + spine_right) / 2)
                 canvas.box("met2", 0.0, bottom, spine_right, top)
                 centre = tech.snap((bottom + top) / 2)
                 canvas.box("via2", spine_centre - via2 / 2, centre - via2 / 2, spine_centre + via2 / 2, centre + via2 / 2)
-                low, high = spine_extent.get(net, (centre, centre))
-                spine_extent[net] = (min(low, centre), max(high, centre))
+                low, high = net_extent.get(net, (centre, centre))
+                net_extent[net] = (min(low, centre), max(high, centre))
 
-        # body tap below the first row
+        # body tap below the first row, across every column
         first = rows[0]
-        diff_bottom = first.base
-        implant_bottom = diff_bottom - tech.rule("nsd.5a")
+        implant_bottom = first.base - tech.rule("nsd.5a")
         tap_top = tech.snap_down(min(implant_bottom - tech.rule("nsd.5a") - 0.05, first.bottom - 0.3))
         tap_bottom = tech.snap(tap_top - TAP_HEIGHT)
-        right_edge = max(spine_right for _, spine_right in net_spines.values())
-        left_edge = min(spine_left for spine_left, _ in gate_spines.values())
-        tap_left = tech.snap(left_edge)
-        tap_right = tech.snap(right_edge)
-        canvas.box("tap", tap_left, tap_bottom, tap_right, tap_top)
-        draw.cuts(canvas, "licon", (tap_left, tap_bottom, tap_right, tap_top), licon, tech.rule("licon.2"), tech.rule("licon.7"), tech.rule("licon.7"))
+        tap_left = tech.snap(self.columns.left())
+        tap_right = tech.snap(self.columns.right())
+        tap = (tap_left, tap_bottom, tap_right, tap_top)
+        canvas.rect("tap", tap)
+        draw.cuts(canvas, "licon", tap, licon, tech.rule("licon.2"), tech.rule("licon.7"), tech.rule("licon.7"))
         canvas.box("li", tap_left, tap_bottom + 0.04, tap_right, tap_top - 0.04)
-        draw.cuts(canvas, "mcon", (tap_left, tap_bottom, tap_right, tap_top), mcon, tech.rule("ct.2"), 0.12, 0.12)
-        tap_m1 = (tap_left, tap_bottom, tap_right, tap_top)
-        canvas.rect("met1", tap_m1)
-        canvas.box(tap_implant, tap_left - 0.125, tap_bottom - 0.125, tap_right + 0.125, tap_top + 0.125)
+        draw.cuts(canvas, "mcon", tap, mcon, tech.rule("ct.2"), 0.12, 0.12)
+        canvas.rect("met1", tap)
+        canvas.rect(tap_implant, guard.grow(tap, tech.rule("nsd.5a")))
 
         # rail spine down to the tap
+        rail = self.array.rail
         rail_centre = tech.snap((tap_bottom + tap_top) / 2)
-        spine_left, spine_right = net_spines[self.array.rail]
-        spine_centre = tech.snap((spine_left + spine_right) / 2)
-        draw.via_stack(canvas, spine_centre, rail_centre, "met1", "met3")
-        low, high = spine_extent.get(self.array.rail, (rail_centre, rail_centre))
-        spine_extent[self.array.rail] = (min(low, rail_centre), high)
+        spine_left, spine_right = self.columns.net_x(rail)
+        draw.via_stack(canvas, tech.snap((spine_left + spine_right) / 2), rail_centre, "met1", "met3")
+        low, high = net_extent.get(rail, (rail_centre, rail_centre))
+        net_extent[rail] = (min(low, rail_centre), high)
 
-        for net, (low, high) in spine_extent.items():
-            spine_left, spine_right = net_spines[net]
+        for net, (low, high) in net_extent.items():
+            spine_left, spine_right = self.columns.net_x(net)
             bottom = tech.snap_down(low - via2 / 2 - tech.rule("m3.4") - 0.05)
             top = tech.snap_up(high + via2 / 2 + tech.rule("m3.4") + 0.05)
             if top - bottom < 0.6:
                 top = tech.snap(bottom + 0.6)
             canvas.box("met3", spine_left, bottom, spine_right, top)
-            if net != self.array.rail:
-                canvas.label("met3", net, (spine_left + spine_right) / 2, (bottom + top) / 2, (spine_left, bottom, spine_right, top))
+            self.pin(net, "met3", (spine_left, bottom, spine_right, top))
 
         # implant over every diffusion
         diff_box = canvas.region("diff").bbox()
         grow = tech.rule("nsd.5a")
         canvas.box(implant, diff_box.left * tech.DBU - grow, diff_box.bottom * tech.DBU - grow, diff_box.right * tech.DBU + grow, diff_box.top * tech.DBU + grow)
 
+        # guard ring joined to the body tap, or the tap alone
         content = canvas.bbox()
+        self.ring = None
         if self.array.guard:
             kind = "ptap" if self.array.polarity == "n" else "ntap"
-            ring = guard.ring_around(kind, self.array.rail, content, RING_SPACE)
+            ring = guard.ring_around(kind, rail, content, RING_SPACE)
             ring_m1 = guard.draw_ring(canvas, ring)
             canvas.box("met1", ring_m1[0], tap_bottom, ring_m1[2], tap_top)
-            canvas.label("met1", self.array.rail, tech.snap((ring_m1[0] + ring_m1[2]) / 2), tech.snap(ring_m1[1] + guard.MET1 / 2), (ring_m1[0], ring_m1[1], ring_m1[2], ring_m1[1] + guard.MET1))
+            self.pin(rail, "met1", (ring_m1[0], ring_m1[1], ring_m1[2], ring_m1[1] + guard.MET1))
             if self.array.polarity == "p":
                 canvas.rect("nwell", guard.grow(ring.outer, guard.WELL))
+            self.ring = ring
         else:
-            canvas.label("met1", self.array.rail, tech.snap((tap_left + tap_right) / 2), tech.snap((tap_bottom + tap_top) / 2), tap_m1)
+            self.pin(rail, "met1", tap)
             if self.array.polarity == "p":
                 canvas.rect("nwell", guard.grow(content, tech.rule("difftap.8")))
+
+        # isolated p-well: deep n-well under an n-well ring
+        if self.array.isolated:
+            well_m1 = guard.draw_isolated(canvas, self.ring.outer)
+            self.pin(self.array.well_net, "met1", (well_m1[0], well_m1[3] - guard.WELL_MET1, well_m1[2], well_m1[3]))
         return canvas
 
-    def tie_dummy(self, geometry, x_left, island_index, index, level):
+    def draw_diffusion(self, geometry):
+        """Diffusion islands with their contacts, li and met1 straps and vias to met2."""
+        canvas = self.canvas
+        licon = tech.rule("licon.1")
+        mcon = tech.rule("ct.1")
+        via = tech.rule("via.1a")
+        base = geometry.base
+        top_diff = tech.snap(base + self.w)
+        for island_index, island in enumerate(geometry.islands):
+            fingers = [finger for finger in geometry.fingers if finger[3] == island_index]
+            left = tech.snap(fingers[0][0] - SD)
+            right = tech.snap(fingers[-1][0] + self.l + SD)
+            canvas.box("diff", left, base, right, top_diff)
+
+        for x_left, net in geometry.regions:
+            x_centre = tech.snap(x_left + SD / 2)
+            ys = draw.cut_positions(base, top_diff, licon, tech.rule("licon.2"), tech.rule("licon.5c"))
+            for y in ys:
+                canvas.box("licon", x_centre - licon / 2, y, x_centre + licon / 2, y + licon)
+            li_bottom = tech.snap(ys[0] - tech.rule("li.5"))
+            li_top = tech.snap(ys[-1] + licon + tech.rule("li.5"))
+            canvas.box("li", x_centre - licon / 2, li_bottom, x_centre + licon / 2, li_top)
+            mcon_ys = draw.cut_positions(li_bottom, li_top, mcon, tech.rule("ct.2"), 0.0)
+            for y in mcon_ys:
+                canvas.box("mcon", x_centre - mcon / 2, y, x_centre + mcon / 2, y + mcon)
+            track_bottom, track_top = geometry.tracks[net]
+            via_centre = tech.snap((track_bottom + track_top) / 2)
+            strap_bottom = min(mcon_ys[0] - tech.rule("m1.5"), via_centre - via / 2 - tech.rule("via.5a"))
+            strap_top = max(mcon_ys[-1] + mcon + tech.rule("m1.5"), via_centre + via / 2 + tech.rule("via.5a"))
+            canvas.box("met1", x_centre - 0.13, tech.snap_down(strap_bottom), x_centre + 0.13, tech.snap_up(strap_top))
+            canvas.box("via", x_centre - via / 2, via_centre - via / 2, x_centre + via / 2, via_centre + via / 2)
+
+    def tie_dummy(self, geometry, x_left, level):
         """Joins a dummy gate to the diffusion on its outer side with li."""
         canvas = self.canvas
         licon = tech.rule("licon.1")
-        island = geometry.islands[island_index]
-        row_fingers = geometry.fingers
-        position = row_fingers.index(next(finger for finger in row_fingers if finger[0] == x_left))
-        outer_left = position < len(row_fingers) / 2
+        fingers = geometry.fingers
+        position = fingers.index(next(finger for finger in fingers if finger[0] == x_left))
+        outer_left = position < len(fingers) / 2
         region_x = tech.snap(x_left - SD) if outer_left else tech.snap(x_left + self.l)
         region_centre = tech.snap(region_x + SD / 2)
         x_centre = tech.snap(x_left + self.l / 2)

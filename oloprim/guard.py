@@ -104,3 +104,29 @@ def ring_around(kind, net, box, space):
         tech.snap(right + space + TAP),
         tech.snap(top + space + TAP),
     )
+
+
+# Isolated p-well, in um
+ISOLATION_SPACE = 0.30   # p-tap ring to the n-well ring, difftap.11 with the p+ implant
+DNWELL_INSIDE = 1.03     # nwell.5a: deep n-well under the n-well ring, inside edge
+NWELL_OUTSIDE = 0.40     # nwell.5a: n-well ring past the deep n-well
+WELL_MET1 = MET1
+
+
+def isolated_outline(inner):
+    """Hole, deep n-well and outer edge of the isolated p-well around a p-tap ring."""
+    hole = grow(inner, ISOLATION_SPACE)
+    dnwell = grow(hole, DNWELL_INSIDE)
+    return hole, dnwell, grow(dnwell, NWELL_OUTSIDE)
+
+
+def draw_isolated(canvas, inner):
+    """Deep n-well under a p-tap ring, closed by an n-well ring with its own
+    n-tap ring; returns the outer box of the n-tap ring's met1."""
+    hole, dnwell, outer = isolated_outline(inner)
+    canvas.rect("dnwell", dnwell)
+    for side in sides(outer, outer[2] - hole[2]):
+        canvas.rect("nwell", side)
+    margin = tech.snap(((outer[2] - hole[2]) - TAP) / 2)
+    tap_outer = grow(hole, margin + TAP)
+    return draw_ring(canvas, Ring("ntap", "well", *(tech.snap(value) for value in tap_outer)))

@@ -3,10 +3,13 @@
 import csv
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 from . import cells as cell_list
 from . import fets
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "oloprim.limits.toml"
 
 # Threshold mismatch of one device in V um, the kit's sw_mm_vth0 parameters
 MISMATCH = {
@@ -19,6 +22,17 @@ MISMATCH = {
 PELGROM_WINDOW = (0.7, 1.4)
 MIRROR_LIMIT_PCT = 10.0
 
+# nfet_01v8 gate oxide and overlap, from the kit's model cards: toxe, dlc, cgso
+TOXE_NFET = 4.148e-9
+DLC_NFET = 9.87908e-9
+CGSO_NFET = 2.449068e-10
+EPSILON_OX = 3.9 * 8.854e-12
+
+# The switch benches hold the switched node at 0.8 V and compare at tt only,
+# where the extracted wiring adds the least to a hand figure.
+SWITCH_VREF = 0.8
+CHARGE_WINDOW = (0.7, 1.4)
+
 ROWS = {
     "pair_offset_n": ("pelgrom", "nfet_pair_w2_l1"),
     "pair_offset_p": ("pelgrom", "pfet_pair_w2_l1"),
@@ -26,6 +40,7 @@ ROWS = {
     "mirror_error_c_n": ("ratio", "nfet_mirror_1_1_2"),
     "mirror_error_b_p": ("ratio", "pfet_mirror_1_1_2"),
     "mirror_error_c_p": ("ratio", "pfet_mirror_1_1_2"),
+    "switch_plain_charge": ("charge", "switch_plain_w1"),
 }
 
 
@@ -52,6 +67,32 @@ def pelgrom_offset_mv(array):
     return 1000 * math.sqrt(variance)
 
 
+def switch_charge_fc(params, vdd, vth):
+    """Charge that an nfet switch leaves on its switched node when it opens.
+
+    Half the channel charge goes to each side, and the gate's overlap with
+    the node then couples the rest of the gate swing, from the node's voltage
+    plus the threshold down to 0. An nfet takes electrons, so the sign is
+    negative.
+    """
+    cox = EPSILON_OX / TOXE_NFET * 1e3
+    leff = params.l - 2 * DLC_NFET * 1e6
+    channel = params.w * leff * cox * max(vdd - SWITCH_VREF - vth, 0.0)
+    overlap = params.w * CGSO_NFET * 1e9 * (SWITCH_VREF + vth)
+    return -(channel / 2 + overlap)
+
+
+def corner_vdd(name, path=LIMITS):
+    try:
+        limits = tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"limits: {path} cannot be read ({error})") from None
+    for corner in limits.get("corner", []):
+        if corner.get("name") == name:
+            return float(corner["vdd"])
+    raise ValueError(f"limits: corner {name} is not in {path}")
+
+
 def read_values(path):
     """Rows of signoff's values.csv as {row: [(where, value), ...]}."""
     path = Path(path)
@@ -75,6 +116,35 @@ def read_values(path):
     return values
 
 
+def pelgrom_lines(row, values, array):
+    expected = pelgrom_offset_mv(array)
+    low, high = PELGROM_WINDOW
+    for where, value in values[row]:
+        ratio = value / expected
+        good = low <= ratio <= high
+        yield f"{row} {where}: {value:.3f} mV against Pelgrom {expected:.3f} mV, ratio {ratio:.2f}", good
+
+
+def ratio_lines(row, values, array):
+    for where, value in values[row]:
+        yield f"{row} {where}: {value:+.3f} % against the unit-count ratio", abs(value) <= MIRROR_LIMIT_PCT
+
+
+def charge_lines(row, values, params):
+    """Compares a switch's charge at tt with the hand figure from its threshold there."""
+    measured = dict(values[row]).get("tt")
+    threshold = dict(values.get("switch_plain_vth", [])).get("tt")
+    if measured is None or threshold is None:
+        raise ValueError(f"values: {row} and switch_plain_vth need a value at tt")
+    expected = switch_charge_fc(params, corner_vdd("tt"), threshold)
+    ratio = measured / expected
+    low, high = CHARGE_WINDOW
+    yield f"{row} tt: {measured:+.3f} fC against {expected:+.3f} fC by hand (Vth {threshold:.3f} V), ratio {ratio:.2f}", low <= ratio <= high
+
+
+KINDS = {"pelgrom": pelgrom_lines, "ratio": ratio_lines, "charge": charge_lines}
+
+
 def compare(values, cells):
     """Checks every listed row; returns report lines and the number of misses."""
     lines = []
@@ -84,17 +154,8 @@ def compare(values, cells):
             raise ValueError(f"values: row {row} is missing")
         if cell not in cells:
             raise ValueError(f"cells: {cell} is not in the cell list")
-        array = cells[cell]
-        for where, value in values[row]:
-            if kind == "pelgrom":
-                expected = pelgrom_offset_mv(array)
-                ratio = value / expected
-                low, high = PELGROM_WINDOW
-                good = low <= ratio <= high
-                lines.append(f"{row} {where}: {value:.3f} mV against Pelgrom {expected:.3f} mV, ratio {ratio:.2f} ({'ok' if good else 'miss'})")
-            else:
-                good = abs(value) <= MIRROR_LIMIT_PCT
-                lines.append(f"{row} {where}: {value:+.3f} % against the unit-count ratio ({'ok' if good else 'miss'})")
+        for text, good in KINDS[kind](row, values, cells[cell]):
+            lines.append(f"{text} ({'ok' if good else 'miss'})")
             misses += not good
     return lines, misses
 

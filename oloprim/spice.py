@@ -1,6 +1,6 @@
 # SPICE subcircuits from parameter objects
 
-from . import fets
+from . import fets, switch
 
 
 def number(value):
@@ -36,8 +36,19 @@ def fet_array(array):
     return subcircuit(array.name, array.ports, fet_lines(array), f"{array.name}: {array.device} W={number(array.w)} L={number(array.l)} pattern {array.pattern}")
 
 
+def switch_cell(params):
+    """Every device of the switch, drivers included: core, nfet and pfet drivers."""
+    lines = []
+    for prefix, array in zip(("XS", "XN", "XP"), switch.arrays(params)):
+        lines.extend(fet_lines(array, prefix))
+    kind = "compensated with a half-size dummy" if params.dummy else "plain"
+    title = f"{params.name}: {kind} nfet_01v8 switch W={number(params.w)} L={number(params.l)}, body {params.body}"
+    return subcircuit(params.name, params.ports, lines, title)
+
+
 WRITERS = {
     fets.FetArray: fet_array,
+    switch.Switch: switch_cell,
 }
 
 

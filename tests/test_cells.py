@@ -3,10 +3,11 @@
 import klayout.db as kdb
 import pytest
 
-from oloprim import cells, fets
+from oloprim import cells, fets, switch
 from oloprim.__main__ import build, main
 
 PROJECT_CELLS = ["nfet_pair_w2_l1", "pfet_pair_w2_l1", "nfet_mirror_1_1_2", "pfet_mirror_1_1_2"]
+PROJECT_SWITCHES = ["switch_compensated_w1", "switch_plain_w1"]
 LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 
 
@@ -34,8 +35,9 @@ def labels(layout):
 # Parameter file
 def test_project_file_loads():
     loaded = cells.load()
-    assert list(loaded) == PROJECT_CELLS
-    assert all(isinstance(params, fets.FetArray) for params in loaded.values())
+    assert list(loaded) == PROJECT_CELLS + PROJECT_SWITCHES
+    assert all(isinstance(loaded[name], fets.FetArray) for name in PROJECT_CELLS)
+    assert all(isinstance(loaded[name], switch.Switch) for name in PROJECT_SWITCHES)
 
 
 def test_small_file_loads(cases):

@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 22
+    assert len(lines) == 23
 
 
 # Window edges
@@ -121,8 +121,51 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "22 of 22" in capsys.readouterr().out
+    assert "23 of 23" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
     assert handcalc.main([]) == 2
+
+
+# Switch charge
+def test_switch_charge_by_hand():
+    # Cox = 3.9 x 8.854e-12 / 4.148 nm = 8.325 fF/um2, Leff = 0.15 - 2 x 0.00988 um,
+    # overlap 0.2449 fF/um: half of 1 x 0.1302 x 8.325 x (1.8 - 0.8 - 0.887) plus 0.2449 x (0.8 + 0.887)
+    expected = -(0.5 * 1.0 * 0.13024 * 8.3248 * 0.113 + 0.24491 * 1.687)
+    params = CELLS["switch_plain_w1"]
+    assert handcalc.switch_charge_fc(params, 1.8, 0.887) == pytest.approx(expected, rel=1e-3)
+
+
+def test_switch_charge_grows_with_supply():
+    params = CELLS["switch_plain_w1"]
+    assert handcalc.switch_charge_fc(params, 1.98, 0.887) < handcalc.switch_charge_fc(params, 1.62, 0.887) < 0
+
+
+def charge_case(tmp_path, ratio):
+    params = CELLS["switch_plain_w1"]
+    threshold = dict(handcalc.read_values(GOOD)["switch_plain_vth"])["tt"]
+    expected = handcalc.switch_charge_fc(params, 1.8, threshold)
+    records = with_value(rows(None), "switch_plain_charge", expected * ratio, where="tt")
+    return handcalc.read_values(write(tmp_path / "values.csv", records))
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (2.0, 1), (0.5, 1), (-1.0, 1)])
+def test_switch_charge_window(tmp_path, ratio, misses):
+    assert handcalc.compare(charge_case(tmp_path, ratio), CELLS)[1] == misses
+
+
+def test_switch_charge_needs_threshold(tmp_path):
+    records = [record for record in rows(None) if record["row"] != "switch_plain_vth"]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="switch_plain_vth need a value at tt"):
+        handcalc.compare(values, CELLS)
+
+
+def test_corner_vdd_missing(tmp_path):
+    with pytest.raises(ValueError, match="^limits: corner nocorner"):
+        handcalc.corner_vdd("nocorner")
+    broken = tmp_path / "limits.toml"
+    broken.write_text("[[corner]\n")
+    with pytest.raises(ValueError, match="^limits: .* cannot be read"):
+        handcalc.corner_vdd("tt", broken)

@@ -34,7 +34,7 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 |---|---|
 | FET arrays, common-centroid pairs, mirror arrays | Built, in sign-off |
 | Guard rings (p-tap, n-tap) | Built, around every FET cell |
-| Isolated p-well, charge-compensated switch | Not built |
+| Isolated p-well, charge-compensated switch, plain switch | Built, in sign-off |
 | MiM arrays, resistor strings, PNP arrays | Not built |
 | Channel, controller, benches | Not built |
 
