@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/oloprim.toml
 VALUES = build/signoff/oloprim/spec/values.csv
 
-.PHONY: all setup cells test pytest signoff handcalc clean
+.PHONY: all setup cells test pytest layout-checks signoff handcalc clean
 
 all: setup cells
 
@@ -21,12 +21,18 @@ build/.setup: requirements.txt
 cells: setup
 	$(PYTHON) -m oloprim build
 
-test: all pytest signoff handcalc
+test: all pytest layout-checks signoff handcalc
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# own layout checks: the shield under every MiM cell
+layout-checks: cells
+	set -e; for cell in $$($(PYTHON) -m oloprim list --kind mim); do \
+		$(PYTHON) -m oloprim check-layout build/gds/$$cell.gds; \
+	done
 
 # run signoff whole; a SIGNOFF FAIL or ERROR stops make
 signoff: cells

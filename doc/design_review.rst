@@ -16,8 +16,8 @@ change made to the plan and the test or run that will cover it. Rows 10 and 11
 come from a second review of the plan.
 
 At present the FET arrays (common-centroid pairs and mirror arrays), the guard
-rings, the isolated p-well and the switches are built. The channel and its
-benches, the Verilog controller, the MiM arrays and every other part are not
+rings, the isolated p-well, the switches and the MiM arrays are built. The
+channel and its benches, the Verilog controller and every other part are not
 built yet, so no test or run in the last column exists yet. When you build a
 part, the last column tells you which test or run must come with it. Names such
 as integrator_overshoot are rows of the specification table that signoff

@@ -219,6 +219,85 @@ core's body is ``vss``.
 The nets ``gs`` and ``gd`` (the gates of Q_S and Q_D) carry text labels so that
 a testbench can probe them as ``v(xdut.gs)`` and ``v(xdut.gd)``.
 
+MiM array
+---------
+
+``mim.MimArray`` is an array of ``cap_mim_m3_1`` units of one size. Each unit
+is a capm top plate on a met3 bottom plate that overhangs it by 0.3 um, with
+via3 0.4 um inside the capm edge up to a met4 top plate. A pattern assigns the
+units to named capacitors (rows separated by ``/``, one letter a unit), and all
+capacitors must share one centroid. Each capacitor names its top and bottom
+net. With ``dummies`` on, a ring of dummy units surrounds the pattern, with both
+plates on the shield net. A met2 plate under the whole array is the shield, tied
+to the ``shield`` port and overhanging every met3 plate by ``overhang``
+(1.5 um by default, at least 1 um).
+
+Units of one net are joined side by side by met3 bridges (bottom plates) and
+met4 bridges (top plates). Plates of different nets keep 1.2 um apart
+(capm.2b). Each net is brought out to a port pad above the array by one strap,
+on met3 in a gap column 2.7 um wide or on met4 in an ordinary gap, and no
+bridge crosses a strap. Every capacitor's units must therefore form one group
+joined side by side, so a pattern such as ``ABA``, where A is split, is refused
+with a ``ValueError``. Dummies are tied to the shield by via3 and via2 in their
+bridges.
+
+``mim.ratio_array`` builds the pattern for a whole-unit ratio: the most nearly
+square grid, the odd unit in the centre, and point-symmetric pairs handed to
+the capacitors in turn. The capacitors share their top plate, which takes the
+sensitive node (the post-amplifier's summing node for C1 and C_F).
+``mim.single`` is one unit without dummies.
+
+.. list-table:: Parameters of a MiM array
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Rule
+   * - ``unit_w``, ``unit_l``
+     - capm size of a unit in um
+     - At least 1 um (capm.1), on the 5 nm grid
+   * - ``pattern``
+     - Rows of capacitor letters (no ``D``)
+     - One centroid, equal row lengths
+   * - ``capacitors``
+     - Letter, top net and bottom net of each capacitor
+     - 
+   * - ``ratio``
+     - Unit counts the pattern must give (``ratio_array``: the ratio itself)
+     - Whole units only
+   * - ``shield``
+     - Net of the met2 shield and the dummies (default ``vss``)
+     - Not a plate of a capacitor
+   * - ``dummies``
+     - Ring of dummy units (``ratio_array``: on, ``single``: off)
+     - 
+   * - ``overhang``
+     - Shield past every met3 plate in um
+     - At least 1 um
+
+.. list-table:: Pins of ``mim_ratio_20_1``
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Use
+   * - ``top``
+     - met4
+     - Shared top plate of C1 and C_F
+   * - ``c1``, ``cf``
+     - met3
+     - Bottom plates of C1 (20 units) and C_F (1 unit)
+   * - ``vss``
+     - met2
+     - Shield and dummies
+
+The shield is checked by ``python3 -m oloprim check-layout build/gds/CELL.gds
+[--shield NAME]``. It fails unless every capm shape lies over a met2 polygon
+that carries the shield's label (``vss`` by default) and covers the met3 under
+that capm grown by 1 um. ``make test`` runs it on every MiM cell, and the fault
+``shield_deleted`` removes the shield from ``mim_ratio_20_1`` and expects the
+check to fail.
+
 Datasheet
 ---------
 
@@ -355,3 +434,51 @@ switch's body sits 0.8 V below its source, which raises its threshold to
 0.92 V there, so less than 0.1 V of gate drive is left. Note this when you use
 the plain switch at 0.8 V at the low supply: 568 kOhm with 45 fF is a time
 constant of 26 ns. The areas are 806 um² (compensated) and 263 um² (plain).
+
+The MiM benches drive the top plate at 1 MHz and measure the current into each
+bottom plate, held at ground. A lone ``cap_mim_m3_1`` of the unit size in the
+same deck gives the model's value, so the difference is what the extraction
+adds between the plates. The five corners of the configuration set the FET
+process and the supply only, so the MiM figures are the same at all five. The
+MiM's own corners (about ±11.5 %) belong to the crossings run, which is not run
+yet (``build:run:crossings``).
+
+.. list-table:: MiM cells, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - By hand
+   * - C1 of ``mim_ratio_20_1``
+     - 1130.4 fF
+     - 1060.9 fF
+   * - C_F of ``mim_ratio_20_1``
+     - 56.20 fF
+     - 53.05 fF
+   * - C1 / C_F
+     - 20.114
+     - 20
+   * - Sigma of C1 / C_F, 30 samples at tt
+     - 0.0142
+     - 0.0187
+   * - Added by the extraction, C1 and C_F
+     - 6.6 % and 6.0 %
+     - 
+   * - ``mim_single_45f`` (4.5 x 4.5 um)
+     - 45.48 fF
+     - 43.25 fF
+   * - Added by the extraction, single
+     - 5.2 %
+     - 
+   * - Area of ``mim_ratio_20_1`` and ``mim_single_45f``
+     - 2528 um² and 86 um²
+     - 
+
+The hand figures take the PDK's 2 fF/um² over the unit area, with the model's
+growth of 0.15 um on each side: 2 x 5.15 x 5.15 = 53.05 fF for a 5 um unit.
+The extraction adds 5 to 7 % between the plates, more than the 4 % seen on a
+10 x 10 um unit, because a 5 um unit has twice the edge for its area. The
+ratio's hand sigma takes the model's 0.47 % over the square root of the unit
+area for each unit. ``python3 -m oloprim.handcalc`` fails when a capacitance
+leaves 0.9 to 1.15 of its hand figure, when the ratio is more than 5 % from the
+unit count, or when the sigma leaves 0.7 to 1.4 of its hand figure.

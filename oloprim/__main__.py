@@ -6,12 +6,16 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import cells, fets, spice, switch
+from . import cells, fets, layout_checks, mim, spice, switch
 
 DRAWERS = {
     fets.FetArray: fets.draw_array,
     switch.Switch: switch.draw_switch,
+    mim.MimArray: mim.draw_mim,
 }
+
+
+KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray}
 
 
 def layout(params):
@@ -68,20 +72,26 @@ def build(names, out, params_file=cells.DEFAULT):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["check-layout"]:
+        return layout_checks.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m oloprim")
     commands = parser.add_subparsers(dest="command", required=True)
     build_parser = commands.add_parser("build", help="write build/gds/CELL.gds and build/spice/CELL.spice")
     build_parser.add_argument("cells", nargs="*", help="cells to build (default: every cell of the parameter file)")
     build_parser.add_argument("--out", default="build", help="build folder")
     build_parser.add_argument("--params", default=str(cells.DEFAULT), help="parameter file")
+    commands.add_parser("check-layout", help="check a layout's MiM shield (python -m oloprim check-layout GDS [--shield NAME])")
     list_parser = commands.add_parser("list", help="print the cell list")
     list_parser.add_argument("--params", default=str(cells.DEFAULT), help="parameter file")
+    list_parser.add_argument("--kind", choices=sorted(KINDS), help="only cells of this kind")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "list":
-            for name in cells.load(args.params):
-                print(name)
+            for name, params in cells.load(args.params).items():
+                if args.kind is None or isinstance(params, KINDS[args.kind]):
+                    print(name)
         elif args.command == "build":
             names = args.cells or list(cells.load(args.params))
             build(names, Path(args.out), args.params)

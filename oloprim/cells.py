@@ -4,7 +4,7 @@ import inspect
 import tomllib
 from pathlib import Path
 
-from . import fets, switch
+from . import fets, mim, switch
 
 DEFAULT = Path(__file__).with_name("cells.toml")
 
@@ -12,6 +12,8 @@ KINDS = {
     "pair": fets.pair,
     "mirror": fets.mirror,
     "switch": switch.Switch,
+    "mim_ratio": mim.ratio_array,
+    "mim_single": mim.single,
 }
 
 

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import cells as cell_list
-from . import fets
+from . import fets, mim
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "oloprim.limits.toml"
 
@@ -28,6 +28,13 @@ DLC_NFET = 9.87908e-9
 CGSO_NFET = 2.449068e-10
 EPSILON_OX = 3.9 * 8.854e-12
 
+# MiM figures: capacitance within 15 % of the model's area value (the extracted
+# wiring adds 5 to 7 %), the ratio within 5 % of the unit count, and the
+# ratio's sigma in the Pelgrom window
+MIM_WINDOW = (0.9, 1.15)
+MIM_RATIO_LIMIT_PCT = 5.0
+MIM_MISMATCH = 4.7e-3
+
 # The switch benches hold the switched node at 0.8 V and compare at tt only,
 # where the extracted wiring adds the least to a hand figure.
 SWITCH_VREF = 0.8
@@ -41,6 +48,11 @@ ROWS = {
     "mirror_error_b_p": ("ratio", "pfet_mirror_1_1_2"),
     "mirror_error_c_p": ("ratio", "pfet_mirror_1_1_2"),
     "switch_plain_charge": ("charge", "switch_plain_w1"),
+    "mim_c1": ("capacitance", "mim_ratio_20_1", "A"),
+    "mim_cf": ("capacitance", "mim_ratio_20_1", "B"),
+    "mim_single_c": ("capacitance", "mim_single_45f", "A"),
+    "mim_ratio": ("unit_ratio", "mim_ratio_20_1", "A/B"),
+    "mim_ratio_sigma": ("ratio_sigma", "mim_ratio_20_1", "A/B"),
 }
 
 
@@ -142,19 +154,68 @@ def charge_lines(row, values, params):
     yield f"{row} tt: {measured:+.3f} fC against {expected:+.3f} fC by hand (Vth {threshold:.3f} V), ratio {ratio:.2f}", low <= ratio <= high
 
 
-KINDS = {"pelgrom": pelgrom_lines, "ratio": ratio_lines, "charge": charge_lines}
+def mim_units(params, letter):
+    return sum(row.count(letter) for row in params.pattern.split("/"))
+
+
+def mim_capacitance_ff(params, letter):
+    """The kit's 2 fF/um2 over the unit area, with the model's 0.15 um growth of each side."""
+    return mim_units(params, letter) * mim.unit_capacitance_ff(params.unit_w, params.unit_l)
+
+
+def mim_ratio_sigma(params, numerator, denominator):
+    """Each unit has its own sample of sigma 0.47 % / sqrt(area), so a capacitor of
+    n units has 1/sqrt(n) of that, and the ratio's relative sigmas add in quadrature."""
+    area = (params.unit_w + mim.DW_UM) * (params.unit_l + mim.DW_UM)
+    unit = MIM_MISMATCH / math.sqrt(area)
+    relative = math.sqrt(unit**2 / mim_units(params, numerator) + unit**2 / mim_units(params, denominator))
+    return relative * mim_units(params, numerator) / mim_units(params, denominator)
+
+
+def capacitance_lines(row, values, params, letter):
+    expected = mim_capacitance_ff(params, letter)
+    low, high = MIM_WINDOW
+    for where, value in values[row]:
+        ratio = value / expected
+        yield f"{row} {where}: {value:.2f} fF against {expected:.2f} fF by hand, ratio {ratio:.3f}", low <= ratio <= high
+
+
+def unit_ratio_lines(row, values, params, letters):
+    numerator, denominator = letters.split("/")
+    expected = mim_units(params, numerator) / mim_units(params, denominator)
+    for where, value in values[row]:
+        error = 100 * (value / expected - 1)
+        yield f"{row} {where}: {value:.3f} against the unit count {expected:g}, {error:+.2f} %", abs(error) <= MIM_RATIO_LIMIT_PCT
+
+
+def ratio_sigma_lines(row, values, params, letters):
+    expected = mim_ratio_sigma(params, *letters.split("/"))
+    low, high = PELGROM_WINDOW
+    for where, value in values[row]:
+        ratio = value / expected
+        yield f"{row} {where}: {value:.4f} against {expected:.4f} by hand, ratio {ratio:.2f}", low <= ratio <= high
+
+
+KINDS = {
+    "pelgrom": pelgrom_lines,
+    "ratio": ratio_lines,
+    "charge": charge_lines,
+    "capacitance": capacitance_lines,
+    "unit_ratio": unit_ratio_lines,
+    "ratio_sigma": ratio_sigma_lines,
+}
 
 
 def compare(values, cells):
     """Checks every listed row; returns report lines and the number of misses."""
     lines = []
     misses = 0
-    for row, (kind, cell) in ROWS.items():
+    for row, (kind, cell, *extra) in ROWS.items():
         if row not in values:
             raise ValueError(f"values: row {row} is missing")
         if cell not in cells:
             raise ValueError(f"cells: {cell} is not in the cell list")
-        for text, good in KINDS[kind](row, values, cells[cell]):
+        for text, good in KINDS[kind](row, values, cells[cell], *extra):
             lines.append(f"{text} ({'ok' if good else 'miss'})")
             misses += not good
     return lines, misses

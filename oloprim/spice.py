@@ -1,6 +1,6 @@
 # SPICE subcircuits from parameter objects
 
-from . import fets, switch
+from . import fets, mim, switch
 
 
 def number(value):
@@ -46,9 +46,23 @@ def switch_cell(params):
     return subcircuit(params.name, params.ports, lines, title)
 
 
+def mim_array(params):
+    """One capacitor line for each unit, top plate first; dummies on the shield."""
+    lines = []
+    counts = {}
+    for row in params.grid():
+        for letter in row:
+            counts[letter] = counts.get(letter, 0) + 1
+            top, bottom = params.nets(letter)
+            lines.append(f"X{letter}{counts[letter]} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={number(params.unit_w)} l={number(params.unit_l)}")
+    title = f"{params.name}: cap_mim_m3_1 units of {number(params.unit_w)} x {number(params.unit_l)} um, pattern {params.pattern}, shield {params.shield}"
+    return subcircuit(params.name, params.ports, lines, title)
+
+
 WRITERS = {
     fets.FetArray: fet_array,
     switch.Switch: switch_cell,
+    mim.MimArray: mim_array,
 }
 
 

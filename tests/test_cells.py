@@ -8,6 +8,7 @@ from oloprim.__main__ import build, main
 
 PROJECT_CELLS = ["nfet_pair_w2_l1", "pfet_pair_w2_l1", "nfet_mirror_1_1_2", "pfet_mirror_1_1_2"]
 PROJECT_SWITCHES = ["switch_compensated_w1", "switch_plain_w1"]
+PROJECT_MIMS = ["mim_ratio_20_1", "mim_single_45f"]
 LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 
 
@@ -35,7 +36,7 @@ def labels(layout):
 # Parameter file
 def test_project_file_loads():
     loaded = cells.load()
-    assert list(loaded) == PROJECT_CELLS + PROJECT_SWITCHES
+    assert list(loaded) == PROJECT_CELLS + PROJECT_SWITCHES + PROJECT_MIMS
     assert all(isinstance(loaded[name], fets.FetArray) for name in PROJECT_CELLS)
     assert all(isinstance(loaded[name], switch.Switch) for name in PROJECT_SWITCHES)
 

@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 23
+    assert len(lines) == 44
 
 
 # Window edges
@@ -121,7 +121,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "23 of 23" in capsys.readouterr().out
+    assert "44 of 44" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
@@ -169,3 +169,48 @@ def test_corner_vdd_missing(tmp_path):
     broken.write_text("[[corner]\n")
     with pytest.raises(ValueError, match="^limits: .* cannot be read"):
         handcalc.corner_vdd("tt", broken)
+
+
+# MiM figures
+def test_mim_capacitance_by_hand():
+    # 2 fF/um2 over (5 + 0.15) x (5 + 0.15) um, and 20 of those for C1
+    params = CELLS["mim_ratio_20_1"]
+    assert handcalc.mim_capacitance_ff(params, "B") == pytest.approx(2 * 5.15 * 5.15)
+    assert handcalc.mim_capacitance_ff(params, "A") == pytest.approx(20 * 2 * 5.15 * 5.15)
+    assert handcalc.mim_capacitance_ff(CELLS["mim_single_45f"], "A") == pytest.approx(2 * 4.65 * 4.65)
+
+
+def test_mim_ratio_sigma_by_hand():
+    unit = 0.0047 / 5.15
+    expected = 20 * math.sqrt(unit**2 + unit**2 / 20)
+    assert handcalc.mim_ratio_sigma(CELLS["mim_ratio_20_1"], "A", "B") == pytest.approx(expected)
+
+
+def scaled(tmp_path, row, factor, where=None):
+    records = []
+    for record in rows(None):
+        record = dict(record)
+        if record["row"] == row and (where is None or record["where"] == where):
+            record["value"] = str(factor)
+        records.append(record)
+    return handcalc.read_values(write(tmp_path / "values.csv", records))
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.91, 0), (1.14, 0), (1.16, 1), (0.5, 1), (2.0, 1)])
+def test_mim_capacitance_window(tmp_path, ratio, misses):
+    expected = handcalc.mim_capacitance_ff(CELLS["mim_ratio_20_1"], "B")
+    values = scaled(tmp_path, "mim_cf", expected * ratio, where="ss_1v98")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.951, 0), (20 * 0.949, 1), (10.0, 1)])
+def test_mim_unit_ratio_limit(tmp_path, ratio, misses):
+    values = scaled(tmp_path, "mim_ratio", ratio, where="tt")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1)])
+def test_mim_ratio_sigma_window(tmp_path, ratio, misses):
+    expected = handcalc.mim_ratio_sigma(CELLS["mim_ratio_20_1"], "A", "B")
+    values = scaled(tmp_path, "mim_ratio_sigma", expected * ratio)
+    assert handcalc.compare(values, CELLS)[1] == misses

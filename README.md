@@ -9,7 +9,7 @@ The first release is the integrating current-to-pulse-width channel of "A Wideba
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of `requirements.txt` and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
-| `make test` | Runs pytest, the build, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
+| `make test` | Runs pytest, the build, the shield check on every MiM cell, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
 
 `make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -35,7 +35,8 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 | FET arrays, common-centroid pairs, mirror arrays | Built, in sign-off |
 | Guard rings (p-tap, n-tap) | Built, around every FET cell |
 | Isolated p-well, charge-compensated switch, plain switch | Built, in sign-off |
-| MiM arrays, resistor strings, PNP arrays | Not built |
+| MiM arrays with a grounded shield, and the shield check | Built, in sign-off |
+| Resistor strings, PNP arrays | Not built |
 | Channel, controller, benches | Not built |
 
 The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `design_review.rst` for the review of the channel plan.
