@@ -16,7 +16,8 @@ change made to the plan and the test or run that will cover it. Rows 10 and 11
 come from a second review of the plan.
 
 At present the FET arrays (common-centroid pairs and mirror arrays), the guard
-rings, the isolated p-well, the switches and the MiM arrays are built. The
+rings, the isolated p-well, the switches, the MiM arrays, the resistor strings
+and the PNP arrays are built. The
 channel and its benches, the Verilog controller and every other part are not
 built yet, so no test or run in the last column exists yet. When you build a
 part, the last column tells you which test or run must come with it. Names such

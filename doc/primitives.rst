@@ -298,6 +298,68 @@ that capm grown by 1 um. ``make test`` runs it on every MiM cell, and the fault
 ``shield_deleted`` removes the shield from ``mim_ratio_20_1`` and expects the
 check to fail.
 
+Resistor string
+---------------
+
+``resistor.ResistorString`` is a string of straight ``res_xhigh_po`` segments
+of one of the PDK's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um), each with the
+body length ``length`` (the model's l). A segment is a poly strip with a head
+2.16 um long at each end, holding a 0.19 x 2.0 um contact under li. The body is
+marked by the poly resistor layer (66/13), and the whole string lies in one box
+of urpm, p+ implant and npc. Segments stand 0.6 um apart and are linked head to
+head, alternately at the top and the bottom, on li (``link = "li"``) or on met1.
+A dummy segment at each end has both heads on the rail, and a p-tap guard ring
+on the rail surrounds the string. The substrate terminal of every segment is
+the rail.
+
+.. list-table:: Pins of a resistor string
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Use
+   * - ``a``, ``b``
+     - met1
+     - Ends of the string
+   * - ``t1`` ... ``t(n-1)``
+     - met1
+     - Taps between the segments, from ``a``
+   * - ``vss`` (``rail``)
+     - met1
+     - Guard ring, dummy segments and the substrate terminal
+
+PNP array
+---------
+
+``pnp.PnpArray`` is a square array of ``pnp_05v5`` units (``W3p40L3p40`` or
+``W0p68L0p68``) with the unit ``e1`` in the centre and the units around it on
+``en``, for a ratio of 1:8 in a 3 x 3 array. A ring of dummy units surrounds
+it. Each emitter sits in its own cell of an n-tap mesh, which is the common
+base ``b`` in one n-well, and the collectors are the substrate, tapped by a
+p-tap ring on the rail. Each emitter has a pnp mark (82/44) of its own, so that
+the extraction finds one device per emitter. A dummy has its emitter tied to
+the base, so it is off and never floats. The eight units of ``en`` are joined
+by a met2 loop, and ``e1`` leaves the centre on met3.
+
+.. list-table:: Pins of a PNP array
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Use
+   * - ``e1``
+     - met3
+     - Emitter of the centre unit
+   * - ``en``
+     - met2
+     - Emitters of the units around it
+   * - ``b``
+     - met1
+     - Common base (n-well mesh), and the dummies' emitters
+   * - ``vss`` (``rail``)
+     - met1
+     - Collector ring (substrate)
+
 Datasheet
 ---------
 
@@ -482,3 +544,46 @@ ratio's hand sigma takes the model's 0.47 % over the square root of the unit
 area for each unit. ``python3 -m oloprim.handcalc`` fails when a capacitance
 leaves 0.9 to 1.15 of its hand figure, when the ratio is more than 5 % from the
 unit count, or when the sigma leaves 0.7 to 1.4 of its hand figure.
+
+The resistor bench puts the supply across ``res_string_1meg`` (5 segments of
+``res_xhigh_po_0p69`` with l = 63.4 um) and reads the current and the taps. The
+PNP bench feeds 1 uA into ``e1`` and 1 uA into ``en``, a current density ratio
+of 8, with base and collector at ground. Both run at 27 °C.
+
+.. list-table:: Resistor string and PNP array, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.80 V
+     - Other corners
+     - By hand
+   * - Total resistance
+     - 999.5 kOhm
+     - 999.4 to 999.5 kOhm
+     - 918.8 kOhm
+   * - Taps t1, t2, t3, t4 against the voltage across
+     - 0.8001, 0.6001, 0.4001, 0.2001
+     - within 0.0001
+     - 0.8, 0.6, 0.4, 0.2
+   * - Vbe of the unit at 1 uA
+     - 679.6 mV
+     - 679.2 to 679.9 mV
+     - 
+   * - Delta Vbe, 1:8
+     - 54.42 mV
+     - 54.42 to 54.43 mV
+     - 53.78 mV
+   * - Area of ``res_string_1meg`` and ``pnp_1_8``
+     - 864 um² and 840 um²
+     - 
+     - 
+
+The hand figure of the string is the PDK's 2000 Ohm/sq over the drawn squares,
+5 x 63.4 / 0.69. The model narrows each segment by 0.056 um and adds about
+92 Ohm for each head, so the extracted string is 8.8 % higher. The five corners
+set the FET process and the supply only, so the resistor and the PNP move by
+less than 0.1 %. Their own corners belong to the crossings run, which is not
+run yet. Delta Vbe is 1.2 % above kT/q ln 8 at 27 °C. ``python3 -m
+oloprim.handcalc`` fails when the resistance leaves 0.7 to 1.4 of its hand
+figure, when a tap is more than 2 % from its segment count, or when Delta Vbe
+is more than 10 % from kT/q ln 8.

@@ -6,16 +6,18 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import cells, fets, layout_checks, mim, spice, switch
+from . import cells, fets, layout_checks, mim, pnp, resistor, spice, switch
 
 DRAWERS = {
     fets.FetArray: fets.draw_array,
     switch.Switch: switch.draw_switch,
     mim.MimArray: mim.draw_mim,
+    resistor.ResistorString: resistor.draw_string,
+    pnp.PnpArray: pnp.draw_array,
 }
 
 
-KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray}
+KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray}
 
 
 def layout(params):

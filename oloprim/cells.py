@@ -4,7 +4,7 @@ import inspect
 import tomllib
 from pathlib import Path
 
-from . import fets, mim, switch
+from . import fets, mim, pnp, resistor, switch
 
 DEFAULT = Path(__file__).with_name("cells.toml")
 
@@ -14,6 +14,8 @@ KINDS = {
     "switch": switch.Switch,
     "mim_ratio": mim.ratio_array,
     "mim_single": mim.single,
+    "resistor": resistor.ResistorString,
+    "pnp": pnp.PnpArray,
 }
 
 

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import cells as cell_list
-from . import fets, mim
+from . import fets, mim, resistor
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "oloprim.limits.toml"
 
@@ -35,6 +35,14 @@ MIM_WINDOW = (0.9, 1.15)
 MIM_RATIO_LIMIT_PCT = 5.0
 MIM_MISMATCH = 4.7e-3
 
+# Resistor string within the Pelgrom window of its sheet-resistance figure,
+# taps within 2 % of the segment count, Delta Vbe within 10 % of kT/q ln 8
+TAP_LIMIT_PCT = 2.0
+DVBE_LIMIT_PCT = 10.0
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+BENCH_CELSIUS = 27.0
+
 # The switch benches hold the switched node at 0.8 V and compare at tt only,
 # where the extracted wiring adds the least to a hand figure.
 SWITCH_VREF = 0.8
@@ -53,6 +61,12 @@ ROWS = {
     "mim_single_c": ("capacitance", "mim_single_45f", "A"),
     "mim_ratio": ("unit_ratio", "mim_ratio_20_1", "A/B"),
     "mim_ratio_sigma": ("ratio_sigma", "mim_ratio_20_1", "A/B"),
+    "res_total": ("resistance", "res_string_1meg"),
+    "res_tap1": ("tap", "res_string_1meg", 1),
+    "res_tap2": ("tap", "res_string_1meg", 2),
+    "res_tap3": ("tap", "res_string_1meg", 3),
+    "res_tap4": ("tap", "res_string_1meg", 4),
+    "pnp_dvbe": ("dvbe", "pnp_1_8"),
 }
 
 
@@ -196,6 +210,37 @@ def ratio_sigma_lines(row, values, params, letters):
         yield f"{row} {where}: {value:.4f} against {expected:.4f} by hand, ratio {ratio:.2f}", low <= ratio <= high
 
 
+def string_kohm(params):
+    return params.segments * resistor.segment_ohm(params.width, params.length) / 1000
+
+
+def resistance_lines(row, values, params):
+    expected = string_kohm(params)
+    low, high = PELGROM_WINDOW
+    for where, value in values[row]:
+        ratio = value / expected
+        yield f"{row} {where}: {value:.1f} kohm against {expected:.1f} kohm by hand, ratio {ratio:.3f}", low <= ratio <= high
+
+
+def tap_lines(row, values, params, tap):
+    expected = (params.segments - tap) / params.segments
+    for where, value in values[row]:
+        error = 100 * (value / expected - 1)
+        yield f"{row} {where}: {value:.4f} against {expected:g} by the segment count, {error:+.2f} %", abs(error) <= TAP_LIMIT_PCT
+
+
+def dvbe_mv(ratio):
+    """kT/q ln N at the benches' temperature."""
+    return 1000 * BOLTZMANN * (BENCH_CELSIUS + 273.15) / CHARGE * math.log(ratio)
+
+
+def dvbe_lines(row, values, params):
+    expected = dvbe_mv(params.ratio[1])
+    for where, value in values[row]:
+        error = 100 * (value / expected - 1)
+        yield f"{row} {where}: {value:.2f} mV against kT/q ln {params.ratio[1]} = {expected:.2f} mV, {error:+.1f} %", abs(error) <= DVBE_LIMIT_PCT
+
+
 KINDS = {
     "pelgrom": pelgrom_lines,
     "ratio": ratio_lines,
@@ -203,6 +248,9 @@ KINDS = {
     "capacitance": capacitance_lines,
     "unit_ratio": unit_ratio_lines,
     "ratio_sigma": ratio_sigma_lines,
+    "resistance": resistance_lines,
+    "tap": tap_lines,
+    "dvbe": dvbe_lines,
 }
 
 

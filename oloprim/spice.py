@@ -1,6 +1,6 @@
 # SPICE subcircuits from parameter objects
 
-from . import fets, mim, switch
+from . import fets, mim, pnp, resistor, switch
 
 
 def number(value):
@@ -59,10 +59,39 @@ def mim_array(params):
     return subcircuit(params.name, params.ports, lines, title)
 
 
+def resistor_string(params):
+    """One line for each segment with the model's l; dummies have both ends on the rail."""
+    nodes = params.nodes
+    lines = []
+    if params.dummies:
+        lines.append(f"XRD1 {params.rail} {params.rail} {params.rail} {params.model} l={number(params.length)}")
+    for index in range(params.segments):
+        lines.append(f"XR{index + 1} {nodes[index]} {nodes[index + 1]} {params.rail} {params.model} l={number(params.length)}")
+    if params.dummies:
+        lines.append(f"XRD2 {params.rail} {params.rail} {params.rail} {params.model} l={number(params.length)}")
+    title = f"{params.name}: {params.segments} segments of {params.model}, l={number(params.length)} um"
+    return subcircuit(params.name, params.ports, lines, title)
+
+
+def pnp_array(params):
+    """One line for each unit, collector, base and emitter; a dummy has its emitter on the base."""
+    lines = []
+    counts = {}
+    names = {"e1": "XQC", "en": "XQN", "b": "XQD"}
+    for row in params.grid():
+        for net in row:
+            counts[net] = counts.get(net, 0) + 1
+            lines.append(f"{names[net]}{counts[net]} {params.rail} b {net} {params.model}")
+    title = f"{params.name}: pnp_05v5 {params.unit}, 1:{params.ratio[1]} in {params.rows} x {params.columns}" + (" with a dummy ring" if params.dummies else "")
+    return subcircuit(params.name, params.ports, lines, title)
+
+
 WRITERS = {
     fets.FetArray: fet_array,
     switch.Switch: switch_cell,
     mim.MimArray: mim_array,
+    resistor.ResistorString: resistor_string,
+    pnp.PnpArray: pnp_array,
 }
 
 

@@ -34,6 +34,9 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "poly_res": (66, 13),
+    "urpm": (79, 20),
+    "pnp_mark": (82, 44),
 }
 
 # Text and pin purposes of the routing layers

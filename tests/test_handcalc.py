@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 44
+    assert len(lines) == 74
 
 
 # Window edges
@@ -121,7 +121,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "44 of 44" in capsys.readouterr().out
+    assert "74 of 74" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
@@ -213,4 +213,31 @@ def test_mim_unit_ratio_limit(tmp_path, ratio, misses):
 def test_mim_ratio_sigma_window(tmp_path, ratio, misses):
     expected = handcalc.mim_ratio_sigma(CELLS["mim_ratio_20_1"], "A", "B")
     values = scaled(tmp_path, "mim_ratio_sigma", expected * ratio)
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+# Resistor string and PNP figures
+def test_string_by_hand():
+    assert handcalc.string_kohm(CELLS["res_string_1meg"]) == pytest.approx(5 * 2000 * 63.4 / 0.69 / 1000)
+
+
+def test_dvbe_by_hand():
+    assert handcalc.dvbe_mv(8) == pytest.approx(53.78, abs=0.01)
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (2.0, 1)])
+def test_string_window(tmp_path, ratio, misses):
+    values = scaled(tmp_path, "res_total", handcalc.string_kohm(CELLS["res_string_1meg"]) * ratio, where="ff_1v62")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("value, misses", [(0.6 * 1.019, 0), (0.6 * 1.021, 1), (0.6 * 0.981, 0), (0.6 * 0.979, 1), (0.4, 1)])
+def test_tap_limit(tmp_path, value, misses):
+    values = scaled(tmp_path, "res_tap2", value, where="tt")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("value, misses", [(53.78 * 1.09, 0), (53.78 * 1.11, 1), (53.78 * 0.91, 0), (53.78 * 0.89, 1), (-53.78, 1), (26.9, 1)])
+def test_dvbe_limit(tmp_path, value, misses):
+    values = scaled(tmp_path, "pnp_dvbe", value, where="ss_1v98")
     assert handcalc.compare(values, CELLS)[1] == misses

@@ -1,4 +1,4 @@
 [[cell]]
 name = "res_w1"
-kind = "resistor"
+kind = "inductor"
 w = 1.0

@@ -36,7 +36,7 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 | Guard rings (p-tap, n-tap) | Built, around every FET cell |
 | Isolated p-well, charge-compensated switch, plain switch | Built, in sign-off |
 | MiM arrays with a grounded shield, and the shield check | Built, in sign-off |
-| Resistor strings, PNP arrays | Not built |
+| Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) | Built, in sign-off |
 | Channel, controller, benches | Not built |
 
 The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `design_review.rst` for the review of the channel plan.
