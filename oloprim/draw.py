@@ -67,6 +67,21 @@ class Canvas:
         return (box.left, box.bottom, box.right, box.top)
 
 
+class Drawing:
+    """A generator's canvas with the pins it has drawn, labelled unless a stack labels them."""
+
+    def __init__(self, name, canvas=None, labels=True):
+        self.canvas = canvas or Canvas(name)
+        self.labels = labels
+        self.pins = {}
+
+    def pin(self, net, layer, box):
+        self.pins.setdefault(net, []).append((layer, tuple(box)))
+        if self.labels:
+            left, bottom, right, top = box
+            self.canvas.label(layer, net, tech.snap((left + right) / 2), tech.snap((bottom + top) / 2), box)
+
+
 def cut_count(span, size, space, enclosure):
     """How many cuts of one size fit in a span with their enclosure on each side."""
     room = span - 2 * enclosure

@@ -339,11 +339,10 @@ class Columns:
         return self.net_x(self.nets[-1])[1]
 
 
-class FetDrawing:
+class FetDrawing(draw.Drawing):
     def __init__(self, array, canvas=None, columns=None, labels=True):
+        super().__init__(array.name, canvas, labels)
         self.array = array
-        self.canvas = canvas or draw.Canvas(array.name)
-        self.labels = labels
         self.w = array.w
         self.l = array.l
         self.pitch = tech.snap(array.l + SD)
@@ -357,13 +356,7 @@ class FetDrawing:
         if missing or columns.width < width - 1e-9:
             raise ValueError(f"columns: the stack's columns miss {', '.join(missing) or 'the array width'}")
         self.columns = columns
-        self.pins = {}
 
-    def pin(self, net, layer, box):
-        self.pins.setdefault(net, []).append((layer, tuple(box)))
-        if self.labels:
-            left, bottom, right, top = box
-            self.canvas.label(layer, net, tech.snap((left + right) / 2), tech.snap((bottom + top) / 2), box)
 
     # geometry of one row, relative to its diffusion bottom
     def layout_row(self, row, base):

@@ -191,17 +191,15 @@ def unit_capacitance_ff(unit_w, unit_l):
 # Layout
 
 
-class MimDrawing:
+class MimDrawing(draw.Drawing):
     def __init__(self, params, canvas=None, labels=True):
+        super().__init__(params.name, canvas, labels)
         self.params = params
-        self.canvas = canvas or draw.Canvas(params.name)
-        self.labels = labels
         self.grid = params.grid()
         self.rows = len(self.grid)
         self.columns = len(self.grid[0])
         self.plate_w = tech.snap(params.unit_w + 2 * M3_MARGIN)
         self.plate_l = tech.snap(params.unit_l + 2 * M3_MARGIN)
-        self.pins = {}
 
     def net(self, row, column, layer):
         top, bottom = self.params.nets(self.grid[row][column])
@@ -387,10 +385,6 @@ class MimDrawing:
         draw.cuts(self.canvas, "via3", inner, tech.rule("via3.1"), VIA3_SPACE, 0.0)
         draw.cuts(self.canvas, "via2", inner, tech.rule("via2.1a"), 0.6, 0.0)
 
-    def pin(self, net, layer, box):
-        self.pins.setdefault(net, []).append((layer, box))
-        if self.labels:
-            self.canvas.label(layer, net, tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2), box)
 
 
 def draw_mim(params):

@@ -80,19 +80,13 @@ class PnpArray:
         return grid
 
 
-class PnpDrawing:
+class PnpDrawing(draw.Drawing):
     def __init__(self, params, canvas=None, labels=True):
+        super().__init__(params.name, canvas, labels)
         self.params = params
-        self.canvas = canvas or draw.Canvas(params.name)
-        self.labels = labels
         self.side = UNITS[params.unit]
         self.pitch = tech.snap(self.side + 2 * GAP + TAP)
-        self.pins = {}
 
-    def pin(self, net, layer, box):
-        self.pins.setdefault(net, []).append((layer, box))
-        if self.labels:
-            self.canvas.label(layer, net, tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2), box)
 
     def emitter(self, row, column):
         rows = len(self.grid)

@@ -66,18 +66,12 @@ def segment_ohm(width, length):
     return SHEET_OHM * length / width
 
 
-class ResistorDrawing:
+class ResistorDrawing(draw.Drawing):
     def __init__(self, params, canvas=None, labels=True):
+        super().__init__(params.name, canvas, labels)
         self.params = params
-        self.canvas = canvas or draw.Canvas(params.name)
-        self.labels = labels
         self.pitch = tech.snap(params.width + SPACE)
-        self.pins = {}
 
-    def pin(self, net, layer, box):
-        self.pins.setdefault(net, []).append((layer, box))
-        if self.labels:
-            self.canvas.label(layer, net, tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2), box)
 
     def draw(self):
         params = self.params

@@ -1,6 +1,6 @@
 # Stacks of FET arrays on shared spines
 
-from . import draw, fets, guard, tech
+from . import draw, fets, tech
 
 # Gaps between the rings of stacked arrays, in um
 GAP = 1.5
