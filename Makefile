@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/oloprim.toml
 VALUES = build/signoff/oloprim/spec/values.csv
 
-.PHONY: all setup cells test pytest layout-checks signoff handcalc clean
+.PHONY: all setup cells test pytest layout-checks signoff handcalc crossings clean
 
 all: setup cells
 
@@ -30,7 +30,7 @@ pytest: setup
 
 # own layout checks: the shield under every MiM cell
 layout-checks: cells
-	set -e; for cell in $$($(PYTHON) -m oloprim list --kind mim); do \
+	set -eo pipefail; for cell in $$($(PYTHON) -m oloprim list --kind mim); do \
 		$(PYTHON) -m oloprim check-layout build/gds/$$cell.gds; \
 	done
 
@@ -44,6 +44,13 @@ signoff: cells
 
 handcalc: signoff
 	$(PYTHON) -m oloprim.handcalc $(VALUES)
+
+# every bench at the crossings of process, supply and passives, outside CI
+crossings: cells
+	mkdir -p build/crossings
+	set -eo pipefail; for bench in mirror switch_compensated switch_plain mim_ratio mim_single res_string pnp; do \
+		signoff sim signoff/crossings.toml $$bench | tee build/crossings/$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

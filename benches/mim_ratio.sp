@@ -1,19 +1,19 @@
 * MiM 20:1 array: capacitance and ratio
-* The shared top plate is driven at 1 MHz and each bottom plate is held at
-* ground through its own ammeter, so each capacitance is the current over
-* 2 pi f V. A lone cap_mim_m3_1 of the unit size gives the model's value,
+* The shared top plate sits at the supply with 1 V of AC at 1 MHz, and each
+* bottom plate is held at ground through its own ammeter, so each capacitance
+* is the current over 2 pi f V. A lone cap_mim_m3_1 of the unit size gives the model's value,
 * and the difference is what the extracted wiring adds between the plates.
 
 .param f=1meg
 
 Vss vss 0 0
-Vtop top 0 dc 0 ac 1
+Vtop top 0 dc {vdd} ac 1
 Vc1 c1 0 0
 Vcf cf 0 0
 Xdut top c1 cf vss mim_ratio_20_1
 
 * one unit alone
-Vunit unit 0 dc 0 ac 1
+Vunit unit 0 dc {vdd} ac 1
 Xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .control

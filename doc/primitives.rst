@@ -363,10 +363,10 @@ by a met2 loop, and ``e1`` leaves the centre on met3.
 Datasheet
 ---------
 
-The figures below are from the sign-off run ``signoff run
-signoff/oloprim.toml`` (signoff 1.6c) of 2026-12-21, read from its
-``spec/values.csv`` and ``report.json``. The benches are ``benches/pair.sp`` and
-``benches/mirror.sp``, simulated on the netlists that Magic extracted from the
+The figures below are from the CI run (``bash .ci/run`` on a fresh clone,
+which calls ``signoff run signoff/oloprim.toml``, signoff 1.6c) of commit
+1ed30f0 on 2026-12-21, read from its ``spec/values.csv`` and ``report.json``.
+Every bench in ``benches/`` runs on the netlists that Magic extracted from the
 layouts, with gmin at 1e-15.
 
 The pair bench drives each pair from a 20 uA tail and holds both drains at a
@@ -497,13 +497,12 @@ switch's body sits 0.8 V below its source, which raises its threshold to
 the plain switch at 0.8 V at the low supply: 568 kOhm with 45 fF is a time
 constant of 26 ns. The areas are 806 um² (compensated) and 263 um² (plain).
 
-The MiM benches drive the top plate at 1 MHz and measure the current into each
-bottom plate, held at ground. A lone ``cap_mim_m3_1`` of the unit size in the
+The MiM benches hold the top plate at the supply with 1 V of AC at 1 MHz and
+measure the current into each bottom plate, held at ground. A lone ``cap_mim_m3_1`` of the unit size in the
 same deck gives the model's value, so the difference is what the extraction
 adds between the plates. The five corners of the configuration set the FET
 process and the supply only, so the MiM figures are the same at all five. The
-MiM's own corners (about ±11.5 %) belong to the crossings run, which is not run
-yet (``build:run:crossings``).
+MiM's own corners (about ±11.5 %) are in the crossings run (``doc/crossings.rst``).
 
 .. list-table:: MiM cells, extracted
    :header-rows: 1
@@ -582,8 +581,8 @@ The hand figure of the string is the PDK's 2000 Ohm/sq over the drawn squares,
 5 x 63.4 / 0.69. The model narrows each segment by 0.056 um and adds about
 92 Ohm for each head, so the extracted string is 8.8 % higher. The five corners
 set the FET process and the supply only, so the resistor and the PNP move by
-less than 0.1 %. Their own corners belong to the crossings run, which is not
-run yet. Delta Vbe is 1.2 % above kT/q ln 8 at 27 °C. ``python3 -m
+less than 0.1 %. Their own corners are in the crossings run
+(``doc/crossings.rst``). Delta Vbe is 1.2 % above kT/q ln 8 at 27 °C. ``python3 -m
 oloprim.handcalc`` fails when the resistance leaves 0.7 to 1.4 of its hand
 figure, when a tap is more than 2 % from its segment count, or when Delta Vbe
 is more than 10 % from kT/q ln 8.

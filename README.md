@@ -11,7 +11,7 @@ The first release is the integrating current-to-pulse-width channel of "A Wideba
 | `make` | Installs the Python packages of `requirements.txt` and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
 | `make test` | Runs pytest, the build, the shield check on every MiM cell, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
 
-`make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. Outside CI, `make crossings` runs the primitive benches at the crossings of process, supply and passives (`signoff/crossings.toml`, results in `doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 You can build single cells, or cells from a parameter file of your own:
 
@@ -39,4 +39,4 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 | Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) | Built, in sign-off |
 | Channel, controller, benches | Not built |
 
-The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `design_review.rst` for the review of the channel plan.
+The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan.
