@@ -357,7 +357,6 @@ class FetDrawing(draw.Drawing):
             raise ValueError(f"columns: the stack's columns miss {', '.join(missing) or 'the array width'}")
         self.columns = columns
 
-
     # geometry of one row, relative to its diffusion bottom
     def layout_row(self, row, base):
         geometry = RowGeometry(base, plan_row(self.array, row))

@@ -19,7 +19,8 @@ MISMATCH = {
 
 # A sigma from 30 samples lies within about 25 % of the true one at two
 # standard errors, so the window takes that and still refuses a factor of 2.
-PELGROM_WINDOW = (0.7, 1.4)
+# The same window serves every figure compared as a ratio to its hand value.
+WINDOW = (0.7, 1.4)
 MIRROR_LIMIT_PCT = 10.0
 
 # nfet_01v8 gate oxide and overlap, from the kit's model cards: toxe, dlc, cgso
@@ -29,14 +30,12 @@ CGSO_NFET = 2.449068e-10
 EPSILON_OX = 3.9 * 8.854e-12
 
 # MiM figures: capacitance within 15 % of the model's area value (the extracted
-# wiring adds 5 to 7 %), the ratio within 5 % of the unit count, and the
-# ratio's sigma in the Pelgrom window
+# wiring adds 5 to 7 %), the ratio within 5 % of the unit count
 MIM_WINDOW = (0.9, 1.15)
 MIM_RATIO_LIMIT_PCT = 5.0
 MIM_MISMATCH = 4.7e-3
 
-# Resistor string within the Pelgrom window of its sheet-resistance figure,
-# taps within 2 % of the segment count, Delta Vbe within 10 % of kT/q ln 8
+# Taps within 2 % of the segment count, Delta Vbe within 10 % of kT/q ln 8
 TAP_LIMIT_PCT = 2.0
 DVBE_LIMIT_PCT = 10.0
 BOLTZMANN = 1.380649e-23
@@ -46,7 +45,6 @@ BENCH_CELSIUS = 27.0
 # The switch benches hold the switched node at 0.8 V and compare at tt only,
 # where the extracted wiring adds the least to a hand figure.
 SWITCH_VREF = 0.8
-CHARGE_WINDOW = (0.7, 1.4)
 
 ROWS = {
     "pair_offset_n": ("pelgrom", "nfet_pair_w2_l1"),
@@ -142,13 +140,24 @@ def read_values(path):
     return values
 
 
-def pelgrom_lines(row, values, array):
-    expected = pelgrom_offset_mv(array)
-    low, high = PELGROM_WINDOW
+def window_lines(row, values, expected, unit, window=WINDOW, text="by hand"):
+    """Each value of a row as a ratio to its hand figure, good inside the window."""
+    low, high = window
+    unit = f" {unit}" if unit else ""
     for where, value in values[row]:
         ratio = value / expected
-        good = low <= ratio <= high
-        yield f"{row} {where}: {value:.3f} mV against Pelgrom {expected:.3f} mV, ratio {ratio:.2f}", good
+        yield f"{row} {where}: {value:.4g}{unit} against {expected:.4g}{unit} {text}, ratio {ratio:.3f}", low <= ratio <= high
+
+
+def error_lines(row, values, expected, limit_pct, text):
+    """Each value of a row as an error in % from its expected figure, good within the limit."""
+    for where, value in values[row]:
+        error = 100 * (value / expected - 1)
+        yield f"{row} {where}: {value:.4g} against {expected:g} {text}, {error:+.2f} %", abs(error) <= limit_pct
+
+
+def pelgrom_lines(row, values, array):
+    return window_lines(row, values, pelgrom_offset_mv(array), "mV", text="by Pelgrom")
 
 
 def ratio_lines(row, values, array):
@@ -163,18 +172,12 @@ def charge_lines(row, values, params):
     if measured is None or threshold is None:
         raise ValueError(f"values: {row} and switch_plain_vth need a value at tt")
     expected = switch_charge_fc(params, corner_vdd("tt"), threshold)
-    ratio = measured / expected
-    low, high = CHARGE_WINDOW
-    yield f"{row} tt: {measured:+.3f} fC against {expected:+.3f} fC by hand (Vth {threshold:.3f} V), ratio {ratio:.2f}", low <= ratio <= high
-
-
-def mim_units(params, letter):
-    return sum(row.count(letter) for row in params.pattern.split("/"))
+    return window_lines(row, {row: [("tt", measured)]}, expected, "fC", text=f"by hand (Vth {threshold:.3f} V)")
 
 
 def mim_capacitance_ff(params, letter):
     """The kit's 2 fF/um2 over the unit area, with the model's 0.15 um growth of each side."""
-    return mim_units(params, letter) * mim.unit_capacitance_ff(params.unit_w, params.unit_l)
+    return params.units(letter) * mim.unit_capacitance_ff(params.unit_w, params.unit_l)
 
 
 def mim_ratio_sigma(params, numerator, denominator):
@@ -182,32 +185,22 @@ def mim_ratio_sigma(params, numerator, denominator):
     n units has 1/sqrt(n) of that, and the ratio's relative sigmas add in quadrature."""
     area = (params.unit_w + mim.DW_UM) * (params.unit_l + mim.DW_UM)
     unit = MIM_MISMATCH / math.sqrt(area)
-    relative = math.sqrt(unit**2 / mim_units(params, numerator) + unit**2 / mim_units(params, denominator))
-    return relative * mim_units(params, numerator) / mim_units(params, denominator)
+    relative = math.sqrt(unit**2 / params.units(numerator) + unit**2 / params.units(denominator))
+    return relative * params.units(numerator) / params.units(denominator)
 
 
 def capacitance_lines(row, values, params, letter):
-    expected = mim_capacitance_ff(params, letter)
-    low, high = MIM_WINDOW
-    for where, value in values[row]:
-        ratio = value / expected
-        yield f"{row} {where}: {value:.2f} fF against {expected:.2f} fF by hand, ratio {ratio:.3f}", low <= ratio <= high
+    return window_lines(row, values, mim_capacitance_ff(params, letter), "fF", window=MIM_WINDOW)
 
 
 def unit_ratio_lines(row, values, params, letters):
     numerator, denominator = letters.split("/")
-    expected = mim_units(params, numerator) / mim_units(params, denominator)
-    for where, value in values[row]:
-        error = 100 * (value / expected - 1)
-        yield f"{row} {where}: {value:.3f} against the unit count {expected:g}, {error:+.2f} %", abs(error) <= MIM_RATIO_LIMIT_PCT
+    expected = params.units(numerator) / params.units(denominator)
+    return error_lines(row, values, expected, MIM_RATIO_LIMIT_PCT, "by the unit count")
 
 
 def ratio_sigma_lines(row, values, params, letters):
-    expected = mim_ratio_sigma(params, *letters.split("/"))
-    low, high = PELGROM_WINDOW
-    for where, value in values[row]:
-        ratio = value / expected
-        yield f"{row} {where}: {value:.4f} against {expected:.4f} by hand, ratio {ratio:.2f}", low <= ratio <= high
+    return window_lines(row, values, mim_ratio_sigma(params, *letters.split("/")), "")
 
 
 def string_kohm(params):
@@ -215,18 +208,12 @@ def string_kohm(params):
 
 
 def resistance_lines(row, values, params):
-    expected = string_kohm(params)
-    low, high = PELGROM_WINDOW
-    for where, value in values[row]:
-        ratio = value / expected
-        yield f"{row} {where}: {value:.1f} kohm against {expected:.1f} kohm by hand, ratio {ratio:.3f}", low <= ratio <= high
+    return window_lines(row, values, string_kohm(params), "kohm")
 
 
 def tap_lines(row, values, params, tap):
     expected = (params.segments - tap) / params.segments
-    for where, value in values[row]:
-        error = 100 * (value / expected - 1)
-        yield f"{row} {where}: {value:.4f} against {expected:g} by the segment count, {error:+.2f} %", abs(error) <= TAP_LIMIT_PCT
+    return error_lines(row, values, expected, TAP_LIMIT_PCT, "by the segment count")
 
 
 def dvbe_mv(ratio):
@@ -235,10 +222,7 @@ def dvbe_mv(ratio):
 
 
 def dvbe_lines(row, values, params):
-    expected = dvbe_mv(params.ratio[1])
-    for where, value in values[row]:
-        error = 100 * (value / expected - 1)
-        yield f"{row} {where}: {value:.2f} mV against kT/q ln {params.ratio[1]} = {expected:.2f} mV, {error:+.1f} %", abs(error) <= DVBE_LIMIT_PCT
+    return error_lines(row, values, dvbe_mv(params.ratio[1]), DVBE_LIMIT_PCT, f"mV (kT/q ln {params.ratio[1]})")
 
 
 KINDS = {

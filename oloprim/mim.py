@@ -82,8 +82,11 @@ class MimArray:
         if self.ratio:
             check_ratio(self.ratio, self.counts())
 
+    def units(self, letter):
+        return sum(row.count(letter) for row in self.pattern.split("/"))
+
     def counts(self):
-        return [sum(row.count(capacitor.letter) for row in self.pattern.split("/")) for capacitor in self.capacitors]
+        return [self.units(capacitor.letter) for capacitor in self.capacitors]
 
     def capacitor(self, letter):
         return next(capacitor for capacitor in self.capacitors if capacitor.letter == letter)
