@@ -1,0 +1,105 @@
+# Wiring capacitance reader
+
+import pytest
+
+from oloprim import wiring
+
+
+def run(cases, *requests):
+    capacitors, nets = wiring.read(cases / "wiring_switch.spice")
+    return dict(wiring.figures(capacitors, nets, requests))
+
+
+# Numbers
+@pytest.mark.parametrize("text, farad", [("1.21126e-15", 1.21126e-15), ("53.1a", 53.1e-18), ("2f", 2e-15), ("1meg", 1e6), ("3m", 3e-3), ("4pF", 4e-12), (".5e-15", 0.5e-15)])
+def test_values(text, farad):
+    assert wiring.value(text) == pytest.approx(farad)
+
+
+@pytest.mark.parametrize("text", ["", "e-15", "1.2x", "1.2e-15.3", "--1"])
+def test_bad_values(text):
+    with pytest.raises(ValueError):
+        wiring.value(text)
+
+
+# Figures
+def test_between_two_nets_either_order(cases):
+    figures = run(cases, "a_gs_af=a:gs", "gs_a_af=gs:a")
+    assert figures["a_gs_af"] == pytest.approx(53.1)
+    assert figures["gs_a_af"] == pytest.approx(53.1)
+
+
+def test_parallel_capacitors_add(cases):
+    assert run(cases, "a_gd_af=a:gd")["a_gd_af"] == pytest.approx(11.4 + 2600)
+
+
+def test_continuation_line(cases):
+    assert run(cases, "gs_gd_af=gs:gd")["gs_gd_af"] == pytest.approx(40)
+
+
+def test_total_on_a_net(cases):
+    expected = 1.21126 + 0.0114 + 0.0531 + 0.80692 + 2.6
+    assert run(cases, "a_ff=a")["a_ff"] == pytest.approx(expected)
+
+
+def test_nets_without_a_capacitor_between_them(cases):
+    assert run(cases, "b_gd_af=b:gd")["b_gd_af"] == 0.0
+
+
+def test_unknown_net_fails(cases):
+    with pytest.raises(ValueError, match="^figure a_x_af: net x is not in the netlist"):
+        run(cases, "a_x_af=a:x")
+
+
+@pytest.mark.parametrize("request_text", ["a_gs=a:gs", "a_gs_pf=a:gs", "a_gs_af=", "a_gs_af=a:gs:b", "a_a_af=a:a", "a_gs_af=a:", "A_af=a"])
+def test_malformed_requests_fail(cases, request_text):
+    with pytest.raises(ValueError, match="^figure"):
+        run(cases, request_text)
+
+
+# Files
+def test_missing_file(cases):
+    with pytest.raises(ValueError, match="does not exist"):
+        wiring.read(cases / "absent.spice")
+
+
+def test_garbled_value(cases):
+    with pytest.raises(ValueError, match="line 2: '1.2x-15' is not a number"):
+        wiring.read(cases / "wiring_garbled.spice")
+
+
+def test_unknown_line(cases):
+    with pytest.raises(ValueError, match="line 3: 'L0' is not a line this reader knows"):
+        wiring.read(cases / "wiring_unknown_line.spice")
+
+
+def test_second_subcircuit(cases):
+    with pytest.raises(ValueError, match="a second subcircuit"):
+        wiring.read(cases / "wiring_two_cells.spice")
+
+
+def test_no_subcircuit(cases):
+    with pytest.raises(ValueError, match="holds no subcircuit"):
+        wiring.read(cases / "wiring_no_cell.spice")
+
+
+# Command line
+def test_command_prints_figures(cases, capsys):
+    assert wiring.main(["--netlist", str(cases / "wiring_switch.spice"), "a_gs_af=a:gs", "a_b_ff=a:b"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["a_gs_af = 53.1", "a_b_ff = 1.21126"]
+
+
+def test_command_without_netlist(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert wiring.main(["a_gs_af=a:gs"]) == 2
+    assert "no netlist given" in capsys.readouterr().err
+
+
+def test_command_with_bad_netlist(cases, capsys):
+    assert wiring.main(["--netlist", str(cases / "wiring_garbled.spice"), "a_b_af=a:b"]) == 2
+    assert "is not a number" in capsys.readouterr().err
+
+
+def test_resistor_lines_name_their_nets(cases):
+    assert run(cases, "substrate_ff=untied_substrate")["substrate_ff"] == 0.0
