@@ -14,11 +14,11 @@ Vhalf half 0 {vdd/2}
 * charge
 Vctl ctl 0 PULSE(0 {vdd} 2n 100p 100p 1 2)
 Chold a 0 {chold}
-Xdut a vref ctl vdd vss vref switch_compensated_w1
+Xdut a vref ctl vdd vss vref vdd switch_compensated_w1
 
 * on-resistance
 Iron 0 a_on {iron}
-Xon a_on vref vss vdd vss vref switch_compensated_w1
+Xon a_on vref vss vdd vss vref vdd switch_compensated_w1
 
 .control
 tran 2p 30n

@@ -26,6 +26,8 @@ NET_SPINE = (0.50, 0.40)     # met3 width and spacing
 SPINE_MARGIN = 0.60
 TAP_HEIGHT = 0.41
 RING_SPACE = 0.60
+STRAP_HALF = 0.13   # half the met1 strap on a diffusion
+SHIELD = 0.20       # met1 gate shield height
 
 
 @dataclass(frozen=True)
@@ -51,6 +53,8 @@ class FetArray:
     matched: bool = True
     isolated: bool = False
     well_net: str = ""
+    net_order: tuple = ()
+    gate_shield: bool = False
 
     def __post_init__(self):
         check_name("name", self.name)
@@ -91,6 +95,12 @@ class FetArray:
             check_name("well_net", self.well_net)
         elif self.well_net:
             raise ValueError("well_net: only an isolated p-well has an n-well ring")
+        if not isinstance(self.gate_shield, bool):
+            raise ValueError(f"gate_shield: {self.gate_shield!r} must be true or false")
+        if self.net_order:
+            drawn = self.channel_nets(given=False)
+            if not isinstance(self.net_order, tuple) or sorted(self.net_order) != sorted(drawn) or len(set(self.net_order)) != len(self.net_order):
+                raise ValueError(f"net_order: {self.net_order!r} must list each of the drain, source and rail nets {' '.join(drawn)} once")
         nets = set(self.nets())
         if set(self.ports) != nets or len(self.ports) != len(nets):
             raise ValueError(f"ports: {' '.join(self.ports)} must list each of the nets {' '.join(sorted(nets))} once")
@@ -133,8 +143,12 @@ class FetArray:
                 found.append(terminal.gate)
         return found
 
-    def channel_nets(self):
-        """Rail first, then drains and sources in order of the terminals."""
+    def channel_nets(self, given=True):
+        """Rail first, then drains and sources in order of the terminals, unless
+        net_order gives the order. Straps run to the tracks in this order from the
+        diffusion top down, and spines stand in this order from the array out."""
+        if given and self.net_order:
+            return list(self.net_order)
         found = [self.rail]
         for terminal in self.terminals:
             for net in (terminal.drain, terminal.source):
@@ -302,6 +316,7 @@ class RowGeometry:
     fingers: list = field(default_factory=list)   # (x_left, letter, gate, island, index)
     tracks: dict = field(default_factory=dict)    # net -> (bottom, top)
     levels: dict = field(default_factory=dict)    # gate net -> licon bottom
+    shield: tuple = ()                            # (bottom, top) of the met1 gate shield
     bottom: float = 0.0
     top: float = 0.0
     right: float = 0.0
@@ -380,9 +395,19 @@ class FetDrawing(draw.Drawing):
             top = tech.snap(base + self.w - index * TRACK_PITCH)
             geometry.tracks[net] = (tech.snap(top - TRACK), top)
 
+        # rail shield between the straps and the gate contacts, which lifts the contacts
+        first_level = FIRST_LEVEL
+        if self.array.gate_shield:
+            tops = [self.strap_span(base, geometry.tracks[net])[1] for _, net in geometry.regions if net != self.array.rail]
+            shield_bottom = tech.snap_up(max(tops) + tech.rule("m1.2"))
+            shield_top = tech.snap(shield_bottom + SHIELD)
+            bus_bottom = shield_top + tech.rule("m1.2")
+            first_level = max(FIRST_LEVEL, tech.snap_up(bus_bottom + BUS / 2 - tech.rule("licon.1") / 2 - (base + self.w)))
+            geometry.shield = (shield_bottom, shield_top)
+
         # poly contact levels above the diffusion, one for each gate net
         for index, net in enumerate(self.gate_nets):
-            geometry.levels[net] = tech.snap(base + self.w + FIRST_LEVEL + index * LEVEL_PITCH)
+            geometry.levels[net] = tech.snap(base + self.w + first_level + index * LEVEL_PITCH)
         lowest_track = min(bottom for bottom, _ in geometry.tracks.values())
         geometry.bottom = min(base - POLY_END, lowest_track - 0.1)
         geometry.top = max(geometry.levels.values()) + 0.17 + 0.08
@@ -467,7 +492,11 @@ class FetDrawing(draw.Drawing):
             for net, (bottom, top) in geometry.tracks.items():
                 spine_left, spine_right = self.columns.net_x(net)
                 spine_centre = tech.snap((spine_left + spine_right) / 2)
-                canvas.box("met2", 0.0, bottom, spine_right, top)
+
+                # start the track at its first strap, with via.5a past the via
+                first = min(x_left for x_left, region_net in geometry.regions if region_net == net)
+                start = tech.snap(first + SD / 2 - via / 2 - tech.rule("via.5a"))
+                canvas.box("met2", start, bottom, spine_right, top)
                 centre = tech.snap((bottom + top) / 2)
                 canvas.box("via2", spine_centre - via2 / 2, centre - via2 / 2, spine_centre + via2 / 2, centre + via2 / 2)
                 low, high = net_extent.get(net, (centre, centre))
@@ -547,23 +576,46 @@ class FetDrawing(draw.Drawing):
             right = tech.snap(fingers[-1][0] + self.l + SD)
             canvas.box("diff", left, base, right, top_diff)
 
+        ys, li_bottom, li_top, mcon_ys = self.contacts(base)
         for x_left, net in geometry.regions:
             x_centre = tech.snap(x_left + SD / 2)
-            ys = draw.cut_positions(base, top_diff, licon, tech.rule("licon.2"), tech.rule("licon.5c"))
             for y in ys:
                 canvas.box("licon", x_centre - licon / 2, y, x_centre + licon / 2, y + licon)
-            li_bottom = tech.snap(ys[0] - tech.rule("li.5"))
-            li_top = tech.snap(ys[-1] + licon + tech.rule("li.5"))
             canvas.box("li", x_centre - licon / 2, li_bottom, x_centre + licon / 2, li_top)
-            mcon_ys = draw.cut_positions(li_bottom, li_top, mcon, tech.rule("ct.2"), 0.0)
             for y in mcon_ys:
                 canvas.box("mcon", x_centre - mcon / 2, y, x_centre + mcon / 2, y + mcon)
-            track_bottom, track_top = geometry.tracks[net]
-            via_centre = tech.snap((track_bottom + track_top) / 2)
-            strap_bottom = min(mcon_ys[0] - tech.rule("m1.5"), via_centre - via / 2 - tech.rule("via.5a"))
-            strap_top = max(mcon_ys[-1] + mcon + tech.rule("m1.5"), via_centre + via / 2 + tech.rule("via.5a"))
-            canvas.box("met1", x_centre - 0.13, tech.snap_down(strap_bottom), x_centre + 0.13, tech.snap_up(strap_top))
+            strap_bottom, strap_top = self.strap_span(base, geometry.tracks[net])
+            canvas.box("met1", x_centre - STRAP_HALF, strap_bottom, x_centre + STRAP_HALF, strap_top)
+            via_centre = tech.snap(sum(geometry.tracks[net]) / 2)
             canvas.box("via", x_centre - via / 2, via_centre - via / 2, x_centre + via / 2, via_centre + via / 2)
+
+            # rail straps reach up to the gate shield
+            if geometry.shield and net == self.array.rail and strap_top < geometry.shield[0]:
+                canvas.box("met1", x_centre - STRAP_HALF, strap_top, x_centre + STRAP_HALF, geometry.shield[0])
+
+        # gate shield over the whole row, on the rail
+        if geometry.shield:
+            first = tech.snap(geometry.regions[0][0] + SD / 2 - STRAP_HALF)
+            last = tech.snap(geometry.regions[-1][0] + SD / 2 + STRAP_HALF)
+            canvas.box("met1", first, geometry.shield[0], last, geometry.shield[1])
+
+    def contacts(self, base):
+        """Contact rows, li span and mcon rows of a diffusion strap."""
+        licon = tech.rule("licon.1")
+        ys = draw.cut_positions(base, tech.snap(base + self.w), licon, tech.rule("licon.2"), tech.rule("licon.5c"))
+        li_bottom = tech.snap(ys[0] - tech.rule("li.5"))
+        li_top = tech.snap(ys[-1] + licon + tech.rule("li.5"))
+        mcon_ys = draw.cut_positions(li_bottom, li_top, tech.rule("ct.1"), tech.rule("ct.2"), 0.0)
+        return ys, li_bottom, li_top, mcon_ys
+
+    def strap_span(self, base, track):
+        """Bottom and top of a met1 strap from its mcons to the via on its track."""
+        _, _, _, mcon_ys = self.contacts(base)
+        via = tech.rule("via.1a")
+        via_centre = tech.snap(sum(track) / 2)
+        bottom = min(mcon_ys[0] - tech.rule("m1.5"), via_centre - via / 2 - tech.rule("via.5a"))
+        top = max(mcon_ys[-1] + tech.rule("ct.1") + tech.rule("m1.5"), via_centre + via / 2 + tech.rule("via.5a"))
+        return tech.snap_down(bottom), tech.snap_up(top)
 
     def tie_dummy(self, geometry, x_left, level):
         """Joins a dummy gate to the diffusion on its outer side with li."""

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from . import cells as cell_list
-from . import fets, mim, resistor
+from . import fets, mim, resistor, switch
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "oloprim.limits.toml"
 
@@ -46,6 +46,19 @@ BENCH_CELSIUS = 27.0
 # where the extracted wiring adds the least to a hand figure.
 SWITCH_VREF = 0.8
 
+# nfet_01v8 junction leakage from the kit's model cards (every bin alike):
+# jss in A/m2, jsws in A/m, njs, xtis, tnom. perMod = 1, so the model takes the
+# gate edge out of each drain and source perimeter, and jswgs is 0.
+JSS_NFET = 2.75e-3
+JSWS_NFET = 6.0e-10
+NJS_NFET = 1.2928
+XTIS_NFET = 2.0
+TNOM_NFET = 30.0
+LEAKAGE_OFFSET = 5e-3
+
+# The wiring reader against the AC bench of the same extracted netlist
+WIRING_WINDOW = (0.95, 1.05)
+
 ROWS = {
     "pair_offset_n": ("pelgrom", "nfet_pair_w2_l1"),
     "pair_offset_p": ("pelgrom", "pfet_pair_w2_l1"),
@@ -65,6 +78,9 @@ ROWS = {
     "res_tap3": ("tap", "res_string_1meg", 3),
     "res_tap4": ("tap", "res_string_1meg", 4),
     "pnp_dvbe": ("dvbe", "pnp_1_8"),
+    "switch_leakage_plus": ("leakage", "switch_compensated_w1", 1),
+    "switch_leakage_minus": ("leakage", "switch_compensated_w1", -1),
+    "mim_single_plate_wiring": ("plate_wiring", "mim_single_45f"),
 }
 
 
@@ -104,6 +120,47 @@ def switch_charge_fc(params, vdd, vth):
     channel = params.w * leff * cox * max(vdd - SWITCH_VREF - vth, 0.0)
     overlap = params.w * CGSO_NFET * 1e9 * (SWITCH_VREF + vth)
     return -(channel / 2 + overlap)
+
+
+def band_gap(kelvin):
+    """Silicon band gap in eV, as BSIM4 takes it."""
+    return 1.16 - 7.02e-4 * kelvin**2 / (kelvin + 1108.0)
+
+
+def junction_scale(celsius):
+    """jss and jsws at a temperature against their values at tnom (BSIM4, tempMod 0)."""
+    kelvin = celsius + 273.15
+    nominal = TNOM_NFET + 273.15
+    thermal = BOLTZMANN * kelvin / CHARGE
+    thermal_nominal = BOLTZMANN * nominal / CHARGE
+    exponent = band_gap(nominal) / thermal_nominal - band_gap(kelvin) / thermal + XTIS_NFET * math.log(kelvin / nominal)
+    return math.exp(exponent / NJS_NFET)
+
+
+def gate_edges_um(params):
+    """Gate edge in um that the drains and sources on a share, one finger width per terminal."""
+    array = switch.core(params)
+    edges = 0
+    for row in array.rows:
+        for letter in row:
+            if letter == fets.DUMMY:
+                continue
+            drain, _, source = array.terminal(letter)
+            edges += (drain == "a") + (source == "a")
+    return edges * array.w
+
+
+def leakage_fa(params, area_um2, perimeter_um, offset):
+    """Current into a when it sits offset volts above the well at vref, in fA.
+
+    The n+ of a against the p-well at vref is a diode with Is = jss A + jsws
+    (P - gate edges); the open Q_S adds nothing that counts at this bias.
+    """
+    if perimeter_um < gate_edges_um(params):
+        raise ValueError(f"values: the junction perimeter of a, {perimeter_um} um, is shorter than its gate edges")
+    saturation = (JSS_NFET * area_um2 * 1e-12 + JSWS_NFET * (perimeter_um - gate_edges_um(params)) * 1e-6) * junction_scale(BENCH_CELSIUS)
+    thermal = BOLTZMANN * (BENCH_CELSIUS + 273.15) / CHARGE
+    return -saturation * math.expm1(-offset / (NJS_NFET * thermal)) * 1e15
 
 
 def corner_vdd(name, path=LIMITS):
@@ -216,6 +273,29 @@ def tap_lines(row, values, params, tap):
     return error_lines(row, values, expected, TAP_LIMIT_PCT, "by the segment count")
 
 
+def leakage_lines(row, values, params, sign):
+    """Compares the leakage at tt with the diode of a's extracted junction."""
+    measured = dict(values[row]).get("tt")
+    area = dict(values.get("switch_a_junction_area", [])).get("tt")
+    perimeter = dict(values.get("switch_a_junction_perimeter", [])).get("tt")
+    if measured is None or area is None or perimeter is None:
+        raise ValueError(f"values: {row}, switch_a_junction_area and switch_a_junction_perimeter need a value at tt")
+    expected = leakage_fa(params, area, perimeter, sign * LEAKAGE_OFFSET)
+    return window_lines(row, {row: [("tt", measured)]}, expected, "fA", text=f"by hand ({area:g} um2, {perimeter:g} um)")
+
+
+def plate_wiring_lines(row, values, params):
+    """The plate-to-plate wiring that the reader finds, against the AC bench's
+    capacitance less the lone unit, corner by corner."""
+    capacitance = dict(values.get("mim_single_c", []))
+    added = dict(values.get("mim_single_wiring", []))
+    for where, value in values[row]:
+        if where not in capacitance or where not in added:
+            raise ValueError(f"values: {row} at {where} needs mim_single_c and mim_single_wiring there too")
+        expected = capacitance[where] * added[where] / (100 + added[where])
+        yield from window_lines(row, {row: [(where, value)]}, expected, "fF", window=WIRING_WINDOW, text="by the AC bench")
+
+
 def dvbe_mv(ratio):
     """kT/q ln N at the benches' temperature."""
     return 1000 * BOLTZMANN * (BENCH_CELSIUS + 273.15) / CHARGE * math.log(ratio)
@@ -235,6 +315,8 @@ KINDS = {
     "resistance": resistance_lines,
     "tap": tap_lines,
     "dvbe": dvbe_lines,
+    "leakage": leakage_lines,
+    "plate_wiring": plate_wiring_lines,
 }
 
 

@@ -33,8 +33,9 @@ class Stack:
     a met4 jumper from its met2 column to its met3 column above the stack.
     """
 
-    def __init__(self, name, arrays, ports, probes=()):
+    def __init__(self, name, arrays, ports, probes=(), first_gap=None):
         self.name = name
+        self.first_gap = first_gap
         self.arrays = list(arrays)
         self.ports = list(ports)
         self.probes = list(probes)
@@ -65,7 +66,10 @@ class Stack:
             drawing.draw()
             left, bottom, right, top = child.bbox()
             if previous is not None:
-                y = tech.snap(y + gap_between(previous, array))
+                gap = gap_between(previous, array)
+                if previous is self.arrays[0] and self.first_gap is not None:
+                    gap = max(gap, self.first_gap)
+                y = tech.snap(y + gap)
             dy = tech.snap(y - bottom)
             canvas.place(child, 0.0, dy)
             y = tech.snap(dy + top)

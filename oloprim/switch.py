@@ -7,6 +7,11 @@ from .params import check_length, check_name
 
 BODIES = ("substrate", "isolated")
 
+# Core to the first driver array, in um. Magic couples nets up to 8 um apart
+# (sidehalo), and at 1.5 um the nfet driver's gd track added 17 aF to a, so the
+# drivers keep this distance from the core.
+CORE_GAP = 3.0
+
 
 @dataclass(frozen=True)
 class Switch:
@@ -24,6 +29,7 @@ class Switch:
     dummy_ratio: float = 0.5
     body: str = "isolated"
     body_net: str = "vref"
+    well_net: str = "well"
     driver_wn: float = 0.42
     driver_wp: float = 0.84
     driver_l: float = 0.15
@@ -51,6 +57,9 @@ class Switch:
             check_name("body_net", self.body_net)
             if self.body_net in ("a", "b", "ctl", "vdd", "vss"):
                 raise ValueError(f"body_net: '{self.body_net}' is already a pin of the switch")
+            check_name("well_net", self.well_net)
+            if self.well_net in ("a", "b", "ctl", "vdd", "vss", self.body_net):
+                raise ValueError(f"well_net: '{self.well_net}' is already a pin of the switch; the n-well ring needs a pin of its own")
         check_length("driver_wn", self.driver_wn, info["w_min"], "difftap.2 and the model's smallest W")
         check_length("driver_wp", self.driver_wp, tech.DEVICES["pfet_01v8"]["w_min"], "difftap.2 and the model's smallest W")
         check_length("driver_l", self.driver_l, info["l_min"], "poly.1a and the model's smallest L")
@@ -63,7 +72,7 @@ class Switch:
     def ports(self):
         ports = ["a", "b", "ctl", "vdd", "vss"]
         if self.body == "isolated":
-            ports.append(self.body_net)
+            ports.extend([self.body_net, self.well_net])
         return tuple(ports)
 
 
@@ -93,9 +102,17 @@ def driver(params, polarity):
 
 
 def core(params):
-    """Q_S (letter A) and, with the dummy, Q_D (letter B) on the switched node a."""
+    """Q_S (letter A) and, with the dummy, Q_D (letter B) on the switched node a.
+
+    The strap of a takes the top track, so its met1 stays on its own
+    diffusions, and the rail's track lies between it and the track of b. A
+    met1 line on the rail runs between the straps and the gate contacts, so
+    that a sees gs and gd alike and the charge they couple onto it cancels.
+    """
     if params.dummy:
-        terminals = (fets.Terminal("A", "b", "gs", "a"), fets.Terminal("B", "a", "gd", "a"))
+        # Q_D's gate takes the first contact level: its one contact sits closest to a, and
+        # the bus of Q_S's two fingers above it, which exposes a to gs and gd alike
+        terminals = (fets.Terminal("B", "a", "gd", "a"), fets.Terminal("A", "b", "gs", "a"))
         w = tech.snap(params.w / 2)
         pattern = "DABAD"
     else:
@@ -103,10 +120,10 @@ def core(params):
         w = params.w
         pattern = "DAD"
     isolated = params.body == "isolated"
-    nets = [params.rail, "a", "b", "gs"] + (["gd"] if params.dummy else []) + (["vdd"] if isolated else [])
+    nets = [params.rail, "a", "b", "gs"] + (["gd"] if params.dummy else []) + ([params.well_net] if isolated else [])
     return fets.FetArray(
         f"{params.name}_core", "nfet_01v8", w, params.l, pattern, terminals, params.rail, tuple(nets), True, params.kit,
-        isolated=isolated, well_net="vdd" if isolated else "",
+        isolated=isolated, well_net=params.well_net if isolated else "", net_order=("a", params.rail, "b"), gate_shield=True,
     )
 
 
@@ -119,5 +136,5 @@ def probes(params):
 
 
 def draw_switch(params):
-    stack = route.Stack(params.name, arrays(params), params.ports, probes(params))
+    stack = route.Stack(params.name, arrays(params), params.ports, probes(params), first_gap=CORE_GAP)
     return stack.draw()

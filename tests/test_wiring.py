@@ -103,3 +103,35 @@ def test_command_with_bad_netlist(cases, capsys):
 
 def test_resistor_lines_name_their_nets(cases):
     assert run(cases, "substrate_ff=untied_substrate")["substrate_ff"] == 0.0
+
+
+# Junctions
+def junction_figures(cases, *requests):
+    junction = {}
+    capacitors, nets = wiring.read(cases / "wiring_switch.spice", junction)
+    return dict(wiring.figures(capacitors, nets, requests, junction))
+
+
+def test_junction_area_and_perimeter(cases):
+    figures = junction_figures(cases, "a_area_um2=area:a", "a_perimeter_um=perimeter:a", "b_area_um2=area:b")
+    assert figures == pytest.approx({"a_area_um2": 0.75, "a_perimeter_um": 6.0, "b_area_um2": 0.25})
+
+
+@pytest.mark.parametrize("request_text, message", [
+    ("a_area_af=area:a", "must read NAME_um2=area:NET"),
+    ("a_area_um=area:a", "must read NAME_um2=area:NET"),
+    ("a_area_um2=area:", "must read NAME_um2=area:NET"),
+    ("a_area_um2=a", "gives a capacitance"),
+    ("a_area_um2=area:x", "net x is not in the netlist"),
+    ("gd_area_um2=area:gd", "net gd has no transistor drain or source"),
+])
+def test_bad_junction_requests(cases, request_text, message):
+    with pytest.raises(ValueError, match=message):
+        junction_figures(cases, request_text)
+
+
+def test_garbled_device_parameter(cases, tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt sw a b g\nX0 a g b b sky130_fd_pr__nfet_01v8 ad=0.1x w=1 l=0.15\n.ends sw\n")
+    with pytest.raises(ValueError, match="line 2: '0.1x' has an unknown scale"):
+        wiring.read(path, {})
