@@ -25,14 +25,25 @@ Vdb_p db_p 0 {vdrain_p}
 It_p vdd s_p {itail}
 Xp da_p db_p ga_p gb_p s_p vdd pfet_pair_w2_l1
 
+* pfet pair with its body on the source
+Bga_ps ga_ps 0 V=vcm_p+v(vid)/2
+Bgb_ps gb_ps 0 V=vcm_p-v(vid)/2
+Vda_ps da_ps 0 {vdrain_p}
+Vdb_ps db_ps 0 {vdrain_p}
+It_ps vdd s_ps {itail}
+Xps da_ps db_ps ga_ps gb_ps s_ps pfet_pair_w2_l1_body_s
+
 .control
 dc Vid -30m 30m 0.1m
 let unbalance_n = i(Vda_n) - i(Vdb_n)
 let unbalance_p = i(Vda_p) - i(Vdb_p)
+let unbalance_ps = i(Vda_ps) - i(Vdb_ps)
 meas dc vos_n find v(vid) when unbalance_n=0
 meas dc vos_p find v(vid) when unbalance_p=0
+meas dc vos_ps find v(vid) when unbalance_ps=0
 let offset_n_mv = vos_n * 1000
 let offset_p_mv = vos_p * 1000
-print offset_n_mv offset_p_mv
+let offset_p_body_s_mv = vos_ps * 1000
+print offset_n_mv offset_p_mv offset_p_body_s_mv
 .endc
 .end

@@ -51,6 +51,7 @@ class FetArray:
     matched: bool = True
     isolated: bool = False
     well_net: str = ""
+    balanced: bool = False
 
     def __post_init__(self):
         check_name("name", self.name)
@@ -79,6 +80,8 @@ class FetArray:
             raise ValueError(f"terminals: devices {', '.join(sorted(unused))} are not in the pattern")
         if not isinstance(self.matched, bool):
             raise ValueError(f"matched: {self.matched!r} must be true or false")
+        if not isinstance(self.balanced, bool):
+            raise ValueError(f"balanced: {self.balanced!r} must be true or false")
         if self.matched:
             check_centroid(self.pattern)
         if self.isolated:
@@ -134,13 +137,46 @@ class FetArray:
         return found
 
     def channel_nets(self):
-        """Rail first, then drains and sources in order of the terminals."""
+        """Rail first, then drains and sources in order of the terminals.
+
+        A balanced array takes its sources ahead of its drains, so that every
+        drain strap runs under the rail and source spines alike.
+        """
         found = [self.rail]
+        if self.balanced:
+            for terminal in self.terminals:
+                if terminal.source not in found:
+                    found.append(terminal.source)
         for terminal in self.terminals:
             for net in (terminal.drain, terminal.source):
                 if net not in found:
                     found.append(net)
         return found
+
+    def drain_nets(self):
+        """Drains that are neither the rail nor a source, in order of the terminals."""
+        sources = {self.rail} | {terminal.source for terminal in self.terminals}
+        found = []
+        for terminal in self.terminals:
+            if terminal.drain not in found and terminal.drain not in sources:
+                found.append(terminal.drain)
+        return found
+
+    def track_order(self, row_index):
+        """Channel nets from the diffusion top down.
+
+        A balanced array puts its sources between the first drain and the
+        others, and reverses the drains in every second row, so that each
+        drain lies beside the rail strap in as many rows as the others.
+        """
+        order = self.channel_nets()
+        if not self.balanced:
+            return order
+        drains = self.drain_nets()
+        if row_index % 2:
+            drains = drains[::-1]
+        others = [net for net in order[1:] if net not in drains]
+        return [order[0]] + drains[:1] + others + drains[1:]
 
 
 def check_pattern(pattern):
@@ -190,45 +226,76 @@ def check_centroid(pattern):
             )
 
 
-def pair(name, device="nfet_01v8", w=2.0, l=1.0, pattern="DABBAD/DBAABD", guard=True, kit=tech.KIT):
-    """Two devices with a common source in common centroid."""
+BODIES = ("rail", "source")
+
+
+def pair(name, device="nfet_01v8", w=2.0, l=1.0, pattern="DABBAD/DBAABD", guard=True, body="rail", kit=tech.KIT):
+    """Two devices with a common source in common centroid.
+
+    With the body on the source, the n-well, tap, guard ring and dummies of a
+    pfet pair sit on s, and the pair has no rail pin.
+    """
     tech.check_kit(kit)
     info = tech.check_device(device)
-    rail = "vss" if info["polarity"] == "n" else "vdd"
+    if body not in BODIES:
+        raise ValueError(f"body: {body!r} is not a body option (known: {', '.join(BODIES)})")
+    if body == "source" and info["polarity"] != "p":
+        raise ValueError(f"body: 'source' needs a pfet, the body of {device} is the substrate on vss")
+    if body == "source":
+        rail = "s"
+    else:
+        rail = "vss" if info["polarity"] == "n" else "vdd"
     terminals = (Terminal("A", "da", "ga", "s"), Terminal("B", "db", "gb", "s"))
-    ports = ("da", "db", "ga", "gb", "s", rail)
-    return FetArray(name, device, w, l, pattern, terminals, rail, ports, guard, kit)
+    ports = ("da", "db", "ga", "gb", "s") + ((rail,) if rail != "s" else ())
+    return FetArray(name, device, w, l, pattern, terminals, rail, ports, guard, kit, balanced=True)
 
 
-def mirror_pattern(units, fingers=2):
-    """One symmetric row: half of every device's units on each side of the centre.
-
-    Units are doubled where more than one count is odd, so that every device
-    keeps the centroid. Within a half, each device is spread evenly by taking
-    next the one furthest behind its share.
-    """
-    counts = list(units)
-    if sum(count % 2 for count in counts) > 1:
-        counts = [2 * count for count in counts]
-    letters = LETTERS[: len(counts)]
-    halves = {letter: count // 2 for letter, count in zip(letters, counts)}
-    centre = [letter for letter, count in zip(letters, counts) if count % 2]
-    total = sum(halves.values())
+def spread(counts, letters):
+    """Letters in a sequence that places each one evenly, taking next the one
+    furthest behind its share; ties go to the earlier letter."""
+    total = sum(counts.values())
     placed = {letter: 0 for letter in letters}
-    half = []
+    sequence = []
     for position in range(total):
         def behind(letter):
-            return (position + 1) * halves[letter] / total - placed[letter]
+            return (position + 1) * counts[letter] / total - placed[letter]
 
-        candidates = [letter for letter in letters if placed[letter] < halves[letter]]
+        candidates = [letter for letter in letters if placed[letter] < counts[letter]]
         letter = max(candidates, key=lambda item: (behind(item), -letters.index(item)))
-        half.append(letter)
+        sequence.append(letter)
         placed[letter] += 1
+    return sequence
+
+
+def mirror_pattern(units, fingers=2, rows=1):
+    """Mirror rows with every device's centroid on the array centre.
+
+    One row is symmetric: half of every device's units on each side of the
+    centre, units doubled where more than one count is odd. Two rows hold
+    half of every device's units each, the second row the first one turned
+    end for end, so that both centroids fall on the centre point; units are
+    doubled where any count is odd.
+    """
+    counts = list(units)
+    letters = LETTERS[: len(counts)]
+    if rows == 2:
+        if any(count % 2 for count in counts):
+            counts = [2 * count for count in counts]
+        first = spread({letter: count // 2 for letter, count in zip(letters, counts)}, letters)
+        return "/".join(DUMMY + "".join(letter * fingers for letter in row) + DUMMY for row in (first, first[::-1]))
+    if sum(count % 2 for count in counts) > 1:
+        counts = [2 * count for count in counts]
+    halves = {letter: count // 2 for letter, count in zip(letters, counts)}
+    centre = [letter for letter, count in zip(letters, counts) if count % 2]
+    half = spread(halves, letters)
     row = half + centre + half[::-1]
     return DUMMY + "".join(letter * fingers for letter in row) + DUMMY
 
 
-def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(), fingers=2, pattern=None, guard=True, kit=tech.KIT):
+ROWS = (1, 2)
+
+
+def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(), fingers=2, rows=1, pattern=None, guard=True, kit=tech.KIT):
     """N devices on one gate with sources on the rail; ratios by unit count."""
     tech.check_kit(kit)
     info = tech.check_device(device)
@@ -237,6 +304,10 @@ def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(),
     for index, count in enumerate(units):
         check_count(f"units[{index}]", count, 1)
     check_count("fingers", fingers, 1)
+    if isinstance(rows, bool) or rows not in ROWS:
+        raise ValueError(f"rows: {rows!r} must be 1 or 2")
+    if pattern is not None and rows != 1:
+        raise ValueError("rows: give either rows or a pattern of your own, the pattern sets its rows")
     if len(units) > len(LETTERS):
         raise ValueError(f"units: at most {len(LETTERS)} devices")
     rail = "vss" if info["polarity"] == "n" else "vdd"
@@ -248,7 +319,7 @@ def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(),
         Terminal(letter, f"d{letter.lower()}", f"g{letter.lower()}" if letter in separate else "g", rail) for letter in letters
     )
     if pattern is None:
-        pattern = mirror_pattern(units, fingers)
+        pattern = mirror_pattern(units, fingers, rows)
     else:
         check_pattern(pattern)
         sums = centroids(pattern)
@@ -262,7 +333,8 @@ def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(),
         if terminal.gate not in gates:
             gates.append(terminal.gate)
     ports = ports + tuple(gates) + (rail,)
-    return FetArray(name, device, w, l, pattern, terminals, rail, ports, guard, kit)
+    balanced = len(pattern.split("/")) > 1
+    return FetArray(name, device, w, l, pattern, terminals, rail, ports, guard, kit, balanced=balanced)
 
 
 # Layout
@@ -276,7 +348,17 @@ def plan_row(array, row):
     right = None
     for index, letter in enumerate(row):
         drain, _, source = array.terminal(letter)
-        if current and source == right:
+        after_dummies = current and letter != DUMMY and all(item[0] == DUMMY for item in current)
+        if after_dummies:
+            # Turn the first device after end dummies by its right neighbour
+            # and join the dummies only if that side matches, so that a row
+            # keeps the same islands at both ends.
+            left, next_right = facing(array, row, index)
+            if left != right:
+                islands.append(current)
+                current = []
+            right = next_right
+        elif current and source == right:
             left, right = source, drain
         elif current and drain == right:
             left, right = drain, source
@@ -284,14 +366,20 @@ def plan_row(array, row):
             if current:
                 islands.append(current)
             current = []
-            left, right = source, drain
-            if index + 1 < len(row):
-                next_drain, _, next_source = array.terminal(row[index + 1])
-                if source in (next_drain, next_source) and drain not in (next_drain, next_source):
-                    left, right = drain, source
+            left, right = facing(array, row, index)
         current.append((letter, left, right))
     islands.append(current)
     return islands
+
+
+def facing(array, row, index):
+    """Left and right net of a finger that starts an island, turned to share with its right neighbour."""
+    drain, _, source = array.terminal(row[index])
+    if index + 1 < len(row):
+        next_drain, _, next_source = array.terminal(row[index + 1])
+        if source in (next_drain, next_source) and drain not in (next_drain, next_source):
+            return drain, source
+    return source, drain
 
 
 @dataclass
@@ -358,7 +446,7 @@ class FetDrawing(draw.Drawing):
         self.columns = columns
 
     # geometry of one row, relative to its diffusion bottom
-    def layout_row(self, row, base):
+    def layout_row(self, row, base, row_index=0):
         geometry = RowGeometry(base, plan_row(self.array, row))
         x = 0.0
         for island_index, island in enumerate(geometry.islands):
@@ -375,7 +463,8 @@ class FetDrawing(draw.Drawing):
         geometry.right = x
 
         # met2 straps, one for each net of the row, from the diffusion top down
-        nets = [net for net in self.net_order if any(net == region_net for _, region_net in geometry.regions)]
+        order = self.array.track_order(row_index)
+        nets = [net for net in order if any(net == region_net for _, region_net in geometry.regions)]
         for index, net in enumerate(nets):
             top = tech.snap(base + self.w - index * TRACK_PITCH)
             geometry.tracks[net] = (tech.snap(top - TRACK), top)
@@ -390,10 +479,10 @@ class FetDrawing(draw.Drawing):
 
     def plan(self):
         rows = []
-        for row in self.array.rows:
-            trial = self.layout_row(row, 0.0)
+        for index, row in enumerate(self.array.rows):
+            trial = self.layout_row(row, 0.0, index)
             base = tech.snap(-trial.bottom) if not rows else tech.snap(rows[-1].top + ROW_SPACE - trial.bottom)
-            rows.append(self.layout_row(row, base))
+            rows.append(self.layout_row(row, base, index))
         return rows
 
     def draw(self):

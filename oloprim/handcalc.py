@@ -23,6 +23,9 @@ MISMATCH = {
 WINDOW = (0.7, 1.4)
 MIRROR_LIMIT_PCT = 10.0
 
+# The drains of a pair carry wiring within 5 % of each other
+DRAIN_BALANCE_LIMIT_PCT = 5.0
+
 # nfet_01v8 gate oxide and overlap, from the kit's model cards: toxe, dlc, cgso
 TOXE_NFET = 4.148e-9
 DLC_NFET = 9.87908e-9
@@ -49,10 +52,15 @@ SWITCH_VREF = 0.8
 ROWS = {
     "pair_offset_n": ("pelgrom", "nfet_pair_w2_l1"),
     "pair_offset_p": ("pelgrom", "pfet_pair_w2_l1"),
+    "pair_offset_p_body_s": ("pelgrom", "pfet_pair_w2_l1_body_s"),
+    "pair_da_wiring_n": ("balance", "nfet_pair_w2_l1", "pair_db_wiring_n"),
+    "pair_da_wiring_p": ("balance", "pfet_pair_w2_l1", "pair_db_wiring_p"),
     "mirror_error_b_n": ("ratio", "nfet_mirror_1_1_2"),
     "mirror_error_c_n": ("ratio", "nfet_mirror_1_1_2"),
     "mirror_error_b_p": ("ratio", "pfet_mirror_1_1_2"),
     "mirror_error_c_p": ("ratio", "pfet_mirror_1_1_2"),
+    "mirror_error_b_n_rows2": ("ratio", "nfet_mirror_1_1_2_rows2"),
+    "mirror_error_c_n_rows2": ("ratio", "nfet_mirror_1_1_2_rows2"),
     "switch_plain_charge": ("charge", "switch_plain_w1"),
     "mim_c1": ("capacitance", "mim_ratio_20_1", "A"),
     "mim_cf": ("capacitance", "mim_ratio_20_1", "B"),
@@ -165,6 +173,18 @@ def ratio_lines(row, values, array):
         yield f"{row} {where}: {value:+.3f} % against the unit-count ratio", abs(value) <= MIRROR_LIMIT_PCT
 
 
+def balance_lines(row, values, array, other):
+    """Compares the wiring of one drain with the other's at each corner."""
+    if other not in values:
+        raise ValueError(f"values: row {other} is missing")
+    theirs = dict(values[other])
+    for where, value in values[row]:
+        if where not in theirs:
+            raise ValueError(f"values: row {other} has no value at {where}")
+        difference = 100 * (value / theirs[where] - 1)
+        yield f"{row} {where}: {value:.4g} fF against {theirs[where]:.4g} fF of {other}, {difference:+.2f} %", abs(difference) <= DRAIN_BALANCE_LIMIT_PCT
+
+
 def charge_lines(row, values, params):
     """Compares a switch's charge at tt with the hand figure from its threshold there."""
     measured = dict(values[row]).get("tt")
@@ -228,6 +248,7 @@ def dvbe_lines(row, values, params):
 KINDS = {
     "pelgrom": pelgrom_lines,
     "ratio": ratio_lines,
+    "balance": balance_lines,
     "charge": charge_lines,
     "capacitance": capacitance_lines,
     "unit_ratio": unit_ratio_lines,

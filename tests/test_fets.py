@@ -210,3 +210,133 @@ def test_mirror_pattern_one_one_two():
 
 def test_mirror_pattern_spreads_units():
     assert fets.mirror_pattern((3, 1), fingers=1) == "DAABAABAAD"
+
+
+# Pair body
+def test_pair_body_on_source():
+    made = fets.pair("x", device="pfet_01v8", body="source")
+    assert made.rail == "s"
+    assert made.ports == ("da", "db", "ga", "gb", "s")
+    assert made.terminal("D") == ("s", "s", "s")
+
+
+def test_pair_body_on_rail_by_default():
+    assert fets.pair("x", device="pfet_01v8").ports == ("da", "db", "ga", "gb", "s", "vdd")
+
+
+def test_pair_body_on_source_refused_for_nfet():
+    with pytest.raises(ValueError, match=r"^body: 'source' needs a pfet, the body of nfet_01v8 is the substrate"):
+        fets.pair("x", device="nfet_01v8", body="source")
+
+
+@pytest.mark.parametrize("body", ["drain", "", "Source", None])
+def test_pair_unknown_body(body):
+    with pytest.raises(ValueError, match=r"^body: .* is not a body option"):
+        fets.pair("x", device="pfet_01v8", body=body)
+
+
+def test_pair_body_on_source_keeps_end_dummies_apart():
+    made = fets.pair("x", device="pfet_01v8", body="source")
+    for row in made.rows:
+        islands = [[letter for letter, _, _ in island] for island in fets.plan_row(made, row)]
+        assert islands[0] == ["D"] and islands[-1] == ["D"]
+
+
+def test_mirror_dummies_share_the_rail_diffusion():
+    made = fets.mirror("x")
+    assert len(fets.plan_row(made, made.rows[0])) == 1
+
+
+# Balanced drains
+def test_pair_tracks_alternate_between_rows():
+    made = fets.pair("x")
+    assert made.track_order(0) == ["vss", "da", "s", "db"]
+    assert made.track_order(1) == ["vss", "db", "s", "da"]
+    assert made.track_order(2) == made.track_order(0)
+
+
+def test_pair_spines_take_sources_before_drains():
+    assert fets.pair("x").channel_nets() == ["vss", "s", "da", "db"]
+    assert fets.pair("x", device="pfet_01v8", body="source").channel_nets() == ["s", "da", "db"]
+
+
+def test_unbalanced_array_keeps_one_order():
+    made = array()
+    assert not made.balanced
+    assert made.channel_nets() == ["vss", "da", "s", "db"]
+    assert made.track_order(1) == made.track_order(0) == made.channel_nets()
+
+
+def test_balanced_must_be_boolean():
+    terminals = (fets.Terminal("A", "da", "ga", "s"), fets.Terminal("B", "db", "gb", "s"))
+    with pytest.raises(ValueError, match=r"^balanced: 'yes' must be true or false"):
+        fets.FetArray("x", "nfet_01v8", 2.0, 1.0, "DABBAD", terminals, "vss", ("da", "db", "ga", "gb", "s", "vss"), balanced="yes")
+
+
+def test_drawn_pair_drain_tracks_alternate():
+    drawing = fets.FetDrawing(fets.pair("x"))
+    first, second = drawing.rows
+    assert first.tracks["da"][1] > first.tracks["db"][1]
+    assert second.tracks["db"][1] > second.tracks["da"][1]
+
+
+# Two-row mirrors
+@pytest.mark.parametrize("units", [(1, 1, 2), (1, 2), (1, 1), (2, 3, 5), (3, 1), (1, 1, 1, 1)])
+def test_two_row_mirror_pattern(units):
+    pattern = fets.mirror_pattern(units, rows=2)
+    first, second = pattern.split("/")
+    assert second == first[::-1]
+    fets.check_pattern(pattern)
+
+    # every device on the centre point, in the ratio of the units
+    sums = fets.centroids(pattern)
+    width = len(first) - 1
+    for count, sum_x, sum_y in sums.values():
+        assert 2 * sum_x == count * width
+        assert 2 * sum_y == count
+    counts = [sums[letter][0] for letter in fets.LETTERS[: len(units)]]
+    for count, unit in zip(counts, units):
+        assert count * units[0] == counts[0] * unit
+
+
+def test_two_row_mirror_one_one_two():
+    made = fets.mirror("x", rows=2)
+    assert made.pattern == "DCCAABBCCD/DCCBBAACCD"
+    assert made.balanced
+    assert made.track_order(1) == ["vss", "dc", "db", "da"]
+
+
+def test_one_row_mirror_unchanged():
+    made = fets.mirror("x")
+    assert made.pattern == "DCCAABBCCCCBBAACCD"
+    assert not made.balanced
+
+
+@pytest.mark.parametrize("rows", [0, 3, 1.5, "2", True])
+def test_mirror_rows_out_of_range(rows):
+    with pytest.raises(ValueError, match=r"^rows: .* must be 1 or 2"):
+        fets.mirror("x", rows=rows)
+
+
+def test_two_row_mirror_reference_nearer_centre():
+    # mean distance of A's and B's gate centres from the array centre, drawn
+    def spread(made, letter):
+        drawing = fets.FetDrawing(made)
+        points = [(x + made.l / 2, row.base + made.w / 2) for row in drawing.rows for x, name, *_ in row.fingers]
+        centre_x = (min(x for x, _ in points) + max(x for x, _ in points)) / 2
+        centre_y = (min(y for _, y in points) + max(y for _, y in points)) / 2
+        mine = [(x + made.l / 2, row.base + made.w / 2) for row in drawing.rows for x, name, *_ in row.fingers if name == letter]
+        return sum(((x - centre_x) ** 2 + (y - centre_y) ** 2) ** 0.5 for x, y in mine) / len(mine)
+
+    one = fets.mirror("x")
+    two = fets.mirror("x", rows=2)
+    assert spread(one, "A") == pytest.approx(7.5)
+    assert spread(one, "B") == pytest.approx(4.5)
+    assert spread(two, "A") == pytest.approx(spread(two, "B"))
+    assert spread(two, "A") < 4.5
+
+
+def test_mirror_rows_with_own_pattern():
+    with pytest.raises(ValueError, match=r"^rows: give either rows or a pattern"):
+        fets.mirror("x", units=(1, 1), rows=2, pattern="DABD/DBAD")
+    assert fets.mirror("x", units=(1, 1), pattern="DABD/DBAD").balanced

@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 74
+    assert len(lines) == 95
 
 
 # Window edges
@@ -76,6 +76,31 @@ def test_mirror_limit(cases, tmp_path, error, misses):
     records = with_value(rows(cases), "mirror_error_c_p", error, where="ss_1v62")
     values = handcalc.read_values(write(tmp_path / "values.csv", records))
     assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize(
+    "da, db, misses",
+    [(10.49, 10.0, 0), (10.51, 10.0, 1), (10.0, 10.51, 0), (9.51, 10.0, 0), (9.49, 10.0, 1), (10.0, 10.52, 0), (10.0, 10.53, 1)],
+)
+def test_drain_balance_limit(cases, tmp_path, da, db, misses):
+    records = with_value(rows(cases), "pair_da_wiring_p", da, where="ss_1v98")
+    records = with_value(records, "pair_db_wiring_p", db, where="ss_1v98")
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_drain_balance_needs_other_drain(cases, tmp_path):
+    records = [record for record in rows(cases) if record["row"] != "pair_db_wiring_n"]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="^values: row pair_db_wiring_n is missing"):
+        handcalc.compare(values, CELLS)
+
+
+def test_drain_balance_needs_same_corner(cases, tmp_path):
+    records = [record for record in rows(cases) if not (record["row"] == "pair_db_wiring_n" and record["where"] == "ff_1v62")]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="^values: row pair_db_wiring_n has no value at ff_1v62"):
+        handcalc.compare(values, CELLS)
 
 
 def test_every_corner_is_judged(cases, tmp_path):
@@ -121,7 +146,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "74 of 74" in capsys.readouterr().out
+    assert "95 of 95" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
