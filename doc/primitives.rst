@@ -36,6 +36,14 @@ can, and it breaks the diffusion (0.30 um gap) where it cannot. The dummies of
 a pair therefore sit on their own diffusion, while the dummies of a mirror
 share the source diffusion on the rail.
 
+In a pair and in a mirror of two rows, the drains are balanced. The first row
+carries its met2 straps in the order rail, first drain, sources, other drains
+from the diffusion top down, and the next row has the drains in reverse order,
+so each drain lies beside the rail strap in as many rows as the others. The
+source spine stands nearer the array than the drain spines, so every drain
+strap runs under the rail and source spines alike. A mirror of one row keeps
+one order.
+
 Each diffusion between gates carries a column of contacts, an li strap and a
 met1 strap. The met1 straps drop onto one horizontal met2 strap for each net of
 the row, and the met2 straps end on vertical met3 spines at the right of the
@@ -79,6 +87,15 @@ centroid over two rows by default (``DABBAD/DBAABD``, four fingers each). Its
 dummies sit on the rail, ``vss`` for ``nfet_01v8`` and ``vdd`` for
 ``pfet_01v8``.
 
+With ``body = "source"``, a pfet pair has its n-well, body tap, guard ring and
+dummies on ``s``, and it has no ``vdd`` pin. The input devices then have no
+body effect, and the n-well's capacitance to the substrate loads ``s``. The
+dummies sit on ``s`` and not on ``vdd``, because ``s`` lies a Vsg below
+``vdd`` and p+ diffusions on ``vdd`` would be forward-biased into the n-well.
+With gate, drain and source on ``s`` they are off and never float. An
+``nfet_01v8`` pair refuses ``body = "source"``, because its body is the
+substrate.
+
 .. list-table:: Pins of a pair
    :header-rows: 1
 
@@ -93,10 +110,10 @@ dummies sit on the rail, ``vss`` for ``nfet_01v8`` and ``vdd`` for
      - Gates of A and B
    * - ``s``
      - met3
-     - Common source
+     - Common source, with ``body = "source"`` also the body, dummies and guard ring
    * - ``vss`` or ``vdd``
      - met1
-     - Rail: body, dummies and guard ring
+     - Rail: body, dummies and guard ring (absent with ``body = "source"``)
 
 Mirror array
 ~~~~~~~~~~~~
@@ -110,21 +127,72 @@ generator places half of the units of every device on each side of the centre
 in one row. Where more than one device has an odd unit count, every count is
 doubled first, so that all devices keep the centroid.
 
+With ``rows = 2``, half of every device's units go in each of two rows, and the
+second row is the first one turned end for end. Every device's centroid is
+then the centre point of the array, so linear gradients cancel along both
+axes, and devices of equal unit count lie at equal distances from the centre.
+Where any count is odd, every count is doubled first. For 1:1:2 the pattern is
+``DCCAABBCCD/DCCBBAACCD``. A pattern of your own sets its own rows and cannot be
+combined with ``rows = 2``.
+
+The devices are lettered A, B, C, E and on. D is left out because it marks a
+dummy, so a fourth device has the pins ``de`` and ``ge``.
+
 .. list-table:: Pins of a mirror array
    :header-rows: 1
 
    * - Pin
      - Layer
      - Use
-   * - ``da``, ``db``, ...
+   * - ``da``, ``db``, ``dc``, ``de``, ...
      - met3
-     - Drains of devices A, B and on
+     - Drains of devices A, B, C, E and on (no D)
    * - ``g`` (and ``gc`` and so on)
      - met2
      - Common gate, and the gates named in ``separate``
    * - ``vss`` or ``vdd``
      - met1
      - Rail: sources, body, dummies and guard ring
+
+An entry of the cell list with only ``name`` and ``kind`` gets these
+defaults.
+
+.. list-table:: Defaults of a pair and a mirror
+   :header-rows: 1
+
+   * - Parameter
+     - Pair
+     - Mirror
+   * - ``device``
+     - ``nfet_01v8``
+     - ``nfet_01v8``
+   * - ``w``, ``l``
+     - 2.0 and 1.0 um
+     - 2.0 and 1.0 um
+   * - ``pattern``
+     - ``DABBAD/DBAABD``
+     - Generated from ``units``, ``fingers`` and ``rows``
+   * - ``units``
+     - 
+     - ``[1, 1, 2]``
+   * - ``fingers``
+     - 
+     - 2
+   * - ``rows``
+     - 
+     - 1
+   * - ``separate``
+     - 
+     - None, every gate on ``g``
+   * - ``body``
+     - ``rail``
+     - 
+   * - ``guard``
+     - On
+     - On
+   * - ``kit``
+     - ``sky130A``
+     - ``sky130A``
 
 Guard rings
 -----------
@@ -389,6 +457,10 @@ mismatch samples at tt.
      - 2.31
      - 2.93
      - 203
+   * - ``pfet_pair_w2_l1_body_s``
+     - 3.07
+     - 2.93
+     - 193
 
 The Pelgrom estimate uses the PDK's threshold mismatch parameters
 (3.356 mV um for ``nfet_01v8``, 5.856 mV um for ``pfet_01v8``) with the W and
@@ -397,6 +469,52 @@ device of four 2 x 1 um fingers has a sigma of A / sqrt(8 um²), times the
 scaling, and the pair's offset is the difference of two devices.
 ``python3 -m oloprim.handcalc`` compares every run with these estimates and
 fails when the ratio leaves 0.7 to 1.4.
+
+The figures of ``pfet_pair_w2_l1_body_s`` and ``nfet_mirror_1_1_2_rows2``, and
+the drain wiring below, are from ``signoff run signoff/oloprim.toml`` on commit
+a3e09da on 2026-12-21. The pair with its body on the source has an offset 1.05
+times the Pelgrom estimate, and the pair with its body on ``vdd`` 0.79 times,
+both within what 30 samples can tell apart.
+
+The benches ``pair_wiring_n`` and ``pair_wiring_p`` read the wiring
+capacitance of each drain from the extracted netlist with
+``python3 -m oloprim.wiring``. The total counts every other net, and the parts
+count the rail, the source and the other drain alone. The extraction does not
+change with the corner, so each figure is the same at all five.
+
+.. list-table:: Drain wiring of the pairs in fF
+   :header-rows: 1
+
+   * - Cell
+     - ``da`` total
+     - ``db`` total
+     - ``da`` to rail
+     - ``db`` to rail
+     - ``da`` to ``s``
+     - ``db`` to ``s``
+     - ``da`` to ``db``
+   * - ``nfet_pair_w2_l1``
+     - 8.73
+     - 8.97
+     - 3.23
+     - 3.88
+     - 4.07
+     - 3.71
+     - 0.75
+   * - ``pfet_pair_w2_l1``
+     - 8.85
+     - 9.07
+     - 3.34
+     - 3.48
+     - 4.07
+     - 3.71
+     - 0.75
+
+The totals of ``da`` and ``db`` differ by 2.7 % (nfet) and 2.5 % (pfet). What
+remains comes from the drain spine that stands outermost, next to the guard
+ring, and for the pfet pair from its fringe to the substrate outside the
+n-well (0.51 fF). ``python3 -m oloprim.handcalc`` fails when the totals differ
+by more than 5 %.
 
 The mirror bench feeds 10 uA into the diode-connected device A and holds the
 outputs B and C at half the supply. The error is the output current against
@@ -410,35 +528,55 @@ the unit-count ratio (1 for B, 2 for C).
      - nfet C
      - pfet B
      - pfet C
+     - nfet two rows B
+     - nfet two rows C
    * - tt 1.80 V
      - +2.42
      - +2.42
      - -0.67
      - -0.67
+     - +2.42
+     - +2.42
    * - ss 1.62 V
      - +1.27
      - +1.27
      - -0.96
      - -0.96
+     - +1.27
+     - +1.27
    * - ss 1.98 V
      - +3.04
      - +3.04
      - -0.44
      - -0.44
+     - +3.04
+     - +3.04
    * - ff 1.62 V
      - +1.75
      - +1.75
      - -0.93
      - -0.93
+     - +1.75
+     - +1.75
    * - ff 1.98 V
      - +3.56
      - +3.56
      - -0.39
      - -0.39
+     - +3.56
+     - +3.56
 
 The error comes from the drain voltage of the outputs, which differs from the
 diode's, and it is the same for B and C because every unit is alike. The areas
-of the mirror cells are 219 um² (nfet) and 223 um² (pfet).
+of the mirror cells are 219 um² (nfet) and 223 um² (pfet), and 213 um² for
+``nfet_mirror_1_1_2_rows2``.
+
+The simulation has no gradient across the die, so the mirror in two rows shows
+the same error as the one in one row. What it changes is the placement. Every
+device's centroid is the array centre in both, but in one row the fingers of A
+lie 7.5 um from the centre on average and those of B 4.5 um, so a gradient
+that is not linear reaches A and B differently. In two rows, A and B both lie
+2.3 um from the centre and C 4.8 um (gate centres in the drawn layout).
 
 The switch benches hold ``b`` at 0.8 V and put 45 fF on ``a``, as at the
 integrator's input. ``ctl`` rises at 2 ns with 100 ps edges. The charge is
