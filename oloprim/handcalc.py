@@ -35,7 +35,7 @@ MIM_WINDOW = (0.9, 1.15)
 MIM_RATIO_LIMIT_PCT = 5.0
 MIM_MISMATCH = 4.7e-3
 
-# Taps within 2 % of the segment count, Delta Vbe within 10 % of kT/q ln 8
+# Taps within 2 % of the segment count, Delta Vbe within 10 % of kT/q ln N
 TAP_LIMIT_PCT = 2.0
 DVBE_LIMIT_PCT = 10.0
 BOLTZMANN = 1.380649e-23
@@ -65,6 +65,7 @@ ROWS = {
     "res_tap3": ("tap", "res_string_1meg", 3),
     "res_tap4": ("tap", "res_string_1meg", 4),
     "pnp_dvbe": ("dvbe", "pnp_1_8"),
+    "pnp_dvbe_24": ("dvbe", "pnp_1_24"),
 }
 
 

@@ -140,7 +140,7 @@ class PnpDrawing(draw.Drawing):
                     centre_y = tech.snap((box[1] + box[3]) / 2)
                     canvas.box("met1", tech.snap(box[0] - GAP - 0.1), tech.snap(centre_y - 0.15), box[0], tech.snap(centre_y + 0.15))
 
-        # units around the centre: a met2 loop through their emitters
+        # units around the centre: a met2 loop through the outer ones
         centre = (rows // 2, columns // 2)
         centre_box = self.emitter(*centre)
         middle = (tech.snap((centre_box[0] + centre_box[2]) / 2), tech.snap((centre_box[1] + centre_box[3]) / 2))
@@ -153,6 +153,17 @@ class PnpDrawing(draw.Drawing):
                      (loop[0] - half, loop[1] - half, loop[0] + half, loop[3] + half),
                      (loop[2] - half, loop[1] - half, loop[2] + half, loop[3] + half)):
             canvas.rect("met2", tuple(tech.snap(value) for value in side))
+
+        # inner rows: a met2 rung from side to side of the loop, broken around e1
+        for step in range(1 - params.rows // 2, params.rows // 2):
+            y = tech.snap(middle[1] + step * self.pitch)
+            if step:
+                canvas.box("met2", tech.snap(loop[0] - half), tech.snap(y - half), tech.snap(loop[2] + half), tech.snap(y + half))
+                continue
+            for sign in (-1, 1):
+                near = tech.snap(middle[0] + sign * (self.pitch + half))
+                far = loop[0] - half if sign < 0 else loop[2] + half
+                canvas.box("met2", tech.snap(far), tech.snap(y - half), near, tech.snap(y + half))
         for row in range(rows):
             for column in range(columns):
                 if self.grid[row][column] == "en":

@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 74
+    assert len(lines) == 79
 
 
 # Window edges
@@ -121,7 +121,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "74 of 74" in capsys.readouterr().out
+    assert "79 of 79" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
@@ -223,6 +223,7 @@ def test_string_by_hand():
 
 def test_dvbe_by_hand():
     assert handcalc.dvbe_mv(8) == pytest.approx(53.78, abs=0.01)
+    assert handcalc.dvbe_mv(24) == pytest.approx(82.20, abs=0.01)
 
 
 @pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (2.0, 1)])
@@ -241,3 +242,15 @@ def test_tap_limit(tmp_path, value, misses):
 def test_dvbe_limit(tmp_path, value, misses):
     values = scaled(tmp_path, "pnp_dvbe", value, where="ss_1v98")
     assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("value, misses", [(82.20 * 1.09, 0), (82.20 * 1.11, 1), (82.20 * 0.91, 0), (82.20 * 0.89, 1), (53.78, 1), (-82.20, 1)])
+def test_dvbe_24_limit(tmp_path, value, misses):
+    values = scaled(tmp_path, "pnp_dvbe_24", value, where="ff_1v62")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_dvbe_24_row_missing(tmp_path):
+    records = [record for record in rows(None) if record["row"] != "pnp_dvbe_24"]
+    with pytest.raises(ValueError, match="row pnp_dvbe_24 is missing"):
+        handcalc.compare(handcalc.read_values(write(tmp_path / "values.csv", records)), CELLS)
