@@ -312,6 +312,49 @@ A dummy segment at each end has both heads on the rail, and a p-tap guard ring
 on the rail surrounds the string. The substrate terminal of every segment is
 the rail.
 
+.. list-table:: Parameters of a resistor string
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Default
+     - Rule
+   * - ``name``
+     - Cell and subcircuit name
+     - 
+     - Lower-case letters, digits and ``_``
+   * - ``width``
+     - Segment width in um, which selects the model
+     - 0.69
+     - 0.35, 0.69, 1.41, 2.85 or 5.73
+   * - ``length``
+     - Body length of each segment in um (the model's l)
+     - 63.4
+     - At least 0.5 um (the model's smallest), on the 5 nm grid
+   * - ``segments``
+     - Segments in series from ``a`` to ``b``
+     - 5
+     - A whole number, at least 1
+   * - ``link``
+     - Layer of the links between heads
+     - ``li``
+     - ``li`` or ``met1``
+   * - ``dummies``
+     - Dummy segment at each end
+     - true
+     - true or false
+   * - ``rail``
+     - Net of the guard ring, the dummies and the substrate terminal
+     - ``vss``
+     - Lower-case letters, digits and ``_``
+   * - ``kit``
+     - Process kit
+     - ``sky130A``
+     - ``sky130A`` only
+
+An entry with only ``name`` and ``kind = "resistor"`` gets the defaults, which
+give the string of ``res_string_1meg``.
+
 .. list-table:: Pins of a resistor string
    :header-rows: 1
 
@@ -332,14 +375,66 @@ PNP array
 ---------
 
 ``pnp.PnpArray`` is a square array of ``pnp_05v5`` units (``W3p40L3p40`` or
-``W0p68L0p68``) with the unit ``e1`` in the centre and the units around it on
-``en``, for a ratio of 1:8 in a 3 x 3 array. A ring of dummy units surrounds
-it. Each emitter sits in its own cell of an n-tap mesh, which is the common
-base ``b`` in one n-well, and the collectors are the substrate, tapped by a
-p-tap ring on the rail. Each emitter has a pnp mark (82/44) of its own, so that
-the extraction finds one device per emitter. A dummy has its emitter tied to
-the base, so it is off and never floats. The eight units of ``en`` are joined
-by a met2 loop, and ``e1`` leaves the centre on met3.
+``W0p68L0p68``) with the unit ``e1`` in the centre and the N units around it on
+``en``, for a ratio of 1:8 in a 3 x 3 array, 1:24 in a 5 x 5 array and so on. A
+ring of dummy units surrounds it. Each emitter sits in its own cell of an n-tap
+mesh, which is the common base ``b`` in one n-well, and the collectors are the
+substrate, tapped by a p-tap ring on the rail. Each emitter has a pnp mark
+(82/44) of its own, so that the extraction finds one device per emitter. A
+dummy has its emitter tied to the base, so it is off and never floats.
+
+The outer units of ``en`` are joined by a met2 loop through their emitters. A
+met2 rung runs along every row inside the loop from one side of the loop to the
+other, and in the centre row it is broken around ``e1``. Every ``en`` emitter
+has a via onto the loop or a rung, and the wiring is symmetric about ``e1``.
+``en`` leaves the upper left corner of the loop on met2 to its pad above the
+array, and ``e1`` leaves the centre on met3.
+
+.. list-table:: Parameters of a PNP array
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Default
+     - Rule
+   * - ``name``
+     - Cell and subcircuit name
+     - 
+     - Lower-case letters, digits and ``_``
+   * - ``unit``
+     - Emitter size of every unit
+     - ``W3p40L3p40``
+     - ``W3p40L3p40`` or ``W0p68L0p68``
+   * - ``rows``, ``columns``
+     - Size of the 1:N group, dummies not counted
+     - 3, 3
+     - Equal and odd, with rows x columns = 1 + N
+   * - ``ratio``
+     - ``[1, N]``, ``e1`` against ``en``
+     - ``[1, 8]``
+     - First entry 1, N a whole number of at least 1
+   * - ``dummies``
+     - Ring of dummy units
+     - true
+     - true or false
+   * - ``rail``
+     - Net of the collector ring (substrate)
+     - ``vss``
+     - Lower-case letters, digits and ``_``, not ``b``, ``e1`` or ``en``
+   * - ``kit``
+     - Process kit
+     - ``sky130A``
+     - ``sky130A`` only
+
+An entry with only ``name`` and ``kind = "pnp"`` gets the defaults, which give
+the array of ``pnp_1_8``. The rule on ``rows``, ``columns`` and ``ratio`` allows
+1:8 in 3 x 3, 1:24 in 5 x 5, 1:48 in 7 x 7 and so on. Any other combination,
+such as 1:24 in 3 x 3, is refused with a ``ValueError`` that names ``rows,
+columns`` and the rule.
+
+Only ``pnp_1_8`` and ``pnp_1_24`` are in the cell list and signed off in CI.
+Arrays of 3 x 3, 5 x 5 and 7 x 7 of both units, with and without dummies, passed
+signoff's drc, lvs and pex once, outside CI, on commit aa80aef.
 
 .. list-table:: Pins of a PNP array
    :header-rows: 1
@@ -546,8 +641,9 @@ unit count, or when the sigma leaves 0.7 to 1.4 of its hand figure.
 
 The resistor bench puts the supply across ``res_string_1meg`` (5 segments of
 ``res_xhigh_po_0p69`` with l = 63.4 um) and reads the current and the taps. The
-PNP bench feeds 1 uA into ``e1`` and 1 uA into ``en``, a current density ratio
-of 8, with base and collector at ground. Both run at 27 °C.
+PNP bench holds ``pnp_1_8`` and ``pnp_1_24`` (5 x 5 units of ``W3p40L3p40``) and
+feeds 1 uA into ``e1`` and 1 uA into ``en`` of each, a current density ratio of
+8 or 24, with base and collector at ground. Both benches run at 27 °C.
 
 .. list-table:: Resistor string and PNP array, extracted
    :header-rows: 1
@@ -572,8 +668,20 @@ of 8, with base and collector at ground. Both run at 27 °C.
      - 54.42 mV
      - 54.42 to 54.43 mV
      - 53.78 mV
+   * - Vbe of the unit of ``pnp_1_24`` at 1 uA
+     - 679.6 mV
+     - 679.2 to 679.9 mV
+     - 
+   * - Delta Vbe, 1:24
+     - 83.22 mV
+     - 83.21 to 83.23 mV
+     - 82.20 mV
    * - Area of ``res_string_1meg`` and ``pnp_1_8``
      - 864 um² and 840 um²
+     - 
+     - 
+   * - Area of ``pnp_1_24``
+     - 1522 um²
      - 
      - 
 
@@ -582,7 +690,12 @@ The hand figure of the string is the PDK's 2000 Ohm/sq over the drawn squares,
 92 Ohm for each head, so the extracted string is 8.8 % higher. The five corners
 set the FET process and the supply only, so the resistor and the PNP move by
 less than 0.1 %. Their own corners are in the crossings run
-(``doc/crossings.rst``). Delta Vbe is 1.2 % above kT/q ln 8 at 27 °C. ``python3 -m
-oloprim.handcalc`` fails when the resistance leaves 0.7 to 1.4 of its hand
-figure, when a tap is more than 2 % from its segment count, or when Delta Vbe
-is more than 10 % from kT/q ln 8.
+(``doc/crossings.rst``). Delta Vbe is 1.2 % above kT/q ln 8 and kT/q ln 24 at
+27 °C. ``python3 -m oloprim.handcalc`` fails when the resistance leaves 0.7 to
+1.4 of its hand figure, when a tap is more than 2 % from its segment count, or
+when Delta Vbe is more than 10 % from kT/q ln N.
+
+The rows of ``pnp_1_24`` are from ``signoff run signoff/oloprim.toml`` (signoff
+1.6c) on commit aa80aef, read from its ``spec/values.csv`` and ``report.json``,
+and not yet from a CI run. In that run, the figures of ``pnp_1_8`` agree with
+the table to the digits shown.
