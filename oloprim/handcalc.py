@@ -38,7 +38,7 @@ MIM_WINDOW = (0.9, 1.15)
 MIM_RATIO_LIMIT_PCT = 5.0
 MIM_MISMATCH = 4.7e-3
 
-# Taps within 2 % of the segment count, Delta Vbe within 10 % of kT/q ln 8
+# Taps within 2 % of the segment count, Delta Vbe within 10 % of kT/q ln N
 TAP_LIMIT_PCT = 2.0
 DVBE_LIMIT_PCT = 10.0
 BOLTZMANN = 1.380649e-23
@@ -89,6 +89,7 @@ ROWS = {
     "switch_leakage_plus": ("leakage", "switch_compensated_w1", 1),
     "switch_leakage_minus": ("leakage", "switch_compensated_w1", -1),
     "mim_single_plate_wiring": ("plate_wiring", "mim_single_45f"),
+    "pnp_dvbe_24": ("dvbe", "pnp_1_24"),
 }
 
 

@@ -248,6 +248,7 @@ def test_string_by_hand():
 
 def test_dvbe_by_hand():
     assert handcalc.dvbe_mv(8) == pytest.approx(53.78, abs=0.01)
+    assert handcalc.dvbe_mv(24) == pytest.approx(82.20, abs=0.01)
 
 
 @pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (2.0, 1)])
@@ -266,3 +267,15 @@ def test_tap_limit(tmp_path, value, misses):
 def test_dvbe_limit(tmp_path, value, misses):
     values = scaled(tmp_path, "pnp_dvbe", value, where="ss_1v98")
     assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("value, misses", [(82.20 * 1.09, 0), (82.20 * 1.11, 1), (82.20 * 0.91, 0), (82.20 * 0.89, 1), (53.78, 1), (-82.20, 1)])
+def test_dvbe_24_limit(tmp_path, value, misses):
+    values = scaled(tmp_path, "pnp_dvbe_24", value, where="ff_1v62")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_dvbe_24_row_missing(tmp_path):
+    records = [record for record in rows(None) if record["row"] != "pnp_dvbe_24"]
+    with pytest.raises(ValueError, match="row pnp_dvbe_24 is missing"):
+        handcalc.compare(handcalc.read_values(write(tmp_path / "values.csv", records)), CELLS)
