@@ -212,8 +212,9 @@ ring is the body tap and carries the rail (``vref`` for S1), so the ring is a
 guard at the potential of the devices inside it. A deep n-well lies under the
 ring and reaches 1.03 um under an n-well ring 1.43 um wide, which overhangs the
 deep n-well by 0.4 um (nwell.5a). The n-well ring carries an n-tap ring of its
-own, tied to the port ``well_net`` (``vdd`` in the switch). Keep other n-wells
-4.5 um from the deep n-well (nwell.7); the switch stack does this for you.
+own, tied to the port ``well_net`` (the switch's own ``well`` pin). Keep other
+n-wells 4.5 um from the deep n-well (nwell.7); the switch stack does this for
+you.
 
 Switch
 ------
@@ -234,8 +235,25 @@ stacked, each in its own guard ring, and every net runs on one met2 or met3
 spine through the stack. A net that is a gate in one array and a drain in
 another is joined by a met4 strap above the stack. With ``body =
 "isolated"`` the core sits in an isolated p-well whose tap ring is tied to
-``body_net``, with the n-well ring on ``vdd``. With ``body = "substrate"`` the
-core's body is ``vss``.
+``body_net``, and its n-well ring goes to a pin of its own (``well_net``), so
+that the drivers' supply does not couple into the well through the 23 fF
+between the well and its ring. Tie ``well`` to the analog supply at the edge
+of the block. With ``body = "substrate"`` the core's body is ``vss``.
+
+The core is drawn to keep ``a`` quiet:
+
+* The met2 track of ``a`` is the top one, inside the height of the diffusion,
+  so the met1 of ``a`` stays on its own diffusions. The rail's track runs
+  between it and the track of ``b``, and the spine of ``a`` stands nearest the
+  array. One strap of ``b`` passes under the track of ``a``.
+* A met1 line on the rail runs across the row between the diffusion and the
+  gate contacts, and the contacts are lifted above it. Q_D's gate takes the
+  first contact level and Q_S's the second: the single Q_D contact sits closer
+  to ``a``, and the bus of Q_S's two fingers runs over more of it, so ``a``
+  sees ``gs`` and ``gd`` alike and the charge that the two gate edges couple
+  onto it cancels.
+* The drivers start 3 um above the core. Magic couples nets up to 8 um apart,
+  and at 1.5 um the nfet driver's ``gd`` track added 17 aF to ``a``.
 
 .. list-table:: Parameters of a switch
    :header-rows: 1
@@ -244,23 +262,30 @@ core's body is ``vss``.
      - Meaning
      - Rule
    * - ``w``, ``l``
-     - Width and length of Q_S in um
-     - L at least 0.15 um; with the dummy w at least 0.84 um, w/2 on the 5 nm grid
+     - Width and length of Q_S in um (1.0 and 0.15)
+     - L at least 0.15 um. With the dummy, w at least 0.84 um and w/2 on the
+       5 nm grid; without it, w at least 0.42 um
    * - ``dummy``
-     - Half-size dummy Q_D on ``a`` (default on)
+     - Half-size dummy Q_D on ``a`` (on)
      - 
    * - ``dummy_ratio``
-     - Size of Q_D against Q_S
+     - Size of Q_D against Q_S (0.5)
      - 0.5 only
    * - ``body``
-     - ``isolated`` or ``substrate``
+     - ``isolated`` or ``substrate`` (``isolated``)
      - 
    * - ``body_net``
-     - Port of the isolated p-well's tap ring (default ``vref``)
+     - Port of the isolated p-well's tap ring (``vref``)
      - Needed with ``isolated``, not a pin name of the switch
+   * - ``well_net``
+     - Port of the isolated p-well's n-well ring (``well``)
+     - Needed with ``isolated``, not a pin name of the switch nor ``body_net``
    * - ``driver_wn``, ``driver_wp``, ``driver_l``
      - Finger sizes of the driver inverters (0.42, 0.84 and 0.15 um)
      - Model minimums
+
+The values in parentheses are what an entry with only ``name`` and ``kind =
+"switch"`` gets: the compensated switch of ``switch_compensated_w1``.
 
 .. list-table:: Pins of a switch
    :header-rows: 1
@@ -279,10 +304,13 @@ core's body is ``vss``.
      - Control, 0 closes the switch
    * - ``vdd``, ``vss``
      - met3
-     - Driver supplies, ``vdd`` also on the isolated well's n-well ring
+     - Driver supplies
    * - ``vref`` (``body_net``)
      - met3
      - Body and guard ring of an isolated switch
+   * - ``well`` (``well_net``)
+     - met3
+     - N-well and deep n-well ring of an isolated switch
 
 The nets ``gs`` and ``gd`` (the gates of Q_S and Q_D) carry text labels so that
 a testbench can probe them as ``v(xdut.gs)`` and ``v(xdut.gd)``.

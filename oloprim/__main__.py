@@ -52,7 +52,10 @@ def build(names, out, params_file=cells.DEFAULT):
     drawn = []
     for name in names:
         params = known[name]
-        drawn.append((name, layout(params), spice.write(params)))
+        try:
+            drawn.append((name, layout(params), spice.write(params)))
+        except ValueError as error:
+            raise ValueError(f"cell {name}: {error}") from None
 
     # write every file beside its place first, then move them all in
     out = Path(out)

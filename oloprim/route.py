@@ -60,6 +60,7 @@ class Stack:
         wells_to_join = []
         y = 0.0
         previous = None
+        self.placed = []
         for array in self.arrays:
             child = canvas.child(array.name)
             drawing = fets.FetDrawing(array, child, self.columns, labels=False)
@@ -73,6 +74,7 @@ class Stack:
             dy = tech.snap(y - bottom)
             canvas.place(child, 0.0, dy)
             y = tech.snap(dy + top)
+            self.placed.append((array.name, tech.snap(dy + bottom), y))
             previous = array
             for net, pins in drawing.pins.items():
                 for layer, (x1, y1, x2, y2) in pins:

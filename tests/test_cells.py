@@ -201,3 +201,15 @@ def test_main_builds_named_cell(tmp_path, capsys):
 def test_main_lists_cells(capsys, cases):
     assert main(["list", "--params", str(cases / "small.toml")]) == 0
     assert capsys.readouterr().out.split() == ["nfet_pair_min", "pfet_mirror_1_2"]
+
+
+def test_drawing_error_names_the_cell(tmp_path, cases, monkeypatch):
+    import oloprim.__main__ as command
+
+    def refuse(params):
+        raise ValueError("pattern: the plates cannot be joined")
+
+    monkeypatch.setattr(command, "layout", refuse)
+    with pytest.raises(ValueError, match="^cell nfet_pair_min: pattern: the plates cannot be joined$"):
+        build(["nfet_pair_min"], tmp_path / "out", cases / "small.toml")
+    assert not any(tmp_path.rglob("*"))

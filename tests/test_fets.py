@@ -1,5 +1,6 @@
 # FET generator checks
 
+import klayout.db as kdb
 import pytest
 
 from oloprim import fets, tech
@@ -340,3 +341,62 @@ def test_mirror_rows_with_own_pattern():
     with pytest.raises(ValueError, match=r"^rows: give either rows or a pattern"):
         fets.mirror("x", units=(1, 1), rows=2, pattern="DABD/DBAD")
     assert fets.mirror("x", units=(1, 1), pattern="DABD/DBAD").balanced
+
+
+# Track order of the array's own, gate shield, tracks from the first strap
+def shielded(**values):
+    settings = dict(
+        name="core", device="nfet_01v8", w=0.5, l=0.15, pattern="DABAD",
+        terminals=(fets.Terminal("A", "b", "g", "a"), fets.Terminal("B", "a", "h", "a")),
+        rail="vref", ports=("vref", "a", "b", "g", "h"),
+    )
+    settings.update(values)
+    return fets.FetArray(**settings)
+
+
+def test_net_order_sets_tracks_and_spines():
+    array = shielded(net_order=("a", "vref", "b"))
+    assert array.channel_nets() == ["a", "vref", "b"]
+    drawing = fets.FetDrawing(array)
+    tracks = drawing.rows[0].tracks
+    assert tracks["a"][1] > tracks["vref"][1] > tracks["b"][1]
+    assert drawing.columns.net_x("a")[0] < drawing.columns.net_x("b")[0]
+
+
+@pytest.mark.parametrize("order", [("a", "vref"), ("a", "vref", "b", "b"), ("a", "vref", "x"), ["a", "vref", "b"]])
+def test_net_order_must_list_every_channel_net_once(order):
+    with pytest.raises(ValueError, match="^net_order: .* must list each of the drain, source and rail nets"):
+        shielded(net_order=order)
+
+
+def test_gate_shield_must_be_boolean():
+    with pytest.raises(ValueError, match="^gate_shield:"):
+        shielded(gate_shield=1)
+
+
+def test_gate_shield_lifts_the_gate_contacts_clear_of_it():
+    plain = fets.FetDrawing(shielded(net_order=("a", "vref", "b"))).rows[0]
+    drawing = fets.FetDrawing(shielded(net_order=("a", "vref", "b"), gate_shield=True))
+    row = drawing.rows[0]
+    bottom, top = row.shield
+    assert top - bottom >= tech.rule("m1.1")
+    straps = [drawing.strap_span(row.base, row.tracks[net])[1] for _, net in row.regions if net != "vref"]
+    assert bottom - max(straps) >= tech.rule("m1.2") - 1e-9
+    bus_bottom = min(row.levels.values()) + tech.rule("licon.1") / 2 - fets.BUS / 2
+    assert bus_bottom - top >= tech.rule("m1.2") - 1e-9
+    assert min(row.levels.values()) >= min(plain.levels.values())
+
+
+def test_tracks_start_at_their_first_strap(tmp_path):
+    array = shielded(net_order=("a", "vref", "b"))
+    path = tmp_path / "core.gds"
+    fets.FetDrawing(array).draw().write(path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    met2 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(69, 20)))
+    row = fets.FetDrawing(array).rows[0]
+    for net, (bottom, top) in row.tracks.items():
+        first = min(x for x, region_net in row.regions if region_net == net)
+        band = kdb.Region(kdb.Box(-100000, round(bottom * 1000) + 1, 100000, round(top * 1000) - 1))
+        start = (met2 & band).bbox().left
+        assert start == round((first + fets.SD / 2 - tech.rule("via.1a") / 2 - tech.rule("via.5a")) * 1000), net

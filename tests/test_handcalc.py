@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 95
+    assert len(lines) == 107
 
 
 # Window edges
@@ -146,7 +146,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "95 of 95" in capsys.readouterr().out
+    assert "107 of 107" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
@@ -279,3 +279,77 @@ def test_dvbe_24_row_missing(tmp_path):
     records = [record for record in rows(None) if record["row"] != "pnp_dvbe_24"]
     with pytest.raises(ValueError, match="row pnp_dvbe_24 is missing"):
         handcalc.compare(handcalc.read_values(write(tmp_path / "values.csv", records)), CELLS)
+
+
+# Junction leakage at the switched node
+def test_junction_scale_by_hand():
+    # BSIM4: exp((Eg(303.15 K) / Vt(303.15 K) - Eg(300.15 K) / Vt(300.15 K) + 2 ln(300.15 / 303.15)) / 1.2928),
+    # with Eg = 1.1143 and 1.1151 eV, Vt = 26.124 and 25.865 mV
+    expected = math.exp((1.11428 / 0.0261237 - 1.11509 / 0.0258651 + 2 * math.log(300.15 / 303.15)) / 1.2928)
+    assert handcalc.junction_scale(27.0) == pytest.approx(expected, rel=1e-3)
+    assert handcalc.junction_scale(30.0) == pytest.approx(1.0)
+
+
+def test_gate_edges_of_the_switches():
+    # Q_S's two fingers of w/2 each touch a once, Q_D's finger twice
+    assert handcalc.gate_edges_um(CELLS["switch_compensated_w1"]) == pytest.approx(2.0)
+    assert handcalc.gate_edges_um(CELLS["switch_plain_w1"]) == pytest.approx(1.0)
+
+
+def test_leakage_by_hand():
+    # Is(30 C) = 2.75e-3 A/m2 x 0.875 um2 + 6e-10 A/m x (7 - 2) um = 5.406 aA x 1000,
+    # times 0.6913 at 27 C; 5 mV over 1.2928 x 25.865 mV reverse-biases a
+    saturation = (2.75e-3 * 0.875e-12 + 6e-10 * 5e-6) * 0.69127
+    expected = saturation * (1 - math.exp(-0.005 / (1.2928 * 0.0258651))) * 1e15
+    params = CELLS["switch_compensated_w1"]
+    assert handcalc.leakage_fa(params, 0.875, 7.0, 0.005) == pytest.approx(expected, rel=1e-3)
+    assert handcalc.leakage_fa(params, 0.875, 7.0, -0.005) < 0 < handcalc.leakage_fa(params, 0.875, 7.0, 0.005)
+
+
+def test_leakage_perimeter_shorter_than_gate_edges():
+    with pytest.raises(ValueError, match="shorter than its gate edges"):
+        handcalc.leakage_fa(CELLS["switch_compensated_w1"], 0.875, 1.9, 0.005)
+
+
+def leakage_case(tmp_path, row, ratio):
+    values = handcalc.read_values(GOOD)
+    area = dict(values["switch_a_junction_area"])["tt"]
+    perimeter = dict(values["switch_a_junction_perimeter"])["tt"]
+    offset = handcalc.LEAKAGE_OFFSET if row == "switch_leakage_plus" else -handcalc.LEAKAGE_OFFSET
+    expected = handcalc.leakage_fa(CELLS["switch_compensated_w1"], area, perimeter, offset)
+    records = with_value(rows(None), row, expected * ratio, where="tt")
+    return handcalc.read_values(write(tmp_path / "values.csv", records))
+
+
+@pytest.mark.parametrize("row", ["switch_leakage_plus", "switch_leakage_minus"])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (-1.0, 1), (2.0, 1)])
+def test_leakage_window(tmp_path, row, ratio, misses):
+    assert handcalc.compare(leakage_case(tmp_path, row, ratio), CELLS)[1] == misses
+
+
+def test_leakage_needs_the_junction(tmp_path):
+    records = [record for record in rows(None) if not (record["row"] == "switch_a_junction_area" and record["where"] == "tt")]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="switch_a_junction_area and switch_a_junction_perimeter need a value at tt"):
+        handcalc.compare(values, CELLS)
+
+
+# Wiring reader against the AC bench
+def plate_case(tmp_path, ratio, where="ss_1v98"):
+    values = handcalc.read_values(GOOD)
+    capacitance = dict(values["mim_single_c"])[where]
+    added = dict(values["mim_single_wiring"])[where]
+    records = with_value(rows(None), "mim_single_plate_wiring", capacitance * added / (100 + added) * ratio, where=where)
+    return handcalc.read_values(write(tmp_path / "values.csv", records))
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.94, 1), (0.96, 0), (1.04, 0), (1.06, 1), (0.5, 1), (1000.0, 1)])
+def test_plate_wiring_window(tmp_path, ratio, misses):
+    assert handcalc.compare(plate_case(tmp_path, ratio), CELLS)[1] == misses
+
+
+def test_plate_wiring_needs_the_ac_figures_at_its_corner(tmp_path):
+    records = [record for record in rows(None) if not (record["row"] == "mim_single_wiring" and record["where"] == "ff_1v62")]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="mim_single_plate_wiring at ff_1v62 needs mim_single_c and mim_single_wiring"):
+        handcalc.compare(values, CELLS)

@@ -5,7 +5,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from oloprim import fets, spice, switch
+from oloprim import fets, route, spice, switch
 from oloprim.__main__ import build, layout
 
 
@@ -53,6 +53,17 @@ def test_plain_width_just_under_minimum():
 def test_isolated_well_without_its_port():
     with pytest.raises(ValueError, match="^body_net: an isolated p-well needs"):
         make(body="isolated", body_net="")
+
+
+@pytest.mark.parametrize("net", ["vdd", "vss", "a", "vref"])
+def test_well_net_on_another_pin(net):
+    with pytest.raises(ValueError, match=f"^well_net: '{net}' is already a pin of the switch; the n-well ring needs a pin of its own"):
+        make(well_net=net)
+
+
+def test_well_net_must_be_a_name():
+    with pytest.raises(ValueError, match="^well_net:"):
+        make(well_net="Well")
 
 
 def test_body_net_on_another_pin():
@@ -136,7 +147,9 @@ def test_dummy_gate_is_the_complement():
 
 def test_port_order():
     text = spice.write(make())
-    assert ".subckt sw a b ctl vdd vss vref" in text
+    assert ".subckt sw a b ctl vdd vss vref well\n" in text
+    text = spice.write(make(well_net="nwell_s1"))
+    assert ".subckt sw a b ctl vdd vss vref nwell_s1\n" in text
     text = spice.write(make(dummy=False, body="substrate"))
     assert ".subckt sw a b ctl vdd vss\n" in text
 
@@ -159,3 +172,87 @@ def test_layout_labels_ports_and_probes(tmp_path):
                 texts.add(shape.text_string)
     assert set(params.ports) | {"gs", "gd"} <= texts
     assert loaded.find_layer(64, 18) is not None
+
+
+# Node a: its own track on top, the rail between it and b, a rail shield under the gates
+def net_shapes(path):
+    """Shapes of every labelled net of a layout, by layer, from KLayout's connectivity."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    names = ["poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+    numbers = [(66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)]
+    layers = {name: extractor.make_layer(layout.layer(*number), name) for name, number in zip(names, numbers)}
+    for layer in layers.values():
+        extractor.connect(layer)
+    for lower, upper in zip(names, names[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for metal, number in (("met2", 69), ("met3", 70)):
+        text = extractor.make_text_layer(layout.layer(number, 5), f"{metal}_text")
+        extractor.connect(layers[metal], text)
+    extractor.extract_netlist()
+    circuit = next(extractor.netlist().each_circuit_top_down())
+    shapes = {}
+    for net in circuit.each_net():
+        if net.name:
+            shapes[net.name] = {name: extractor.shapes_of_net(net, layer, True) for name, layer in layers.items()}
+    return shapes
+
+
+@pytest.fixture(scope="module")
+def compensated(tmp_path_factory):
+    path = tmp_path_factory.mktemp("switch") / "sw.gds"
+    layout(make()).write(path)
+    return net_shapes(path)
+
+
+def test_core_order_and_shield():
+    array = switch.core(make())
+    assert array.channel_nets()[0] == "a"
+    assert array.channel_nets()[1] == "vref"
+    assert array.gate_shield
+    assert switch.core(make(dummy=False, body="substrate")).channel_nets()[:2] == ["a", "vss"]
+
+
+def test_a_keeps_away_from_b(compensated):
+    a = compensated["a"]
+    b = compensated["b"]
+
+    # routing of a: nothing of b within 0.5 um
+    for metal in ("met2", "met3"):
+        grown = a[metal].sized(500)
+        for other in ("met2", "met3"):
+            assert (grown & b[other]).is_empty(), (metal, other)
+
+    # one strap of b passes under the track of a, and nothing more
+    assert (a["met2"] & b["met1"]).area() <= 260 * 300
+
+
+def test_a_met1_stays_on_its_diffusions(compensated):
+    a = compensated["a"]["met1"].bbox()
+    diffusion_top = compensated["a"]["li"].bbox().top
+    assert a.top <= diffusion_top + 100
+
+
+def test_shield_lies_between_a_and_the_gate_contacts(compensated):
+    a = compensated["a"]["met1"].bbox()
+    column = kdb.Region(kdb.Box(a.left, a.top, a.right, a.top + 5000))
+    gates = (compensated["gs"]["met1"] + compensated["gd"]["met1"] + compensated["gs"]["li"] + compensated["gd"]["li"]) & column
+    band = kdb.Region(kdb.Box(a.left, a.top, a.right, gates.bbox().bottom))
+    shield = (compensated["vref"]["met1"] & band).merged()
+    assert shield.count() == 1
+    assert shield.bbox().left <= a.left and shield.bbox().right >= a.right
+
+
+def test_well_ring_has_its_own_pin(compensated):
+    assert not compensated["well"]["met3"].is_empty()
+    assert "well" in make().ports and "vdd" in make().ports
+
+
+def test_drivers_keep_their_distance():
+    params = make()
+    stack = route.Stack(params.name, switch.arrays(params), params.ports, switch.probes(params), first_gap=switch.CORE_GAP)
+    stack.draw()
+    (_, _, core_top), (_, driver_bottom, _) = stack.placed[:2]
+    assert driver_bottom - core_top >= switch.CORE_GAP - 1e-9
