@@ -59,6 +59,8 @@ ROWS = {
     "mim_single_c": ("capacitance", "mim_single_45f", "A"),
     "mim_ratio": ("unit_ratio", "mim_ratio_20_1", "A/B"),
     "mim_ratio_sigma": ("ratio_sigma", "mim_ratio_20_1", "A/B"),
+    "mim_ratio_1_1": ("unit_ratio", "mim_ratio_1_1", "A/B"),
+    "mim_ratio_7_2": ("unit_ratio", "mim_ratio_7_2", "A/B"),
     "res_total": ("resistance", "res_string_1meg"),
     "res_tap1": ("tap", "res_string_1meg", 1),
     "res_tap2": ("tap", "res_string_1meg", 2),

@@ -1,5 +1,6 @@
 # MiM capacitor arrays with a grounded shield
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -11,13 +12,23 @@ ROW = re.compile(r"^[A-Z]+$")
 
 # Drawn sizes in um
 M3_MARGIN = 0.30       # met3 plate around capm, capm.3 with margin
-GAP = 1.20             # between met3 plates of different nets, capm.2b; Magic's capm.11 (1.34 um to capm) then holds too
-STRAP = 0.30           # met3 or met4 strap in a gap
-WIDE_GAP = 2.70        # a met3 strap with capm.2b on both sides
+GAP = 1.20             # between rows; Magic's capm.11 (1.34 um from capm to other met3) then holds
+CHANNEL = 3.60         # between columns: two met3 tracks 1.2 um off the plates, or one met4 track
+TRACK = 0.40           # met3 track, holds via3 with its enclosure on both layers
+TRACK4 = 0.30          # met4 track, m4.1; it runs over the shield, so it is kept narrow
+TRACK_CLEAR = 1.20     # met3 track to a plate, 1.5 um to its capm
+TRACK_SPACE = 0.30     # two met4 tracks of different top nets, m4.2
+TAB = 0.50
+TRACK_EXTENSION = 1.20 # top track past its lowest unit, so that this unit sees the track as the others do
+M4_INSET = 0.30        # met4 inside capm, still 0.065 um around the via3 (m4.3); keeps top plates apart
+STUB = 0.90            # dummy tie into its channel, m3.2 short of the track
 VIA3_INSET = 0.40      # via3 inside capm, well clear of capm.4 in both decks
 VIA3_SPACE = 0.40
-PAD = 1.00             # port pads above the array
-PAD_CLEAR = 1.50
+BUS = 0.60
+BUS_CLEAR = 1.20       # first bus below the array, as far as a track from a plate
+BUS_PITCH = 1.40       # holds the 1 um pads with m3.2 and m4.2 between them
+PAD = 1.00
+PAD_CLEAR = 0.50       # pads and the top buses off the shield
 OVERHANG_MIN = 1.0     # shield past every met3 plate
 UNIT_MIN = tech.rule("capm.1")
 
@@ -59,14 +70,16 @@ class MimArray:
             raise ValueError("pattern: empty")
         rows = self.pattern.split("/")
         for row in rows:
-            if not ROW.match(row) or DUMMY in row:
-                raise ValueError(f"pattern: row '{row}' must hold only capacitor letters A to Z without D")
+            if not ROW.match(row):
+                raise ValueError(f"pattern: row '{row}' must hold only the letters A to Z, with D for a dummy")
         if len({len(row) for row in rows}) != 1:
             raise ValueError("pattern: every row must hold the same number of units")
         given = [capacitor.letter for capacitor in self.capacitors]
+        if DUMMY in given:
+            raise ValueError(f"capacitors: '{DUMMY}' marks a dummy and cannot name a capacitor")
         if len(set(given)) != len(given):
             raise ValueError("capacitors: a letter is given twice")
-        letters = set(self.pattern) - {"/"}
+        letters = set(self.pattern) - {"/", DUMMY}
         if letters - set(given):
             raise ValueError(f"pattern: capacitors {', '.join(sorted(letters - set(given)))} have no nets")
         if set(given) - letters:
@@ -79,6 +92,14 @@ class MimArray:
             if capacitor.top == capacitor.bottom:
                 raise ValueError(f"capacitors: {capacitor.letter} has both plates on '{capacitor.top}'")
         fets.check_centroid(self.pattern)
+
+        # one capacitor in each column, so that every unit has the same tabs
+        for index, column in enumerate(zip(*rows)):
+            held = sorted(set(column) - {DUMMY})
+            if len(held) > 1:
+                raise ValueError(
+                    f"pattern: column {index + 1} holds units of {' and '.join(held)}; each column must hold "
+                    f"the units of one capacitor (and dummies), so that every unit is wired alike")
         if self.ratio:
             check_ratio(self.ratio, self.counts())
 
@@ -106,15 +127,16 @@ class MimArray:
         capacitor = self.capacitor(letter)
         return (capacitor.top, capacitor.bottom)
 
+    def tops(self):
+        return list(dict.fromkeys(capacitor.top for capacitor in self.capacitors))
+
+    def bottoms(self):
+        return list(dict.fromkeys(capacitor.bottom for capacitor in self.capacitors))
+
     @property
     def ports(self):
-        ports = []
-        for capacitor in self.capacitors:
-            if capacitor.top not in ports:
-                ports.append(capacitor.top)
-        for capacitor in self.capacitors:
-            if capacitor.bottom not in ports:
-                ports.append(capacitor.bottom)
+        ports = self.tops()
+        ports += [net for net in self.bottoms() if net not in ports]
         return tuple(ports + [self.shield])
 
 
@@ -129,46 +151,72 @@ def check_ratio(ratio, counts):
             raise ValueError(f"ratio: the unit counts {counts} cannot make {':'.join(map(str, ratio))}")
 
 
-def centroid_grid(counts):
-    """A rectangular common-centroid assignment of whole units to capacitors.
+def column_plan(counts, rows):
+    """Columns of one capacitor each for a common centroid, or None.
 
-    The grid is the most nearly square one whose cells are all used. The odd
-    unit, if there is one, takes the centre cell, and point-symmetric pairs of
-    cells go to the capacitors in turn, each by its share of the pairs.
+    Returns (letter, units) from the centre column, if there is one, outwards
+    on one side; the other side is its point mirror. Only one capacitor may
+    have an odd count, and it takes the centre column, which needs an odd
+    number of rows.
+    """
+    letters = fets.LETTERS[: len(counts)]
+    odd = [letter for letter, count in zip(letters, counts) if count % 2]
+    centre = None
+    remaining = dict(zip(letters, counts))
+    if odd:
+        if rows % 2 == 0:
+            return None
+        letter = odd[0]
+        units = min(remaining[letter], rows)
+        units -= 1 - units % 2
+        centre = (letter, units)
+        remaining[letter] -= units
+    side = []
+    for letter in sorted(letters, key=lambda item: (counts[letters.index(item)], letters.index(item))):
+        half = remaining[letter] // 2
+        while half > 0:
+            side.append((letter, min(rows, half)))
+            half -= min(rows, half)
+    return centre, side
+
+
+def centroid_grid(counts, row_pitch=1.0, column_pitch=1.0):
+    """A common-centroid pattern in which each column holds one capacitor.
+
+    The row count is chosen for the shortest longer side of the array, given
+    the pitches of a row and of a column, then for the fewest dummies. Units
+    sit in the middle rows of their column, the odd unit, if there is one, in
+    the centre column, and each column's point mirror holds the same capacitor.
     """
     counts = list(counts)
     if sum(count % 2 for count in counts) > 1:
         counts = [2 * count for count in counts]
-    total = sum(counts)
-    rows = max(divisor for divisor in range(1, int(total**0.5) + 1) if total % divisor == 0)
-    columns = total // rows
-    if sum(count % 2 for count in counts) == 1 and (rows % 2 == 0 or columns % 2 == 0):
-        raise ValueError(f"ratio: {total} units give no grid with a centre cell for the odd unit")
-    letters = fets.LETTERS[: len(counts)]
-    cells = sorted(((row, column) for row in range(rows) for column in range(columns)),
-                   key=lambda cell: ((2 * cell[0] - rows + 1) ** 2 + (2 * cell[1] - columns + 1) ** 2, cell))
-    grid = [[None] * columns for _ in range(rows)]
-    remaining = dict(zip(letters, counts))
-    odd = [letter for letter, count in zip(letters, counts) if count % 2]
-    pairs_total = {letter: count // 2 for letter, count in zip(letters, counts)}
-    placed = {letter: 0 for letter in letters}
-    done = 0
-    for row, column in cells:
-        if grid[row][column] is not None:
+    best = None
+    for rows in range(1, max(counts) + 1):
+        plan = column_plan(counts, rows)
+        if plan is None:
             continue
-        mirror = (rows - 1 - row, columns - 1 - column)
-        if mirror == (row, column):
-            letter = odd[0]
-            grid[row][column] = letter
-            remaining[letter] -= 1
-            continue
-        done += 1
-        candidates = [letter for letter in letters if placed[letter] < pairs_total[letter]]
-        letter = max(candidates, key=lambda item: (done * pairs_total[item] / sum(pairs_total.values()) - placed[item], -letters.index(item)))
-        placed[letter] += 1
-        grid[row][column] = letter
-        grid[mirror[0]][mirror[1]] = letter
-    return "/".join("".join(row) for row in grid)
+        centre, side = plan
+        columns = 2 * len(side) + (centre is not None)
+        cost = (round(max(rows * row_pitch, columns * column_pitch), 6), rows * columns, rows)
+        if best is None or cost < best[0]:
+            best = (cost, rows, centre, side)
+    _, rows, centre, side = best
+
+    # right half from the centre outwards, the left half its point mirror
+    def placed(units):
+        start = (rows - units) // 2
+        return set(range(start, start + units))
+
+    right = [(letter, placed(units)) for letter, units in side]
+    left = [(letter, {rows - 1 - row for row in taken}) for letter, taken in reversed(right)]
+    middle = [(centre[0], placed(centre[1]))] if centre else []
+    columns = left + middle + right
+    return "/".join("".join(letter if row in taken else DUMMY for letter, taken in columns) for row in range(rows))
+
+
+def plate_pitches(unit_w, unit_l):
+    return unit_l + 2 * M3_MARGIN + GAP, unit_w + 2 * M3_MARGIN + CHANNEL
 
 
 def ratio_array(name, ratio=(20, 1), unit=5.0, names=("c1", "cf"), top="top", shield="vss", dummies=True, overhang=1.5, kit=tech.KIT):
@@ -176,9 +224,10 @@ def ratio_array(name, ratio=(20, 1), unit=5.0, names=("c1", "cf"), top="top", sh
     if not isinstance(names, (tuple, list)) or len(names) != len(ratio):
         raise ValueError("names: give one bottom-plate name for each capacitor of the ratio")
     check_ratio(tuple(ratio), list(ratio))
+    check_length("unit", unit, UNIT_MIN, "capm.1, the smallest capm")
     letters = fets.LETTERS[: len(ratio)]
     capacitors = tuple(Capacitor(letter, top, bottom) for letter, bottom in zip(letters, names))
-    pattern = centroid_grid(ratio)
+    pattern = centroid_grid(ratio, *plate_pitches(unit, unit))
     return MimArray(name, unit, unit, pattern, capacitors, shield, dummies, overhang, tuple(ratio), kit)
 
 
@@ -195,6 +244,17 @@ def unit_capacitance_ff(unit_w, unit_l):
 
 
 class MimDrawing(draw.Drawing):
+    """Units in columns of one capacitor each, every unit with the same two tabs.
+
+    A unit's bottom plate has a met3 tab to its column's met3 track on one
+    side, and its top plate a met4 tab to a met4 track on the other side.
+    Columns alternate, so each gap between columns holds either met3 tracks
+    or met4 tracks, never both. The met3 tracks run down to the bottom-plate
+    buses below the array and the met4 tracks up to the top-plate buses above
+    it, so that no wire of a top plate crosses or runs beside one of a bottom
+    plate.
+    """
+
     def __init__(self, params, canvas=None, labels=True):
         super().__init__(params.name, canvas, labels)
         self.params = params
@@ -203,96 +263,74 @@ class MimDrawing(draw.Drawing):
         self.columns = len(self.grid[0])
         self.plate_w = tech.snap(params.unit_w + 2 * M3_MARGIN)
         self.plate_l = tech.snap(params.unit_l + 2 * M3_MARGIN)
+        self.pitch_x = tech.snap(self.plate_w + CHANNEL)
+        self.pitch_y = tech.snap(self.plate_l + GAP)
+        self.offset = CHANNEL if self.letter(0) else 0.0
 
-    def net(self, row, column, layer):
-        top, bottom = self.params.nets(self.grid[row][column])
-        return top if layer == "met4" else bottom
-
-    def components(self, layer, blocked=()):
-        """Groups of units joined by same-net bridges on one layer."""
-        seen = {}
-        groups = []
-        for row in range(self.rows):
-            for column in range(self.columns):
-                if (row, column) in seen:
-                    continue
-                net = self.net(row, column, layer)
-                group = []
-                stack = [(row, column)]
-                seen[(row, column)] = True
-                while stack:
-                    cell = stack.pop()
-                    group.append(cell)
-                    for other in self.neighbours(cell):
-                        if other in seen or self.net(*other, layer) != net:
-                            continue
-                        if self.bridge_blocked(cell, other, blocked):
-                            continue
-                        seen[other] = True
-                        stack.append(other)
-                groups.append((net, sorted(group)))
-        return groups
-
-    def neighbours(self, cell):
-        row, column = cell
-        for other in ((row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)):
-            if 0 <= other[0] < self.rows and 0 <= other[1] < self.columns:
-                yield other
+    def letter(self, column):
+        """The capacitor of a column, or None for a column of dummies."""
+        held = {self.grid[row][column] for row in range(self.rows)} - {DUMMY}
+        return held.pop() if held else None
 
     @staticmethod
-    def bridge_blocked(cell, other, blocked):
-        """A strap in gap column g from row r up blocks the bridges across g in rows 0 to r."""
-        if cell[0] != other[0]:
-            return False
-        gap = min(cell[1], other[1])
-        return any(gap == strap_gap and cell[0] <= strap_row for strap_gap, strap_row in blocked)
+    def met3_side(column):
+        return 1 if column % 2 == 0 else -1
 
-    def plan_straps(self):
-        """One strap up to a port pad for each net of each plate layer."""
-        straps = {"met3": [], "met4": []}
-        used = set()
-        for layer in ("met3", "met4"):
-            for net, group in self.components(layer):
-                if net == self.params.shield:
-                    continue
-                start = min(group)
-                if start[0] == 0:
-                    straps[layer].append((net, None, start))
-                    continue
-                row = start[0]
-                cells = [cell for cell in group if cell[0] == row]
-                cell = max(cells, key=lambda item: item[1]) if layer == "met3" else min(cells, key=lambda item: item[1])
-                gap = cell[1] if layer == "met3" else cell[1] - 1
-                if gap < 0 or gap >= self.columns - 1 or gap in used:
-                    raise ValueError(f"pattern: the {layer} plates of '{net}' cannot be brought out of the array")
-                used.add(gap)
-                straps[layer].append((net, gap, cell))
+    def plate(self, row, column):
+        left = tech.snap(self.offset + column * self.pitch_x)
+        bottom = tech.snap((self.rows - 1 - row) * self.pitch_y)
+        return (left, bottom, tech.snap(left + self.plate_w), tech.snap(bottom + self.plate_l))
 
-        # every net must end in one group once the straps block their bridges
-        blocked = [(gap, cell[0]) for layer in straps for _, gap, cell in straps[layer] if gap is not None]
-        for layer in ("met3", "met4"):
-            nets = {}
-            for net, group in self.components(layer, blocked):
-                nets.setdefault(net, []).append(group)
-            for net, groups in nets.items():
-                if net != self.params.shield and len(groups) > 1:
-                    raise ValueError(f"pattern: the {layer} plates of '{net}' fall apart into {len(groups)} groups")
-        return straps
+    def capm(self, row, column):
+        left, bottom, right, top = self.plate(row, column)
+        return (tech.snap(left + M3_MARGIN), tech.snap(bottom + M3_MARGIN), tech.snap(right - M3_MARGIN), tech.snap(top - M3_MARGIN))
+
+    def met4(self, row, column):
+        left, bottom, right, top = self.capm(row, column)
+        return (tech.snap(left + M4_INSET), tech.snap(bottom + M4_INSET), tech.snap(right - M4_INSET), tech.snap(top - M4_INSET))
+
+    def active_rows(self, columns):
+        """Lowest plate bottom and highest plate top of the units of some columns."""
+        rows = [row for row in range(self.rows) for column in columns
+                if 0 <= column < self.columns and self.grid[row][column] != DUMMY]
+        return self.plate(max(rows), 0)[1], self.plate(min(rows), 0)[3]
+
+    def edge(self, column, side):
+        """x of the plate edge of a column on one side."""
+        left, _, right, _ = self.plate(0, column)
+        return right if side > 0 else left
+
+    def met3_track(self, column):
+        side = self.met3_side(column)
+        near = tech.snap(self.edge(column, side) + side * TRACK_CLEAR)
+        return tuple(sorted((near, tech.snap(near + side * TRACK))))
+
+    def met4_tracks(self):
+        """Top-plate tracks: {column: (left, right)} with one track per net in each met4 gap."""
+        tracks = {}
+        for column in range(self.columns):
+            if not self.letter(column):
+                continue
+            side = -self.met3_side(column)
+            gap = column if side > 0 else column - 1
+            if gap in {(other if -self.met3_side(other) > 0 else other - 1) for other in tracks}:
+                continue
+            neighbours = [item for item in (gap, gap + 1) if 0 <= item < self.columns and self.letter(item)]
+            nets = {item: self.params.capacitor(self.letter(item)).top for item in neighbours}
+            middle = tech.snap(self.plate(0, gap)[2] + CHANNEL / 2) if gap >= 0 else tech.snap(self.plate(0, 0)[0] - CHANNEL / 2)
+            if len(set(nets.values())) == 1:
+                for item in neighbours:
+                    tracks[item] = (tech.snap(middle - TRACK4 / 2), tech.snap(middle + TRACK4 / 2))
+            else:
+                tracks[gap] = (tech.snap(middle - TRACK_SPACE / 2 - TRACK4), tech.snap(middle - TRACK_SPACE / 2))
+                tracks[gap + 1] = (tech.snap(middle + TRACK_SPACE / 2), tech.snap(middle + TRACK_SPACE / 2 + TRACK4))
+        return tracks
 
     def draw(self):
         params = self.params
         canvas = self.canvas
-        straps = self.plan_straps()
-        wide = {gap for _, gap, _ in straps["met3"] if gap is not None}
-
-        # unit origins: capm lower left of each cell, top row first
-        x = 0.0
-        lefts = []
-        for column in range(self.columns):
-            lefts.append(tech.snap(x + M3_MARGIN))
-            x = tech.snap(x + self.plate_w + (WIDE_GAP if column in wide else GAP))
-        self.x = lefts
-        self.y = [tech.snap((self.rows - 1 - row) * (self.plate_l + GAP) + M3_MARGIN) for row in range(self.rows)]
+        bottom_edge = self.plate(self.rows - 1, 0)[1]
+        top_edge = self.plate(0, 0)[3]
 
         # units
         via3 = tech.rule("via3.1")
@@ -301,93 +339,109 @@ class MimDrawing(draw.Drawing):
                 capm = self.capm(row, column)
                 canvas.rect("capm", capm)
                 canvas.rect("met3", self.plate(row, column))
-                canvas.rect("met4", capm)
+                canvas.rect("met4", self.met4(row, column))
                 inner = (capm[0] + VIA3_INSET, capm[1] + VIA3_INSET, capm[2] - VIA3_INSET, capm[3] - VIA3_INSET)
                 draw.cuts(canvas, "via3", inner, via3, VIA3_SPACE, 0.0)
 
-        # bridges between units of one net on each layer, none across a strap of either layer
-        blocked = [(gap, cell[0]) for layer in straps for _, gap, cell in straps[layer] if gap is not None]
-        for layer in ("met3", "met4"):
-            for row in range(self.rows):
-                for column in range(self.columns):
-                    for other in ((row, column + 1), (row + 1, column)):
-                        if other[0] >= self.rows or other[1] >= self.columns:
-                            continue
-                        if self.net(row, column, layer) != self.net(*other, layer):
-                            continue
-                        if self.bridge_blocked((row, column), other, blocked):
-                            continue
-                        canvas.rect(layer, self.bridge((row, column), other, layer))
-                        if self.grid[row][column] == DUMMY and self.grid[other[0]][other[1]] == DUMMY and layer == "met4":
-                            self.tie_dummies((row, column), other, straps)
+        # tabs of every unit, ties of every dummy
+        met4_tracks = self.met4_tracks()
+        for row in range(self.rows):
+            for column in range(self.columns):
+                side = self.met3_side(column)
+                plate = self.plate(row, column)
+                capm = self.capm(row, column)
+                middle = tech.snap((plate[1] + plate[3]) / 2)
+                low, high = tech.snap(middle - TAB / 2), tech.snap(middle + TAB / 2)
+                edge = self.edge(column, side)
+                if self.grid[row][column] == DUMMY:
+                    self.tie(edge, side, capm, low, high)
+                    continue
+                track = self.met3_track(column)
+                far = track[1] if side > 0 else track[0]
+                canvas.box("met3", edge - side * 0.1, low, far, high)
+                track4 = met4_tracks[column]
+                far4 = track4[0] if side > 0 else track4[1]
+                plate4 = self.met4(row, column)
+                inner4 = plate4[0] + 0.1 if side > 0 else plate4[2] - 0.1
+                canvas.box("met4", inner4, low, far4, high)
 
-        # straps and port pads above the array
-        top_edge = tech.snap(self.y[0] + params.unit_l + M3_MARGIN)
-        pad_bottom = tech.snap(top_edge + PAD_CLEAR)
-        for layer in ("met3", "met4"):
-            for net, gap, cell in straps[layer]:
-                row, column = cell
-                plate = self.plate(row, column) if layer == "met3" else self.capm(row, column)
-                if gap is None:
-                    centre = tech.snap((plate[0] + plate[2]) / 2)
-                    canvas.box(layer, centre - STRAP / 2, plate[3] - 0.1, centre + STRAP / 2, pad_bottom)
-                else:
-                    gap_left = tech.snap(self.x[gap] + params.unit_w + M3_MARGIN)
-                    gap_right = tech.snap(self.x[gap + 1] - M3_MARGIN)
-                    centre = tech.snap((gap_left + gap_right) / 2)
-                    mid_y = tech.snap((plate[1] + plate[3]) / 2)
-                    if layer == "met3":
-                        canvas.box(layer, plate[2] - 0.1, mid_y - STRAP / 2, centre + STRAP / 2, mid_y + STRAP / 2)
-                    else:
-                        canvas.box(layer, centre - STRAP / 2, mid_y - STRAP / 2, plate[0] + 0.1, mid_y + STRAP / 2)
-                    canvas.box(layer, centre - STRAP / 2, mid_y - STRAP / 2, centre + STRAP / 2, pad_bottom)
-                pad = (tech.snap(centre - PAD / 2), pad_bottom, tech.snap(centre + PAD / 2), tech.snap(pad_bottom + PAD))
-                canvas.rect(layer, pad)
-                self.pin(net, layer, pad)
-
-        # shield under every met3 plate
-        met3 = canvas.region("met3").bbox()
+        # shield extent from the plates, ties and met3 tracks
+        bottoms = params.bottoms()
+        tops = params.tops()
+        lowest_bus = tech.snap(bottom_edge - BUS_CLEAR - (len(bottoms) - 1) * BUS_PITCH - BUS)
+        drawn = canvas.region("met3").bbox()
+        xs = [drawn.left * tech.DBU, drawn.right * tech.DBU]
+        for column in range(self.columns):
+            if self.letter(column):
+                xs.extend(self.met3_track(column))
         margin = params.overhang
-        shield = (
-            tech.snap(met3.left * tech.DBU - margin),
-            tech.snap(met3.bottom * tech.DBU - margin),
-            tech.snap(met3.right * tech.DBU + margin),
-            tech.snap(met3.top * tech.DBU + margin),
-        )
+        shield = (tech.snap(min(xs) - margin), tech.snap(lowest_bus - margin), tech.snap(max(xs) + margin), tech.snap(top_edge + margin))
+        pad_right = tech.snap(shield[0] - PAD_CLEAR)
+        pad_left = tech.snap(pad_right - PAD)
+
+        # bottom-plate tracks down to their met4 buses below the array; a met3
+        # bus would join the plates and have to stay over the shield with its pad
+        bus_layer = "met4"
+        for index, net in enumerate(bottoms):
+            bus_top = tech.snap(bottom_edge - BUS_CLEAR - index * BUS_PITCH)
+            bus = (pad_left, tech.snap(bus_top - BUS), None, bus_top)
+            reach = pad_right
+            for column in range(self.columns):
+                letter = self.letter(column)
+                if not letter or params.capacitor(letter).bottom != net:
+                    continue
+                left, right = self.met3_track(column)
+                canvas.box("met3", left, bus[1], right, top_edge)
+                reach = max(reach, right)
+                self.via3_at(tech.snap((left + right) / 2), tech.snap(bus_top - BUS / 2))
+            canvas.box(bus_layer, pad_left, bus[1], reach, bus_top)
+            self.pad(net, bus_layer, pad_left, tech.snap(bus_top - BUS / 2))
+
+        # top-plate tracks from a row below their lowest unit up to their buses above the shield
+        bus_layer = "met4" if len(tops) == 1 else "met3"
+        users = {}
+        for column, track in met4_tracks.items():
+            users.setdefault(track, []).append(column)
+        for index, net in enumerate(tops):
+            bus_bottom = tech.snap(shield[3] + PAD_CLEAR + index * BUS_PITCH)
+            bus_top = tech.snap(bus_bottom + BUS)
+            mine = sorted(track for track, columns in users.items() if params.capacitor(self.letter(columns[0])).top == net)
+            for left, right in mine:
+                low, _ = self.active_rows(users[(left, right)])
+                canvas.box("met4", left, max(tech.snap(low - TRACK_EXTENSION), bottom_edge), right, bus_top)
+                if bus_layer == "met3":
+                    self.via3_at(tech.snap((left + right) / 2), tech.snap(bus_bottom + BUS / 2))
+            start = tech.snap(mine[0][0] - PAD)
+            canvas.box(bus_layer, start, bus_bottom, mine[-1][1], bus_top)
+            self.pad(net, bus_layer, start, tech.snap(bus_bottom + BUS / 2))
+
+        # shield under every met3 plate and track
         canvas.rect("met2", shield)
         corner = (shield[0], shield[1], tech.snap(shield[0] + PAD), tech.snap(shield[1] + PAD))
         self.pin(params.shield, "met2", corner)
         self.shield = shield
         return canvas
 
-    def capm(self, row, column):
-        left, bottom = self.x[column], self.y[row]
-        return (left, bottom, tech.snap(left + self.params.unit_w), tech.snap(bottom + self.params.unit_l))
+    def tie(self, edge, side, capm, low, high):
+        """Ties a dummy's plates to each other and to the shield in a stub on its met3 side."""
+        canvas = self.canvas
+        canvas.box("met3", edge - side * 0.1, low, tech.snap(edge + side * STUB), high)
+        inner4 = capm[2] - M4_INSET - 0.1 if side > 0 else capm[0] + M4_INSET + 0.1
+        canvas.box("met4", inner4, low, tech.snap(edge + side * 0.50), high)
+        middle = tech.snap((low + high) / 2)
+        self.via3_at(tech.snap(edge + side * 0.25), middle)
+        size = tech.rule("via2.1a")
+        centre = tech.snap(edge + side * 0.65)
+        canvas.box("via2", centre - size / 2, middle - size / 2, centre + size / 2, middle + size / 2)
 
-    def plate(self, row, column):
-        left, bottom, right, top = self.capm(row, column)
-        return (tech.snap(left - M3_MARGIN), tech.snap(bottom - M3_MARGIN), tech.snap(right + M3_MARGIN), tech.snap(top + M3_MARGIN))
+    def via3_at(self, x, y):
+        size = tech.rule("via3.1")
+        self.canvas.box("via3", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def bridge(self, cell, other, layer):
-        first = self.plate(*cell) if layer == "met3" else self.capm(*cell)
-        second = self.plate(*other) if layer == "met3" else self.capm(*other)
-        if cell[0] == other[0]:
-            return (first[2], first[1], second[0], first[3])
-        return (first[0], second[3], first[2], first[1])
-
-    def tie_dummies(self, cell, other, straps):
-        """Joins two dummies' plates to each other and to the shield where both bridges overlap."""
-        blocked = [(gap, strap_cell[0]) for layer in straps for _, gap, strap_cell in straps[layer] if gap is not None]
-        if self.bridge_blocked(cell, other, blocked):
-            return
-        lower = self.bridge(cell, other, "met3")
-        upper = self.bridge(cell, other, "met4")
-        left, bottom = max(lower[0], upper[0]), max(lower[1], upper[1])
-        right, top = min(lower[2], upper[2]), min(lower[3], upper[3])
-        inner = (left + 0.15, bottom + 0.15, right - 0.15, top - 0.15)
-        draw.cuts(self.canvas, "via3", inner, tech.rule("via3.1"), VIA3_SPACE, 0.0)
-        draw.cuts(self.canvas, "via2", inner, tech.rule("via2.1a"), 0.6, 0.0)
-
+    def pad(self, net, layer, left, middle):
+        pad = (left, tech.snap(middle - PAD / 2), tech.snap(left + PAD), tech.snap(middle + PAD / 2))
+        self.canvas.rect(layer, pad)
+        self.pin(net, layer, pad)
 
 
 def draw_mim(params):

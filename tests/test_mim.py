@@ -15,7 +15,7 @@ PAIR = (mim.Capacitor("A", "top", "ba"), mim.Capacitor("B", "top", "bb"))
 
 
 def array(**values):
-    settings = dict(name="m", unit_w=5.0, unit_l=5.0, pattern="AAA/ABA/AAA", capacitors=PAIR)
+    settings = dict(name="m", unit_w=5.0, unit_l=5.0, pattern="DDA/ADA/ABA/ADA/ADD", capacitors=PAIR)
     settings.update(values)
     return mim.MimArray(**settings)
 
@@ -32,8 +32,14 @@ def test_two_row_patterns_off_centre(pattern):
         array(pattern=pattern)
 
 
-def test_two_row_pattern_in_centroid():
-    assert array(pattern="AB/BA").counts() == [2, 2]
+def test_one_row_pattern_in_centroid():
+    assert array(pattern="ABBA").counts() == [2, 2]
+
+
+@pytest.mark.parametrize("pattern, column", [("AB/BA", 1), ("BAAB/ABBA", 1), ("AAA/ABA/AAA", 2)])
+def test_column_with_two_capacitors(pattern, column):
+    with pytest.raises(ValueError, match=rf"^pattern: column {column} holds units of A and B; each column must hold"):
+        array(pattern=pattern)
 
 
 @pytest.mark.parametrize("name", ["unit_w", "unit_l"])
@@ -64,9 +70,14 @@ def test_ratio_the_units_make():
     assert array(ratio=(8, 1)).ratio == (8, 1)
 
 
-def test_split_capacitor_cannot_be_joined():
-    with pytest.raises(ValueError, match="^pattern: the met3 plates of 'ba' fall apart into 2 groups"):
-        layout(array(pattern="ABA"))
+def test_split_capacitor_is_joined_below(tmp_path):
+    params = array(pattern="ABA")
+    drawing = mim.MimDrawing(params)
+    drawing.draw()
+    assert [layer for layer, _ in drawing.pins["ba"]] == ["met4"]
+    path = tmp_path / "m.gds"
+    drawing.canvas.write(path)
+    assert layout_checks.check_shield(path, "vss") == []
 
 
 @pytest.mark.parametrize("ratio", [(20, 1.5), (20, 0), (-1, 1), (True, 1)])
@@ -85,9 +96,20 @@ def test_shield_on_a_plate():
         array(shield="top")
 
 
-def test_dummy_letter_in_pattern():
-    with pytest.raises(ValueError, match="^pattern: row 'ADA'"):
-        array(pattern="ADA")
+def test_dummy_letter_names_no_capacitor():
+    with pytest.raises(ValueError, match="^capacitors: 'D' marks a dummy"):
+        array(pattern="ADA", capacitors=(mim.Capacitor("A", "top", "ba"), mim.Capacitor("D", "top", "bd")))
+
+
+def test_dummies_inside_the_pattern():
+    params = array(pattern="ADA", capacitors=PAIR[:1])
+    assert params.counts() == [2]
+    assert params.grid()[1] == "DADAD"
+
+
+def test_pattern_of_dummies_only():
+    with pytest.raises(ValueError, match="^pattern: 'DD' holds dummies only"):
+        array(pattern="DD", capacitors=())
 
 
 def test_unknown_kit():
@@ -118,18 +140,23 @@ def test_centroid_grid(ratio):
 
 
 def test_twenty_to_one_puts_the_unit_in_the_centre():
-    assert mim.centroid_grid((20, 1)) == "AAAAAAA/AAABAAA/AAAAAAA"
+    assert mim.centroid_grid((20, 1), *mim.plate_pitches(5.0, 5.0)) == "AADAA/AADAA/AABAA/AADAA/AADAA"
+
+
+def test_two_odd_counts_are_doubled():
+    assert mim.centroid_grid((1, 1)) == "BAAB"
+    assert mim.ratio_array("m", ratio=(7, 3)).counts() == [14, 6]
 
 
 # Netlist
 def test_netlist_top_plate_first():
     params = mim.ratio_array("m", ratio=(20, 1))
     lines = [line.split() for line in spice.write(params).splitlines() if line.startswith("X")]
-    assert len(lines) == 5 * 9
+    assert len(lines) == 7 * 7
     active = [line for line in lines if line[1] == "top"]
     assert sorted(line[2] for line in active) == ["c1"] * 20 + ["cf"]
     dummies = [line for line in lines if line[0].startswith("XD")]
-    assert len(dummies) == 24 and all(line[1] == line[2] == "vss" for line in dummies)
+    assert len(dummies) == 24 + 4 and all(line[1] == line[2] == "vss" for line in dummies)
     assert all(line[3] == "sky130_fd_pr__cap_mim_m3_1" and line[4:] == ["w=5", "l=5"] for line in lines)
     assert not re.search(r"\bm(ult)?=", spice.write(params))
     assert ".subckt m top c1 cf vss\n" in spice.write(params)
@@ -142,7 +169,7 @@ def test_single_has_no_dummies():
 
 
 # Shield
-@pytest.mark.parametrize("name", ["mim_ratio_20_1", "mim_single_45f"])
+@pytest.mark.parametrize("name", ["mim_ratio_20_1", "mim_single_45f", "mim_ratio_1_1", "mim_ratio_7_2"])
 def test_project_cells_pass_the_shield_check(tmp_path, name):
     params = cells.load()[name]
     path = tmp_path / f"{name}.gds"
@@ -163,3 +190,83 @@ def test_fault_script_deletes_the_shield(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "delete_shield.py"), str(path)], check=True)
     failures = layout_checks.check_shield(path, "vss")
     assert any("no met2 shield labelled 'vss'" in failure for failure in failures)
+
+
+# Whole-unit ratios
+SWEEP = [(a, b) for a in range(1, 25) for b in range(1, 5)]
+
+
+@pytest.mark.parametrize("unit", [1.0, 2.5, 5.0])
+def test_every_whole_unit_ratio_is_accepted(unit):
+    for ratio in SWEEP:
+        params = mim.ratio_array("m", ratio=ratio, unit=unit)
+        counts = params.counts()
+        assert counts[0] * ratio[1] == counts[1] * ratio[0], ratio
+
+
+def test_every_whole_unit_ratio_is_drawn():
+    print(f"drawing {len(SWEEP)} ratios of 5 um units")
+    for ratio in SWEEP:
+        drawing = mim.MimDrawing(mim.ratio_array("m", ratio=ratio))
+        drawing.draw()
+        assert sorted(drawing.pins) == ["c1", "cf", "top", "vss"], ratio
+
+
+@pytest.mark.parametrize("ratio", [(1, 1), (1, 4), (7, 2), (15, 2), (3, 4), (24, 1)])
+@pytest.mark.parametrize("unit", [1.0, 2.5])
+def test_small_units_are_drawn_and_shielded(tmp_path, ratio, unit):
+    path = tmp_path / "m.gds"
+    layout(mim.ratio_array("m", ratio=ratio, unit=unit)).write(path)
+    assert layout_checks.check_shield(path, "vss") == []
+
+
+@pytest.mark.parametrize("ratio", [(20, 1), (7, 2), (1, 1), (3, 4), (5, 1, 3)])
+def test_capacitors_share_a_drawn_centroid(ratio):
+    names = tuple(f"c{index}" for index in range(len(ratio)))
+    drawing = mim.MimDrawing(mim.ratio_array("m", ratio=ratio, names=names))
+    drawing.draw()
+    sums = {}
+    for row, letters in enumerate(drawing.grid):
+        for column, letter in enumerate(letters):
+            if letter == mim.DUMMY:
+                continue
+            left, bottom, right, top = drawing.capm(row, column)
+            count, x, y = sums.get(letter, (0, 0.0, 0.0))
+            sums[letter] = (count + 1, x + (left + right) / 2, y + (bottom + top) / 2)
+    centres = [(x / count, y / count) for count, x, y in sums.values()]
+    for centre in centres[1:]:
+        assert centre == pytest.approx(centres[0], abs=1e-6)
+
+
+def test_every_unit_has_the_same_tabs():
+    drawing = mim.MimDrawing(mim.ratio_array("m", ratio=(20, 1)))
+    drawing.draw()
+    tracks = drawing.met4_tracks()
+    reaches = set()
+    for row, letters in enumerate(drawing.grid):
+        for column, letter in enumerate(letters):
+            if letter == mim.DUMMY:
+                continue
+            side = drawing.met3_side(column)
+            edge = drawing.edge(column, side)
+            met3 = drawing.met3_track(column)
+            met4 = tracks[column]
+            reaches.add((round(side * ((met3[0] + met3[1]) / 2 - edge), 6),
+                         round(-side * ((met4[0] + met4[1]) / 2 - drawing.edge(column, -side)), 6)))
+    assert reaches == {(mim.TRACK_CLEAR + mim.TRACK / 2, mim.CHANNEL / 2)}
+
+
+def test_ratio_error_names_the_ratio():
+    with pytest.raises(ValueError, match="^ratio: "):
+        mim.ratio_array("m", ratio=(20, 0))
+
+
+# Pins of the single capacitor
+def test_single_pins_apart():
+    drawing = mim.MimDrawing(mim.single("s"))
+    drawing.draw()
+    (top_layer, top), = drawing.pins["top"]
+    (bottom_layer, bottom), = drawing.pins["bot"]
+    apart = max(bottom[0] - top[2], top[0] - bottom[2], bottom[1] - top[3], top[1] - bottom[3])
+    assert apart >= 1.0
+    assert (top_layer, bottom_layer) == ("met4", "met4")
