@@ -224,26 +224,36 @@ MiM array
 
 ``mim.MimArray`` is an array of ``cap_mim_m3_1`` units of one size. Each unit
 is a capm top plate on a met3 bottom plate that overhangs it by 0.3 um, with
-via3 0.4 um inside the capm edge up to a met4 top plate. A pattern assigns the
-units to named capacitors (rows separated by ``/``, one letter a unit), and all
-capacitors must share one centroid. Each capacitor names its top and bottom
-net. With ``dummies`` on, a ring of dummy units surrounds the pattern, with both
-plates on the shield net. A met2 plate under the whole array is the shield, tied
-to the ``shield`` port and overhanging every met3 plate by ``overhang``
+via3 0.4 um inside the capm edge up to a met4 top plate 0.3 um inside the capm
+edge. A pattern assigns the units to named capacitors (rows separated by ``/``,
+one letter a unit, ``D`` for a dummy), and all capacitors must share one
+centroid. Each capacitor names its top and bottom net. With ``dummies`` on, a
+ring of dummy units surrounds the pattern. Every dummy has both plates on the
+shield net. A met2 plate under the whole array is the shield, tied to the
+``shield`` port and overhanging every met3 plate and track by ``overhang``
 (1.5 um by default, at least 1 um).
 
-Units of one net are joined side by side by met3 bridges (bottom plates) and
-met4 bridges (top plates). Plates of different nets keep 1.2 um apart
-(capm.2b). Each net is brought out to a port pad above the array by one strap,
-on met3 in a gap column 2.7 um wide or on met4 in an ordinary gap, and no
-bridge crosses a strap. Every capacitor's units must therefore form one group
-joined side by side, so a pattern such as ``ABA``, where A is split, is refused
-with a ``ValueError``. Dummies are tied to the shield by via3 and via2 in their
-bridges.
+Every unit is wired alike. Its bottom plate has a met3 tab 0.5 um wide to a
+met3 track 1.2 um from the plate, on one side of its column, and its top plate
+has a met4 tab to a met4 track in the middle of the gap on the other side.
+Columns alternate in direction, so each 3.6 um gap between columns holds either
+met3 tracks or one met4 track, never both, and rows are 1.2 um apart with
+nothing between them. The met3 tracks run down to one met4 bus for each bottom
+net below the array, and the met4 tracks run up to the top-plate bus above the
+shield. No unit has a bridge to a neighbour, and no top-plate wire runs over or
+beside a bottom-plate wire. Each column therefore holds the units of one
+capacitor (and dummies), and a pattern with two capacitors in one column is
+refused with a ``ValueError`` that names the column. Dummies are tied to the
+shield by via3 and via2 in a stub on their met3 side.
 
-``mim.ratio_array`` builds the pattern for a whole-unit ratio: the most nearly
-square grid, the odd unit in the centre, and point-symmetric pairs handed to
-the capacitors in turn. The capacitors share their top plate, which takes the
+``mim.ratio_array`` builds the pattern for a whole-unit ratio, and every such
+ratio is drawn. Only one capacitor can hold an odd number of units, because
+that capacitor takes the centre column. Where two or more counts are odd, every
+count is doubled (1:1 is drawn as 2 + 2 units, 7:3 as 14 + 6). Each other
+column has a point mirror of the same capacitor, and each column's units sit
+in its middle rows, with dummies in the rows left over. Of the row counts that
+give such a grid, the one with the shortest longer side is used, then the one
+with the fewest dummies. The capacitors share their top plate, which takes the
 sensitive node (the post-amplifier's summing node for C1 and C_F).
 ``mim.single`` is one unit without dummies.
 
@@ -257,14 +267,14 @@ sensitive node (the post-amplifier's summing node for C1 and C_F).
      - capm size of a unit in um
      - At least 1 um (capm.1), on the 5 nm grid
    * - ``pattern``
-     - Rows of capacitor letters (no ``D``)
-     - One centroid, equal row lengths
+     - Rows of capacitor letters, ``D`` for a dummy
+     - One centroid, equal row lengths, one capacitor in each column
    * - ``capacitors``
      - Letter, top net and bottom net of each capacitor
      - 
    * - ``ratio``
      - Unit counts the pattern must give (``ratio_array``: the ratio itself)
-     - Whole units only
+     - Whole units only; every whole-unit ratio is drawn
    * - ``shield``
      - Net of the met2 shield and the dummies (default ``vss``)
      - Not a plate of a capacitor
@@ -275,21 +285,30 @@ sensitive node (the post-amplifier's summing node for C1 and C_F).
      - Shield past every met3 plate in um
      - At least 1 um
 
-.. list-table:: Pins of ``mim_ratio_20_1``
+.. list-table:: Pins of a ratio array (``mim_ratio_20_1``)
    :header-rows: 1
 
    * - Pin
      - Layer
+     - Place
      - Use
    * - ``top``
      - met4
-     - Shared top plate of C1 and C_F
-   * - ``c1``, ``cf``
-     - met3
+     - Left end of the bus above the shield
+     - Shared top plate of the capacitors
+   * - ``names`` (``c1``, ``cf``)
+     - met4
+     - Left of the shield, one bus each below the array
      - Bottom plates of C1 (20 units) and C_F (1 unit)
    * - ``vss``
      - met2
+     - Lower left corner of the shield
      - Shield and dummies
+
+``mim_single_45f`` has the same pins, with ``bot`` for the bottom plate. Its
+``top`` pin lies above the shield and its ``bot`` pin below the unit, more
+than 1 um apart, and no metal of another net lies over or under either pin
+(a via3 dropped on one of them cannot reach the other plate).
 
 The shield is checked by ``python3 -m oloprim check-layout build/gds/CELL.gds
 [--shield NAME]``. It fails unless every capm shape lies over a met2 polygon
@@ -498,51 +517,77 @@ the plain switch at 0.8 V at the low supply: 568 kOhm with 45 fF is a time
 constant of 26 ns. The areas are 806 um² (compensated) and 263 um² (plain).
 
 The MiM benches hold the top plate at the supply with 1 V of AC at 1 MHz and
-measure the current into each bottom plate, held at ground. A lone ``cap_mim_m3_1`` of the unit size in the
+measure the current into each bottom plate and into the shield, all held at
+ground. The ratio bench holds every ratio cell. A lone ``cap_mim_m3_1`` of the unit size in the
 same deck gives the model's value, so the difference is what the extraction
 adds between the plates. The five corners of the configuration set the FET
 process and the supply only, so the MiM figures are the same at all five. The
 MiM's own corners (about ±11.5 %) are in the crossings run (``doc/crossings.rst``).
 
-.. list-table:: MiM cells, extracted
+.. list-table:: MiM cells, extracted (``signoff run signoff/oloprim.toml`` at commit 33c1837)
    :header-rows: 1
 
    * - Figure
      - Value
      - By hand
    * - C1 of ``mim_ratio_20_1``
-     - 1130.4 fF
+     - 1109.7 fF
      - 1060.9 fF
    * - C_F of ``mim_ratio_20_1``
-     - 56.20 fF
+     - 55.49 fF
      - 53.05 fF
    * - C1 / C_F
-     - 20.114
+     - 19.998 (-0.009 %)
      - 20
    * - Sigma of C1 / C_F, 30 samples at tt
-     - 0.0142
+     - 0.0196
      - 0.0187
    * - Added by the extraction, C1 and C_F
-     - 6.6 % and 6.0 %
+     - 4.60 % and 4.61 %
+     - 
+   * - Top plate to shield, ``mim_ratio_20_1``
+     - 20.8 fF
+     - 
+   * - C1 / C2 of ``mim_ratio_1_1`` (2 + 2 units)
+     - 1.0003 (+0.030 %)
+     - 1
+   * - Top plate to shield, ``mim_ratio_1_1``
+     - 6.08 fF
+     - 
+   * - C1 / C2 of ``mim_ratio_7_2`` (7 + 2 units)
+     - 3.49998 (-0.001 %)
+     - 3.5
+   * - Top plate to shield, ``mim_ratio_7_2``
+     - 13.4 fF
      - 
    * - ``mim_single_45f`` (4.5 x 4.5 um)
-     - 45.48 fF
+     - 45.46 fF
      - 43.25 fF
    * - Added by the extraction, single
-     - 5.2 %
+     - 5.1 %
      - 
-   * - Area of ``mim_ratio_20_1`` and ``mim_single_45f``
-     - 2528 um² and 86 um²
+   * - Area of ``mim_ratio_20_1``, ``mim_ratio_1_1``, ``mim_ratio_7_2`` and ``mim_single_45f``
+     - 3568, 1498, 2668 and 125 um²
      - 
 
 The hand figures take the PDK's 2 fF/um² over the unit area, with the model's
 growth of 0.15 um on each side: 2 x 5.15 x 5.15 = 53.05 fF for a 5 um unit.
-The extraction adds 5 to 7 % between the plates, more than the 4 % seen on a
-10 x 10 um unit, because a 5 um unit has twice the edge for its area. The
-ratio's hand sigma takes the model's 0.47 % over the square root of the unit
-area for each unit. ``python3 -m oloprim.handcalc`` fails when a capacitance
-leaves 0.9 to 1.15 of its hand figure, when the ratio is more than 5 % from the
-unit count, or when the sigma leaves 0.7 to 1.4 of its hand figure.
+The extraction adds 4.6 % between the plates of every 5 um unit, C1's and
+C_F's alike, because every unit has the same tabs and tracks beside it. The
+ratios therefore stay within 0.03 % of the unit count, below the ratio's
+mismatch sigma (0.1 % for 20:1). The ratio's hand sigma takes the model's
+0.47 % over the square root of the unit area for each unit.
+``python3 -m oloprim.handcalc`` fails when a capacitance leaves 0.9 to 1.15 of
+its hand figure, when a ratio is more than 5 % from the unit count, or when
+the sigma leaves 0.7 to 1.4 of its hand figure.
+
+The top plate's capacitance to the shield adds to the summing node. About
+0.25 fF of it comes from each unit's own edge, and most of the rest from the
+met4 tracks and tabs over the shield (about 0.06 fF for each um of track).
+The top-plate bus lies beyond the shield and couples to the substrate instead
+(3.8 fF for ``mim_ratio_20_1``). Note that for a ratio of 20, this
+capacitance raises the noise gain of a charge amplifier by only
+20.8 fF / 1110 fF, about 2 %, because C1 lies in parallel with it.
 
 The resistor bench puts the supply across ``res_string_1meg`` (5 segments of
 ``res_xhigh_po_0p69`` with l = 63.4 um) and reads the current and the taps. The
