@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 107
+    assert len(lines) == 117
 
 
 # Window edges
@@ -146,7 +146,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "107 of 107" in capsys.readouterr().out
+    assert "117 of 117" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
