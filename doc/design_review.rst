@@ -186,3 +186,145 @@ post-amplifier has settled to within about 0.05 mV before the first crossing.
 The supply current comes to 26 uA (about 30 uA at ff 1.98 V) against the
 60 uA limit, and the area to about 27,000 um² against 40,000 um². The LVS plan
 for Q_D and the dummies also holds.
+
+Primitives
+----------
+
+Every cell of the cell list was extracted and read against its datasheet, and
+parameter sets drawn at random inside the documented ranges were built and run
+through signoff's drc and lvs. The cases below failed and were mended before
+the integrator uses the primitives. Rows and cells in the last column are
+checked by every ``signoff run``, and tests by every ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 8 27 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test, row or cell that covers it
+   * - 1
+     - In ``switch_compensated_w1`` the wiring coupled ``a`` to Q_S's gate
+       ``gs`` by 53 aF and to Q_D's gate ``gd`` by 11 aF, so most of the
+       -0.074 fC left on 45 fF came from the wiring and not from the split of
+       the channel charge.
+     - Serious
+     - A met1 line on the rail runs between the diffusion and the gate
+       contacts. Q_D's gate takes the first contact level and Q_S's the
+       second. The drivers start 3 um above the core, out of reach of Magic's
+       8 um coupling halo.
+     - Rows ``switch_a_gs``, ``switch_a_gd`` and
+       ``switch_compensated_charge``. Tests
+       ``test_shield_lies_between_a_and_the_gate_contacts``,
+       ``test_core_order_and_shield`` and ``test_drivers_keep_their_distance``.
+   * - 2
+     - The met2 strap of ``a`` ran 9.9 um beside the strap of ``b`` and under
+       the ``b`` and ``vref`` spines: 1.21 fF from ``a`` to ``b``, so a 0.1 V
+       step on node X put 0.12 fC on ``a``.
+     - Serious
+     - The track of ``a`` is the top one, inside the diffusion height, the
+       rail's track lies between it and the track of ``b``, and the spine of
+       ``a`` stands nearest the array. Every track starts at its first strap.
+     - Row ``switch_a_b``. Tests ``test_a_keeps_away_from_b``,
+       ``test_a_met1_stays_on_its_diffusions``,
+       ``test_net_order_sets_tracks_and_spines`` and
+       ``test_tracks_start_at_their_first_strap``.
+   * - 3
+     - The isolated well's n-well ring shared the drivers' ``vdd`` and coupled
+       22 fF into the ``vref`` well.
+     - Moderate
+     - The ring has a pin of its own, ``well`` (parameter ``well_net``).
+     - LVS of ``switch_compensated_w1``. Tests
+       ``test_well_ring_has_its_own_pin``, ``test_port_order`` and
+       ``test_well_net_on_another_pin``.
+   * - 4
+     - No figure gave the leakage into ``a`` while the switch is open.
+     - Moderate
+     - The bench ``switch_leakage`` holds ``a`` 5 mV above and below
+       ``vref``. ``oloprim.handcalc`` compares it at tt with the diode of the
+       extracted junction, from the PDK's junction parameters.
+     - Rows ``switch_leakage_plus`` and ``switch_leakage_minus``. Tests
+       ``test_leakage_by_hand`` and ``test_leakage_window``.
+   * - 5
+     - ``mim.ratio_array`` refused most whole-unit ratios (1:1, 1:4, 7:2 and
+       15:2 among them) in its own router.
+     - Serious
+     - Each column of the array holds the units of one capacitor and
+       dummies, and every count is doubled when more than one is odd. Every
+       whole-unit ratio is drawn.
+     - Tests ``test_every_whole_unit_ratio_is_accepted``,
+       ``test_every_whole_unit_ratio_is_drawn`` and
+       ``test_small_units_are_drawn_and_shielded``. Cells ``mim_ratio_1_1``
+       and ``mim_ratio_7_2``.
+   * - 6
+     - In ``mim_ratio_20_1`` the wiring added 3.48 fF to each unit of C1 and
+       3.16 fF to C_F's, so the ratio was 0.57 % high, eight times its
+       mismatch sigma, and the strap column moved C1's centroid 0.675 um.
+     - Serious
+     - Every unit has one met3 tab and one met4 tab to tracks in the gaps
+       beside it, and every gap has the same width.
+     - Rows ``mim_ratio``, ``mim_error_20_1``, ``mim_error_1_1`` and
+       ``mim_error_7_2``. Tests ``test_capacitors_share_a_drawn_centroid``
+       and ``test_every_unit_has_the_same_tabs``.
+   * - 7
+     - The shared top plate of ``mim_ratio_20_1`` had 10.3 fF to the shield,
+       18 % of C_F, and no bench reported it.
+     - Moderate
+     - The bench prints it for every ratio cell.
+     - Rows ``mim_shield_20_1``, ``mim_shield_1_1`` and ``mim_shield_7_2``.
+   * - 8
+     - In ``mim_single_45f`` the ``top`` and ``bot`` pins were one box, so a
+       via3 dropped on it shorted C_INT.
+     - Moderate
+     - The pins stand apart, both on met4.
+     - Test ``test_single_pins_apart``.
+   * - 9
+     - In the pairs ``da`` lay beside the rail strap in both rows: 4.54 fF to
+       the rail against 2.82 fF for ``db``.
+     - Moderate
+     - The drain tracks change order from row to row, and the source spine
+       stands nearer the array than the drain spines.
+     - Rows ``pair_da_wiring_n``, ``pair_db_wiring_n`` and their pfet
+       twins, held within 5 % of each other by ``oloprim.handcalc``. Tests
+       ``test_pair_tracks_alternate_between_rows`` and
+       ``test_drawn_pair_drain_tracks_alternate``.
+   * - 10
+     - Mirrors were one row, so only a gradient along the row cancelled, with
+       the reference 7.5 um from the centre.
+     - Moderate
+     - ``mirror(rows=2)`` draws a two-row common-centroid mirror.
+     - Cell ``nfet_mirror_1_1_2_rows2``. Tests
+       ``test_two_row_mirror_pattern`` and
+       ``test_two_row_mirror_reference_nearer_centre``.
+   * - 11
+     - A pfet pair's n-well was fixed at ``vdd``.
+     - Moderate
+     - ``pair(body="source")`` puts the well, the ring and the dummies on
+       ``s``.
+     - Cell ``pfet_pair_w2_l1_body_s``. Test ``test_pair_body_on_source``.
+   * - 12
+     - Every PNP array larger than 3 x 3 failed LVS: the inner units'
+       emitters floated.
+     - Serious
+     - Every row of ``en`` units inside the loop gets a met2 rung.
+     - Cell ``pnp_1_24``. Tests ``test_every_en_emitter_reaches_the_pin`` and
+       ``test_en_wiring_centred_on_e1``.
+   * - 13
+     - An error raised while drawing named a parameter that the user never
+       gave and did not name the cell.
+     - Minor
+     - A MiM array refuses a pattern it cannot wire when it is made, under
+       the parameter the user gave, and the build names the cell of any
+       error raised while drawing.
+     - Tests ``test_ratio_error_names_the_ratio``,
+       ``test_column_with_two_capacitors`` and
+       ``test_drawing_error_names_the_cell``.
+   * - 14
+     - The user guide had no parameter tables for resistor strings and PNP
+       arrays and did not give the mirror letters, the smallest switch
+       without a dummy or the defaults.
+     - Minor
+     - The tables and defaults are in the user guide.
+     - None (text only).

@@ -32,11 +32,11 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 
 | Part | State |
 |---|---|
-| FET arrays, common-centroid pairs, mirror arrays | Built, in sign-off |
+| FET arrays, common-centroid pairs with balanced drains, mirror arrays in one or two rows | Built, in sign-off |
 | Guard rings (p-tap, n-tap) | Built, around every FET cell |
 | Isolated p-well, charge-compensated switch, plain switch | Built, in sign-off |
-| MiM arrays with a grounded shield, and the shield check | Built, in sign-off |
-| Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) | Built, in sign-off |
+| MiM arrays with a grounded shield, every whole-unit ratio, and the shield check | Built, in sign-off |
+| Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) of any odd size | Built, in sign-off |
 | Channel, controller, benches | Not built |
 
-The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan.
+The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
