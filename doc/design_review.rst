@@ -272,8 +272,12 @@ checked by every ``signoff run``, and tests by every ``make test``.
      - The shared top plate of ``mim_ratio_20_1`` had 10.3 fF to the shield,
        18 % of C_F, and no bench reported it.
      - Moderate
-     - The bench prints it for every ratio cell.
+     - The bench prints it for every ratio cell. The met4 on each capm is a
+       square of at most 1 x 1 um that only holds the via3. It stays above
+       10.3 fF, because the equal wiring of case 6 runs a met4 track for the
+       top plates over the shield in every other gap.
      - Rows ``mim_shield_20_1``, ``mim_shield_1_1`` and ``mim_shield_7_2``.
+       Test ``test_top_plate_met4_holds_the_via3``.
    * - 8
      - In ``mim_single_45f`` the ``top`` and ``bot`` pins were one box, so a
        via3 dropped on it shorted C_INT.

@@ -319,9 +319,11 @@ MiM array
 ---------
 
 ``mim.MimArray`` is an array of ``cap_mim_m3_1`` units of one size. Each unit
-is a capm top plate on a met3 bottom plate that overhangs it by 0.3 um, with
-via3 0.4 um inside the capm edge up to a met4 top plate 0.3 um inside the capm
-edge. A pattern assigns the units to named capacitors (rows separated by ``/``,
+is a capm top plate on a met3 bottom plate that overhangs it by 0.3 um. The
+capm is reached through via3 from a met4 square of at most 1 x 1 um in its
+middle (0.3 um inside the capm edge on a smaller unit), because a met4 as large
+as the capm added 7 fF from the top plate of ``mim_ratio_20_1`` to the shield.
+A pattern assigns the units to named capacitors (rows separated by ``/``,
 one letter a unit, ``D`` for a dummy), and all capacitors must share one
 centroid. Each capacitor names its top and bottom net. With ``dummies`` on, a
 ring of dummy units surrounds the pattern. Every dummy has both plates on the

@@ -21,6 +21,7 @@ TRACK_SPACE = 0.30     # two met4 tracks of different top nets, m4.2
 TAB = 0.50
 TRACK_EXTENSION = 1.20 # top track past its lowest unit, so that this unit sees the track as the others do
 M4_INSET = 0.30        # met4 inside capm, still 0.065 um around the via3 (m4.3); keeps top plates apart
+TOP_CONTACT = 1.00     # largest met4 over a capm, centred; more only adds fringe to the shield and the tracks
 STUB = 0.90            # dummy tie into its channel, m3.2 short of the track
 VIA3_INSET = 0.40      # via3 inside capm, well clear of capm.4 in both decks
 VIA3_SPACE = 0.40
@@ -286,8 +287,17 @@ class MimDrawing(draw.Drawing):
         return (tech.snap(left + M3_MARGIN), tech.snap(bottom + M3_MARGIN), tech.snap(right - M3_MARGIN), tech.snap(top - M3_MARGIN))
 
     def met4(self, row, column):
+        """The met4 on a unit's capm: a square of at most TOP_CONTACT in its middle.
+
+        The capm is the top plate, so the met4 only has to hold the via3. A
+        met4 as large as the capm added 7 fF from the top plate of the 20:1
+        array to the shield through its fringe.
+        """
         left, bottom, right, top = self.capm(row, column)
-        return (tech.snap(left + M4_INSET), tech.snap(bottom + M4_INSET), tech.snap(right - M4_INSET), tech.snap(top - M4_INSET))
+        half_w = min(TOP_CONTACT, right - left - 2 * M4_INSET) / 2
+        half_l = min(TOP_CONTACT, top - bottom - 2 * M4_INSET) / 2
+        centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
+        return (tech.snap_down(centre_x - half_w), tech.snap_down(centre_y - half_l), tech.snap_up(centre_x + half_w), tech.snap_up(centre_y + half_l))
 
     def active_rows(self, columns):
         """Lowest plate bottom and highest plate top of the units of some columns."""
@@ -339,8 +349,11 @@ class MimDrawing(draw.Drawing):
                 capm = self.capm(row, column)
                 canvas.rect("capm", capm)
                 canvas.rect("met3", self.plate(row, column))
-                canvas.rect("met4", self.met4(row, column))
-                inner = (capm[0] + VIA3_INSET, capm[1] + VIA3_INSET, capm[2] - VIA3_INSET, capm[3] - VIA3_INSET)
+                plate4 = self.met4(row, column)
+                canvas.rect("met4", plate4)
+                enclosure = tech.rule("m4.3")
+                inner = (max(capm[0] + VIA3_INSET, plate4[0] + enclosure), max(capm[1] + VIA3_INSET, plate4[1] + enclosure),
+                         min(capm[2] - VIA3_INSET, plate4[2] - enclosure), min(capm[3] - VIA3_INSET, plate4[3] - enclosure))
                 draw.cuts(canvas, "via3", inner, via3, VIA3_SPACE, 0.0)
 
         # tabs of every unit, ties of every dummy
@@ -354,7 +367,7 @@ class MimDrawing(draw.Drawing):
                 low, high = tech.snap(middle - TAB / 2), tech.snap(middle + TAB / 2)
                 edge = self.edge(column, side)
                 if self.grid[row][column] == DUMMY:
-                    self.tie(edge, side, capm, low, high)
+                    self.tie(edge, side, self.met4(row, column), low, high)
                     continue
                 track = self.met3_track(column)
                 far = track[1] if side > 0 else track[0]
@@ -422,11 +435,11 @@ class MimDrawing(draw.Drawing):
         self.shield = shield
         return canvas
 
-    def tie(self, edge, side, capm, low, high):
+    def tie(self, edge, side, plate4, low, high):
         """Ties a dummy's plates to each other and to the shield in a stub on its met3 side."""
         canvas = self.canvas
         canvas.box("met3", edge - side * 0.1, low, tech.snap(edge + side * STUB), high)
-        inner4 = capm[2] - M4_INSET - 0.1 if side > 0 else capm[0] + M4_INSET + 0.1
+        inner4 = plate4[2] - 0.1 if side > 0 else plate4[0] + 0.1
         canvas.box("met4", inner4, low, tech.snap(edge + side * 0.50), high)
         middle = tech.snap((low + high) / 2)
         self.via3_at(tech.snap(edge + side * 0.25), middle)

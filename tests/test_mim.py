@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from oloprim import cells, fets, layout_checks, mim, spice
@@ -270,3 +271,24 @@ def test_single_pins_apart():
     apart = max(bottom[0] - top[2], top[0] - bottom[2], bottom[1] - top[3], top[1] - bottom[3])
     assert apart >= 1.0
     assert (top_layer, bottom_layer) == ("met4", "met4")
+
+
+# Top-plate met4: a small square in the middle of each capm, holding its via3
+@pytest.mark.parametrize("unit", [1.0, 2.5, 5.0])
+def test_top_plate_met4_holds_the_via3(tmp_path, unit):
+    params = mim.ratio_array("m", ratio=(3, 1), unit=unit)
+    path = tmp_path / "m.gds"
+    layout(params).write(path)
+    loaded = kdb.Layout()
+    loaded.read(str(path))
+    top = loaded.top_cell()
+    region = {name: kdb.Region(top.begin_shapes_rec(loaded.find_layer(*number))) for name, number in (("capm", (89, 44)), ("via3", (70, 44)), ("met4", (71, 20)))}
+    via3_on_capm = region["via3"] & region["capm"]
+    assert (via3_on_capm - region["met4"].sized(-65)).is_empty()
+    drawing = mim.MimDrawing(params)
+    for row in range(drawing.rows):
+        for column in range(drawing.columns):
+            capm = kdb.Region(kdb.Box(*(round(value * 1000) for value in drawing.capm(row, column))))
+            assert not (via3_on_capm & capm).is_empty()
+            left, bottom, right, upper = drawing.met4(row, column)
+            assert right - left <= mim.TOP_CONTACT + 1e-9 and upper - bottom <= mim.TOP_CONTACT + 1e-9
