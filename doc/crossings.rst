@@ -10,11 +10,12 @@ at 1.62 V and 1.98 V, all at 27 °C. The corners are in
 ``signoff/crossings.toml``, which shares the cells and benches of
 ``signoff/primitives.toml`` with the signoff configuration. The pair's offset
 is a mismatch figure and is left out, because it has no meaning without
-mismatch samples.
+mismatch samples, and so are the wiring figures, which come from the extracted
+netlist and do not move with any corner.
 
 The figures below are from ``make crossings`` (signoff 1.6c) on 2026-12-21, on
-the commit that adds this page. The channel blocks are not built yet, so their crossings are still
-open (``build:run:crossings`` in ``signoff/pending``).
+commit 302ee6c. The channel blocks are not built yet, so their crossings are
+still open (``build:run:crossings`` in ``signoff/pending``).
 
 Passives
 --------
@@ -27,26 +28,30 @@ Passives
      - Typical
      - High
    * - C_F of ``mim_ratio_20_1`` (fF)
-     - 48.64
-     - 56.20
-     - 64.50
+     - 46.25
+     - 53.81
+     - 62.11
    * - C1 of ``mim_ratio_20_1`` (fF)
-     - 979.2
-     - 1130.4
-     - 1296.5
+     - 925.1
+     - 1076.3
+     - 1242.3
    * - C1 / C_F
-     - 20.132
-     - 20.114
-     - 20.099
+     - 20.0034
+     - 20.0029
+     - 20.0025
+   * - C1 / C2 of ``mim_ratio_1_1`` and ``mim_ratio_7_2``
+     - 1.0002 and 3.5004
+     - 1.0002 and 3.5003
+     - 1.0001 and 3.5003
    * - ``mim_single_45f`` (fF)
-     - 39.17
-     - 45.48
-     - 52.45
+     - 37.76
+     - 44.08
+     - 51.04
    * - ``res_string_1meg`` (kOhm)
      - 849.5 to 849.6
      - 999.4 to 999.5
      - 1149.3 to 1149.4
-   * - Vbe of ``pnp_1_8`` at 1 uA (mV)
+   * - Vbe of ``pnp_1_8`` and ``pnp_1_24`` at 1 uA (mV)
      - 674.8 to 675.5
      - 679.6
      - 683.0 to 683.7
@@ -54,12 +59,18 @@ Passives
      - 54.40 to 54.41
      - 54.42
      - 54.43 to 54.45
+   * - Delta Vbe of ``pnp_1_24`` (mV)
+     - 83.17 to 83.20
+     - 83.22
+     - 83.24 to 83.26
 
-The ratio of the MiM array moves by 0.16 % from low to high, because the
-extracted wiring between the plates does not follow the MiM corner. The taps of
+The ratios of the MiM arrays move by less than 0.001 % from low to high. The
+extracted wiring between the plates does not follow the MiM corner, but every
+unit carries the same wiring, so the ratio holds. The top plate of
+``mim_ratio_20_1`` keeps 13.19 fF to the shield at every crossing. The taps of
 the string stay within 0.0001 of 4/5, 3/5, 2/5 and 1/5 at every crossing.
-C_INT sized at the typical corner is 15 % larger at the high corner, which the
-channel's conversion time must absorb.
+C_INT sized at the typical corner is 16 % larger at the high corner and 14 %
+smaller at the low one, which the channel's conversion time must absorb.
 
 Switches and mirrors
 --------------------
@@ -76,61 +87,71 @@ Switches and mirrors
      - nfet mirror error (%)
      - pfet mirror error (%)
    * - ss 1.62 V
-     - -0.067
-     - -0.483
+     - -0.0082
+     - -0.487
      - 17.1
      - 568
-     - 746
+     - 697
      - +1.27
      - -0.96
    * - ss 1.98 V
-     - -0.073
-     - -0.731
+     - -0.0026
+     - -0.738
      - 2.26
      - 2.67
-     - 503
+     - 469
      - +3.04
      - -0.44
    * - ff 1.62 V
-     - -0.067
-     - -0.540
+     - -0.0076
+     - -0.545
      - 6.48
      - 21.7
-     - 462
+     - 431
      - +1.75
      - -0.93
    * - ff 1.98 V
-     - -0.059
-     - -0.792
+     - +0.0142
+     - -0.799
      - 1.51
      - 1.64
-     - 337
+     - 314
      - +3.56
      - -0.39
    * - tt 1.62 V
-     - -0.067
-     - -0.510
+     - -0.0086
+     - -0.514
      - 9.15
      - 78.2
-     - 574
+     - 536
      - +1.50
      - -0.95
    * - tt 1.98 V
-     - -0.066
-     - -0.761
+     - +0.0058
+     - -0.768
      - 1.78
      - 2.08
-     - 403
+     - 376
      - +3.30
      - -0.42
 
 None of these figures moves with the passives corner. Q_D's gate rises after
-Q_S's gate falls at every crossing, with at least 337 ps between them.
+Q_S's gate falls at every crossing, with at least 314 ps between them. The
+charge that the compensated switch leaves on 45 fF stays within ±0.015 fC. It
+is negative at 1.62 V, where Q_S leaves more charge on ``a`` than Q_D takes
+back, and positive at 1.98 V at tt and ff. The two-row nfet mirror
+(``nfet_mirror_1_1_2_rows2``) gives the same errors as the one-row one at every
+crossing, because the bench has no gradient.
+
+With the switch open and ``a`` held 5 mV above or below ``vref``, the current
+into ``a`` is +0.538 to +0.540 fA and -0.624 to -0.628 fA at every crossing.
+The junction leakage of the n+ on ``a`` sets it, and the bench runs at 27 °C
+only.
 
 The plain switch is weak at 1.62 V with its node at 0.8 V: its body sits 0.8 V
 below the source, which raises the threshold to 0.89 V (tt) and 0.92 V (ss),
 so its on-resistance is 78 kOhm at tt and 568 kOhm at ss. This is no row of the
 specification, but note it when you use the plain switch for S3, S4 or the
 V_P multiplexer at 0.8 V: 568 kOhm with 45 fF is 26 ns, and with C_F
-(about 56 fF) 32 ns. Size those switches with the integrator and the
+(about 54 fF) 31 ns. Size those switches with the integrator and the
 post-amplifier, or give them a wider device.
