@@ -575,11 +575,12 @@ signoff's drc, lvs and pex once, outside CI, on commit aa80aef.
 Datasheet
 ---------
 
-The figures below are from the CI run (``bash .ci/run`` on a fresh clone,
-which calls ``signoff run signoff/oloprim.toml``, signoff 1.6c) of commit
-1ed30f0 on 2026-12-21, read from its ``spec/values.csv`` and ``report.json``.
-Every bench in ``benches/`` runs on the netlists that Magic extracted from the
-layouts, with gmin at 1e-15.
+Every figure below is from ``signoff run signoff/oloprim.toml`` (signoff 1.6c)
+on commit 302ee6c on 2026-12-21, read from its ``spec/values.csv`` and
+``report.json``. The areas are the figures ``CELL.area_um2`` of
+``report.json``. Every bench in ``benches/`` runs on the netlists that Magic
+extracted from the layouts, with gmin at 1e-15, and every bench that reads
+wiring takes the same netlists.
 
 The pair bench drives each pair from a 20 uA tail and holds both drains at a
 fixed voltage (1.2 V for the nfet pair, 0.3 V for the pfet pair). The offset is
@@ -612,19 +613,18 @@ L scaling that the nfet model applies. Each finger has its own sample, so a
 device of four 2 x 1 um fingers has a sigma of A / sqrt(8 um²), times the
 scaling, and the pair's offset is the difference of two devices.
 ``python3 -m oloprim.handcalc`` compares every run with these estimates and
-fails when the ratio leaves 0.7 to 1.4.
-
-The figures of ``pfet_pair_w2_l1_body_s`` and ``nfet_mirror_1_1_2_rows2``, and
-the drain wiring below, are from ``signoff run signoff/oloprim.toml`` on commit
-a3e09da on 2026-12-21. The pair with its body on the source has an offset 1.05
-times the Pelgrom estimate, and the pair with its body on ``vdd`` 0.79 times,
-both within what 30 samples can tell apart.
+fails when the ratio leaves 0.7 to 1.4. The pair with its body on the source
+has an offset 1.05 times the Pelgrom estimate, and the pair with its body on
+``vdd`` 0.79 times, both within what 30 samples can tell apart.
 
 The benches ``pair_wiring_n`` and ``pair_wiring_p`` read the wiring
 capacitance of each drain from the extracted netlist with
 ``python3 -m oloprim.wiring``. The total counts every other net, and the parts
-count the rail, the source and the other drain alone. The extraction does not
-change with the corner, so each figure is the same at all five.
+count the rail, the source and the other drain alone. The parts to ``s`` and to
+the other drain are not rows of the run. They are taken from the output of the
+same benches, and ``python3 -m oloprim.wiring`` gives the same figures again
+from the run's netlists. The extraction does not change with the corner, so
+each figure is the same at all five.
 
 .. list-table:: Drain wiring of the pairs in fF
    :header-rows: 1
@@ -638,27 +638,30 @@ change with the corner, so each figure is the same at all five.
      - ``db`` to ``s``
      - ``da`` to ``db``
    * - ``nfet_pair_w2_l1``
-     - 8.73
-     - 8.97
-     - 3.23
-     - 3.88
-     - 4.07
-     - 3.71
-     - 0.75
+     - 6.84
+     - 7.06
+     - 2.63
+     - 3.21
+     - 2.96
+     - 2.61
+     - 0.65
    * - ``pfet_pair_w2_l1``
-     - 8.85
-     - 9.07
-     - 3.34
-     - 3.48
-     - 4.07
-     - 3.71
-     - 0.75
+     - 6.94
+     - 7.16
+     - 2.73
+     - 2.92
+     - 2.96
+     - 2.61
+     - 0.65
 
-The totals of ``da`` and ``db`` differ by 2.7 % (nfet) and 2.5 % (pfet). What
-remains comes from the drain spine that stands outermost, next to the guard
-ring, and for the pfet pair from its fringe to the substrate outside the
-n-well (0.51 fF). ``python3 -m oloprim.handcalc`` fails when the totals differ
-by more than 5 %.
+The total of ``db`` is 3.2 % above that of ``da`` in the nfet pair and 3.1 %
+in the pfet pair. What remains comes from the drain spine of ``db``, which
+stands outermost, next to the guard ring. It gives ``db`` 0.58 fF more to the
+rail of the nfet pair, where the rail is the substrate too, while ``da`` has
+0.35 fF more to ``s``. In the pfet pair ``db`` also has 0.39 fF of fringe to
+the substrate outside the n-well (read from the run's netlist with
+``python3 -m oloprim.wiring``). ``python3 -m oloprim.handcalc`` fails when
+the totals differ by more than 5 %.
 
 The mirror bench feeds 10 uA into the diode-connected device A and holds the
 outputs B and C at half the supply. The error is the output current against
@@ -738,127 +741,227 @@ W = 1 um and L = 0.15 um.
      - Without dummy
      - Q_D gate after Q_S gate (ps)
    * - tt 1.80 V
-     - -0.074
-     - -0.634
-     - 470
+     - -0.0091
+     - -0.640
+     - 439
    * - ss 1.62 V
-     - -0.067
-     - -0.483
-     - 746
+     - -0.0082
+     - -0.487
+     - 697
    * - ss 1.98 V
-     - -0.073
-     - -0.731
-     - 503
+     - -0.0026
+     - -0.738
+     - 469
    * - ff 1.62 V
-     - -0.067
-     - -0.540
-     - 462
+     - -0.0076
+     - -0.545
+     - 431
    * - ff 1.98 V
-     - -0.059
-     - -0.792
-     - 337
+     - +0.0142
+     - -0.799
+     - 314
 
-The dummy cuts the charge by a factor of 7.2 to 13. What is left comes from
-the part of Q_S's channel charge that does not split evenly and from the
-wiring between ``a`` and the gate nets. Without the dummy, the hand
-calculation gives -0.474 fC at tt: half the channel charge,
-W Leff Cox (VDD - 0.8 V - Vth) / 2 = 0.061 fC with Vth = 0.887 V at a body
-bias of 0.8 V, plus the overlap of the gate with ``a`` over the rest of the
-gate swing, W Cgso (0.8 V + Vth) = 0.413 fC. The simulated figure is 1.34 times
-that, which leaves 0.16 fC for the extracted wiring between ``a`` and the
-gate net and for the uneven split. ``python3 -m oloprim.handcalc`` fails
-when the ratio leaves 0.7 to 1.4, so a charge of the wrong sign or twice the
-size is caught. The row ``switch_gd_after_gs`` is binding in the project's
-configuration, and the fault ``dummy_edge_swapped`` shows that it fails when
-the edges are swapped.
+The dummy cuts the charge by a factor of 56 to 284 over the five corners. The
+bench ``switch_wiring`` reads the wiring and the junction of ``a`` from the
+extracted netlist with ``python3 -m oloprim.wiring``, so these figures are the
+same at every corner.
+
+.. list-table:: Wiring and junction of ``a`` in ``switch_compensated_w1``, extracted
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``a`` to Q_S's gate ``gs``
+     - 17.84 aF
+   * - ``a`` to Q_D's gate ``gd``
+     - 18.52 aF
+   * - ``a`` to ``b``
+     - 123 aF
+   * - All wiring on ``a``
+     - 1.48 fF
+   * - Junction area of ``a``
+     - 0.875 um²
+   * - Junction perimeter of ``a``, gate edges included
+     - 7 um
+
+In the layout of commit 3cc9387, the wiring coupled ``a`` to ``gs`` by 53.1 aF
+and to ``gd`` by 11.4 aF. Both gates swing by the supply in opposite
+directions, so the wiring put (11.4 aF - 53.1 aF) x 1.8 V = -0.075 fC on ``a``
+at tt, and that was most of the charge left then (-0.074 fC at tt, -0.059 to
+-0.074 fC over the five corners). It also coupled ``a`` to ``b`` by 1211 aF,
+so a step of 0.1 V on ``b`` put 0.12 fC on ``a``. The core now shields ``a``
+from the gate contacts with a met1 line on the rail, and Q_D's gate takes the
+first contact level (see Switch). The two gate couplings now differ by
+0.68 aF, which puts +0.001 fC on ``a`` at tt, and the same step on ``b`` puts
+0.012 fC on ``a``. Of the 1.48 fF of wiring on ``a``, 1.18 fF goes to
+``vref``, which ``switch_wiring`` prints as well. What is left of the charge
+is the uneven split of Q_S's channel charge between ``a`` and ``b``, and it
+changes sign between the corners.
+
+Without the dummy, the hand calculation gives -0.474 fC at tt: half the
+channel charge, W Leff Cox (VDD - 0.8 V - Vth) / 2 = 0.061 fC with
+Vth = 0.887 V at a body bias of 0.8 V, plus the overlap of the gate with ``a``
+over the rest of the gate swing, W Cgso (0.8 V + Vth) = 0.413 fC. The
+simulated figure is 1.35 times that, which leaves 0.17 fC for the extracted
+wiring between ``a`` and the gate net and for the uneven split.
+``python3 -m oloprim.handcalc`` fails when the ratio leaves 0.7 to 1.4, so a
+charge of the wrong sign or twice the size is caught. The row
+``switch_gd_after_gs`` is binding in the project's configuration, and the
+fault ``dummy_edge_swapped`` shows that it fails when the edges are swapped.
 
 At ss 1.62 V with the node at 0.8 V, the on-resistance is 17.1 kOhm for
 ``switch_compensated_w1`` and 568 kOhm for ``switch_plain_w1``. The plain
 switch's body sits 0.8 V below its source, which raises its threshold to
-0.92 V there, so less than 0.1 V of gate drive is left. Note this when you use
-the plain switch at 0.8 V at the low supply: 568 kOhm with 45 fF is a time
-constant of 26 ns. The areas are 806 um² (compensated) and 263 um² (plain).
+0.92 V there, above the 0.82 V from its gate to its source, so it conducts in
+weak inversion only. The bench drives 1 uA, so 568 kOhm is the mean over a
+drop of 0.57 V. Note this when you use the plain switch at 0.8 V at the low
+supply: 568 kOhm with 45 fF is a time constant of 26 ns. The areas are
+876 um² (compensated) and 284 um² (plain).
+
+The leakage bench ``switch_leakage`` holds ``switch_compensated_w1`` open
+(``ctl`` high) with ``b`` at vref, as S1 is while the channel integrates. One
+instance holds ``a`` 5 mV above vref and the other 5 mV below, about two sigma
+of the pair's offset. Each figure is the current into ``a``.
+
+.. list-table:: Leakage into ``a`` of the open ``switch_compensated_w1``, in fA
+   :header-rows: 1
+
+   * - Corner
+     - ``a`` 5 mV above vref
+     - ``a`` 5 mV below vref
+   * - tt 1.80 V
+     - +0.539
+     - -0.628
+   * - ss 1.62 V
+     - +0.538
+     - -0.628
+   * - ss 1.98 V
+     - +0.539
+     - -0.625
+   * - ff 1.62 V
+     - +0.539
+     - -0.628
+   * - ff 1.98 V
+     - +0.539
+     - -0.628
+
+The leakage is the diode from the n+ of ``a`` to the p-well at vref. The hand
+figure takes the PDK's junction parameters of ``nfet_01v8`` (jss
+2.75e-3 A/m², jsws 6e-10 A/m, njs 1.2928 and xtis 2 at a tnom of 30 °C). The
+model has perMod 1, so each drain and source perimeter loses its gate edge.
+With the extracted junction of ``a``, ``python3 -m oloprim.handcalc`` gives
+0.519 fA and -0.603 fA at tt, and the simulated figures are 1.04 times that.
+It fails when the ratio leaves 0.7 to 1.4.
+
+The extraction gives ``a`` 0.875 um² and 7 um of junction, 2 um of it gate
+edge, against 0.5 um² and 2 um of perimeter off the gate in the drawn layout.
+Q_D has its drain and source both on ``a``, and Magic gives its source the
+whole node again. With the drawn junction, the same formula gives 0.247 fA and
+-0.287 fA. The simulated leakage and the junction capacitance of ``a`` are
+therefore about twice what is drawn (1.75 times the area and 2.5 times the
+perimeter off the gate).
 
 The MiM benches hold the top plate at the supply with 1 V of AC at 1 MHz and
 measure the current into each bottom plate and into the shield, all held at
-ground. The ratio bench holds every ratio cell. A lone ``cap_mim_m3_1`` of the unit size in the
-same deck gives the model's value, so the difference is what the extraction
-adds between the plates. The five corners of the configuration set the FET
-process and the supply only, so the MiM figures are the same at all five. The
-MiM's own corners (about ±11.5 %) are in the crossings run (``doc/crossings.rst``).
+ground. The ratio bench holds every ratio cell. A lone ``cap_mim_m3_1`` of the
+unit size in the same deck gives the model's value, so the difference is what
+the extraction adds between the plates. The five corners of the configuration
+set the FET process and the supply only, so the MiM figures are the same at all
+five. The MiM's own corners (about ±11.5 %) are in Crossings.
 
-.. list-table:: MiM cells, extracted (``signoff run signoff/oloprim.toml`` at commit 33c1837)
+.. list-table:: MiM cells, extracted
    :header-rows: 1
 
    * - Figure
      - Value
      - By hand
    * - C1 of ``mim_ratio_20_1``
-     - 1109.7 fF
+     - 1076.3 fF
      - 1060.9 fF
    * - C_F of ``mim_ratio_20_1``
-     - 55.49 fF
+     - 53.81 fF
      - 53.05 fF
    * - C1 / C_F
-     - 19.998 (-0.009 %)
+     - 20.0029 (+0.014 %)
      - 20
    * - Sigma of C1 / C_F, 30 samples at tt
-     - 0.0196
+     - 0.0202
      - 0.0187
    * - Added by the extraction, C1 and C_F
-     - 4.60 % and 4.61 %
+     - 1.45 % and 1.44 %
      - 
    * - Top plate to shield, ``mim_ratio_20_1``
-     - 20.8 fF
+     - 13.19 fF
      - 
    * - C1 / C2 of ``mim_ratio_1_1`` (2 + 2 units)
-     - 1.0003 (+0.030 %)
+     - 1.0002 (+0.016 %)
      - 1
    * - Top plate to shield, ``mim_ratio_1_1``
-     - 6.08 fF
+     - 3.63 fF
      - 
    * - C1 / C2 of ``mim_ratio_7_2`` (7 + 2 units)
-     - 3.49998 (-0.001 %)
+     - 3.50033 (+0.009 %)
      - 3.5
    * - Top plate to shield, ``mim_ratio_7_2``
-     - 13.4 fF
+     - 8.56 fF
      - 
    * - ``mim_single_45f`` (4.5 x 4.5 um)
-     - 45.46 fF
+     - 44.08 fF
      - 43.25 fF
    * - Added by the extraction, single
-     - 5.1 %
+     - 1.92 %
+     - 
+   * - Wiring between the plates of ``mim_single_45f``
+     - 0.830 fF
      - 
    * - Area of ``mim_ratio_20_1``, ``mim_ratio_1_1``, ``mim_ratio_7_2`` and ``mim_single_45f``
      - 3568, 1498, 2668 and 125 um²
      - 
 
 The hand figures take the PDK's 2 fF/um² over the unit area, with the model's
-growth of 0.15 um on each side: 2 x 5.15 x 5.15 = 53.05 fF for a 5 um unit.
-The extraction adds 4.6 % between the plates of every 5 um unit, C1's and
-C_F's alike, because every unit has the same tabs and tracks beside it. The
-ratios therefore stay within 0.03 % of the unit count, below the ratio's
-mismatch sigma (0.1 % for 20:1). The ratio's hand sigma takes the model's
-0.47 % over the square root of the unit area for each unit.
+0.15 um added to the width and to the length: 2 x 5.15 x 5.15 = 53.05 fF for a
+5 um unit. The extraction adds 1.45 % between the plates of every 5 um unit,
+C1's and C_F's alike, because every unit has the same tabs and tracks beside
+it. The ratios therefore stay within 0.02 % of the unit count, below the
+ratio's mismatch sigma (0.1 % for 20:1). The ratio's hand sigma takes the
+model's 0.47 % over the square root of the unit area for each unit.
 ``python3 -m oloprim.handcalc`` fails when a capacitance leaves 0.9 to 1.15 of
 its hand figure, when a ratio is more than 5 % from the unit count, or when
 the sigma leaves 0.7 to 1.4 of its hand figure.
 
+The bench ``mim_single_wiring`` reads the wiring between the plates of
+``mim_single_45f`` from the extracted netlist with
+``python3 -m oloprim.wiring``. ``python3 -m oloprim.handcalc`` compares it at
+every corner with the AC bench's capacitance less the lone unit,
+44.08 fF x 1.92 / 101.92 = 0.830 fF, and fails when the ratio leaves 0.95 to
+1.05. This is the one comparison of the wiring reader with a second
+simulation.
+
+On commit 3cc9387 the 20:1 ratio was 20.114 (+0.57 %), with 10.30 fF from the
+top plate to the shield. It is now 20.0029 (+0.014 %, below the mismatch sigma
+of 0.0202) with 13.19 fF, the price of wiring every unit alike, because a met4
+track for the top plates runs over the shield in every other gap. The met4 of
+each unit is a square of at most 1 x 1 um (see MiM array), which brought the
+figure down from 20.80 fF on commit 33c1837.
+
 The top plate's capacitance to the shield adds to the summing node. About
 0.25 fF of it comes from each unit's own edge, and most of the rest from the
-met4 tracks and tabs over the shield (about 0.06 fF for each um of track).
-The top-plate bus lies beyond the shield and couples to the substrate instead
-(3.8 fF for ``mim_ratio_20_1``). Note that for a ratio of 20, this
-capacitance raises the noise gain of a charge amplifier by only
-20.8 fF / 1110 fF, about 2 %, because C1 lies in parallel with it.
+met4 tracks and tabs over the shield (about 0.05 to 0.07 fF for each um of
+track).
+The top-plate bus lies beyond the shield, and the top plate of
+``mim_ratio_20_1`` has 6.25 fF to the substrate (read from the run's netlist
+with ``python3 -m oloprim.wiring``). Note that for a ratio of 20, the two raise
+the noise gain of a charge amplifier by only (13.19 fF + 6.25 fF) / 1076 fF,
+about 1.8 %, because C1 lies in parallel with them.
 
 The resistor bench puts the supply across ``res_string_1meg`` (5 segments of
 ``res_xhigh_po_0p69`` with l = 63.4 um) and reads the current and the taps. The
-PNP bench holds ``pnp_1_8`` and ``pnp_1_24`` (5 x 5 units of ``W3p40L3p40``) and
-feeds 1 uA into ``e1`` and 1 uA into ``en`` of each, a current density ratio of
-8 or 24, with base and collector at ground. Both benches run at 27 °C.
+PNP bench holds ``pnp_1_8`` and ``pnp_1_24`` (3 x 3 and 5 x 5 units of
+``W3p40L3p40``, each in a ring of dummies) and feeds 1 uA into ``e1`` and 1 uA
+into ``en`` of each, a current density ratio of 8 or 24, with base and
+collector at ground. Both benches run at 27 °C.
 
-.. list-table:: Resistor string and PNP array, extracted
+.. list-table:: Resistor string and PNP arrays, extracted
    :header-rows: 1
 
    * - Figure
@@ -873,7 +976,7 @@ feeds 1 uA into ``e1`` and 1 uA into ``en`` of each, a current density ratio of
      - 0.8001, 0.6001, 0.4001, 0.2001
      - within 0.0001
      - 0.8, 0.6, 0.4, 0.2
-   * - Vbe of the unit at 1 uA
+   * - Vbe of the unit of ``pnp_1_8`` at 1 uA
      - 679.6 mV
      - 679.2 to 679.9 mV
      - 
@@ -902,13 +1005,8 @@ The hand figure of the string is the PDK's 2000 Ohm/sq over the drawn squares,
 5 x 63.4 / 0.69. The model narrows each segment by 0.056 um and adds about
 92 Ohm for each head, so the extracted string is 8.8 % higher. The five corners
 set the FET process and the supply only, so the resistor and the PNP move by
-less than 0.1 %. Their own corners are in the crossings run
-(``doc/crossings.rst``). Delta Vbe is 1.2 % above kT/q ln 8 and kT/q ln 24 at
-27 °C. ``python3 -m oloprim.handcalc`` fails when the resistance leaves 0.7 to
-1.4 of its hand figure, when a tap is more than 2 % from its segment count, or
-when Delta Vbe is more than 10 % from kT/q ln N.
-
-The rows of ``pnp_1_24`` are from ``signoff run signoff/oloprim.toml`` (signoff
-1.6c) on commit aa80aef, read from its ``spec/values.csv`` and ``report.json``,
-and not yet from a CI run. In that run, the figures of ``pnp_1_8`` agree with
-the table to the digits shown.
+less than 0.1 %. Their own corners are in Crossings. Delta Vbe is 1.2 % above
+kT/q ln 8 and kT/q ln 24 at 27 °C. ``python3 -m oloprim.handcalc`` fails when
+the resistance leaves 0.7 to 1.4 of its hand figure, when a tap is more than
+2 % from its segment count, or when Delta Vbe is more than 10 % from
+kT/q ln N.
