@@ -33,7 +33,7 @@ CGSO_NFET = 2.449068e-10
 EPSILON_OX = 3.9 * 8.854e-12
 
 # MiM figures: capacitance within 15 % of the model's area value (the extracted
-# wiring adds 5 to 7 %), the ratio within 5 % of the unit count
+# wiring adds 1 to 2 %), the ratio within 5 % of the unit count
 MIM_WINDOW = (0.9, 1.15)
 MIM_RATIO_LIMIT_PCT = 5.0
 MIM_MISMATCH = 4.7e-3
