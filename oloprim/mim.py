@@ -397,17 +397,17 @@ class MimDrawing(draw.Drawing):
         bus_layer = "met4"
         for index, net in enumerate(bottoms):
             bus_top = tech.snap(bottom_edge - BUS_CLEAR - index * BUS_PITCH)
-            bus = (pad_left, tech.snap(bus_top - BUS), None, bus_top)
+            bus_bottom = tech.snap(bus_top - BUS)
             reach = pad_right
             for column in range(self.columns):
                 letter = self.letter(column)
                 if not letter or params.capacitor(letter).bottom != net:
                     continue
                 left, right = self.met3_track(column)
-                canvas.box("met3", left, bus[1], right, top_edge)
+                canvas.box("met3", left, bus_bottom, right, top_edge)
                 reach = max(reach, right)
                 self.via3_at(tech.snap((left + right) / 2), tech.snap(bus_top - BUS / 2))
-            canvas.box(bus_layer, pad_left, bus[1], reach, bus_top)
+            canvas.box(bus_layer, pad_left, bus_bottom, reach, bus_top)
             self.pad(net, bus_layer, pad_left, tech.snap(bus_top - BUS / 2))
 
         # top-plate tracks from a row below their lowest unit up to their buses above the shield
