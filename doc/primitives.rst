@@ -237,7 +237,8 @@ another is joined by a met4 strap above the stack. With ``body =
 "isolated"`` the core sits in an isolated p-well whose tap ring is tied to
 ``body_net``, and its n-well ring goes to a pin of its own (``well_net``), so
 that the drivers' supply does not couple into the well through the 23 fF
-between the well and its ring. Tie ``well`` to the analog supply at the edge
+between the well and its ring (``signoff extract`` of ``switch_compensated_w1``
+at commit c95b265). Tie ``well`` to the analog supply at the edge
 of the block. With ``body = "substrate"`` the core's body is ``vss``.
 
 The core is drawn to keep ``a`` quiet:
@@ -253,7 +254,9 @@ The core is drawn to keep ``a`` quiet:
   sees ``gs`` and ``gd`` alike and the charge that the two gate edges couple
   onto it cancels.
 * The drivers start 3 um above the core. Magic couples nets up to 8 um apart,
-  and at 1.5 um the nfet driver's ``gd`` track added 17 aF to ``a``.
+  and at 1.5 um the nfet driver's ``gd`` track added 17 aF to ``a`` (``signoff
+  extract`` of the core as drawn before commit c95b265, with the drivers 1.5 um
+  and 2 um above it).
 
 .. list-table:: Parameters of a switch
    :header-rows: 1
@@ -322,7 +325,9 @@ MiM array
 is a capm top plate on a met3 bottom plate that overhangs it by 0.3 um. The
 capm is reached through via3 from a met4 square of at most 1 x 1 um in its
 middle (0.3 um inside the capm edge on a smaller unit), because a met4 as large
-as the capm added 7 fF from the top plate of ``mim_ratio_20_1`` to the shield.
+as the capm added 7.6 fF from the top plate of ``mim_ratio_20_1`` to the shield
+(20.80 fF in the ``signoff run`` of commit 33c1837 against 13.19 fF in that of
+commit 302ee6c).
 A pattern assigns the units to named capacitors (rows separated by ``/``,
 one letter a unit, ``D`` for a dummy), and all capacitors must share one
 centroid. Each capacitor names its top and bottom net. With ``dummies`` on, a
