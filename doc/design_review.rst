@@ -194,10 +194,10 @@ Every cell of the cell list was extracted and read against its datasheet, and
 parameter sets drawn at random inside the documented ranges were built and run
 through signoff's drc and lvs. The cases below failed and were mended before
 the integrator uses the primitives. Their figures come from ``signoff run`` of
-commit b02b92a, whose cells equal those of 3cc9387, read with ``python3 -m
-oloprim.wiring`` where they are wiring, except the refused ratios of case 5
-and the 0.675 um centroid shift of case 6, which are given as the issue
-reported them and were not run again. Rows and cells in the last column are
+commits b02b92a and 3cc9387, whose cells are the same, read with ``python3 -m
+oloprim.wiring`` where they are wiring, and for case 10 from the drawn gate
+centres. The refused ratios of case 5 and the 0.675 um centroid shift of
+case 6 are given as the issue reported them and were not run again. Rows and cells in the last column are
 checked by every ``signoff run``, and tests by every ``make test``.
 
 .. list-table::
