@@ -6,25 +6,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import cells, fets, layout_checks, mim, pnp, resistor, spice, switch
+from . import cells, fets, integrator, layout_checks, mim, pnp, resistor, spice, switch
+from .cells import layout
 
-DRAWERS = {
-    fets.FetArray: fets.draw_array,
-    switch.Switch: switch.draw_switch,
-    mim.MimArray: mim.draw_mim,
-    resistor.ResistorString: resistor.draw_string,
-    pnp.PnpArray: pnp.draw_array,
-}
-
-
-KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray}
-
-
-def layout(params):
-    for kind, drawer in DRAWERS.items():
-        if isinstance(params, kind):
-            return drawer(params)
-    raise ValueError(f"cell: no layout generator for {type(params).__name__}")
+KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator}
 
 
 def stage(path, writer):

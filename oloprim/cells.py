@@ -4,9 +4,18 @@ import inspect
 import tomllib
 from pathlib import Path
 
-from . import fets, mim, pnp, resistor, switch
+from . import fets, integrator, mim, pnp, resistor, switch
 
 DEFAULT = Path(__file__).with_name("cells.toml")
+
+DRAWERS = {
+    fets.FetArray: fets.draw_array,
+    switch.Switch: switch.draw_switch,
+    mim.MimArray: mim.draw_mim,
+    resistor.ResistorString: resistor.draw_string,
+    pnp.PnpArray: pnp.draw_array,
+    integrator.Integrator: integrator.draw_integrator,
+}
 
 KINDS = {
     "pair": fets.pair,
@@ -16,7 +25,15 @@ KINDS = {
     "mim_single": mim.single,
     "resistor": resistor.ResistorString,
     "pnp": pnp.PnpArray,
+    "integrator": integrator.integrator,
 }
+
+
+def layout(params):
+    for kind, drawer in DRAWERS.items():
+        if isinstance(params, kind):
+            return drawer(params)
+    raise ValueError(f"cell: no layout generator for {type(params).__name__}")
 
 
 def make(entry):

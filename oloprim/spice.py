@@ -96,6 +96,10 @@ WRITERS = {
 
 
 def write(params):
+    from . import integrator
+
+    if isinstance(params, integrator.Integrator):
+        return integrator.schematic(params)
     for kind, writer in WRITERS.items():
         if isinstance(params, kind):
             return writer(params)

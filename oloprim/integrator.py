@@ -1,0 +1,148 @@
+# Integrator: two-stage Miller OTA with C_INT and the low-leakage reset
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import block, fets, mim, resistor, switch, tech
+from .params import check_count, check_length, check_name
+
+SIZING = Path("design/sizing.toml")
+
+PORTS = ("iin", "vref", "out", "ibias", "open1", "open3", "close2", "vdd", "vss", "vwell")
+PROBES = ("diode", "stage1", "tail", "zero", "x")
+
+# Tracks of each channel from its rows outwards. iin lies next to the input row,
+# where only its own stubs reach it, with vref beside it; the switch controls
+# are farthest away.
+ORDER = (
+    ("vss", "vdd"),
+    ("out", "stage1", "zero", "diode", "tail", "ibias", "vss", "vdd"),
+    ("iin", "vref", "x", "vss", "vdd", "vwell", "open3", "close2", "open1"),
+)
+PREFERRED = {"iin": 2, "vref": 2, "x": 2, "vwell": 2, "open1": 2, "open3": 2, "close2": 2, "out": 1, "stage1": 1, "zero": 1, "diode": 1, "tail": 1, "ibias": 1}
+
+# Gaps beside the isolated p-well of S1 and S2, nwell.7 and dnwell.3 with margin
+WELL_GAP = 7.0
+
+
+@dataclass(frozen=True)
+class Integrator:
+    name: str
+    pair_w: float
+    pair_l: float
+    cint_side: float
+    load_w: float = 2.0
+    load_l: float = 2.0
+    load_fingers: int = 1
+    stage2_units: int = 4
+    bias_w: float = 2.0
+    bias_l: float = 2.0
+    bias_fingers: int = 2
+    tail_units: int = 2
+    sink_units: int = 4
+    cc_side: float = 14.0
+    rz_length: float = 10.0
+    s1_w: float = 1.0
+    s2_w: float = 1.0
+    s3_w: float = 4.0
+    sizing: str = ""
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        tech.check_kit(self.kit)
+        check_count("load_fingers", self.load_fingers, 1)
+        check_count("stage2_units", self.stage2_units, 1)
+        check_count("bias_fingers", self.bias_fingers, 1)
+        check_count("tail_units", self.tail_units, 1)
+        check_count("sink_units", self.sink_units, 1)
+        check_length("cint_side", self.cint_side, mim.UNIT_MIN, "capm.1")
+        check_length("cc_side", self.cc_side, mim.UNIT_MIN, "capm.1")
+
+        # every part checks its own sizes
+        self.rows()
+
+    def rows(self):
+        name = self.name
+        pair = fets.pair(f"{name}_pair", "nfet_01v8", self.pair_w, self.pair_l)
+        load = fets.mirror(f"{name}_load", "pfet_01v8", self.load_w, self.load_l, units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers)
+        bias = fets.mirror(f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l, units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers)
+        cc = mim.single(f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
+        rz = resistor.ResistorString(f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
+        cint = mim.single(f"{name}_cint", self.cint_side, self.cint_side, top="top", bottom="bot", shield="vss")
+        reset = switch.ResetSwitch(f"{name}_s12", w=self.s1_w, w2=self.s2_w, body_net="vref", well_net="well")
+        s3 = switch.Switch(f"{name}_s3", w=self.s3_w, dummy=False, body="substrate")
+        # bias, load and compensation below; the pair, C_INT and the switches around iin above them
+        return [
+            [
+                block.Part("bias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "tail"), ("dc", "out"), ("vss", "vss"))),
+                block.Part("load", load, (("da", "diode"), ("g", "diode"), ("db", "stage1"), ("gc", "stage1"), ("dc", "out"), ("vdd", "vdd"))),
+                block.Part("rz", rz, (("a", "stage1"), ("b", "zero"), ("vss", "vss")), "R90"),
+                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss")), "R90"),
+            ],
+            [
+                block.Part("pair", pair, (("da", "diode"), ("db", "stage1"), ("ga", "iin"), ("gb", "vref"), ("s", "tail"), ("vss", "vss")), "MY"),
+                block.Part("cint", cint, (("top", "iin"), ("bot", "out"), ("vss", "vss"))),
+                block.Part(
+                    "s12", reset,
+                    (("a", "iin"), ("b", "x"), ("ctl", "open1"), ("close", "close2"), ("vdd", "vdd"), ("vss", "vss"), ("vref", "vref"), ("well", "vwell")),
+                    "R180", WELL_GAP,
+                ),
+                block.Part("s3", s3, (("a", "x"), ("b", "out"), ("ctl", "open3"), ("vdd", "vdd"), ("vss", "vss")), "MX", WELL_GAP),
+            ],
+        ]
+
+    @property
+    def ports(self):
+        return PORTS
+
+
+def integrator(name, sizing=str(SIZING), **sizes):
+    """An integrator whose input pair and C_INT come from the sizing record."""
+    path = Path(sizing)
+    try:
+        record = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise ValueError(f"sizing: {path} does not exist (write it with python3 -m oloprim size)") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"sizing: {path} is not a sizing record ({error})") from None
+    try:
+        pair_w = record["pair"]["w_um"]
+        pair_l = record["pair"]["l_um"]
+        cint_side = record["cint"]["side_um"]
+    except (KeyError, TypeError):
+        raise ValueError(f"sizing: {path} lacks pair.w_um, pair.l_um or cint.side_um") from None
+    for key in ("pair_w", "pair_l", "cint_side"):
+        if key in sizes:
+            raise ValueError(f"{key}: comes from the sizing record {path}, not from the cell list")
+    return Integrator(name, pair_w, pair_l, cint_side, sizing=str(path), **sizes)
+
+
+def block_of(params):
+    return block.Block(params.name, params.rows(), PORTS, PROBES, ORDER, PREFERRED, ("top", "top"))
+
+
+def draw_integrator(params):
+    from .cells import layout
+
+    drawings = {part.name: layout(part.params) for row in params.rows() for part in row}
+    return block_of(params).draw(drawings)
+
+
+def schematic(params):
+    """The integrator as instances of its parts' subcircuits, each written in the same file."""
+    from . import spice
+
+    texts = []
+    lines = []
+    for part in [part for row in params.rows() for part in row]:
+        texts.append(spice.write(part.params))
+        ports = part.params.ports
+        net_map = part.net_map
+        lines.append(f"X{part.name} {' '.join(net_map[port] for port in ports)} {part.params.name}")
+    title = (
+        f"{params.name}: two-stage Miller OTA integrator, pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
+        f"C_INT {spice.number(params.cint_side)} x {spice.number(params.cint_side)} um"
+    )
+    return "".join(texts) + spice.subcircuit(params.name, PORTS, lines, title)
