@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/oloprim.toml
 VALUES = build/signoff/oloprim/spec/values.csv
 
-.PHONY: all setup cells test pytest layout-checks signoff handcalc crossings clean
+.PHONY: all setup cells test pytest layout-checks signoff handcalc crossings sizing clean
 
 all: setup cells
 
@@ -51,6 +51,13 @@ crossings: cells
 	set -eo pipefail; for bench in mirror switch_compensated switch_plain switch_leakage mim_ratio mim_single res_string pnp; do \
 		signoff sim signoff/crossings.toml $$bench | tee build/crossings/$$bench.txt; \
 	done
+
+# C_INT and the integrator pair from the extracted reset switch, written to design/sizing.toml
+SWITCH_CELL = switch_compensated_w1
+
+sizing: cells
+	signoff extract $(CONFIG) $(SWITCH_CELL)
+	$(PYTHON) -m oloprim size --switch-cell $(SWITCH_CELL)
 
 clean:
 	rm -rf build

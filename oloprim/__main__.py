@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import cells, fets, layout_checks, mim, pnp, resistor, spice, switch
+from . import cells, fets, layout_checks, mim, pnp, resistor, sizing, spice, switch
 
 DRAWERS = {
     fets.FetArray: fets.draw_array,
@@ -90,6 +90,7 @@ def main(argv=None):
     list_parser = commands.add_parser("list", help="print the cell list")
     list_parser.add_argument("--params", default=str(cells.DEFAULT), help="parameter file")
     list_parser.add_argument("--kind", choices=sorted(KINDS), help="only cells of this kind")
+    sizing.add_arguments(commands.add_parser("size", help="size C_INT and the integrator pair, write design/sizing.toml"))
     args = parser.parse_args(argv)
 
     try:
@@ -100,6 +101,8 @@ def main(argv=None):
         elif args.command == "build":
             names = args.cells or list(cells.load(args.params))
             build(names, Path(args.out), args.params)
+        elif args.command == "size":
+            sizing.size(args, argv)
     except ValueError as error:
         print(f"oloprim: {error}", file=sys.stderr)
         return 2
