@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import cells, fets, integrator, layout_checks, mim, pnp, resistor, spice, switch
+from . import cells, fets, integrator, layout_checks, mim, pnp, resistor, sizing, spice, switch
 from .cells import layout
 
 KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator}
@@ -75,6 +75,7 @@ def main(argv=None):
     list_parser = commands.add_parser("list", help="print the cell list")
     list_parser.add_argument("--params", default=str(cells.DEFAULT), help="parameter file")
     list_parser.add_argument("--kind", choices=sorted(KINDS), help="only cells of this kind")
+    sizing.add_arguments(commands.add_parser("size", help="size C_INT and the integrator pair, write design/sizing.toml"))
     args = parser.parse_args(argv)
 
     try:
@@ -85,6 +86,8 @@ def main(argv=None):
         elif args.command == "build":
             names = args.cells or list(cells.load(args.params))
             build(names, Path(args.out), args.params)
+        elif args.command == "size":
+            sizing.size(args, argv)
     except ValueError as error:
         print(f"oloprim: {error}", file=sys.stderr)
         return 2
