@@ -11,13 +11,14 @@ from . import cells, fets, layout_checks, mim, pnp, resistor, spice, switch
 DRAWERS = {
     fets.FetArray: fets.draw_array,
     switch.Switch: switch.draw_switch,
+    switch.ResetSwitch: switch.draw_reset_switch,
     mim.MimArray: mim.draw_mim,
     resistor.ResistorString: resistor.draw_string,
     pnp.PnpArray: pnp.draw_array,
 }
 
 
-KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray}
+KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray}
 
 
 def layout(params):

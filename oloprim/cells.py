@@ -12,6 +12,7 @@ KINDS = {
     "pair": fets.pair,
     "mirror": fets.mirror,
     "switch": switch.Switch,
+    "reset_switch": switch.ResetSwitch,
     "mim_ratio": mim.ratio_array,
     "mim_single": mim.single,
     "resistor": resistor.ResistorString,

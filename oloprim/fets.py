@@ -56,6 +56,8 @@ class FetArray:
     balanced: bool = False
     net_order: tuple = ()
     gate_shield: bool = False
+    widths: tuple = ()
+    track_orders: tuple = ()
 
     def __post_init__(self):
         check_name("name", self.name)
@@ -66,7 +68,14 @@ class FetArray:
         check_name("rail", self.rail)
         if not isinstance(self.guard, bool):
             raise ValueError(f"guard: {self.guard!r} must be true or false")
-        check_pattern(self.pattern)
+        if not isinstance(self.matched, bool):
+            raise ValueError(f"matched: {self.matched!r} must be true or false")
+        check_pattern(self.pattern, same_length=self.matched)
+        if self.widths:
+            if not isinstance(self.widths, tuple) or len(self.widths) != len(self.rows):
+                raise ValueError(f"widths: {self.widths!r} must give one finger width for each of the {len(self.rows)} rows")
+            for index, width in enumerate(self.widths):
+                check_length(f"widths[{index}]", width, info["w_min"], "difftap.2 and the model's smallest W")
         letters = {letter for letter in self.pattern if letter not in "/" + DUMMY}
         given = [terminal.letter for terminal in self.terminals]
         if len(set(given)) != len(given):
@@ -82,8 +91,6 @@ class FetArray:
         unused = set(given) - letters
         if unused:
             raise ValueError(f"terminals: devices {', '.join(sorted(unused))} are not in the pattern")
-        if not isinstance(self.matched, bool):
-            raise ValueError(f"matched: {self.matched!r} must be true or false")
         if not isinstance(self.balanced, bool):
             raise ValueError(f"balanced: {self.balanced!r} must be true or false")
         if self.matched:
@@ -104,6 +111,13 @@ class FetArray:
             drawn = self.channel_nets(given=False)
             if not isinstance(self.net_order, tuple) or sorted(self.net_order) != sorted(drawn) or len(set(self.net_order)) != len(self.net_order):
                 raise ValueError(f"net_order: {self.net_order!r} must list each of the drain, source and rail nets {' '.join(drawn)} once")
+        if self.track_orders:
+            if not isinstance(self.track_orders, tuple) or len(self.track_orders) != len(self.rows):
+                raise ValueError(f"track_orders: {self.track_orders!r} must give one track order for each of the {len(self.rows)} rows")
+            for index, order in enumerate(self.track_orders):
+                needed = self.row_nets(index)
+                if not isinstance(order, tuple) or sorted(order) != sorted(needed):
+                    raise ValueError(f"track_orders[{index}]: {order!r} must list each of the row's nets {' '.join(needed)} once")
         nets = set(self.nets())
         if set(self.ports) != nets or len(self.ports) != len(nets):
             raise ValueError(f"ports: {' '.join(self.ports)} must list each of the nets {' '.join(sorted(nets))} once")
@@ -111,6 +125,10 @@ class FetArray:
     @property
     def rows(self):
         return self.pattern.split("/")
+
+    def width(self, row_index):
+        """Finger width of a row, w unless widths gives one for each row."""
+        return self.widths[row_index] if self.widths else self.w
 
     @property
     def polarity(self):
@@ -176,13 +194,27 @@ class FetArray:
                 found.append(terminal.drain)
         return found
 
+    def row_nets(self, row_index):
+        """Drain, source and rail nets of one row's fingers, rail first."""
+        found = []
+        for letter in self.rows[row_index]:
+            drain, _, source = self.terminal(letter)
+            for net in (drain, source):
+                if net not in found:
+                    found.append(net)
+        return sorted(found, key=lambda net: net != self.rail)
+
     def track_order(self, row_index):
         """Channel nets from the diffusion top down.
+
+        track_orders, where given, sets each row's order of its own.
 
         A balanced array puts its sources between the first drain and the
         others, and reverses the drains in every second row, so that each
         drain lies beside the rail strap in as many rows as the others.
         """
+        if self.track_orders:
+            return list(self.track_orders[row_index])
         order = self.channel_nets()
         if not self.balanced:
             return order
@@ -193,7 +225,7 @@ class FetArray:
         return [order[0]] + drains[:1] + others + drains[1:]
 
 
-def check_pattern(pattern):
+def check_pattern(pattern, same_length=True):
     if not isinstance(pattern, str):
         raise ValueError(f"pattern: {pattern!r} is not a string of finger letters")
     if not pattern:
@@ -206,7 +238,7 @@ def check_pattern(pattern):
             raise ValueError(f"pattern: row '{row}' must start and end with a dummy '{DUMMY}' around its devices")
         if set(row) == {DUMMY}:
             raise ValueError(f"pattern: row '{row}' holds dummies only")
-    if len({len(row) for row in rows}) != 1:
+    if same_length and len({len(row) for row in rows}) != 1:
         raise ValueError("pattern: every row must hold the same number of fingers")
 
 
@@ -400,6 +432,7 @@ def facing(array, row, index):
 class RowGeometry:
     base: float
     islands: list
+    w: float = 0.0
     regions: list = field(default_factory=list)   # (x_left, net)
     fingers: list = field(default_factory=list)   # (x_left, letter, gate, island, index)
     tracks: dict = field(default_factory=dict)    # net -> (bottom, top)
@@ -462,7 +495,8 @@ class FetDrawing(draw.Drawing):
 
     # geometry of one row, relative to its diffusion bottom
     def layout_row(self, row, base, row_index=0):
-        geometry = RowGeometry(base, plan_row(self.array, row))
+        w = self.array.width(row_index)
+        geometry = RowGeometry(base, plan_row(self.array, row), w)
         x = 0.0
         for island_index, island in enumerate(geometry.islands):
             if island_index:
@@ -481,22 +515,23 @@ class FetDrawing(draw.Drawing):
         order = self.array.track_order(row_index)
         nets = [net for net in order if any(net == region_net for _, region_net in geometry.regions)]
         for index, net in enumerate(nets):
-            top = tech.snap(base + self.w - index * TRACK_PITCH)
+            top = tech.snap(base + w - index * TRACK_PITCH)
             geometry.tracks[net] = (tech.snap(top - TRACK), top)
 
         # rail shield between the straps and the gate contacts, which lifts the contacts
         first_level = FIRST_LEVEL
         if self.array.gate_shield:
-            tops = [self.strap_span(base, geometry.tracks[net])[1] for _, net in geometry.regions if net != self.array.rail]
+            tops = [self.strap_span(base, geometry.tracks[net], w)[1] for _, net in geometry.regions if net != self.array.rail]
             shield_bottom = tech.snap_up(max(tops) + tech.rule("m1.2"))
             shield_top = tech.snap(shield_bottom + SHIELD)
             bus_bottom = shield_top + tech.rule("m1.2")
-            first_level = max(FIRST_LEVEL, tech.snap_up(bus_bottom + BUS / 2 - tech.rule("licon.1") / 2 - (base + self.w)))
+            first_level = max(FIRST_LEVEL, tech.snap_up(bus_bottom + BUS / 2 - tech.rule("licon.1") / 2 - (base + w)))
             geometry.shield = (shield_bottom, shield_top)
 
-        # poly contact levels above the diffusion, one for each gate net
-        for index, net in enumerate(self.gate_nets):
-            geometry.levels[net] = tech.snap(base + self.w + first_level + index * LEVEL_PITCH)
+        # poly contact levels above the diffusion, one for each gate net of the row
+        used = {gate for _, letter, gate, _, _ in geometry.fingers if letter != DUMMY}
+        for index, net in enumerate(net for net in self.gate_nets if net in used):
+            geometry.levels[net] = tech.snap(base + w + first_level + index * LEVEL_PITCH)
         lowest_track = min(bottom for bottom, _ in geometry.tracks.values())
         geometry.bottom = min(base - POLY_END, lowest_track - 0.1)
         geometry.top = max(geometry.levels.values()) + 0.17 + 0.08
@@ -528,7 +563,7 @@ class FetDrawing(draw.Drawing):
 
             # gates, with a poly contact at the level of their net
             for x_left, letter, gate, island_index, index in geometry.fingers:
-                level = geometry.levels[gate] if letter != DUMMY else geometry.levels[self.gate_nets[0]]
+                level = geometry.levels[gate] if letter != DUMMY else min(geometry.levels.values())
                 x_centre = tech.snap(x_left + self.l / 2)
                 pad_bottom = tech.snap(level - tech.rule("licon.8a"))
                 pad_top = tech.snap(level + licon + tech.rule("licon.8a"))
@@ -658,14 +693,14 @@ class FetDrawing(draw.Drawing):
         mcon = tech.rule("ct.1")
         via = tech.rule("via.1a")
         base = geometry.base
-        top_diff = tech.snap(base + self.w)
+        top_diff = tech.snap(base + geometry.w)
         for island_index, island in enumerate(geometry.islands):
             fingers = [finger for finger in geometry.fingers if finger[3] == island_index]
             left = tech.snap(fingers[0][0] - SD)
             right = tech.snap(fingers[-1][0] + self.l + SD)
             canvas.box("diff", left, base, right, top_diff)
 
-        ys, li_bottom, li_top, mcon_ys = self.contacts(base)
+        ys, li_bottom, li_top, mcon_ys = self.contacts(base, geometry.w)
         for x_left, net in geometry.regions:
             x_centre = tech.snap(x_left + SD / 2)
             for y in ys:
@@ -673,7 +708,7 @@ class FetDrawing(draw.Drawing):
             canvas.box("li", x_centre - licon / 2, li_bottom, x_centre + licon / 2, li_top)
             for y in mcon_ys:
                 canvas.box("mcon", x_centre - mcon / 2, y, x_centre + mcon / 2, y + mcon)
-            strap_bottom, strap_top = self.strap_span(base, geometry.tracks[net])
+            strap_bottom, strap_top = self.strap_span(base, geometry.tracks[net], geometry.w)
             canvas.box("met1", x_centre - STRAP_HALF, strap_bottom, x_centre + STRAP_HALF, strap_top)
             via_centre = tech.snap(sum(geometry.tracks[net]) / 2)
             canvas.box("via", x_centre - via / 2, via_centre - via / 2, x_centre + via / 2, via_centre + via / 2)
@@ -688,18 +723,19 @@ class FetDrawing(draw.Drawing):
             last = tech.snap(geometry.regions[-1][0] + SD / 2 + STRAP_HALF)
             canvas.box("met1", first, geometry.shield[0], last, geometry.shield[1])
 
-    def contacts(self, base):
+    def contacts(self, base, w=None):
         """Contact rows, li span and mcon rows of a diffusion strap."""
+        w = self.w if w is None else w
         licon = tech.rule("licon.1")
-        ys = draw.cut_positions(base, tech.snap(base + self.w), licon, tech.rule("licon.2"), tech.rule("licon.5c"))
+        ys = draw.cut_positions(base, tech.snap(base + w), licon, tech.rule("licon.2"), tech.rule("licon.5c"))
         li_bottom = tech.snap(ys[0] - tech.rule("li.5"))
         li_top = tech.snap(ys[-1] + licon + tech.rule("li.5"))
         mcon_ys = draw.cut_positions(li_bottom, li_top, tech.rule("ct.1"), tech.rule("ct.2"), 0.0)
         return ys, li_bottom, li_top, mcon_ys
 
-    def strap_span(self, base, track):
+    def strap_span(self, base, track, w=None):
         """Bottom and top of a met1 strap from its mcons to the via on its track."""
-        _, _, _, mcon_ys = self.contacts(base)
+        _, _, _, mcon_ys = self.contacts(base, w)
         via = tech.rule("via.1a")
         via_centre = tech.snap(sum(track) / 2)
         bottom = min(mcon_ys[0] - tech.rule("m1.5"), via_centre - via / 2 - tech.rule("via.5a"))
@@ -721,7 +757,7 @@ class FetDrawing(draw.Drawing):
         bottom = tech.snap(level_centre - LI_PAD[1] / 2)
         top = tech.snap(level_centre + LI_PAD[1] / 2)
         canvas.box("li", min(region_centre, x_centre) - li_half, bottom, max(region_centre, x_centre) + li_half, top)
-        canvas.box("li", region_centre - li_half, geometry.base + self.w - 0.2, region_centre + li_half, top)
+        canvas.box("li", region_centre - li_half, geometry.base + geometry.w - 0.2, region_centre + li_half, top)
 
 
 def draw_array(array):

@@ -13,12 +13,12 @@ def fet_lines(array, prefix="X"):
     """One device line for each finger, dummies included, in pattern order."""
     lines = []
     counts = {}
-    for row in array.rows:
+    for index, row in enumerate(array.rows):
         for letter in row:
             counts[letter] = counts.get(letter, 0) + 1
             drain, gate, source = array.terminal(letter)
             name = f"{prefix}{letter}{counts[letter]}"
-            lines.append(f"{name} {drain} {gate} {source} {array.rail} {array.model} w={number(array.w)} l={number(array.l)}")
+            lines.append(f"{name} {drain} {gate} {source} {array.rail} {array.model} w={number(array.width(index))} l={number(array.l)}")
     return lines
 
 
@@ -43,6 +43,18 @@ def switch_cell(params):
         lines.extend(fet_lines(array, prefix))
     kind = "compensated with a half-size dummy" if params.dummy else "plain"
     title = f"{params.name}: {kind} nfet_01v8 switch W={number(params.w)} L={number(params.l)}, body {params.body}"
+    return subcircuit(params.name, params.ports, lines, title)
+
+
+def reset_switch_cell(params):
+    """S1 and S2 with every driver: core, nfet and pfet drivers."""
+    lines = []
+    for prefix, array in zip(("XS", "XN", "XP"), switch.arrays(params)):
+        lines.extend(fet_lines(array, prefix))
+    title = (
+        f"{params.name}: reset switch, compensated S1 W={number(params.w)} L={number(params.l)} from a to b, "
+        f"S2 W={number(params.w2)} from b to {params.body_net}, isolated p-well on {params.body_net}"
+    )
     return subcircuit(params.name, params.ports, lines, title)
 
 
@@ -89,6 +101,7 @@ def pnp_array(params):
 WRITERS = {
     fets.FetArray: fet_array,
     switch.Switch: switch_cell,
+    switch.ResetSwitch: reset_switch_cell,
     mim.MimArray: mim_array,
     resistor.ResistorString: resistor_string,
     pnp.PnpArray: pnp_array,

@@ -1,5 +1,6 @@
-# Charge-compensated switch and plain switch
+# Charge-compensated switch, plain switch and reset switch
 
+import dataclasses
 from dataclasses import dataclass
 
 from . import fets, route, tech
@@ -76,6 +77,68 @@ class Switch:
         return tuple(ports)
 
 
+# Nets inside a reset switch, which no pin may take
+RESET_INTERNAL = ("gs", "gd", "g2", "n2", "n3", "close_n")
+
+
+@dataclass(frozen=True)
+class ResetSwitch:
+    """S1 and S2 of an integrator's reset network in one isolated p-well.
+
+    S1 is the compensated switch from a to b (Q_S two fingers of w/2, Q_D
+    one finger of w/2 on a), opened by ctl = 1. S2 is an nfet_01v8 of width
+    w2 from b to body_net, closed by close = 1 through two inverters. The
+    p-well's tap ring is on body_net and its n-well ring on well_net.
+    """
+
+    name: str
+    w: float = 1.0
+    l: float = 0.15
+    w2: float = 1.0
+    body_net: str = "vref"
+    well_net: str = "well"
+    driver_wn: float = 0.42
+    driver_wp: float = 0.84
+    driver_l: float = 0.15
+    kit: str = tech.KIT
+
+    dummy = True
+    body = "isolated"
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        tech.check_kit(self.kit)
+        info = tech.DEVICES["nfet_01v8"]
+        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L")
+        check_length("w", self.w, 2 * info["w_min"], "two fingers of w/2, each at least the model's smallest W")
+        tech.check_grid("w / 2", self.w / 2)
+        check_length("w2", self.w2, info["w_min"], "difftap.2 and the model's smallest W")
+        pins = ("a", "b", "ctl", "close", "vdd", "vss")
+        if not self.body_net:
+            raise ValueError("body_net: the isolated p-well needs the port its tap ring is tied to")
+        check_name("body_net", self.body_net)
+        if self.body_net in pins:
+            raise ValueError(f"body_net: '{self.body_net}' is already a pin of the reset switch")
+        if self.body_net in RESET_INTERNAL:
+            raise ValueError(f"body_net: '{self.body_net}' is a net inside the reset switch")
+        check_name("well_net", self.well_net)
+        if self.well_net in pins + (self.body_net,):
+            raise ValueError(f"well_net: '{self.well_net}' is already a pin of the reset switch; the n-well ring needs a pin of its own")
+        if self.well_net in RESET_INTERNAL:
+            raise ValueError(f"well_net: '{self.well_net}' is a net inside the reset switch")
+        check_length("driver_wn", self.driver_wn, info["w_min"], "difftap.2 and the model's smallest W")
+        check_length("driver_wp", self.driver_wp, tech.DEVICES["pfet_01v8"]["w_min"], "difftap.2 and the model's smallest W")
+        check_length("driver_l", self.driver_l, info["l_min"], "poly.1a and the model's smallest L")
+
+    @property
+    def rail(self):
+        return self.body_net
+
+    @property
+    def ports(self):
+        return ("a", "b", "ctl", "close", "vdd", "vss", self.body_net, self.well_net)
+
+
 # Driver chain: ctl, then the gate of Q_S, then three more inverters to the gate of Q_D
 def chain(params):
     if params.dummy:
@@ -83,8 +146,15 @@ def chain(params):
     return [("ctl", "gs")]
 
 
+def inverters(params):
+    """Every driver stage as (input, output). S2's gate follows close through two inverters."""
+    if isinstance(params, ResetSwitch):
+        return chain(params) + [("close", "close_n"), ("close_n", "g2")]
+    return chain(params)
+
+
 def driver(params, polarity):
-    stages = chain(params)
+    stages = inverters(params)
     device = "nfet_01v8" if polarity == "n" else "pfet_01v8"
     rail = "vss" if polarity == "n" else "vdd"
     w = params.driver_wn if polarity == "n" else params.driver_wp
@@ -127,12 +197,41 @@ def core(params):
     )
 
 
+def reset_core(params):
+    """S1's core with S2 (letter C) in a second row, in the same isolated p-well.
+
+    S2 sits above S1's gate contacts, so its diffusions and its gate bus lie
+    further from a than the bus of gs, and a's row keeps the drawing of the
+    compensated switch.
+    """
+    s1 = core(params)
+    terminals = s1.terminals + (fets.Terminal("C", "b", "g2", params.rail),)
+    ports = s1.ports[:-1] + ("g2", params.well_net)
+
+    # Put S2's rail track under its b track, between b and the track of a. Magic
+    # couples a met2 edge to the nearest edge facing it, and with b's track lowest
+    # a coupled 296 aF to b against 124 aF.
+    orders = (s1.net_order, ("b", params.rail))
+    return dataclasses.replace(
+        s1, pattern=s1.pattern + "/DCD", terminals=terminals, ports=ports, widths=(s1.w, params.w2), matched=False, track_orders=orders
+    )
+
+
 def arrays(params):
-    return [core(params), driver(params, "n"), driver(params, "p")]
+    first = reset_core(params) if isinstance(params, ResetSwitch) else core(params)
+    return [first, driver(params, "n"), driver(params, "p")]
 
 
 def probes(params):
+    if isinstance(params, ResetSwitch):
+        return ["gs", "gd", "g2"]
     return ["gs", "gd"] if params.dummy else ["gs"]
+
+
+def draw_reset_switch(params):
+    """Stack of a reset switch, drawn apart from draw_switch so that the
+    switch's fault patches change the compensated switch only."""
+    return route.Stack(params.name, arrays(params), params.ports, probes(params), first_gap=CORE_GAP).draw()
 
 
 def draw_switch(params):
