@@ -318,6 +318,96 @@ The values in parentheses are what an entry with only ``name`` and ``kind =
 The nets ``gs`` and ``gd`` (the gates of Q_S and Q_D) carry text labels so that
 a testbench can probe them as ``v(xdut.gs)`` and ``v(xdut.gd)``.
 
+Reset switch
+------------
+
+``switch.ResetSwitch`` holds S1 and S2 of the integrator's reset network
+(Fig. 4 of "A Wideband Ultra-Low-Current On-Chip Ammeter") in one isolated
+p-well. S1 is the compensated switch from ``a`` (``iin``) to ``b`` (node X),
+and S2 is an ``nfet_01v8`` of width ``w2`` from ``b`` to ``body_net``. The
+well's tap ring is tied to ``body_net`` (vref) and its n-well ring to
+``well_net``. S3, from node X to the integrator output, is a plain switch with
+its body on the substrate in a cell of its own (``switch_plain_w4``), because
+the output can fall well below vref and would then forward-bias an n+ diffusion
+inside the vref well.
+
+Every control is 0 in the reset state, which closes S1 and leaves S2 open.
+``ctl`` at 1 opens S1 exactly as in ``switch.Switch``. ``close`` at 1 closes S2,
+whose gate ``g2`` follows ``close`` through two inverters. The release opens
+S1, then S3, then closes S2.
+
+S2 takes a second row of the core, above S1's gate contacts, with a finger
+width of its own. The row of S1 is drawn exactly as in ``switch_compensated_w1``,
+so ``a`` keeps its own track, its shield and its balance between ``gs`` and
+``gd``. Nothing of S2 lies between ``a`` and the gate buses of S1, and its
+diffusions and its gate lie further from ``a`` than the bus of ``gs``. In S2's
+row the rail's met2 track runs under the track of ``b``, between ``b`` and the
+track of ``a``. Magic couples a met2 edge to the nearest edge facing it, and
+with the track of ``b`` lowest, ``a`` coupled 296 aF to ``b`` against 124 aF
+(``signoff extract`` of both drawings of ``switch_reset_w1``, before commit
+ce933ed). The two inverters of S2 sit at the right end of the driver arrays.
+
+``switch.arrays(params)`` returns the core and the two driver arrays of a reset
+switch. A generator that places the reset switch inside a block of its own can
+list every device with ``spice.fet_lines(array, prefix)`` on each of them, as
+the subcircuit writer does with the prefixes ``XS``, ``XN`` and ``XP``.
+
+.. list-table:: Parameters of a reset switch
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Rule
+   * - ``w``, ``l``
+     - Width and length of S1's Q_S in um (1.0 and 0.15)
+     - w at least 0.84 um with w/2 on the 5 nm grid, L at least 0.15 um
+   * - ``w2``
+     - Width of S2 in um, one finger of length ``l`` (1.0)
+     - At least 0.42 um, on the 5 nm grid
+   * - ``body_net``
+     - Port of the tap ring and S2's source (``vref``)
+     - Not a pin name of the reset switch nor one of its inner nets
+   * - ``well_net``
+     - Port of the n-well ring (``well``)
+     - Not a pin name, not ``body_net``, not an inner net
+   * - ``driver_wn``, ``driver_wp``, ``driver_l``
+     - Finger sizes of the driver inverters (0.42, 0.84 and 0.15 um)
+     - Model minimums
+
+The inner nets are ``gs``, ``gd``, ``g2``, ``n2``, ``n3`` and ``close_n``. The
+values in parentheses are what an entry with only ``name`` and ``kind =
+"reset_switch"`` gets, which is ``switch_reset_w1``.
+
+.. list-table:: Pins of a reset switch, in subcircuit order
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Use
+   * - ``a``
+     - met3
+     - ``iin``, where Q_D sits
+   * - ``b``
+     - met3
+     - Node X, shared by S1, S2 and S3
+   * - ``ctl``
+     - met2
+     - 1 opens S1
+   * - ``close``
+     - met2
+     - 1 closes S2
+   * - ``vdd``, ``vss``
+     - met3
+     - Driver supplies
+   * - ``vref`` (``body_net``)
+     - met3
+     - Tap ring of the well and S2's source
+   * - ``well`` (``well_net``)
+     - met3
+     - N-well and deep n-well ring
+
+The gates ``gs``, ``gd`` and ``g2`` carry text labels for testbenches.
+
 MiM array
 ---------
 
@@ -865,6 +955,177 @@ whole node again. With the drawn junction, the same formula gives 0.247 fA and
 -0.287 fA. The simulated leakage and the junction capacitance of ``a`` are
 therefore about twice what is drawn (1.75 times the area and 2.5 times the
 perimeter off the gate).
+
+The figures of ``switch_reset_w1`` and ``switch_plain_w4`` are from ``signoff
+run signoff/oloprim.toml`` on commit ce933ed on 2026-12-21. The bench
+``switch_reset`` puts 45 fF on ``a`` and runs the release of the integrator's
+reset. In the reset state, ``switch_plain_w4`` (S3) holds node X at vref, which
+stands for the OTA output. ``ctl`` rises at 2 ns, S3's control at 10 ns and
+``close`` at 12 ns, each with 100 ps edges, and the charge is 45 fF times the
+step on ``a`` at 40 ns. A second instance has ``b`` on vref itself, as in the
+bench of ``switch_compensated_w1``.
+
+.. list-table:: Charge left on 45 fF at 0.8 V after the release, in fC
+   :header-rows: 1
+
+   * - Corner
+     - With S3
+     - ``b`` on vref
+     - ``switch_compensated_w1``, ``b`` on vref
+     - Q_D gate after Q_S gate (ps)
+     - Lowest X (V)
+   * - tt 1.80 V
+     - -0.0137
+     - -0.0019
+     - -0.0091
+     - 529
+     - 0.619
+   * - ss 1.62 V
+     - +0.0072
+     - -0.0034
+     - -0.0082
+     - 840
+     - 0.656
+   * - ss 1.98 V
+     - -0.0148
+     - +0.0070
+     - -0.0026
+     - 566
+     - 0.619
+   * - ff 1.62 V
+     - +0.0002
+     - -0.0034
+     - -0.0076
+     - 519
+     - 0.625
+   * - ff 1.98 V
+     - -0.0076
+     - +0.0226
+     - +0.0142
+     - 378
+     - 0.596
+
+With S3 in place, the reset switch leaves at most 0.015 fC on ``a`` over the
+five corners (0.33 mV on 45 fF), about as much as ``switch_compensated_w1``
+leaves in its own bench. The charge depends on what holds ``b`` while S1 opens. With
+``b`` on vref, the b side of Q_S's channel charge leaves at once, and through
+S3 (0.36 to 12.6 kOhm) more of it stays on ``a``. Closing S2 adds nothing
+that a bench can see. In the comparison of S3 widths below, the charge after S1
+opens and after the whole release differ by less than 0.00001 fC.
+
+With ``b`` on vref, the reset switch leaves up to 0.008 fC more than
+``switch_compensated_w1``. Its row of S1 is the same, but its gate nets carry
+more wiring. The met2 spine of ``g2`` runs beside that of ``gs`` (4.70 fF) and
+the met3 spine of ``close_n`` beside that of ``gd`` (4.63 fF), so ``gs`` has
+27.2 fF and ``gd`` 21.5 fF of wiring against 21.4 fF and 16.0 fF, and the
+lead of Q_D's gate grows by 90 ps at tt. The row ``switch_reset_gd_after_gs`` is binding,
+and the fault ``dummy_edge_swapped`` swaps the edges of both switches.
+
+When S3 opens, its charge pulls node X down by up to 0.20 V until S2 closes.
+Node X is an n+ diffusion in the vref well, so the dip forward-biases its
+junction. The PDK's junction parameters give about 2 pA for the extracted
+junction of ``b`` (1 um² and 7 um) at 0.20 V, which is about 0.001 fC over
+the 0.5 us between S3 and S2 in the release. This is a hand estimate. The bench
+holds X for 2 ns only.
+
+.. list-table:: Wiring of ``a`` in ``switch_reset_w1``, extracted
+   :header-rows: 1
+
+   * - Figure
+     - ``switch_reset_w1``
+     - ``switch_compensated_w1``
+   * - ``a`` to ``gs``
+     - 17.48 aF
+     - 17.84 aF
+   * - ``a`` to ``gd``
+     - 18.46 aF
+     - 18.52 aF
+   * - ``a`` to S2's gate ``g2``
+     - None in the netlist
+     - 
+   * - ``a`` to ``b``
+     - 124 aF
+     - 123 aF
+   * - ``a`` to vref
+     - 1.73 fF
+     - 1.18 fF
+   * - All wiring on ``a``
+     - 1.92 fF
+     - 1.48 fF
+
+The wiring on ``a`` grows by 0.43 fF and adds to the capacitance at ``iin``.
+Its part to vref grows by 0.55 fF, because S2's row puts the met2 track of vref
+2.2 um above the track of ``a``, while its parts to vss and to the well
+shrink. The leakage into ``a`` with S1 open and S2 closed
+is +0.540 fA and -0.624 fA at tt (+0.539 to +0.541 fA and -0.623 to -0.626 fA
+over the corners), the same as that of ``switch_compensated_w1``, because
+``a`` has the same junction and S2 holds ``b`` at vref. The reset switch is
+32.23 x 42.31 um (1364 um²).
+
+S3 is in the integrator's unity-gain loop with S1 during reset, with the OTA
+output at about 0.8 V, where ``switch_plain_w1`` conducts in weak inversion
+only at ss 1.62 V. The table compares plain switches of other widths. Its
+figures are from ``signoff sim`` at commit ce933ed with a configuration of
+its own that is not kept. The cells were built from that commit and extracted,
+and the on-resistance is measured as in ``switch_plain``. The other columns
+are from the release above with each width as S3.
+
+.. list-table:: Plain switch as S3, at 0.8 V
+   :header-rows: 1
+
+   * - W (um)
+     - On-resistance at ss 1.62 V, 1 uA
+     - Same at 10 nA
+     - Lowest X over the corners (V)
+     - Charge on ``a`` over the corners (fC)
+   * - 1
+     - 568 kOhm
+     - 83.8 kOhm
+     - 0.717
+     - -0.0495 to +0.0130
+   * - 2
+     - 40.1 kOhm
+     - 27.0 kOhm
+     - 0.666
+     - -0.0271 to +0.0105
+   * - 4
+     - 12.6 kOhm
+     - 11.3 kOhm
+     - 0.596
+     - -0.0147 to +0.0072
+   * - 8
+     - 4.07 kOhm
+     - 3.94 kOhm
+     - 0.526
+     - -0.0095 to +0.0073
+   * - 16
+     - 1.95 kOhm
+     - 1.92 kOhm
+     - 0.458
+     - -0.0064 to +0.0145
+
+``switch_plain_w4`` is the recommended S3. At ss 1.62 V it has 12.6 kOhm,
+below S1's 17.1 kOhm, so S1 and S3 together have 29.7 kOhm in the loop, and it
+is nearly linear there (11.3 kOhm at 10 nA). A wider S3 lowers the resistance
+further, but its charge pulls X further below vref. The same junction estimate
+gives 0.007 to 0.009 fC at W = 8 um (0.27 V) and about 0.06 fC at W = 16 um
+(0.34 V), which is as much as or more than the charge that S1 leaves. The cell is 13.08 x 24.51 um (321 um²).
+
+.. list-table:: On-resistance of ``switch_plain_w4`` at 0.8 V, 1 uA
+   :header-rows: 1
+
+   * - Corner
+     - On-resistance
+   * - tt 1.80 V
+     - 883 Ohm
+   * - ss 1.62 V
+     - 12.6 kOhm
+   * - ss 1.98 V
+     - 531 Ohm
+   * - ff 1.62 V
+     - 3.21 kOhm
+   * - ff 1.98 V
+     - 364 Ohm
 
 The MiM benches hold the top plate at the supply with 1 V of AC at 1 MHz and
 measure the current into each bottom plate and into the shield, all held at
