@@ -9,7 +9,7 @@ from pathlib import Path
 from . import cells, fets, integrator, layout_checks, mim, pnp, resistor, sizing, spice, switch
 from .cells import layout
 
-KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator}
+KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator}
 
 
 def stage(path, writer):

@@ -11,6 +11,7 @@ DEFAULT = Path(__file__).with_name("cells.toml")
 DRAWERS = {
     fets.FetArray: fets.draw_array,
     switch.Switch: switch.draw_switch,
+    switch.ResetSwitch: switch.draw_reset_switch,
     mim.MimArray: mim.draw_mim,
     resistor.ResistorString: resistor.draw_string,
     pnp.PnpArray: pnp.draw_array,
@@ -21,6 +22,7 @@ KINDS = {
     "pair": fets.pair,
     "mirror": fets.mirror,
     "switch": switch.Switch,
+    "reset_switch": switch.ResetSwitch,
     "mim_ratio": mim.ratio_array,
     "mim_single": mim.single,
     "resistor": resistor.ResistorString,
