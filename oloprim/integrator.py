@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import block, fets, mim, resistor, switch, tech
-from .params import check_count, check_length, check_name
+from .params import check_count, check_name
 
 SIZING = Path("design/sizing.toml")
 
@@ -57,22 +57,27 @@ class Integrator:
         check_count("bias_fingers", self.bias_fingers, 1)
         check_count("tail_units", self.tail_units, 1)
         check_count("sink_units", self.sink_units, 1)
-        check_length("cint_side", self.cint_side, mim.UNIT_MIN, "capm.1")
-        check_length("cc_side", self.cc_side, mim.UNIT_MIN, "capm.1")
 
         # every part checks its own sizes
         self.rows()
 
     def rows(self):
         name = self.name
-        pair = fets.pair(f"{name}_pair", "nfet_01v8", self.pair_w, self.pair_l)
-        load = fets.mirror(f"{name}_load", "pfet_01v8", self.load_w, self.load_l, units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers)
-        bias = fets.mirror(f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l, units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers)
-        cc = mim.single(f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
-        rz = resistor.ResistorString(f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
-        cint = mim.single(f"{name}_cint", self.cint_side, self.cint_side, top="top", bottom="bot", shield="vss")
-        reset = switch.ResetSwitch(f"{name}_s12", w=self.s1_w, w2=self.s2_w, body_net="vref", well_net="well")
-        s3 = switch.Switch(f"{name}_s3", w=self.s3_w, dummy=False, body="substrate")
+        pair = checked("pair_w, pair_l", fets.pair, f"{name}_pair", "nfet_01v8", self.pair_w, self.pair_l)
+        load = checked(
+            "load_w, load_l, load_fingers, stage2_units", fets.mirror, f"{name}_load", "pfet_01v8", self.load_w, self.load_l,
+            units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers,
+        )
+        bias = checked(
+            "bias_w, bias_l, bias_fingers, tail_units, sink_units", fets.mirror, f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l,
+            units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers,
+        )
+        cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
+        rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
+        cint = checked("cint_side", mim.single, f"{name}_cint", self.cint_side, self.cint_side, top="top", bottom="bot", shield="vss")
+        reset = checked("s1_w, s2_w", switch.ResetSwitch, f"{name}_s12", w=self.s1_w, w2=self.s2_w, body_net="vref", well_net="well")
+        s3 = checked("s3_w", switch.Switch, f"{name}_s3", w=self.s3_w, dummy=False, body="substrate")
+
         # bias, load and compensation below; the pair, C_INT and the switches around iin above them
         return [
             [
@@ -98,6 +103,14 @@ class Integrator:
         return PORTS
 
 
+def checked(parameters, factory, *args, **options):
+    """Builds a part; its own error is given under the integrator's parameters."""
+    try:
+        return factory(*args, **options)
+    except ValueError as error:
+        raise ValueError(f"{parameters}: {error}") from None
+
+
 def integrator(name, sizing=str(SIZING), **sizes):
     """An integrator whose input pair and C_INT come from the sizing record."""
     path = Path(sizing)
@@ -108,11 +121,11 @@ def integrator(name, sizing=str(SIZING), **sizes):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ValueError(f"sizing: {path} is not a sizing record ({error})") from None
     try:
-        pair_w = record["pair"]["w_um"]
+        pair_w = record["pair"]["finger_w_um"]
         pair_l = record["pair"]["l_um"]
         cint_side = record["cint"]["side_um"]
     except (KeyError, TypeError):
-        raise ValueError(f"sizing: {path} lacks pair.w_um, pair.l_um or cint.side_um") from None
+        raise ValueError(f"sizing: {path} lacks pair.finger_w_um, pair.l_um or cint.side_um") from None
     for key in ("pair_w", "pair_l", "cint_side"):
         if key in sizes:
             raise ValueError(f"{key}: comes from the sizing record {path}, not from the cell list")
