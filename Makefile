@@ -53,11 +53,11 @@ crossings: cells
 	done
 
 # C_INT and the integrator pair from the extracted reset switch, written to design/sizing.toml
-SWITCH_CELL = switch_compensated_w1
+SWITCH_CELL = switch_reset_w1
 
 sizing: cells
 	signoff extract $(CONFIG) $(SWITCH_CELL)
-	$(PYTHON) -m oloprim size --switch-cell $(SWITCH_CELL)
+	$(PYTHON) -m oloprim size --switch-cell $(SWITCH_CELL) --switch-bias close=1.8
 
 clean:
 	rm -rf build
