@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG = signoff/oloprim.toml
 VALUES = build/signoff/oloprim/spec/values.csv
 
-.PHONY: all setup cells test pytest layout-checks signoff handcalc crossings sizing clean
+.PHONY: all setup cells test pytest layout-checks signoff handcalc crossings sizing rebuilt clean
 
 all: setup cells
 
@@ -35,7 +35,7 @@ layout-checks: cells
 	done
 
 # run signoff whole; a SIGNOFF FAIL or ERROR stops make
-signoff: cells
+signoff: cells rebuilt
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
 	last=$$(tail -n 1 build/signoff.log); \
@@ -55,9 +55,16 @@ crossings: cells
 # C_INT and the integrator pair from the extracted reset switch, written to design/sizing.toml
 SWITCH_CELL = switch_reset_w1
 
+SIZING = --switch-cell $(SWITCH_CELL) --switch-bias close=1.8
+
 sizing: cells
 	signoff extract $(CONFIG) $(SWITCH_CELL)
-	$(PYTHON) -m oloprim size --switch-cell $(SWITCH_CELL) --switch-bias close=1.8
+	$(PYTHON) -m oloprim size $(SIZING)
+
+# the same record rebuilt into build/design, which signoff compares with design/
+rebuilt: cells
+	signoff extract $(CONFIG) $(SWITCH_CELL)
+	$(PYTHON) -m oloprim size $(SIZING) --out build/design --work build/sizing
 
 clean:
 	rm -rf build

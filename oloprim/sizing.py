@@ -668,8 +668,23 @@ def parse_biases(texts):
     return biases
 
 
+def recorded_command(argv):
+    """The command line for the record's header, without the folders it wrote to,
+    so that a copy rebuilt elsewhere is the same file."""
+    kept = []
+    skip = False
+    for word in argv:
+        if skip:
+            skip = False
+        elif word in ("--out", "--work"):
+            skip = True
+        elif not word.startswith(("--out=", "--work=")):
+            kept.append(word)
+    return shlex.join(["python3", "-m", "oloprim", *kept])
+
+
 def size(args, argv):
-    command = shlex.join(["python3", "-m", "oloprim", *argv])
+    command = recorded_command(argv)
     widths = grid(args.w_grid, "--w-grid", tech.DEVICES["nfet_01v8"]["w_min"], count=2)
     lengths = grid(args.l_grid, "--l-grid", tech.DEVICES["nfet_01v8"]["l_min"])
     sides = grid(args.side_grid, "--side-grid", mim.UNIT_MIN)

@@ -329,3 +329,9 @@ def test_whole_command_with_ngspice(tmp_path):
     assert record["cp"]["total_ff"] == pytest.approx(record["cint"]["cint_ff"], rel=0.002)
     assert 2.0 < record["cp"]["switch_ff"] < 8.0
     assert math.isclose(record["pair"]["w_um"], 4 * record["pair"]["finger_w_um"])
+
+
+def test_header_leaves_out_the_folders():
+    print("the record's command line without --out and --work")
+    line = sizing.recorded_command(["size", "--out", "build/design", "--switch-cell", "s", "--work=build/x"])
+    assert line == "python3 -m oloprim size --switch-cell s"
