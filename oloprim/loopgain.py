@@ -1,0 +1,276 @@
+# Integrator loop gain, broken at C_INT's bottom plate
+
+import argparse
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .wiring import statements
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+BREAK = "loop_break"
+PORTS = ("iin", "vref", "out", "ibias", "open1", "open3", "close2", "vdd", "vss", "vwell")
+LOW_FREQUENCY = 10.0
+ERROR_LINE = re.compile(r"^\s*(error|.*fatal error)", re.IGNORECASE)
+
+
+def positional(words):
+    return [word for word in words[1:] if "=" not in word]
+
+
+def read_cell(path, cell):
+    """The statements of a netlist and the index range of one subcircuit in them."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ValueError(f"netlist: {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"netlist: {path} cannot be read ({error})") from None
+    lines = [line for _, line in statements(text)]
+    start = end = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            if start is not None:
+                raise ValueError(f"netlist: {path} defines {cell} twice")
+            start = index
+        elif head == ".ends" and start is not None and end is None:
+            end = index
+    if start is None:
+        raise ValueError(f"netlist: {path} has no subcircuit {cell}")
+    if end is None:
+        raise ValueError(f"netlist: {path} has no .ends for {cell}")
+    return lines, start, end
+
+
+def break_cell(lines, start, end, cell, top="iin", bottom="out"):
+    """Moves the bottom plate of the one MiM between top and bottom, and every
+    wiring capacitor between the two nets, onto the new port BREAK. Returns the
+    new subcircuit's lines and the names of the MiM and the moved capacitors."""
+    ports = lines[start].split()[2:]
+    if any("=" in port for port in ports):
+        raise ValueError(f"netlist: {cell} has parameters on its .subckt line")
+    missing = [port for port in PORTS if port not in ports]
+    if missing:
+        raise ValueError(f"netlist: {cell} has no port {', '.join(missing)}")
+    unknown = [port for port in ports if port not in PORTS]
+    if unknown:
+        raise ValueError(f"netlist: {cell} has ports {', '.join(unknown)} that the bench cannot drive")
+    if BREAK in ports:
+        raise ValueError(f"netlist: {cell} already has a port {BREAK}")
+
+    # Wiring capacitance between the two nets is feedback beside C_INT, so it
+    # moves with the MiM; left on out it would close a loop that the probe misses.
+    mims = []
+    wiring = []
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if not words or words[0].startswith("*"):
+            continue
+        nets = positional(words)
+        if words[0][0] in "xX" and nets and nets[-1].lower() == MIM:
+            if len(nets) != 3:
+                raise ValueError(f"netlist: '{lines[index]}' is not a MiM line with two plates")
+            if set(nets[:2]) == {top, bottom}:
+                mims.append(index)
+        elif words[0][0] in "cC" and len(words) >= 4 and {words[1], words[2]} == {top, bottom}:
+            wiring.append(index)
+    if not mims:
+        raise ValueError(f"netlist: {cell} has no {MIM} between {top} and {bottom}")
+    if len(mims) > 1:
+        names = ", ".join(lines[index].split()[0] for index in mims)
+        raise ValueError(f"netlist: {cell} has {len(mims)} MiM lines between {top} and {bottom} ({names}), so the break is ambiguous")
+
+    # move its bottom plate and the wiring onto the break
+    broken = list(lines[start:end + 1])
+    broken[0] = f".subckt {cell}_{BREAK} " + " ".join(ports + [BREAK])
+    moved = []
+    for index in mims + wiring:
+        words = lines[index].split()
+        words = [BREAK if (position in (1, 2) and word == bottom) else word for position, word in enumerate(words)]
+        broken[index - start] = " ".join(words)
+        moved.append(words[0])
+    broken[-1] = f".ends {cell}_{BREAK}"
+    return broken, moved
+
+
+def instance(name, cell, ports, nets):
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}_{BREAK}"
+
+
+def deck(header, netlist, cell, ports, data, vref=0.8, cload="1.1p", inductance="1e15"):
+    """Two copies of the integrating cell: voltage injection through the probe
+    in the first, current injection into out in the second."""
+    lines = [
+        f"* Loop gain of {cell}, integrating, broken at C_INT's bottom plate",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Vref vref 0 {vref}",
+        "Vreleased released 0 {vdd}",
+    ]
+    # Lhold closes the loop at DC only, which sets the integrating operating
+    # point at vref. It sits on C_INT's side of the probe, so the probe breaks it too.
+    for copy in (1, 2):
+        nets = {"iin": f"iin{copy}", "vref": "vref", "out": f"out{copy}", "ibias": f"ibias{copy}", "open1": "released", "open3": "released", "close2": "released", "vdd": "vdd", "vss": "vss", "vwell": "vdd", BREAK: f"break{copy}"}
+        lines += [
+            f"Ibias{copy} vdd ibias{copy} 1u",
+            f"Cload{copy} out{copy} 0 {cload}",
+            instance(f"Xdut{copy}", cell, ports + [BREAK], nets),
+            f"Lhold{copy} break{copy} iin{copy} {inductance}",
+        ]
+    lines += [
+        "Vprobe1 break1 out1 DC 0 AC 1",
+        "Vprobe2 break2 out2 DC 0 AC 0",
+        "Iinject2 0 out2 DC 0 AC 1",
+        ".control",
+        f"ac dec 40 {LOW_FREQUENCY:g} 1g",
+        f"wrdata {data} v(out1) v(break1) i(vprobe2)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_data(path):
+    """Frequencies and the complex v(out1), v(break1), i(vprobe2) that wrdata wrote."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"simulation: ngspice wrote no data ({path.name} is missing)")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise ValueError(f"simulation: {path.name} line {number} is not numbers") from None
+        if len(values) != 9:
+            raise ValueError(f"simulation: {path.name} line {number} has {len(values)} columns, not 9")
+        rows.append((values[0], complex(values[1], values[2]), complex(values[4], values[5]), complex(values[7], values[8])))
+    if len(rows) < 2:
+        raise ValueError(f"simulation: {path.name} holds fewer than two frequencies")
+    return rows
+
+
+def loop_gain(out_voltage, break_voltage, probe_current):
+    """Middlebrook's voltage and current loop gains combined:
+    Tv = -v(out) / v(break) with the voltage injected, Ti = iy / ix with the
+    current injected into out, ix through the probe to C_INT and iy the rest,
+    T = (Tv Ti - 1) / (Tv + Ti + 2). T is positive at DC for negative feedback."""
+    tv = -out_voltage / break_voltage
+    ix = -probe_current
+    ti = (1 - ix) / ix
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def margins(frequencies, gains):
+    """Gain at the first frequency in dB, the unity-gain frequency in Hz and the
+    phase margin in degrees, 180 plus the phase of T unwrapped from the first
+    frequency. A loop whose |T| crosses 1 more than once is refused."""
+    if gains[0].real <= 0:
+        raise ValueError(f"loop gain: T at {frequencies[0]:g} Hz is {gains[0]:.3g}, not negative feedback")
+    magnitudes = [abs(gain) for gain in gains]
+    if magnitudes[0] <= 1:
+        raise ValueError(f"loop gain: |T| at {frequencies[0]:g} Hz is {magnitudes[0]:.3g}, under 1")
+    phases = []
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if phases:
+            phase += 360 * round((phases[-1] - phase) / 360)
+        phases.append(phase)
+    crossings = [index for index in range(1, len(gains)) if (magnitudes[index] <= 1) != (magnitudes[index - 1] <= 1)]
+    if not crossings:
+        raise ValueError(f"loop gain: |T| stays above 1 up to {frequencies[-1]:g} Hz")
+    if len(crossings) > 1:
+        where = ", ".join(f"{frequencies[index]:.3g}" for index in crossings)
+        raise ValueError(f"loop gain: |T| crosses 1 {len(crossings)} times (near {where} Hz), so the margin is not one number")
+    index = crossings[0]
+    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    share = math.log(magnitudes[index - 1]) / (math.log(magnitudes[index - 1]) - math.log(magnitudes[index]))
+    ugf = math.exp(low + share * (high - low))
+    phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+    return 20 * math.log10(magnitudes[0]), ugf, 180 + phase
+
+
+def simulate(netlist, header, directory, cell="integrator"):
+    lines, start, end = read_cell(netlist, cell)
+    broken, moved = break_cell(lines, start, end, cell)
+    ports = lines[start].split()[2:]
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    print(f"loopgain: {cell}: moved {', '.join(moved)} onto {BREAK}", file=sys.stderr)
+
+    # write the broken cell and the deck
+    cells_path = directory / "loopgain_cell.spice"
+    cells_path.write_text("\n".join(lines[:start] + broken + lines[end + 1:]) + "\n")
+    data = directory / "loopgain.txt"
+    if data.exists():
+        data.unlink()
+    deck_path = directory / "loopgain.sp"
+    deck_path.write_text(deck(header, cells_path.name, cell, ports, data.name))
+
+    # run ngspice; any error line voids the run
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise ValueError("simulation: ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ValueError("simulation: ngspice took more than 600 s") from None
+    log = result.stdout + result.stderr
+    (directory / "loopgain.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise ValueError(f"simulation: ngspice failed ({detail}); see {directory / 'loopgain.log'}")
+
+    rows = read_data(data)
+    frequencies = [row[0] for row in rows]
+    gains = [loop_gain(*row[1:]) for row in rows]
+    return margins(frequencies, gains)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m oloprim.loopgain", description="Print the integrating loop gain of the integrator, broken at C_INT's bottom plate, as NAME = VALUE.")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist with the cell (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, options and .param vdd (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="working folder (default: $SIGNOFF_DIR, else a temporary one)")
+    parser.add_argument("--cell", default="integrator")
+    args = parser.parse_args(argv)
+    if not args.netlist:
+        print("loopgain: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
+        return 2
+    if not args.header:
+        print("loopgain: no header given and SIGNOFF_HEADER is not set", file=sys.stderr)
+        return 2
+    header = Path(args.header).resolve()
+    if not header.exists():
+        print(f"loopgain: header: {header} does not exist", file=sys.stderr)
+        return 2
+    try:
+        if args.dir:
+            gain_db, ugf, margin = simulate(args.netlist, header, args.dir, args.cell)
+        else:
+            with tempfile.TemporaryDirectory(prefix="loopgain.") as directory:
+                gain_db, ugf, margin = simulate(args.netlist, header, directory, args.cell)
+    except ValueError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 2
+    print(f"loop_gain_db = {gain_db:.6g}")
+    print(f"ugf_mhz = {ugf / 1e6:.6g}")
+    print(f"phase_margin_deg = {margin:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
