@@ -265,6 +265,12 @@ class Block:
             return stub
         return None
 
+    def near_edge(self, channel, row):
+        """Where a stub from a row enters a channel; route() carries it on across the channel."""
+        if channel == row:
+            return tech.snap(self.row_boxes[row][1] - CHANNEL_MARGIN)
+        return tech.snap(self.row_boxes[row][3] + CHANNEL_MARGIN)
+
     def channels_of(self, row, net):
         """The channels a pin in a row tries, the one towards its net's preferred channel first."""
         below, above = row, row + 1
@@ -272,8 +278,6 @@ class Block:
         return [above, below] if preferred >= above else [below, above]
 
     def stubs(self, canvas):
-        edges = self.edges()
-
         # one pin for each port of a part: the one on the best stub layer
         chosen = {}
         for key, shapes in self.pins.items():
@@ -282,14 +286,14 @@ class Block:
         # pins nearest their channel first, so that a longer stub does not block them
         def distance(key):
             row, layer, pin = chosen[key]
-            return abs((pin[1] + pin[3]) / 2 - edges[self.channels_of(row, key[2])[0]])
+            return abs((pin[1] + pin[3]) / 2 - self.near_edge(self.channels_of(row, key[2])[0], row))
 
         stubs = []
         for part, port, net in sorted(chosen, key=lambda key: (distance(key), key)):
             row, layer, pin = chosen[(part, port, net)]
             stub = None
             for channel in self.channels_of(row, net):
-                stub = self.escape(canvas, part, net, layer, pin, channel, edges[channel])
+                stub = self.escape(canvas, part, net, layer, pin, channel, self.near_edge(channel, row))
                 if stub:
                     break
             if stub is None:

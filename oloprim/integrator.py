@@ -20,7 +20,7 @@ ORDER = (
     ("out", "stage1", "zero", "diode", "tail", "ibias", "vss", "vdd"),
     ("iin", "vref", "x", "vss", "vdd", "vwell", "open3", "close2", "open1"),
 )
-PREFERRED = {"iin": 2, "vref": 2, "x": 2, "vwell": 2, "open1": 2, "open3": 2, "close2": 2, "out": 1, "stage1": 1, "zero": 1, "diode": 1, "tail": 1, "ibias": 1}
+PREFERRED = {"vss": 1, "vdd": 1, "iin": 2, "vref": 2, "x": 2, "vwell": 2, "open1": 2, "open3": 2, "close2": 2, "out": 1, "stage1": 1, "zero": 1, "diode": 1, "tail": 1, "ibias": 1}
 
 # Gaps beside the isolated p-well of S1 and S2, nwell.7 and dnwell.3 with margin
 WELL_GAP = 7.0
@@ -33,16 +33,18 @@ class Integrator:
     pair_l: float
     cint_side: float
     load_w: float = 2.0
-    load_l: float = 2.0
+    load_l: float = 1.0
     load_fingers: int = 1
+    load_rows: int = 2
     stage2_units: int = 4
     bias_w: float = 2.0
     bias_l: float = 2.0
-    bias_fingers: int = 2
+    bias_fingers: int = 1
+    bias_rows: int = 2
     tail_units: int = 2
     sink_units: int = 4
-    cc_side: float = 14.0
-    rz_length: float = 10.0
+    cc_side: float = 17.0
+    rz_length: float = 20.0
     s1_w: float = 1.0
     s2_w: float = 1.0
     s3_w: float = 4.0
@@ -65,12 +67,12 @@ class Integrator:
         name = self.name
         pair = checked("pair_w, pair_l", fets.pair, f"{name}_pair", "nfet_01v8", self.pair_w, self.pair_l)
         load = checked(
-            "load_w, load_l, load_fingers, stage2_units", fets.mirror, f"{name}_load", "pfet_01v8", self.load_w, self.load_l,
-            units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers,
+            "load_w, load_l, load_fingers, load_rows, stage2_units", fets.mirror, f"{name}_load", "pfet_01v8", self.load_w, self.load_l,
+            units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers, rows=self.load_rows,
         )
         bias = checked(
-            "bias_w, bias_l, bias_fingers, tail_units, sink_units", fets.mirror, f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l,
-            units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers,
+            "bias_w, bias_l, bias_fingers, bias_rows, tail_units, sink_units", fets.mirror, f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l,
+            units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers, rows=self.bias_rows,
         )
         cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
         rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
@@ -78,13 +80,14 @@ class Integrator:
         reset = checked("s1_w, s2_w", switch.ResetSwitch, f"{name}_s12", w=self.s1_w, w2=self.s2_w, body_net="vref", well_net="well")
         s3 = checked("s3_w", switch.Switch, f"{name}_s3", w=self.s3_w, dummy=False, body="substrate")
 
-        # bias, load and compensation below; the pair, C_INT and the switches around iin above them
+        # load, compensation and bias below; the pair, C_INT and the switches around iin above them,
+        # the pair over the load to keep the diode and first-stage nodes short
         return [
             [
-                block.Part("bias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "tail"), ("dc", "out"), ("vss", "vss"))),
                 block.Part("load", load, (("da", "diode"), ("g", "diode"), ("db", "stage1"), ("gc", "stage1"), ("dc", "out"), ("vdd", "vdd"))),
-                block.Part("rz", rz, (("a", "stage1"), ("b", "zero"), ("vss", "vss")), "R90"),
-                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss")), "R90"),
+                block.Part("rz", rz, (("a", "stage1"), ("b", "zero"), ("vss", "vss")), "R270"),
+                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss")), "R270"),
+                block.Part("bias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "tail"), ("dc", "out"), ("vss", "vss"))),
             ],
             [
                 block.Part("pair", pair, (("da", "diode"), ("db", "stage1"), ("ga", "iin"), ("gb", "vref"), ("s", "tail"), ("vss", "vss")), "MY"),
