@@ -9,9 +9,11 @@ The first release is the integrating current-to-pulse-width channel of "A Wideba
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages of `requirements.txt` and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
-| `make test` | Runs pytest, the build, the shield check on every MiM cell, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
+| `make test` | Runs pytest, the build, the shield check on every MiM cell, the sizing record rebuilt into `build/design`, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
 
-`make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. Outside CI, `make crossings` runs the primitive benches at the crossings of process, supply and passives (`signoff/crossings.toml`, results in `doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. Outside CI, `make crossings` runs the primitive benches and the integrator's settle bench at the crossings of process, supply and passives (`signoff/crossings.toml`, results in `doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+
+`make sizing` sizes C_INT and the integrator's input pair by capacitive noise matching (`python3 -m oloprim size`) and writes `design/sizing.toml` and `design/sizing.spice`. Both files are generated and committed. The integrator and its benches read them, and signoff's rebuilt check fails when the committed record differs from the one that `make test` rebuilds.
 
 You can build single cells, or cells from a parameter file of your own:
 
@@ -37,6 +39,7 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 | Isolated p-well, charge-compensated switch, plain switch | Built, in sign-off |
 | MiM arrays with a grounded shield, every whole-unit ratio, and the shield check | Built, in sign-off |
 | Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) of any odd size | Built, in sign-off |
-| Channel, controller, benches | Not built |
+| Sizing by capacitive noise matching, integrator with its reset switches, its benches | Built, in sign-off |
+| Post-amplifier, comparator, channel, controller and their benches | Not built |
 
-The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
+The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `channel.rst` for the channel's blocks (the integrator so far), `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
