@@ -14,8 +14,11 @@ mismatch samples, and so are the wiring figures, which come from the extracted
 netlist and do not move with any corner.
 
 The figures below are from ``make crossings`` (signoff 1.6c) on 2026-12-21, on
-commit 302ee6c. The channel blocks are not built yet, so their crossings are
-still open (``build:run:crossings`` in ``signoff/pending``).
+commit 302ee6c, except those of the integrator, which come from its settle
+bench alone (``signoff sim signoff/crossings.toml settle``) on the sources of
+commit 4fb2bf1. The post-amplifier and the comparator are not built yet, so
+their crossings are still open (``build:run:crossings`` in
+``signoff/pending``).
 
 Passives
 --------
@@ -155,3 +158,38 @@ specification, but note it when you use the plain switch for S3, S4 or the
 V_P multiplexer at 0.8 V: 568 kOhm with 45 fF is 26 ns, and with C_F
 (about 54 fF) 31 ns. Size those switches with the integrator and the
 post-amplifier, or give them a wider device.
+
+Integrator
+----------
+
+The settle bench steps vref by 1 mV with the reset closed and while
+integrating, with 1.1 pF on the output. The reset state, in which the loop runs
+through S1 and S3 near unity feedback, is the one that moves.
+
+.. list-table:: Overshoot of the integrator output (%)
+   :header-rows: 1
+
+   * - Crossing
+     - Passives low, reset
+     - Passives high, reset
+     - Integrating, both
+   * - ss 1.62 V
+     - 10.99
+     - 2.14
+     - 0
+   * - ss 1.98 V
+     - 7.72
+     - 0
+     - 0
+   * - ff 1.62 V
+     - 7.49
+     - 0
+     - 0.005 or less
+   * - ff 1.98 V
+     - 6.59
+     - 0
+     - 0
+
+At tt the reset overshoot is 2.34 % at 1.62 V and 0.69 % at 1.98 V, and 0 while
+integrating. The worst case, 10.99 % at ss 1.62 V with the passives low, where
+C_C is smallest, is within the 20 % of integrator_overshoot.

@@ -16,10 +16,11 @@ change made to the plan and the test or run that will cover it. Rows 10 and 11
 come from a second review of the plan.
 
 At present the FET arrays (common-centroid pairs and mirror arrays), the guard
-rings, the isolated p-well, the switches, the MiM arrays, the resistor strings
-and the PNP arrays are built. The
-channel and its benches, the Verilog controller and every other part are not
-built yet, so no test or run in the last column exists yet. When you build a
+rings, the isolated p-well, the switches, the MiM arrays, the resistor strings,
+the PNP arrays, the sizing code and the integrator are built. The
+post-amplifier, the comparator, the channel and its benches and the Verilog
+controller are not built yet, so most tests and runs in the last column do not
+exist yet. When you build a
 part, the last column tells you which test or run must come with it. Names such
 as integrator_overshoot are rows of the specification table that signoff
 checks.
@@ -70,9 +71,11 @@ checks.
      - Serious
      - gmin = 1e-15 in the [spice] options of the signoff configuration. This
        option is already set.
-     - A test that the zero-input ieq moves by less than 5 fA between gmin
-       1e-15 and 1e-16. Comes with the channel and its zero bench. Not built
-       yet.
+     - For the integrator, the row ``integrator_ieq_gmin`` (bench
+       ``integrator_zero``): ieq at zero input moves by at most 0.005 fA
+       between gmin 1e-15 and 1e-16 at the five corners. The same test on
+       the channel, where S4 sits, comes with the channel and its zero bench.
+       Not built yet.
    * - 4
      - With the integrator's Miller capacitor removed, the loop has about 5
        degrees of phase margin and rings or oscillates. The reading still
@@ -82,8 +85,10 @@ checks.
      - New binding row integrator_overshoot from the settle bench on the
        extracted integrator, in reset and while integrating. The cc_removed
        fault points at this row.
-     - The cc_removed fault must fail spec:integrator_overshoot. Comes with
-       the integrator, its settle bench and the fault patch. Not built yet.
+     - The fault ``cc_removed`` (patch ``tests/faults/cc_removed.patch``)
+       fails spec:integrator_overshoot, and signoff's faults check passes on
+       it. Without the fault the row passes at the five corners, at most
+       4.53 % (ss 1.62 V).
    * - 5
      - C_INT was sized for 0.9 ms at the high MiM corner with the chain gain
        taken as 20. The C2 divider and wiring give 0.85 to 0.92 of that gain,
@@ -95,9 +100,12 @@ checks.
        MiM corner, with the chain gain measured on the extracted channel. C2
        at least 20 times the capacitance on V_N. The convert bench runs for
        1.8 ms.
-     - The convert bench, the sizing test and the crossings run at the high
-       capacitor corner. Come with the sizing code, the channel and its
-       benches. Not built yet.
+     - The sizing code picks C_INT for 0.85 ms at the kit's high capacitor
+       corner with the chain gain taken as 18 (tests
+       ``test_unit_just_inside_and_just_past_the_limit``,
+       ``test_largest_unit_in_either_order`` and ``test_plan_point``). The
+       measured chain gain, the convert bench and the crossings run of the
+       channel come with the channel and its benches. Not built yet.
    * - 6
      - The CI estimate broke the hour on two cores. It ran 400 Monte Carlo
        samples on every landing, costed the zero bench at the 50 MHz rate and

@@ -1,28 +1,13 @@
 # oloprim command line
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
-from . import cells, fets, integrator, layout_checks, mim, pnp, resistor, sizing, spice, switch
+from . import cells, fets, files, integrator, layout_checks, mim, pnp, resistor, sizing, spice, switch
 from .cells import layout
 
 KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator}
-
-
-def stage(path, writer):
-    """Writes a temporary file beside its final place and returns its name."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=path.suffix, dir=path.parent)
-    os.close(handle)
-    try:
-        writer(temporary)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-    return temporary
 
 
 def build(names, out, params_file=cells.DEFAULT):
@@ -44,19 +29,12 @@ def build(names, out, params_file=cells.DEFAULT):
 
     # write every file beside its place first, then move them all in
     out = Path(out)
-    staged = []
-    try:
-        for name, canvas, netlist in drawn:
-            gds = out / "gds" / f"{name}.gds"
-            sp = out / "spice" / f"{name}.spice"
-            staged.append((stage(gds, canvas.write), gds))
-            staged.append((stage(sp, lambda path: Path(path).write_text(netlist)), sp))
-    except BaseException:
-        for temporary, _ in staged:
-            os.unlink(temporary)
-        raise
-    for temporary, final in staged:
-        os.replace(temporary, final)
+    files.write_all(
+        [item for name, canvas, netlist in drawn for item in (
+            (out / "gds" / f"{name}.gds", canvas.write),
+            (out / "spice" / f"{name}.spice", files.text(netlist)),
+        )]
+    )
     for name, _, _ in drawn:
         print(f"built {name}: {out / 'gds' / (name + '.gds')} {out / 'spice' / (name + '.spice')}", flush=True)
 

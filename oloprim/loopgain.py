@@ -10,11 +10,11 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .integrator import PORTS
 from .wiring import statements
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 BREAK = "loop_break"
-PORTS = ("iin", "vref", "out", "ibias", "open1", "open3", "close2", "vdd", "vss", "vwell")
 LOW_FREQUENCY = 10.0
 ERROR_LINE = re.compile(r"^\s*(error|.*fatal error)", re.IGNORECASE)
 

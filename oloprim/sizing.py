@@ -6,12 +6,11 @@ import re
 import shlex
 import shutil
 import subprocess
-import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import mim, tech
+from . import files, mim, tech
 from .wiring import value as spice_value
 
 # Operating point of one pair device
@@ -592,24 +591,6 @@ def render_spice(sizing, command):
     return "\n".join(lines) + "\n"
 
 
-def write_all(files):
-    """Writes every file beside its place first, then moves them all in."""
-    staged = []
-    try:
-        for path, text in files:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=path.suffix, dir=path.parent)
-            staged.append((temporary, path))
-            with os.fdopen(handle, "w", encoding="utf-8") as out:
-                out.write(text)
-    except BaseException:
-        for temporary, _ in staged:
-            os.unlink(temporary)
-        raise
-    for temporary, path in staged:
-        os.replace(temporary, path)
-
-
 # Runs
 
 def simulate(decks, folder, ngspice):
@@ -722,7 +703,7 @@ def size(args, argv):
 
     # write both files
     out = Path(args.out)
-    write_all([(out / "sizing.toml", render_toml(sizing, command)), (out / "sizing.spice", render_spice(sizing, command))])
+    files.write_all([(out / "sizing.toml", files.text(render_toml(sizing, command))), (out / "sizing.spice", files.text(render_spice(sizing, command)))])
     chosen, best = sizing.chosen, sizing.best
     print(f"sizing: C_INT {chosen.cint_ff:.4g} fF (side {um(chosen.side_nm)} um, {chosen.t_us:.4g} us at the high corner); "
           f"pair w={um(best.w_nm)} l={um(best.l_nm)} um, C_P {best.cp_ff:.4g} fF, gm {best.device.gm * 1e6:.4g} uS", flush=True)

@@ -14,6 +14,13 @@ BODIES = ("substrate", "isolated")
 CORE_GAP = 3.0
 
 
+def check_drivers(params):
+    info = tech.DEVICES["nfet_01v8"]
+    check_length("driver_wn", params.driver_wn, info["w_min"], "difftap.2 and the model's smallest W")
+    check_length("driver_wp", params.driver_wp, tech.DEVICES["pfet_01v8"]["w_min"], "difftap.2 and the model's smallest W")
+    check_length("driver_l", params.driver_l, info["l_min"], "poly.1a and the model's smallest L")
+
+
 @dataclass(frozen=True)
 class Switch:
     """An nfet_01v8 switch from a to b with its drivers.
@@ -61,9 +68,7 @@ class Switch:
             check_name("well_net", self.well_net)
             if self.well_net in ("a", "b", "ctl", "vdd", "vss", self.body_net):
                 raise ValueError(f"well_net: '{self.well_net}' is already a pin of the switch; the n-well ring needs a pin of its own")
-        check_length("driver_wn", self.driver_wn, info["w_min"], "difftap.2 and the model's smallest W")
-        check_length("driver_wp", self.driver_wp, tech.DEVICES["pfet_01v8"]["w_min"], "difftap.2 and the model's smallest W")
-        check_length("driver_l", self.driver_l, info["l_min"], "poly.1a and the model's smallest L")
+        check_drivers(self)
 
     @property
     def rail(self):
@@ -126,9 +131,7 @@ class ResetSwitch:
             raise ValueError(f"well_net: '{self.well_net}' is already a pin of the reset switch; the n-well ring needs a pin of its own")
         if self.well_net in RESET_INTERNAL:
             raise ValueError(f"well_net: '{self.well_net}' is a net inside the reset switch")
-        check_length("driver_wn", self.driver_wn, info["w_min"], "difftap.2 and the model's smallest W")
-        check_length("driver_wp", self.driver_wp, tech.DEVICES["pfet_01v8"]["w_min"], "difftap.2 and the model's smallest W")
-        check_length("driver_l", self.driver_l, info["l_min"], "poly.1a and the model's smallest L")
+        check_drivers(self)
 
     @property
     def rail(self):

@@ -1,0 +1,308 @@
+Channel
+=======
+
+The channel turns an input current into a pulse width. The input current
+leaves the virtual ground of an integrator (pin ``iin``), so the integrator
+output ramps up at I/C_INT. A post-amplifier with a gain of 20 and a comparator
+with two thresholds follow, and a Verilog controller counts the pulse between
+the two crossings. This page describes the blocks that are built. Only the
+integrator is built so far. The post-amplifier, the comparator, the controller
+and the channel layout are still open in ``signoff/pending``.
+
+Integrator
+----------
+
+The integrator is a two-stage Miller OTA with C_INT in its feedback and a
+low-leakage reset, drawn whole from the library's primitives on 1.8 V devices
+(cell ``integrator``). An NMOS pair in common centroid drives a PMOS mirror
+load. A PMOS common-source stage with an NMOS current sink gives the output,
+and C_C with the nulling resistor R_Z compensates the loop. The pair's tail and
+the sink are mirrored from the 1 uA ``ibias`` input.
+
+The reset network follows Fig. 4 of "A Wideband Ultra-Low-Current On-Chip
+Ammeter" (Section IV.A). S1 joins ``iin`` to node X, S3 joins X to the output
+and S2 joins X to vref. S1 is the charge-compensated switch with its half-size
+dummy Q_D. S1 and S2 sit in one isolated p-well whose tap ring is tied to vref,
+so that no junction on ``iin`` has a voltage across it once S2 has closed. The
+well's n-well ring has its own pin (``vwell``). S3 has the substrate as its
+body, because the output can fall far below vref with an input of the wrong
+sign. Every drain and source on ``iin`` belongs to S1 and Q_D and lies inside
+the vref ring.
+
+Schematic
+~~~~~~~~~
+
+The layout and the netlist are both built from one parameter object
+(``oloprim.integrator.Integrator``). The input pair and C_INT come from the
+sizing record ``design/sizing.toml``, and the other sizes are the defaults of
+that object. Every device has L and W per finger as listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size
+     - Drain, gate, source
+   * - Input pair M1, M2
+     - nfet_01v8, common centroid (DABBAD/DBAABD)
+     - 4 fingers of 6.66/0.5 each
+     - M1: diode, iin, tail. M2: stage1, vref, tail
+   * - Load M3 (diode), M4
+     - pfet_01v8, in one two-row array with M6
+     - 2 fingers of 2/1 each
+     - M3: diode, diode, vdd. M4: stage1, diode, vdd
+   * - Second stage M6
+     - pfet_01v8
+     - 8 fingers of 2/1
+     - out, stage1, vdd
+   * - Bias diode M7, tail M5, sink M8
+     - nfet_01v8, one two-row array
+     - 2, 4 and 8 fingers of 2/2
+     - M7: ibias, ibias, vss. M5: tail, ibias, vss. M8: out, ibias, vss
+   * - C_C
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 17 x 17 um (588 fF by the model's area term)
+     - top plate on zero, bottom plate on out
+   * - R_Z
+     - res_xhigh_po_0p69
+     - 1 segment, l = 20 um (63 kOhm at 2000 Ohm/sq)
+     - stage1 to zero
+   * - C_INT
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 4.5 x 4.5 um (43.25 fF)
+     - top plate on iin, bottom plate on out
+   * - S1 with Q_D, S2
+     - nfet_01v8 in one isolated p-well (cell ``switch_reset_w1``)
+     - S1 2 x 0.5/0.15, Q_D 0.5/0.15, S2 1/0.15
+     - S1: iin to x. S2: x to vref
+   * - S3
+     - nfet_01v8 on the substrate (cell ``switch_plain_w4``)
+     - 4/0.15
+     - x to out
+
+The tail carries 2 uA and the second stage 4 uA. The sink is sized so that M6
+runs at the current density of M4 (I_sink / I_load = 8/2 fingers), which keeps
+``stage1`` at the level of ``diode`` and the systematic offset near zero. The
+switch drivers are inverters of 0.42/0.15 and 0.84/0.15.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+   * - iin
+     - Input, the virtual ground at vref
+   * - vref
+     - Reference of the input pair and of S2, tap ring of the isolated p-well
+   * - out
+     - Integrator output (``vint`` of the channel)
+   * - ibias
+     - 1 uA into the bias diode
+   * - open1, open3, close2
+     - Controls. 1 opens S1, 1 opens S3, 1 closes S2. At 0 (the reset state)
+       S1 and S3 are closed and S2 is open
+   * - vdd, vss
+     - Supply, substrate on vss
+   * - vwell
+     - n-well and deep n-well ring of the isolated p-well, tied to vdd at the
+       channel's edge
+
+The nets ``diode``, ``stage1``, ``tail``, ``zero`` and ``x`` are labelled in
+the layout, so that benches can probe them.
+
+The release sequence opens S1, then S3 0.5 us later, then closes S2 0.5 us
+after that. Only S1 leaves charge on ``iin``. The charge that S3 puts on X is
+removed when S2 closes.
+
+Sizing by capacitive noise matching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sizing`` runs ``python3 -m oloprim size``, which picks C_INT and then
+solves C_P = C_INT for the input pair (the ammeter paper, Section IV.B, eq. 2).
+C_INT is the largest square MiM unit whose conversion time at 1 pA stays
+within 0.85 ms at the kit's high capacitor corner. That time is the 15.44 us of
+the sequence up to the end of the blanking, plus the ramp over 0.30 V at the
+comparator input with a chain gain of 18 (0.9 of 20) until the channel measures
+it. The high corner factor comes from the kit's MiM model, read in the ``hh``
+section against ``tt``. It is 1.150 for a 4.5 um unit, because the perimeter
+term grows more than the area term (+11.5 %).
+
+C_P is the capacitance at ``iin`` without C_INT. It holds the part of the pair
+seen from one input (half the gate-source capacitance, the gate-drain and the
+gate-body capacitance of M1, overlaps included, from an ngspice ``.op`` of the
+pair device at 1 uA) and the capacitance of the reset switch's node ``a``
+(junctions of S1 and Q_D, gate overlap and wiring, from an AC run of the
+extracted ``switch_reset_w1`` with S1 open and S2 closed). The pair is solved
+for every L of the grid, and the L with the greatest gm is kept.
+
+.. list-table:: The sizing record, as written by ``make sizing`` on commit 7a885b4 and rebuilt unchanged by the CI run on commit 4fb2bf1
+
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - C_INT
+     - 43.25 fF (4.50 um square), 844.4 us at the high corner
+   * - Next larger unit
+     - 44.18 fF (4.55 um), 862.1 us
+   * - C_P, pair part
+     - 38.43 fF
+   * - C_P, reset switch
+     - 4.82 fF
+   * - Input pair
+     - 4 fingers of 6.66/0.5 um (W = 26.64 um), gm 24.71 uS
+   * - Hand check of the pair part
+     - 0.82 of C'ox·W·L/3 plus the overlaps (test_sizing.py)
+
+Note that the integrator's own wiring adds about 15 fF to ``iin`` beyond the
+switch cell's 1.9 fF (row ``integrator_iin_wiring``: 16.9 fF in all), half of it
+to vref through the pair's other gate and the track beside ``iin``. The C_P
+that the layout gives is therefore about 58 fF, above C_INT. The record keeps
+the switch cell's wiring only, so that it does not depend on the integrator's
+own layout.
+
+Layout
+~~~~~~
+
+The integrator is placed in two rows with routing channels between and above
+them (``oloprim.block``). The upper row holds the pair, C_INT, the reset switch
+S1 and S2, and S3, with the pair mirrored so that its ``iin`` gate is on the
+side of C_INT. The lower row holds the load, R_Z, C_C and the bias, with the
+load under the pair so that ``diode`` and ``stage1`` stay short. Every pin
+leaves its part straight up or down to a met4 track of its net. The track of
+``iin`` lies next to the upper row, with vref beside it and the switch controls
+farthest away. The cell is 120.2 x 92.7 um (11,146 um²).
+
+Figures
+~~~~~~~
+
+The figures below come from the whole ``signoff run`` of the CI run on commit
+4fb2bf1, on the extracted integrator with 1.1 pF on ``out`` (the
+post-amplifier's input) and 1 uA into ``ibias``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.80 V
+     - ss 1.62 V
+     - ss 1.98 V
+     - ff 1.62 V
+     - ff 1.98 V
+   * - Overshoot, reset closed (%)
+     - 0.91
+     - 4.53
+     - 1.13
+     - 1.17
+     - 0.23
+   * - Overshoot, integrating (%)
+     - 0.006
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Loop gain at 10 Hz, integrating (dB)
+     - 75.0
+     - 73.3
+     - 76.5
+     - 72.7
+     - 75.9
+   * - Unity-gain frequency, integrating (MHz)
+     - 2.53
+     - 2.49
+     - 2.52
+     - 2.53
+     - 2.56
+   * - Phase margin, integrating (deg)
+     - 84.8
+     - 84.4
+     - 84.4
+     - 85.3
+     - 85.3
+   * - Ramp at 1 pA (mV/ms)
+     - 22.69
+     - 22.73
+     - 22.67
+     - 22.69
+     - 22.68
+   * - Ramp against 1 pA / C_INT
+     - 0.981
+     - 0.983
+     - 0.981
+     - 0.981
+     - 0.981
+   * - Release step (mV)
+     - -0.50
+     - -0.77
+     - -0.96
+     - -0.57
+     - -0.68
+   * - Release charge at iin (fC)
+     - 0.021
+     - 0.033
+     - 0.042
+     - 0.025
+     - 0.029
+   * - Equivalent input current at zero input, gmin 1e-15 (fA)
+     - 0.00
+     - 0.53
+     - -0.03
+     - 0.05
+     - -0.03
+   * - Change from gmin 1e-15 to 1e-16 (fA)
+     - 0
+     - 0
+     - 0
+     - -0.004
+     - 0
+   * - Supply current, bias input not included (uA)
+     - 6.00
+     - 5.98
+     - 5.98
+     - 6.03
+     - 6.04
+
+The overshoot row (integrator_overshoot, at most 20 % in reset and in
+integration) is binding. The settle bench steps vref by 1 mV once with the
+reset closed and once while integrating, and reads the overshoot against the
+mean of the last 2 us of each 20 us window. A response that still rings there
+counts its remaining peak-to-peak as overshoot. With the reset closed the loop
+runs near unity feedback through S1 and S3, so the reset state is the one that
+sets C_C.
+
+The loop gain is measured by ``oloprim.loopgain`` on the extracted netlist. It
+moves the bottom plate of C_INT, and the wiring capacitance between ``iin`` and
+``out``, onto a new node, and injects a voltage through a probe in series and a
+current at the same point in two AC runs. The two are combined by Middlebrook's
+formula, so the loading on both sides of the break is kept. A 1e15 H inductor
+across C_INT in the bench sets the operating point at DC only.
+
+The ramp is 1.9 % below 1 pA / C_INT. The wiring between ``iin`` and ``out``
+(0.84 fF, 1.9 % of C_INT) adds to C_INT. The equivalent input current at zero
+input reads the slopes at 0 and 1 pA, as ieq = 1 pA·s0 / (s1 - s0), over a
+window of 990 us. It stays within 0.6 fA of zero at every corner. Note that a
+change of 1 uV of the output over that window, ngspice's default vntol, is
+0.045 fA. The small figure is expected, because every junction on ``iin`` sits
+between ``iin`` and vref with almost no voltage across it, and for the same
+reason gmin (review row 3) moves it by less than 0.005 fA.
+
+The release leaves 0.02 to 0.04 fC on ``iin``. The switch cell alone leaves
+-0.015 to +0.007 fC on 45 fF when S3 holds X (the ``switch_reset_charge`` row),
+and the schematic of the integrator leaves -0.007 to +0.003 fC
+(``signoff sim signoff/oloprim.toml integrator_release --schematic`` on commit
+b5f4ff5), so the rest comes from the integrator's layout. Part of it is the 4.4 aF between ``iin``
+and ``close2``, which gives about 0.008 fC when S2 closes. The step happens
+before the post-amplifier's auto-zero ends, which stores it on C1, and both
+crossings of a conversion move alike, so it does not reach the reading.
+
+At the crossings of process, supply and passives (the settle bench of
+``make crossings``, see ``doc/crossings.rst``) the reset-state overshoot is at
+most 11.0 %, at ss 1.62 V with the passives low, where C_C is smallest.
+
+The fault ``cc_removed`` removes C_C from the layout and the schematic (patch
+``tests/faults/cc_removed.patch``). The settle bench then fails
+integrator_overshoot, and signoff's faults check counts the fault as caught.
