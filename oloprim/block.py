@@ -1,6 +1,6 @@
 # Blocks of placed primitives joined in routing channels
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
