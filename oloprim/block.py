@@ -51,11 +51,15 @@ class Part:
 
 @dataclass
 class Stub:
+    """A pin's wire to its channel, on met2 or met3, from the pin at point at."""
+
     part: str
     net: str
     layer: str
     box: tuple
-    side: int = 0
+    channel: int
+    pin_layer: str
+    at: tuple
 
 
 def pins_of(canvas):
@@ -194,14 +198,6 @@ class Block:
         canvas.flatten()
         return canvas
 
-    def edges(self):
-        """The edge of each channel next to its rows: the track nearest the rows starts there."""
-        edges = [tech.snap(self.row_boxes[0][1] - CHANNEL_MARGIN)]
-        for index in range(1, len(self.rows)):
-            edges.append(tech.snap(self.row_boxes[index - 1][3] + CHANNEL_MARGIN))
-        edges.append(tech.snap(self.row_boxes[-1][3] + CHANNEL_MARGIN))
-        return edges
-
     # checks against other nets
     def foreign(self, canvas, layer, own, own_layer, net=None):
         """Shapes on a layer that are not joined to the pin: on the pin's own
@@ -260,13 +256,13 @@ class Block:
                 pad = (tech.snap(centre_x - 0.3), tech.snap(centre_y - 0.3), tech.snap(centre_x + 0.3), tech.snap(centre_y + 0.3))
                 if not self.clear(canvas, "met2", pad, pin, layer):
                     continue
-            stub = Stub(part, net, stub_layer, box, channel)
-            stub.at = (centre_x, centre_y)
-            return stub
+            return Stub(part, net, stub_layer, box, channel, layer, (centre_x, centre_y))
         return None
 
     def near_edge(self, channel, row):
-        """Where a stub from a row enters a channel; route() carries it on across the channel."""
+        """Where a stub from a row enters a channel; route() carries it on across
+        the channel. The first track of a channel lies at its edge next to row
+        channel - 1 (channel 0: next to row 0)."""
         if channel == row:
             return tech.snap(self.row_boxes[row][1] - CHANNEL_MARGIN)
         return tech.snap(self.row_boxes[row][3] + CHANNEL_MARGIN)
@@ -298,7 +294,6 @@ class Block:
                     break
             if stub is None:
                 raise ValueError(f"{self.name}: pin {port} ({net}) of part {part} cannot leave its part up or down without crossing another net")
-            stub.pin_layer = layer
             self.mark(canvas, net, stub.layer, stub.box)
             self.draw_pad(canvas, stub)
             stubs.append(stub)
@@ -308,9 +303,9 @@ class Block:
         """Net order in every channel, nearest the rows below it first."""
         used = {}
         for stub in stubs:
-            used.setdefault(stub.side, [])
-            if stub.net not in used[stub.side]:
-                used[stub.side].append(stub.net)
+            used.setdefault(stub.channel, [])
+            if stub.net not in used[stub.channel]:
+                used[stub.channel].append(stub.net)
         ranked = {}
         for channel, nets in used.items():
             order = self.order[channel] if channel < len(self.order) else []
@@ -318,7 +313,6 @@ class Block:
         return ranked
 
     def route(self, canvas, stubs):
-        edges = self.edges()
         ranked = self.tracks_of(stubs)
 
         # track centres: channel 0 grows down, the others up from the rows below
@@ -326,7 +320,8 @@ class Block:
         for channel, nets in ranked.items():
             direction = -1 if channel == 0 else 1
             for index, net in enumerate(nets):
-                centres[(channel, net)] = tech.snap(edges[channel] + direction * (TRACK_PITCH / 2 + index * TRACK_PITCH))
+                edge = self.near_edge(channel, max(channel - 1, 0))
+                centres[(channel, net)] = tech.snap(edge + direction * (TRACK_PITCH / 2 + index * TRACK_PITCH))
 
         # trunks at the left for nets in several channels
         channels = {}
@@ -338,26 +333,26 @@ class Block:
         # stubs on from the pin to their tracks, each checked against the stubs of other nets
         extents = {}
         for stub in stubs:
-            centre = centres[(stub.side, stub.net)]
+            centre = centres[(stub.channel, stub.net)]
             x1, _, x2, _ = stub.box
             pin_y = stub.at[1]
             final = (x1, tech.snap(min(pin_y, centre - TRACK / 2)), x2, tech.snap(max(pin_y, centre + TRACK / 2)))
             if not self.clear(canvas, stub.layer, final, stub.box, stub.layer, stub.net):
-                raise Collision(f"the stub of {stub.net} from part {stub.part} runs into another net on its way to its track in channel {stub.side}")
+                raise Collision(f"the stub of {stub.net} from part {stub.part} runs into another net on its way to its track in channel {stub.channel}")
             stub.box = final
             self.mark(canvas, stub.net, stub.layer, final)
 
         # via stacks onto the tracks; a met2 stub's met3 pad must keep clear of met3 stubs
         for stub in stubs:
-            centre = centres[(stub.side, stub.net)]
+            centre = centres[(stub.channel, stub.net)]
             middle = tech.snap((stub.box[0] + stub.box[2]) / 2)
             if stub.layer == "met2":
                 pad = (tech.snap(middle - 0.25), tech.snap(centre - 0.25), tech.snap(middle + 0.25), tech.snap(centre + 0.25))
                 if not self.clear(canvas, "met3", pad, pad, "met2", stub.net):
-                    raise Collision(f"the via pad of {stub.net} from part {stub.part} in channel {stub.side} lies on a met3 stub of another net")
+                    raise Collision(f"the via pad of {stub.net} from part {stub.part} in channel {stub.channel} lies on a met3 stub of another net")
             draw.via_stack(canvas, middle, centre, stub.layer, "met4")
-            low, high = extents.get((stub.side, stub.net), (middle, middle))
-            extents[(stub.side, stub.net)] = (min(low, middle), max(high, middle))
+            low, high = extents.get((stub.channel, stub.net), (middle, middle))
+            extents[(stub.channel, stub.net)] = (min(low, middle), max(high, middle))
         for net, trunk_x in trunks.items():
             ys = sorted(centres[(channel, net)] for channel in channels[net])
             canvas.box("met3", tech.snap(trunk_x - TRUNK / 2), tech.snap(ys[0] - TRACK / 2), tech.snap(trunk_x + TRUNK / 2), tech.snap(ys[-1] + TRACK / 2))

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import block, fets, mim, resistor, switch, tech
-from .params import check_count, check_name
+from .params import check_name
 
 SIZING = Path("design/sizing.toml")
 
@@ -48,17 +48,11 @@ class Integrator:
     s1_w: float = 1.0
     s2_w: float = 1.0
     s3_w: float = 4.0
-    sizing: str = ""
     kit: str = tech.KIT
 
     def __post_init__(self):
         check_name("name", self.name)
         tech.check_kit(self.kit)
-        check_count("load_fingers", self.load_fingers, 1)
-        check_count("stage2_units", self.stage2_units, 1)
-        check_count("bias_fingers", self.bias_fingers, 1)
-        check_count("tail_units", self.tail_units, 1)
-        check_count("sink_units", self.sink_units, 1)
 
         # every part checks its own sizes
         self.rows()
@@ -132,18 +126,15 @@ def integrator(name, sizing=str(SIZING), **sizes):
     for key in ("pair_w", "pair_l", "cint_side"):
         if key in sizes:
             raise ValueError(f"{key}: comes from the sizing record {path}, not from the cell list")
-    return Integrator(name, pair_w, pair_l, cint_side, sizing=str(path), **sizes)
-
-
-def block_of(params):
-    return block.Block(params.name, params.rows(), PORTS, PROBES, ORDER, PREFERRED, ("top", "top"))
+    return Integrator(name, pair_w, pair_l, cint_side, **sizes)
 
 
 def draw_integrator(params):
     from .cells import layout
 
-    drawings = {part.name: layout(part.params) for row in params.rows() for part in row}
-    return block_of(params).draw(drawings)
+    rows = params.rows()
+    drawings = {part.name: layout(part.params) for row in rows for part in row}
+    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED, ("top", "top")).draw(drawings)
 
 
 def schematic(params):

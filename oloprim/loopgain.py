@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from .integrator import PORTS
-from .wiring import statements
+from .wiring import netlist_text, statements
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 BREAK = "loop_break"
@@ -26,13 +26,7 @@ def positional(words):
 def read_cell(path, cell):
     """The statements of a netlist and the index range of one subcircuit in them."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ValueError(f"netlist: {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"netlist: {path} cannot be read ({error})") from None
-    lines = [line for _, line in statements(text)]
+    lines = [line for _, line in statements(netlist_text(path))]
     start = end = None
     for index, line in enumerate(lines):
         words = line.split()

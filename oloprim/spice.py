@@ -36,21 +36,23 @@ def fet_array(array):
     return subcircuit(array.name, array.ports, fet_lines(array), f"{array.name}: {array.device} W={number(array.w)} L={number(array.l)} pattern {array.pattern}")
 
 
-def switch_cell(params):
-    """Every device of the switch, drivers included: core, nfet and pfet drivers."""
+def switch_lines(params):
+    """Every device of a switch cell, drivers included: core, nfet and pfet drivers."""
     lines = []
     for prefix, array in zip(("XS", "XN", "XP"), switch.arrays(params)):
         lines.extend(fet_lines(array, prefix))
+    return lines
+
+
+def switch_cell(params):
+    lines = switch_lines(params)
     kind = "compensated with a half-size dummy" if params.dummy else "plain"
     title = f"{params.name}: {kind} nfet_01v8 switch W={number(params.w)} L={number(params.l)}, body {params.body}"
     return subcircuit(params.name, params.ports, lines, title)
 
 
 def reset_switch_cell(params):
-    """S1 and S2 with every driver: core, nfet and pfet drivers."""
-    lines = []
-    for prefix, array in zip(("XS", "XN", "XP"), switch.arrays(params)):
-        lines.extend(fet_lines(array, prefix))
+    lines = switch_lines(params)
     title = (
         f"{params.name}: reset switch, compensated S1 W={number(params.w)} L={number(params.l)} from a to b, "
         f"S2 W={number(params.w2)} from b to {params.body_net}, isolated p-well on {params.body_net}"

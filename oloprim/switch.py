@@ -14,6 +14,22 @@ BODIES = ("substrate", "isolated")
 CORE_GAP = 3.0
 
 
+def check_well_nets(params, pins, internal, what, well):
+    """The tap ring's net and the n-well ring's net: each a pin of its own."""
+    if not params.body_net:
+        raise ValueError(f"body_net: {well} needs the port its tap ring is tied to")
+    check_name("body_net", params.body_net)
+    if params.body_net in pins:
+        raise ValueError(f"body_net: '{params.body_net}' is already a pin of the {what}")
+    if params.body_net in internal:
+        raise ValueError(f"body_net: '{params.body_net}' is a net inside the {what}")
+    check_name("well_net", params.well_net)
+    if params.well_net in pins + (params.body_net,):
+        raise ValueError(f"well_net: '{params.well_net}' is already a pin of the {what}; the n-well ring needs a pin of its own")
+    if params.well_net in internal:
+        raise ValueError(f"well_net: '{params.well_net}' is a net inside the {what}")
+
+
 def check_drivers(params):
     info = tech.DEVICES["nfet_01v8"]
     check_length("driver_wn", params.driver_wn, info["w_min"], "difftap.2 and the model's smallest W")
@@ -60,14 +76,7 @@ class Switch:
         if self.body not in BODIES:
             raise ValueError(f"body: '{self.body}' is not a body option (known: {', '.join(BODIES)})")
         if self.body == "isolated":
-            if not self.body_net:
-                raise ValueError("body_net: an isolated p-well needs the port its tap ring is tied to")
-            check_name("body_net", self.body_net)
-            if self.body_net in ("a", "b", "ctl", "vdd", "vss"):
-                raise ValueError(f"body_net: '{self.body_net}' is already a pin of the switch")
-            check_name("well_net", self.well_net)
-            if self.well_net in ("a", "b", "ctl", "vdd", "vss", self.body_net):
-                raise ValueError(f"well_net: '{self.well_net}' is already a pin of the switch; the n-well ring needs a pin of its own")
+            check_well_nets(self, ("a", "b", "ctl", "vdd", "vss"), (), "switch", "an isolated p-well")
         check_drivers(self)
 
     @property
@@ -118,19 +127,7 @@ class ResetSwitch:
         check_length("w", self.w, 2 * info["w_min"], "two fingers of w/2, each at least the model's smallest W")
         tech.check_grid("w / 2", self.w / 2)
         check_length("w2", self.w2, info["w_min"], "difftap.2 and the model's smallest W")
-        pins = ("a", "b", "ctl", "close", "vdd", "vss")
-        if not self.body_net:
-            raise ValueError("body_net: the isolated p-well needs the port its tap ring is tied to")
-        check_name("body_net", self.body_net)
-        if self.body_net in pins:
-            raise ValueError(f"body_net: '{self.body_net}' is already a pin of the reset switch")
-        if self.body_net in RESET_INTERNAL:
-            raise ValueError(f"body_net: '{self.body_net}' is a net inside the reset switch")
-        check_name("well_net", self.well_net)
-        if self.well_net in pins + (self.body_net,):
-            raise ValueError(f"well_net: '{self.well_net}' is already a pin of the reset switch; the n-well ring needs a pin of its own")
-        if self.well_net in RESET_INTERNAL:
-            raise ValueError(f"well_net: '{self.well_net}' is a net inside the reset switch")
+        check_well_nets(self, ("a", "b", "ctl", "close", "vdd", "vss"), RESET_INTERNAL, "reset switch", "the isolated p-well")
         check_drivers(self)
 
     @property

@@ -60,6 +60,15 @@ def junctions(words, junction):
         found["perimeter"] += values.get(perimeter, 0.0)
 
 
+def netlist_text(path):
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ValueError(f"netlist: {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"netlist: {path} cannot be read ({error})") from None
+
+
 def read(path, junction=None):
     """Capacitors and nets of a flat extracted subcircuit.
 
@@ -71,12 +80,7 @@ def read(path, junction=None):
     summed into it for each net.
     """
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise ValueError(f"netlist: {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"netlist: {path} cannot be read ({error})") from None
+    text = netlist_text(path)
     capacitors = {}
     nets = set()
     subcircuits = 0
