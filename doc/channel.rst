@@ -159,7 +159,8 @@ for every L of the grid, and the L with the greatest gm is kept.
      - 0.82 of C'ox·W·L/3 plus the overlaps (test_sizing.py)
 
 Note that the integrator's own wiring adds about 15 fF to ``iin`` beyond the
-switch cell's 1.9 fF (row ``integrator_iin_wiring``: 16.9 fF in all), half of it
+switch cell's 1.9 fF (row ``integrator_iin_wiring``: 16.9 fF in all, in the CI
+run on commit 4fb2bf1), half of it
 to vref through the pair's other gate and the track beside ``iin``. The C_P
 that the layout gives is therefore about 58 fF, above C_INT. The record keeps
 the switch cell's wiring only, so that it does not depend on the integrator's
@@ -175,7 +176,8 @@ side of C_INT. The lower row holds the load, R_Z, C_C and the bias, with the
 load under the pair so that ``diode`` and ``stage1`` stay short. Every pin
 leaves its part straight up or down to a met4 track of its net. The track of
 ``iin`` lies next to the upper row, with vref beside it and the switch controls
-farthest away. The cell is 120.2 x 92.7 um (11,146 um²).
+farthest away. The cell is 120.2 x 92.7 um (11,146 um², signoff's area figure
+in the CI run on commit 4fb2bf1).
 
 Figures
 ~~~~~~~

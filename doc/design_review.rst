@@ -73,7 +73,8 @@ checks.
        option is already set.
      - For the integrator, the row ``integrator_ieq_gmin`` (bench
        ``integrator_zero``): ieq at zero input moves by at most 0.005 fA
-       between gmin 1e-15 and 1e-16 at the five corners. The same test on
+       between gmin 1e-15 and 1e-16 at the five corners (CI run on commit
+       4fb2bf1). The same test on
        the channel, where S4 sits, comes with the channel and its zero bench.
        Not built yet.
    * - 4
@@ -88,7 +89,7 @@ checks.
      - The fault ``cc_removed`` (patch ``tests/faults/cc_removed.patch``)
        fails spec:integrator_overshoot, and signoff's faults check passes on
        it. Without the fault the row passes at the five corners, at most
-       4.53 % (ss 1.62 V).
+       4.53 % (ss 1.62 V, CI run on commit 4fb2bf1).
    * - 5
      - C_INT was sized for 0.9 ms at the high MiM corner with the chain gain
        taken as 20. The C2 divider and wiring give 0.85 to 0.92 of that gain,
