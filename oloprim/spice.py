@@ -111,10 +111,12 @@ WRITERS = {
 
 
 def write(params):
-    from . import integrator
+    from . import comparator, integrator
 
     if isinstance(params, integrator.Integrator):
         return integrator.schematic(params)
+    if isinstance(params, comparator.Comparator):
+        return comparator.schematic(params)
     for kind, writer in WRITERS.items():
         if isinstance(params, kind):
             return writer(params)

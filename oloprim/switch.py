@@ -8,6 +8,9 @@ from .params import check_length, check_name
 
 BODIES = ("substrate", "isolated")
 
+# Control levels that close a switch
+CLOSING_LEVELS = (0, 1)
+
 # Core to the first driver array, in um. Magic couples nets up to 8 um apart
 # (sidehalo), and at 1.5 um the nfet driver's gd track added 17 aF to a, so the
 # drivers keep this distance from the core.
@@ -41,9 +44,10 @@ def check_drivers(params):
 class Switch:
     """An nfet_01v8 switch from a to b with its drivers.
 
-    The control pin ctl closes the switch at 0. With the dummy, Q_S is two
-    fingers of w/2 and Q_D one finger of w/2 with drain and source on a; its
-    gate is the complement of Q_S's gate, three inverters later.
+    The control pin ctl closes the switch at closes_at, 0 by default. At 1 a
+    second inverter stands between ctl and Q_S's gate. With the dummy, Q_S is
+    two fingers of w/2 and Q_D one finger of w/2 with drain and source on a;
+    its gate is the complement of Q_S's gate, three inverters later.
     """
 
     name: str
@@ -57,6 +61,7 @@ class Switch:
     driver_wn: float = 0.42
     driver_wp: float = 0.84
     driver_l: float = 0.15
+    closes_at: int = 0
     kit: str = tech.KIT
 
     def __post_init__(self):
@@ -64,6 +69,8 @@ class Switch:
         tech.check_kit(self.kit)
         info = tech.DEVICES["nfet_01v8"]
         check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L")
+        if isinstance(self.closes_at, bool) or self.closes_at not in CLOSING_LEVELS:
+            raise ValueError(f"closes_at: {self.closes_at!r} must be 0 (ctl low closes the switch) or 1 (ctl high closes it)")
         if not isinstance(self.dummy, bool):
             raise ValueError(f"dummy: {self.dummy!r} must be true or false")
         if self.dummy:
@@ -141,9 +148,10 @@ class ResetSwitch:
 
 # Driver chain: ctl, then the gate of Q_S, then three more inverters to the gate of Q_D
 def chain(params):
+    first = [("ctl", "ctl_n"), ("ctl_n", "gs")] if getattr(params, "closes_at", 0) else [("ctl", "gs")]
     if params.dummy:
-        return [("ctl", "gs"), ("gs", "n2"), ("n2", "n3"), ("n3", "gd")]
-    return [("ctl", "gs")]
+        return first + [("gs", "n2"), ("n2", "n3"), ("n3", "gd")]
+    return first
 
 
 def inverters(params):

@@ -1,0 +1,207 @@
+# Comparator: two-stage OTA with auto-zero, hysteresis and the V_P multiplexer
+
+from dataclasses import dataclass
+
+from . import block, fets, mim, resistor, route, switch, tech
+from .integrator import checked
+from .params import check_name
+
+PORTS = ("vin", "vcmp", "vth_hi", "vth_lo", "sel_hi", "sel_lo", "open5", "ibias", "out", "vdd", "vss")
+PROBES = ("vn", "vp", "stage1", "stage2", "diode", "tail", "outb")
+
+# Tracks of each channel from its rows outwards
+ORDER = (
+    ("out", "outb", "stage2", "vss", "vdd", "ibias"),
+    ("diode", "stage1", "hsink", "stage2", "tail", "pdiode", "ibias", "vss", "vdd"),
+    ("vn", "zero", "comp", "stage2", "stage1", "vss", "vdd", "open5"),
+    ("vp", "vmid", "vcmp", "vth_hi", "vth_lo", "vin", "vss", "vdd", "sel_hi", "sel_lo"),
+)
+PREFERRED = {"out": 0, "outb": 0, "vn": 2, "vp": 3, "vin": 3}
+
+
+@dataclass(frozen=True)
+class Comparator:
+    name: str
+    pair_w: float = 4.0
+    pair_l: float = 1.0
+    load_w: float = 0.5
+    load_l: float = 1.0
+    stage2_units: int = 2
+    bias_w: float = 2.0
+    bias_l: float = 2.0
+    tail_units: int = 2
+    source_units: int = 2
+    steer_w: float = 0.42
+    steer_l: float = 0.15
+    sink_w: float = 0.42
+    sink_l: float = 4.0
+    inverter_wn: float = 0.42
+    inverter_ln: float = 2.0
+    inverter_wp: float = 0.84
+    inverter_lp: float = 0.15
+    c2_side: float = 16.0
+    cc_side: float = 14.0
+    rz_length: float = 40.0
+    s5_w: float = 0.42
+    s6_w: float = 0.42
+    select_w: float = 0.84
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        tech.check_kit(self.kit)
+
+        # every part checks its own sizes
+        self.rows()
+
+    def parts(self):
+        name = self.name
+        pair = checked("pair_w, pair_l", fets.pair, f"{name}_pair", "pfet_01v8", self.pair_w, self.pair_l, body="source")
+        load = checked(
+            "load_w, load_l, stage2_units", fets.mirror, f"{name}_load", "nfet_01v8", self.load_w, self.load_l,
+            units=(1, 1, self.stage2_units), separate=("C",), fingers=1,
+        )
+        bias = checked("bias_w, bias_l", fets.mirror, f"{name}_nbias", "nfet_01v8", self.bias_w, self.bias_l, units=(1, 1), fingers=2)
+        source = checked(
+            "bias_w, bias_l, tail_units, source_units", fets.mirror, f"{name}_pbias", "pfet_01v8", self.bias_w, self.bias_l,
+            units=(1, self.tail_units, self.source_units), fingers=1,
+        )
+        hysteresis = checked("steer_w, steer_l", steering, f"{name}_steer", self.steer_w, self.steer_l, self.kit)
+        sink = checked("sink_w, sink_l", hysteresis_sink, f"{name}_hsink", self.sink_w, self.sink_l, self.kit)
+        inverters = checked(
+            "inverter_wn, inverter_ln, inverter_wp, inverter_lp", Inverters, f"{name}_inv",
+            self.inverter_wn, self.inverter_ln, self.inverter_wp, self.inverter_lp, self.kit,
+        )
+        c2 = checked("c2_side", mim.single, f"{name}_c2", self.c2_side, self.c2_side, top="top", bottom="bot", shield="vss")
+        cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
+        rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
+        s5 = checked("s5_w", switch.Switch, f"{name}_s5", w=self.s5_w, dummy=False, body="substrate")
+        s6 = checked("s6_w", switch.Switch, f"{name}_s6", w=self.s6_w, dummy=False, body="substrate")
+        low = checked("select_w", switch.Switch, f"{name}_sel0", w=self.select_w, dummy=False, body="substrate")
+        high = checked("select_w", switch.Switch, f"{name}_sel1", w=self.select_w, dummy=False, body="substrate", closes_at=1)
+        return {
+            "pair": block.Part("pair", pair, (("da", "diode"), ("db", "stage1"), ("ga", "vn"), ("gb", "vp"), ("s", "tail")), "MX"),
+            "load": block.Part("load", load, (("da", "diode"), ("g", "diode"), ("db", "stage1"), ("gc", "stage1"), ("dc", "stage2"), ("vss", "vss"))),
+            "steer": block.Part("steer", hysteresis, (("da", "diode"), ("db", "stage1"), ("ga", "outb"), ("gb", "out"), ("s", "hsink"), ("vss", "vss"))),
+            "hsink": block.Part("hsink", sink, (("d", "hsink"), ("g", "ibias"), ("vss", "vss"))),
+            "nbias": block.Part("nbias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "pdiode"), ("vss", "vss"))),
+            "pbias": block.Part("pbias", source, (("da", "pdiode"), ("g", "pdiode"), ("db", "tail"), ("dc", "stage2"), ("vdd", "vdd")), "MX"),
+            "inv": block.Part("inv", inverters, (("stage2", "stage2"), ("outb", "outb"), ("out", "out"), ("vdd", "vdd"), ("vss", "vss"))),
+            "s6": block.Part("s6", s6, (("a", "stage1"), ("b", "comp"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss"))),
+            "rz": block.Part("rz", rz, (("a", "comp"), ("b", "zero"), ("vss", "vss")), "MX"),
+            "cc": block.Part("cc", cc, (("top", "zero"), ("bot", "stage2"), ("vss", "vss"))),
+            "s5": block.Part("s5", s5, (("a", "vn"), ("b", "stage2"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss"))),
+            "c2": block.Part("c2", c2, (("top", "vn"), ("bot", "vin"), ("vss", "vss")), "MX"),
+            "scmp_hi": block.Part("scmp_hi", low, (("a", "vcmp"), ("b", "vmid"), ("ctl", "sel_hi"), ("vdd", "vdd"), ("vss", "vss"))),
+            "scmp_lo": block.Part("scmp_lo", low, (("a", "vp"), ("b", "vmid"), ("ctl", "sel_lo"), ("vdd", "vdd"), ("vss", "vss"))),
+            "shi": block.Part("shi", high, (("a", "vp"), ("b", "vth_hi"), ("ctl", "sel_hi"), ("vdd", "vdd"), ("vss", "vss"))),
+            "slo": block.Part("slo", high, (("a", "vp"), ("b", "vth_lo"), ("ctl", "sel_lo"), ("vdd", "vdd"), ("vss", "vss"))),
+        }
+
+    def rows(self):
+        parts = self.parts()
+        return [
+            [parts[name] for name in ("inv", "steer", "load", "hsink", "nbias")],
+            [parts[name] for name in ("cc", "rz", "s6", "pair", "pbias")],
+            [parts[name] for name in ("c2", "s5", "scmp_hi", "scmp_lo", "shi", "slo")],
+        ]
+
+    @property
+    def ports(self):
+        return PORTS
+
+
+def steering(name, w, l, kit=tech.KIT):
+    """The hysteresis pair A and B from the first-stage nodes to a common
+    source, with the dummies E and F (drain and source on one node) on the
+    other gate.
+
+    The gates swing rail to rail when out switches. Each dummy couples the
+    opposite edge onto its node, so that the edges do not kick stage1 back
+    across its trip level; without them out chattered at ff 1.98 V.
+    """
+    terminals = (
+        fets.Terminal("E", "da", "gb", "da"), fets.Terminal("A", "da", "ga", "s"),
+        fets.Terminal("B", "db", "gb", "s"), fets.Terminal("F", "db", "ga", "db"),
+    )
+    return fets.FetArray(name, "nfet_01v8", w, l, "DEABFD", terminals, "vss", ("da", "db", "ga", "gb", "s", "vss"), True, kit, matched=False)
+
+
+def hysteresis_sink(name, w, l, kit=tech.KIT):
+    """The sink under the hysteresis pair, one long device on the bias gate."""
+    return fets.FetArray(name, "nfet_01v8", w, l, "DAD", (fets.Terminal("A", "d", "g", "vss"),), "vss", ("d", "g", "vss"), True, kit)
+
+
+@dataclass(frozen=True)
+class Inverters:
+    """The two output inverters, stage2 to outb and outb to out, as an nfet
+    array under a pfet array (two fingers each)."""
+
+    name: str
+    wn: float = 0.42
+    ln: float = 2.0
+    wp: float = 0.84
+    lp: float = 0.15
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        self.arrays()
+
+    def arrays(self):
+        found = []
+        for polarity, w, l in (("n", self.wn, self.ln), ("p", self.wp, self.lp)):
+            device = "nfet_01v8" if polarity == "n" else "pfet_01v8"
+            rail = "vss" if polarity == "n" else "vdd"
+            terminals = (fets.Terminal("A", "outb", "stage2", rail), fets.Terminal("B", "out", "outb", rail))
+            found.append(
+                fets.FetArray(f"{self.name}_{polarity}", device, w, l, "DAABBD", terminals, rail, (rail, "outb", "stage2", "out"), True, self.kit, matched=False)
+            )
+        return found
+
+    @property
+    def ports(self):
+        return ("stage2", "outb", "out", "vdd", "vss")
+
+
+def draw_part(params):
+    from .cells import layout
+
+    if isinstance(params, Inverters):
+        return route.Stack(params.name, params.arrays(), params.ports).draw()
+    return layout(params)
+
+
+def write_part(params):
+    from . import spice
+
+    if isinstance(params, Inverters):
+        lines = [line for prefix, array in zip(("XN", "XP"), params.arrays()) for line in spice.fet_lines(array, prefix)]
+        title = f"{params.name}: two inverters, nfet W={spice.number(params.wn)} L={spice.number(params.ln)}, pfet W={spice.number(params.wp)} L={spice.number(params.lp)}"
+        return spice.subcircuit(params.name, params.ports, lines, title)
+    return spice.write(params)
+
+
+def draw_comparator(params):
+    rows = params.rows()
+    drawings = {part.name: draw_part(part.params) for row in rows for part in row}
+    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED).draw(drawings)
+
+
+def schematic(params):
+    """The comparator as instances of its parts' subcircuits, each written once in the same file."""
+    from . import spice
+
+    texts = []
+    lines = []
+    written = set()
+    for part in [part for row in params.rows() for part in row]:
+        if part.params.name not in written:
+            texts.append(write_part(part.params))
+            written.add(part.params.name)
+        net_map = part.net_map
+        lines.append(f"X{part.name} {' '.join(net_map[port] for port in part.params.ports)} {part.params.name}")
+    title = (
+        f"{params.name}: two-stage comparator, pfet pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
+        f"C2 {spice.number(params.c2_side)} x {spice.number(params.c2_side)} um, auto-zero by S5 and S6"
+    )
+    return "".join(texts) + spice.subcircuit(params.name, PORTS, lines, title)
