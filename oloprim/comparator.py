@@ -40,10 +40,10 @@ class Comparator:
     inverter_wp: float = 0.84
     inverter_lp: float = 0.15
     c2_side: float = 16.0
-    cc_side: float = 14.0
-    rz_length: float = 40.0
+    cc_side: float = 18.0
+    rz_length: float = 10.0
     s5_w: float = 0.42
-    s6_w: float = 0.42
+    s6_w: float = 2.0
     select_w: float = 0.84
     kit: str = tech.KIT
 
@@ -74,7 +74,7 @@ class Comparator:
         )
         c2 = checked("c2_side", mim.single, f"{name}_c2", self.c2_side, self.c2_side, top="top", bottom="bot", shield="vss")
         cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
-        rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
+        rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.35, self.rz_length, segments=1, rail="vss")
         s5 = checked("s5_w", switch.Switch, f"{name}_s5", w=self.s5_w, dummy=False, body="substrate")
         s6 = checked("s6_w", switch.Switch, f"{name}_s6", w=self.s6_w, dummy=False, body="substrate")
         low = checked("select_w", switch.Switch, f"{name}_sel0", w=self.select_w, dummy=False, body="substrate")
