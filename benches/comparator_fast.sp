@@ -21,25 +21,28 @@ Xdut vin vcmp vth_hi vth_lo sel_hi sel_lo open5 ibias out vdd vss comparator
 
 .control
 tran 1n 12u 0 5n
-let dv = v(xdut.vn) - v(xdut.vp)
+
+* V_N and V_P against their levels at the end of auto-zero
+meas tran vn_az find v(xdut.vn) at=2.99u
+meas tran vp_az find v(xdut.vp) at=2.99u
+let dv = (v(xdut.vn) - vn_az) - (v(xdut.vp) - vp_az)
 
 * first trip at vth_hi
 meas tran t_cross_hi when dv=0 fall=1 from=3.3u
 meas tran t_out_hi when v(out)={vdd/2} rise=1 from=4.2u
-meas tran vn_hi find v(xdut.vn) at=t_out_hi
-meas tran vp_hi find v(xdut.vp) at=t_out_hi
+meas tran dv_hi find dv at=t_out_hi
 
 * out falls once V_P has moved to vth_lo, then the second trip
 meas tran t_low when v(out)={vdd/2} fall=1 from=5.2u
 meas tran t_cross_lo when dv=0 fall=1 from=5.3u
 meas tran t_out_lo when v(out)={vdd/2} rise=1 from=5.3u
-meas tran vn_lo find v(xdut.vn) at=t_out_lo
+meas tran dv_lo find dv at=t_out_lo
 
 let delay_ns = 1e9 * (t_out_hi - t_cross_hi)
 let delay_lo_ns = 1e9 * (t_out_lo - t_cross_lo)
 let recovery_ns = 1e9 * (t_low - 5.2e-6)
-let trip_hi_mv = 1000 * (vn_hi - vp_hi)
-let trip_lo_mv = 1000 * (vn_lo - 0.1)
+let trip_hi_mv = 1000 * dv_hi
+let trip_lo_mv = 1000 * dv_lo
 let window_error_mv = trip_lo_mv - trip_hi_mv
 print delay_ns delay_lo_ns recovery_ns trip_hi_mv trip_lo_mv window_error_mv
 .endc

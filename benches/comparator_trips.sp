@@ -25,11 +25,16 @@ Xdut vin vcmp vth_hi vth_lo sel_hi sel_lo open5 ibias out vdd_cell vss comparato
 .control
 tran 2n 150u 0 20n
 
+* V_N keeps the offset that auto-zero stored, so V_N and V_P are both taken
+* against their levels at the end of auto-zero.
+meas tran vn_az find v(xdut.vn) at=2.99u
+meas tran vp_az find v(xdut.vp) at=2.99u
+let dv = (v(xdut.vn) - vn_az) - (v(xdut.vp) - vp_az)
+
 * A right trip leaves out low from 1 us after arming while V_N is more than
-* margin above V_P, and has out high once V_N is more than margin below V_P.
+* 5 mV above V_P, and has out high once V_N is more than 5 mV below V_P.
 * A comparator stuck high, stuck low, one that trips far from V_P or one that
 * falls back after its trip reads 0.
-let dv = v(xdut.vn) - v(xdut.vp)
 let high = v(out) gt 0.5 * v(vdd)
 let after = time gt 4.2e-6
 let early = vecmax(high * after * (dv gt 5e-3))
@@ -41,16 +46,14 @@ print trips
 * trip point, delay from V_N crossing V_P to out at half the supply
 meas tran t_cross when dv=0 fall=1 from=4.2u
 meas tran t_out when v(out)={vdd/2} rise=1 from=4.2u
-meas tran vn_trip find v(xdut.vn) at=t_out
-meas tran vp_trip find v(xdut.vp) at=t_out
-let offset_mv = 1000 * (vn_trip - vp_trip)
+meas tran dv_trip find dv at=t_out
+let offset_mv = 1000 * dv_trip
 let delay_us = 1e6 * (t_out - t_cross)
 print offset_mv delay_us
 
 * step on V_N when S5 and S6 open, before V_P moves
-meas tran vn_closed find v(xdut.vn) at=2.99u
 meas tran vn_open find v(xdut.vn) at=3.15u
-let step_mv = 1000 * (vn_open - vn_closed)
+let step_mv = 1000 * (vn_open - vn_az)
 print step_mv
 
 * slope of V_N and C2 against the rest of the capacitance on V_N
