@@ -48,6 +48,8 @@ def switch_cell(params):
     lines = switch_lines(params)
     kind = "compensated with a half-size dummy" if params.dummy else "plain"
     title = f"{params.name}: {kind} nfet_01v8 switch W={number(params.w)} L={number(params.l)}, body {params.body}"
+    if params.closes_at:
+        title += ", closed by ctl = 1"
     return subcircuit(params.name, params.ports, lines, title)
 
 

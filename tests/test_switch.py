@@ -256,3 +256,37 @@ def test_drivers_keep_their_distance():
     stack.draw()
     (_, _, core_top), (_, driver_bottom, _) = stack.placed[:2]
     assert driver_bottom - core_top >= switch.CORE_GAP - 1e-9
+
+
+# Switch closed by ctl = 1
+@pytest.mark.parametrize("level", [2, -1, 0.5, "1", True, None])
+def test_closing_level_must_be_0_or_1(level):
+    with pytest.raises(ValueError, match="^closes_at: .* must be 0"):
+        make(dummy=False, body="substrate", closes_at=level)
+
+
+def test_default_closes_at_zero_with_one_inverter():
+    print("the default driver is one inverter from ctl to gs")
+    params = make(dummy=False, body="substrate")
+    assert params.closes_at == 0
+    assert switch.chain(params) == [("ctl", "gs")]
+    assert "ctl_n" not in spice.write(params)
+
+
+@pytest.mark.parametrize("dummy, body", [(False, "substrate"), (True, "isolated")])
+def test_closes_at_one_adds_an_inverter(dummy, body):
+    print(f"closes_at = 1, dummy {dummy}: ctl, ctl_n, then gs")
+    params = make(dummy=dummy, body=body, closes_at=1)
+    stages = switch.chain(params)
+    assert stages[:2] == [("ctl", "ctl_n"), ("ctl_n", "gs")]
+    assert len(stages) == (5 if dummy else 2)
+    text = spice.write(params)
+    assert re.search(r"^XNA1 ctl_n ctl vss vss ", text, re.M)
+    assert re.search(r"^XPB1 gs ctl_n vdd vdd ", text, re.M)
+    assert "closed by ctl = 1" in text
+
+
+def test_switch_closed_at_one_draws(tmp_path):
+    print("a plain switch closed by ctl = 1 is drawn with its pins")
+    canvas = layout(make(dummy=False, body="substrate", closes_at=1))
+    assert canvas.cell.bbox().width() > 0
