@@ -148,16 +148,19 @@ class ResetSwitch:
 
 # Driver chain: ctl, then the gate of Q_S, then three more inverters to the gate of Q_D
 def chain(params):
-    first = [("ctl", "ctl_n"), ("ctl_n", "gs")] if getattr(params, "closes_at", 0) else [("ctl", "gs")]
     if params.dummy:
-        return first + [("gs", "n2"), ("n2", "n3"), ("n3", "gd")]
-    return first
+        return [("ctl", "gs"), ("gs", "n2"), ("n2", "n3"), ("n3", "gd")]
+    return [("ctl", "gs")]
 
 
 def inverters(params):
     """Every driver stage as (input, output). S2's gate follows close through two inverters."""
     if isinstance(params, ResetSwitch):
         return chain(params) + [("close", "close_n"), ("close_n", "g2")]
+
+    # closed by ctl = 1: one more inverter ahead of the chain
+    if params.closes_at:
+        return [("ctl", "ctl_n")] + [("ctl_n" if into == "ctl" else into, out) for into, out in chain(params)]
     return chain(params)
 
 

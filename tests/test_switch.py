@@ -269,7 +269,7 @@ def test_default_closes_at_zero_with_one_inverter():
     print("the default driver is one inverter from ctl to gs")
     params = make(dummy=False, body="substrate")
     assert params.closes_at == 0
-    assert switch.chain(params) == [("ctl", "gs")]
+    assert switch.inverters(params) == [("ctl", "gs")]
     assert "ctl_n" not in spice.write(params)
 
 
@@ -277,7 +277,7 @@ def test_default_closes_at_zero_with_one_inverter():
 def test_closes_at_one_adds_an_inverter(dummy, body):
     print(f"closes_at = 1, dummy {dummy}: ctl, ctl_n, then gs")
     params = make(dummy=dummy, body=body, closes_at=1)
-    stages = switch.chain(params)
+    stages = switch.inverters(params)
     assert stages[:2] == [("ctl", "ctl_n"), ("ctl_n", "gs")]
     assert len(stages) == (5 if dummy else 2)
     text = spice.write(params)
