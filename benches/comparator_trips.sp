@@ -43,13 +43,16 @@ let reached = vecmin(dv) lt -5e-3
 let trips = (1 - early) * (1 - late) * reached
 print trips
 
-* trip point, delay from V_N crossing V_P to out at half the supply
-meas tran t_cross when dv=0 fall=1 from=4.2u
-meas tran t_out when v(out)={vdd/2} rise=1 from=4.2u
-meas tran dv_trip find dv at=t_out
-let offset_mv = 1000 * dv_trip
-let delay_us = 1e6 * (t_out - t_cross)
-print offset_mv delay_us
+* trip point, delay from V_N crossing V_P to out at half the supply; a
+* comparator that does not trip has neither
+if trips > 0.5
+  meas tran t_cross when dv=0 fall=1 from=4.2u
+  meas tran t_out when v(out)={vdd/2} rise=1 from=4.2u
+  meas tran dv_trip find dv at=t_out
+  let offset_mv = 1000 * dv_trip
+  let delay_us = 1e6 * (t_out - t_cross)
+  print offset_mv delay_us
+end
 
 * step on V_N when S5 and S6 open, before V_P moves
 meas tran vn_open find v(xdut.vn) at=3.15u

@@ -308,3 +308,174 @@ most 11.0 %, at ss 1.62 V with the passives low, where C_C is smallest.
 The fault ``cc_removed`` removes C_C from the layout and the schematic (patch
 ``tests/faults/cc_removed.patch``). The settle bench then fails
 integrator_overshoot, and signoff's faults check counts the fault as caught.
+
+Comparator
+----------
+
+The comparator is a two-stage OTA with auto-zero, a few millivolts of
+hysteresis and a buffered output, drawn from the library's primitives on 1.8 V
+devices (cell ``comparator``). A PMOS pair with its n-well on the common
+source drives an NMOS mirror load. An NMOS common-source stage with a PMOS
+current source gives ``stage2``, and two inverters take it to ``out``. The
+pair's tail, the second stage's source and the hysteresis current are all
+mirrored from the 1 uA ``ibias`` input, through an NMOS diode and a PMOS diode.
+V_N (probe ``vn``) is the gate on the diode side of the mirror, so ``out``
+rises when V_N falls through V_P (probe ``vp``), and S5 from ``stage2`` to V_N
+closes a negative feedback loop.
+
+C2 couples the post-amplifier output (pin ``vin``) to V_N, with its top plate
+on V_N. During auto-zero (``open5`` = 0) S5 makes the comparator a follower at
+V_P = ``vcmp``, and C2 stores the post-amplifier level together with the
+comparator's offset. S6 connects the compensation network (R_Z and C_C,
+Miller from ``stage1`` to ``stage2``) in this state only. When ``open5``
+rises, S5 and S6 open and the comparator runs open loop without compensation.
+Because V_N keeps the stored offset, the comparator trips when V_N has moved
+from its auto-zero level by as much as V_P has, and the trip points below are
+given in that sense.
+
+The hysteresis comes from a current of about 26 nA that an NMOS pair steers
+between the two first-stage nodes, with ``outb`` and ``out`` on its gates.
+While ``out`` is low the current is drawn from the diode side. Auto-zero
+happens in this state, so the first rising crossing after it trips at V_P. Once
+``out`` is high the current is drawn from ``stage1``, which holds ``out`` high
+until V_N has risen by the hysteresis. Both crossings of a conversion are
+rising ones, so the hysteresis does not enter the reading. The steering gates
+swing rail to rail, and each node also carries a shorted dummy on the other
+gate, so that the edges of ``out`` do not kick ``stage1`` back across its trip
+level. Without the dummies ``out`` chattered at ff 1.98 V in schematic
+simulations. The follower is not bistable, because the steering current only
+moves the trip point.
+
+The V_P multiplexer connects ``vth_hi`` to V_P when ``sel_hi`` is 1 and
+``vth_lo`` when ``sel_lo`` is 1. These two switches are plain switches with
+``closes_at = 1`` (a second inverter ahead of the gate). ``vcmp`` reaches V_P
+through two plain switches in series, one opened by ``sel_hi`` and one by
+``sel_lo``, so it is connected only while both are 0. Both controls at 1 is
+never driven by the controller. It would join ``vth_hi`` and ``vth_lo`` through
+their switches.
+
+Schematic
+~~~~~~~~~
+
+The layout and the netlist are both built from one parameter object
+(``oloprim.comparator.Comparator``), with the defaults listed here. Sizes are
+W/L per finger in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size
+     - Nets
+   * - Input pair
+     - pfet_01v8, n-well on the source, common centroid (DABBAD/DBAABD)
+     - 4 fingers of 4/1 each
+     - V_N on the diode side, V_P on the stage1 side, tail
+   * - Load and second stage
+     - nfet_01v8, one mirror array
+     - diode and mirror 2 fingers of 0.5/1, second stage 4 fingers
+     - diode, stage1; stage2 with its gate on stage1
+   * - Bias diode and feed
+     - nfet_01v8 mirror
+     - 4 and 4 fingers of 2/2
+     - ibias; pdiode
+   * - PMOS diode, tail, source
+     - pfet_01v8 mirror
+     - 1, 2 and 2 fingers of 2/2 (1, 2 and 2 uA)
+     - pdiode; tail; stage2
+   * - Hysteresis sink
+     - nfet_01v8
+     - 0.42/4 on the bias gate
+     - hsink
+   * - Hysteresis pair with dummies
+     - nfet_01v8
+     - 1 finger of 0.42/0.15 each
+     - diode (gate outb), stage1 (gate out), dummies on the other gate
+   * - Inverters
+     - nfet_01v8 and pfet_01v8, in one stack
+     - nfet 2 fingers of 0.42/2, pfet 2 fingers of 0.84/0.15 each
+     - stage2 to outb, outb to out
+   * - C2
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 16 x 16 um (522 fF by the model's area term)
+     - top plate on vn, bottom plate on vin
+   * - C_C
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 18 x 18 um (659 fF)
+     - top plate on zero, bottom plate on stage2
+   * - R_Z
+     - res_xhigh_po_0p35
+     - 1 segment, l = 10 um (about 57 kOhm)
+     - comp to zero
+   * - S5, S6
+     - plain nfet_01v8 switches on the substrate
+     - 0.42/0.15 and 2/0.15
+     - S5 stage2 to vn, S6 stage1 to comp
+   * - V_P multiplexer
+     - plain nfet_01v8 switches on the substrate
+     - 0.84/0.15 each
+     - vcmp to vmid (sel_hi), vmid to vp (sel_lo), vth_hi to vp and vth_lo
+       to vp (closed by 1)
+
+The long nfet of the first inverter keeps its current small while
+``stage2`` sits near 0.4 V during auto-zero. S6 sits on ``stage1`` so that the
+open comparator's first stage does not carry C_C. It is 2 um wide because
+``stage1`` sits near 0.7 V, where the body effect leaves a minimum switch with
+a large on-resistance at ss 1.62 V, and that resistance in series with R_Z cost
+20 degrees of phase margin.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+   * - vin
+     - Post-amplifier output, bottom plate of C2
+   * - vcmp, vth_hi, vth_lo
+     - References for V_P (0.40, 0.35 and 0.10 V in the plan)
+   * - sel_hi, sel_lo
+     - V_P select, see the table below
+   * - open5
+     - 1 opens S5 and S6 (comparing), 0 closes them (auto-zero)
+   * - ibias
+     - 1 uA into the bias diode
+   * - out
+     - Comparator output, rises when V_N falls through V_P
+   * - vdd, vss
+     - Supply, substrate on vss
+
+.. list-table:: V_P select
+   :header-rows: 1
+
+   * - sel_hi
+     - sel_lo
+     - V_P
+   * - 0
+     - 0
+     - vcmp
+   * - 1
+     - 0
+     - vth_hi
+   * - 0
+     - 1
+     - vth_lo
+   * - 1
+     - 1
+     - never driven (vth_hi and vth_lo joined)
+
+The nets ``vn``, ``vp``, ``stage1``, ``stage2``, ``diode``, ``tail`` and
+``outb`` are labelled in the layout, so that benches can probe them.
+
+Layout
+~~~~~~
+
+The comparator is placed in three rows with routing channels between them
+(``oloprim.block``). The lowest row holds the inverters, the hysteresis pair,
+the load, the hysteresis sink and the NMOS bias. The middle row holds C_C,
+R_Z, S6, the input pair and the PMOS bias. The top row holds C2, S5 and the four
+multiplexer switches. The tracks of ``out`` and ``outb`` run in the channel
+below the lowest row, away from ``stage1``.

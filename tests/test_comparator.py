@@ -1,14 +1,13 @@
 # Comparator cell: parameters, ports, schematic, layout and its benches on a stand-in
 
 import re
-import subprocess
 
 import klayout.db as kdb
 import pytest
 
 from oloprim import comparator, spice, tech
 from oloprim.__main__ import build
-from test_benches import ROOT, needs_ngspice, run_bench
+from test_benches import needs_ngspice, run_bench
 
 SLOW = 0.44   # mV/us at V_N, 1 pA
 FAST = 44.0   # mV/us at V_N, 100 pA
@@ -169,25 +168,8 @@ def test_layout_labels_ports_and_probes(tmp_path):
 
 
 # Benches on a stand-in whose trip is known by hand
-MAY_FAIL = ("t_cross", "t_out", "dv_trip", "offset_mv", "delay_us")
-
-
-def run_trips(tmp_path, standin, **parameters):
-    """Runs the trips deck as signoff does, where the measures of the trip may
-    fail when out never rises; every other error fails."""
-    bench = (ROOT / "benches" / "comparator_trips.sp").read_text().splitlines()
-    values = " ".join(f"standin_{key}={value:.6g}" for key, value in parameters.items())
-    deck = tmp_path / "comparator_trips.sp"
-    deck.write_text("\n".join([bench[0], ".param vdd=1.8", ".option gmin=1e-15", f".param {values}", f".include {standin}"] + bench[1:]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, re.IGNORECASE) and not any(name in line for name in MAY_FAIL)]
-    assert result.returncode == 0 and not errors, log
-    return {match.group(1): float(match.group(2)) for match in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)}
-
-
 def trips(tmp_path, cases, delay=2e-6, offset=1e-3, hysteresis=1e-3, stuck=0, ratio=20.0, shift=0.0):
-    figures = run_trips(tmp_path, cases / "comparator_standin.spice", delay=delay, offset=offset, hyst=hysteresis, stuck=stuck, ratio=ratio, shift=shift)
+    figures = run_bench(tmp_path, "comparator_trips", cases / "comparator_standin.spice", delay=delay, offset=offset, hyst=hysteresis, stuck=stuck, ratio=ratio, shift=shift)
     print(f"trips stand-in delay {delay:g}, offset {offset:g}, stuck {stuck}: trips {figures.get('trips')}, offset {figures.get('offset_mv')} mV")
     return figures
 
