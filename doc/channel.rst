@@ -479,3 +479,154 @@ the load, the hysteresis sink and the NMOS bias. The middle row holds C_C,
 R_Z, S6, the input pair and the PMOS bias. The top row holds C2, S5 and the four
 multiplexer switches. The tracks of ``out`` and ``outb`` run in the channel
 below the lowest row, away from ``stage1``.
+
+The cell is 18,489 um² (signoff's area figure). Most of it is routing
+channels, and the layout has not been compacted yet.
+
+Figures
+~~~~~~~
+
+The figures below come from the whole ``signoff run signoff/oloprim.toml`` on
+commit dec52ec, on the extracted comparator with 1 uA into ``ibias``. The
+slow ramp is 0.44 mV/us at V_N (1 pA at the input), the fast one 44 mV/us
+(100 pA). Trip points are V_N minus V_P, each taken against its level at the
+end of auto-zero, at the moment ``out`` crosses half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.80 V
+     - ss 1.62 V
+     - ss 1.98 V
+     - ff 1.62 V
+     - ff 1.98 V
+   * - Trip after auto-zero at 0.44 mV/us, V_N against V_P (mV)
+     - 0.14
+     - 0.26
+     - 0.06
+     - 0.21
+     - -0.02
+   * - Delay at 0.44 mV/us (us)
+     - 10.07
+     - 8.11
+     - 11.10
+     - 9.01
+     - 12.11
+   * - Delay at 44 mV/us (ns)
+     - 454
+     - 450
+     - 453
+     - 454
+     - 457
+   * - Trip with sel_lo = 1 against vth_lo at 44 mV/us (mV)
+     - -11.48
+     - -11.73
+     - -11.09
+     - -11.87
+     - -11.16
+   * - Trip at vth_lo minus trip at vth_hi at 44 mV/us (mV)
+     - 2.97
+     - 3.14
+     - 2.88
+     - 3.04
+     - 2.81
+   * - out falling after V_P steps to vth_lo (ns)
+     - 55
+     - 57
+     - 55
+     - 50
+     - 50
+   * - Hysteresis (mV)
+     - 4.61
+     - 4.00
+     - 3.82
+     - 5.60
+     - 5.34
+   * - Step on V_N when S5 and S6 open (mV)
+     - -0.34
+     - -0.12
+     - -0.37
+     - -0.29
+     - -0.26
+   * - Supply current in auto-zero, bias input not included (uA)
+     - 5.04
+     - 4.86
+     - 5.14
+     - 4.92
+     - 5.21
+   * - Supply current comparing (uA)
+     - 5.04
+     - 4.87
+     - 5.15
+     - 4.94
+     - 5.23
+   * - Phase margin, follower (deg)
+     - 77.0
+     - 76.3
+     - 76.5
+     - 77.5
+     - 78.3
+   * - Unity-gain frequency, follower (MHz)
+     - 4.10
+     - 3.88
+     - 4.18
+     - 3.97
+     - 4.35
+   * - Loop gain at 1 kHz (dB)
+     - 70.0
+     - 66.9
+     - 70.5
+     - 66.8
+     - 70.5
+   * - C2 against the rest of the capacitance on V_N
+     - 22.3
+     - 21.9
+     - 22.3
+     - 22.2
+     - 22.5
+
+The binding row comparator_trips holds over 30 mismatch samples at ss 1.62 V,
+the corner of least headroom. The trips bench auto-zeroes with V_P = ``vcmp``
+and ``vin`` at 0.8 V, opens S5 and S6, sets V_P to ``vth_hi`` 0.2 us later and
+then ramps ``vin`` down so that V_N falls at 0.44 mV/us. A sample reads 1 only
+when ``out`` is low from 1 us after arming while V_N is more than 5 mV above
+V_P, and high once V_N is more than 5 mV below V_P. A comparator stuck high or
+low, one that trips outside that window and one that falls back after its trip
+all read 0. Every sample read 1, and the residual offset has a sigma of
+0.044 mV (row comparator_offset). Note that V_N itself carries the offset that
+auto-zero stored, up to about 19 mV in these samples, so a trip point taken
+against V_P without the auto-zero levels would read that offset.
+
+The hysteresis bench holds V_N with a source on the probe ``vn`` and ramps it
+down and up through ``vth_hi`` at 0.044 mV/us, so that the delay adds about
+0.3 mV and the edges of ``out`` do not move V_N. In normal operation
+``stage2`` couples back to V_N through S5 and the wiring between them (0.70 fF
+in row comparator_vn_stage2, against about 0.54 pF on V_N). As ``stage2``
+rises this holds V_N back, which stretches the delay at the slow ramp to 8 to
+12 us, and V_N steps up when ``out`` switches. Both
+crossings of a conversion see the same, so the delay cancels in the pulse
+width. At the fast ramp the two crossings differ by about 3 mV (row
+comparator_window_error, 1.2 % of the 0.25 V window), which the two-point
+correction of the channel removes with the gain.
+
+The C2 ratio is read from the share of the ``vin`` ramp that reaches V_N, so
+it holds the pair's gate, the switches and the 27 fF of wiring on V_N (row
+comparator_vn_wiring). The loop gain of the follower is taken as
+T = H / (1 - H) from H = V_N / V_P, because S5 closes the loop from
+``stage2`` to V_N and V_P enters only through the pair.
+
+The decks' measurements were checked on a stand-in comparator of ideal
+elements with a known offset, delay and hysteresis (``tests/test_comparator.py``
+with ``tests/cases/comparator_standin.spice``). The trips deck reads the known
+delay and C2 ratio, reads 0 for a stand-in stuck high or low, and for trips
+0.2 mV inside and outside its 5 mV window and above V_P. The fast deck reads
+the known delay at both thresholds, and the hysteresis deck reads 2 and 5 mV
+within 0.4 mV.
+
+The fault ``comparator_never_trips`` exchanges the gates of the input pair in
+the layout and the schematic (patch
+``tests/faults/comparator_never_trips.patch``). The follower then latches
+during auto-zero, every sample of the trips bench reads 0, and signoff's
+faults check counts the fault as caught. The later fault comparator_dead of
+the zero bench can use the same patch.
