@@ -16,7 +16,10 @@ ORDER = (
     ("vn", "zero", "comp", "stage2", "stage1", "vss", "vdd", "open5"),
     ("vp", "vmid", "vcmp", "vth_hi", "vth_lo", "vin", "vss", "vdd", "sel_hi", "sel_lo"),
 )
-PREFERRED = {"out": 0, "outb": 0, "vn": 2, "vp": 3, "vin": 3}
+PREFERRED = {
+    "out": 0, "outb": 0, "diode": 1, "stage1": 1, "pdiode": 1, "stage2": 1, "tail": 1, "hsink": 1,
+    "comp": 1, "zero": 1, "open5": 2, "vn": 2, "vp": 2, "vin": 3,
+}
 
 
 @dataclass(frozen=True)
@@ -61,7 +64,7 @@ class Comparator:
             "load_w, load_l, stage2_units", fets.mirror, f"{name}_load", "nfet_01v8", self.load_w, self.load_l,
             units=(1, 1, self.stage2_units), separate=("C",), fingers=1,
         )
-        bias = checked("bias_w, bias_l", fets.mirror, f"{name}_nbias", "nfet_01v8", self.bias_w, self.bias_l, units=(1, 1), fingers=2)
+        bias = checked("bias_w, bias_l", fets.mirror, f"{name}_nbias", "nfet_01v8", self.bias_w, self.bias_l, units=(1, 1), fingers=2, rows=2)
         source = checked(
             "bias_w, bias_l, tail_units, source_units", fets.mirror, f"{name}_pbias", "pfet_01v8", self.bias_w, self.bias_l,
             units=(1, self.tail_units, self.source_units), fingers=1,
@@ -87,9 +90,9 @@ class Comparator:
             "nbias": block.Part("nbias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "pdiode"), ("vss", "vss"))),
             "pbias": block.Part("pbias", source, (("da", "pdiode"), ("g", "pdiode"), ("db", "tail"), ("dc", "stage2"), ("vdd", "vdd")), "MX"),
             "inv": block.Part("inv", inverters, (("stage2", "stage2"), ("outb", "outb"), ("out", "out"), ("vdd", "vdd"), ("vss", "vss"))),
-            "s6": block.Part("s6", s6, (("a", "stage1"), ("b", "comp"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss"))),
+            "s6": block.Part("s6", s6, (("a", "stage1"), ("b", "comp"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss")), "MY"),
             "rz": block.Part("rz", rz, (("a", "comp"), ("b", "zero"), ("vss", "vss")), "MX"),
-            "cc": block.Part("cc", cc, (("top", "zero"), ("bot", "stage2"), ("vss", "vss"))),
+            "cc": block.Part("cc", cc, (("top", "zero"), ("bot", "stage2"), ("vss", "vss")), "R180"),
             "s5": block.Part("s5", s5, (("a", "vn"), ("b", "stage2"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss"))),
             "c2": block.Part("c2", c2, (("top", "vn"), ("bot", "vin"), ("vss", "vss")), "MX"),
             "scmp_hi": block.Part("scmp_hi", low, (("a", "vcmp"), ("b", "vmid"), ("ctl", "sel_hi"), ("vdd", "vdd"), ("vss", "vss"))),
