@@ -1,5 +1,6 @@
 # Comparator cell: parameters, ports, schematic, layout and its benches on a stand-in
 
+import math
 import re
 
 import klayout.db as kdb
@@ -228,3 +229,27 @@ def test_hysteresis_on_a_known_comparator(tmp_path, cases, hysteresis):
     print(f"hysteresis stand-in {hysteresis:g}: {figures['hysteresis_mv']} mV")
     # the hysteresis plus the ramp during both delays, less the stand-in's soft edges
     assert figures["hysteresis_mv"] == pytest.approx(1000 * hysteresis + 2 * 0.044 * 1.0, abs=0.4)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("second_pole", [2e6, 0.5e6])
+def test_loop_margin_on_a_known_two_pole_loop(tmp_path, cases, second_pole):
+    # DC loop gain 1000, first pole 1 kHz, second pole as given
+    gm1, r1, gm2, r2 = 1e-4, 1e6, 1e-5, 1e6
+    c1 = 1 / (2 * math.pi * 1e3 * r1)
+    c2 = 1 / (2 * math.pi * second_pole * r2)
+    figures = run_bench(tmp_path, "comparator_loop", cases / "comparator_loop_standin.spice", gm1=gm1, r1=r1, c1=c1, gm2=gm2, r2=r2, c2=c2)
+    print(f"loop stand-in, second pole {second_pole:g} Hz: {figures}")
+
+    # unity gain and margin of the same loop by hand
+    def magnitude(f):
+        return 1000 / abs((1 + 1j * f / 1e3) * (1 + 1j * f / second_pole))
+
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    margin = 180 - math.degrees(math.atan(low / 1e3) + math.atan(low / second_pole))
+    assert figures["ugf_mhz"] == pytest.approx(low / 1e6, rel=0.02)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=1.0)
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(magnitude(1e3)), abs=0.1)
