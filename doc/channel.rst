@@ -342,8 +342,8 @@ until V_N has risen by the hysteresis. Both crossings of a conversion are
 rising ones, so the hysteresis does not enter the reading. The steering gates
 swing rail to rail, and each node also carries a shorted dummy on the other
 gate, so that the edges of ``out`` do not kick ``stage1`` back across its trip
-level. Without the dummies ``out`` chattered at ff 1.98 V in schematic
-simulations. The follower is not bistable, because the steering current only
+level. In schematic simulations a steering pair of two fingers each without
+the dummies made ``out`` chatter at ff 1.98 V. The follower is not bistable, because the steering current only
 moves the trip point.
 
 The V_P multiplexer connects ``vth_hi`` to V_P when ``sel_hi`` is 1 and
@@ -377,7 +377,7 @@ W/L per finger in um.
      - diode and mirror 2 fingers of 0.5/1, second stage 4 fingers
      - diode, stage1; stage2 with its gate on stage1
    * - Bias diode and feed
-     - nfet_01v8 mirror
+     - nfet_01v8 mirror in two rows
      - 4 and 4 fingers of 2/2
      - ibias; pdiode
    * - PMOS diode, tail, source
@@ -477,17 +477,16 @@ The comparator is placed in three rows with routing channels between them
 (``oloprim.block``). The lowest row holds the inverters, the hysteresis pair,
 the load, the hysteresis sink and the NMOS bias. The middle row holds C_C,
 R_Z, S6, the input pair and the PMOS bias. The top row holds C2, S5 and the four
-multiplexer switches. The tracks of ``out`` and ``outb`` run in the channel
-below the lowest row, away from ``stage1``.
-
-The cell is 18,489 um² (signoff's area figure). Most of it is routing
-channels, and the layout has not been compacted yet.
+multiplexer switches. The first-stage and bias nets keep to the channel between
+the two lower rows, and the tracks of ``out`` and ``outb`` run in the channel
+below the lowest row, away from ``stage1``. The cell is 14,983 um²
+(signoff's area figure), about a third of it routing channels.
 
 Figures
 ~~~~~~~
 
 The figures below come from the whole ``signoff run signoff/oloprim.toml`` on
-commit dec52ec, on the extracted comparator with 1 uA into ``ibias``. The
+commit af3afee, on the extracted comparator with 1 uA into ``ibias``. The
 slow ramp is 0.44 mV/us at V_N (1 pA at the input), the fast one 44 mV/us
 (100 pA). Trip points are V_N minus V_P, each taken against its level at the
 end of auto-zero, at the moment ``out`` crosses half the supply.
@@ -502,53 +501,53 @@ end of auto-zero, at the moment ``out`` crosses half the supply.
      - ff 1.62 V
      - ff 1.98 V
    * - Trip after auto-zero at 0.44 mV/us, V_N against V_P (mV)
-     - 0.14
-     - 0.26
-     - 0.06
-     - 0.21
-     - -0.02
+     - 0.34
+     - 0.60
+     - 0.32
+     - 0.40
+     - 0.19
    * - Delay at 0.44 mV/us (us)
-     - 10.07
-     - 8.11
-     - 11.10
-     - 9.01
-     - 12.11
+     - 9.29
+     - 6.00
+     - 11.04
+     - 6.79
+     - 12.25
    * - Delay at 44 mV/us (ns)
-     - 454
-     - 450
-     - 453
-     - 454
-     - 457
+     - 370
+     - 370
+     - 371
+     - 370
+     - 373
    * - Trip with sel_lo = 1 against vth_lo at 44 mV/us (mV)
-     - -11.48
-     - -11.73
-     - -11.09
-     - -11.87
-     - -11.16
+     - -6.23
+     - -6.75
+     - -5.63
+     - -6.78
+     - -5.54
    * - Trip at vth_lo minus trip at vth_hi at 44 mV/us (mV)
-     - 2.97
-     - 3.14
-     - 2.88
-     - 3.04
-     - 2.81
+     - 2.55
+     - 2.62
+     - 2.41
+     - 2.57
+     - 2.36
    * - out falling after V_P steps to vth_lo (ns)
-     - 55
-     - 57
-     - 55
-     - 50
-     - 50
+     - 35
+     - 36
+     - 34
+     - 33
+     - 32
    * - Hysteresis (mV)
-     - 4.61
-     - 4.00
-     - 3.82
-     - 5.60
-     - 5.34
+     - 4.47
+     - 3.87
+     - 3.66
+     - 5.46
+     - 5.17
    * - Step on V_N when S5 and S6 open (mV)
-     - -0.34
-     - -0.12
-     - -0.37
-     - -0.29
-     - -0.26
+     - 1.13
+     - 0.90
+     - 1.27
+     - 1.01
+     - 1.57
    * - Supply current in auto-zero, bias input not included (uA)
      - 5.04
      - 4.86
@@ -562,29 +561,29 @@ end of auto-zero, at the moment ``out`` crosses half the supply.
      - 4.94
      - 5.23
    * - Phase margin, follower (deg)
-     - 77.0
-     - 76.3
-     - 76.5
-     - 77.5
-     - 78.3
+     - 81.9
+     - 81.0
+     - 81.4
+     - 82.3
+     - 83.5
    * - Unity-gain frequency, follower (MHz)
-     - 4.10
-     - 3.88
-     - 4.18
-     - 3.97
-     - 4.35
+     - 4.22
+     - 3.98
+     - 4.31
+     - 4.09
+     - 4.48
    * - Loop gain at 1 kHz (dB)
-     - 70.0
+     - 70.1
      - 66.9
-     - 70.5
+     - 70.6
      - 66.8
-     - 70.5
+     - 70.6
    * - C2 against the rest of the capacitance on V_N
+     - 22.1
+     - 21.6
+     - 22.1
+     - 22.0
      - 22.3
-     - 21.9
-     - 22.3
-     - 22.2
-     - 22.5
 
 The binding row comparator_trips holds over 30 mismatch samples at ss 1.62 V,
 the corner of least headroom. The trips bench auto-zeroes with V_P = ``vcmp``
@@ -594,21 +593,31 @@ when ``out`` is low from 1 us after arming while V_N is more than 5 mV above
 V_P, and high once V_N is more than 5 mV below V_P. A comparator stuck high or
 low, one that trips outside that window and one that falls back after its trip
 all read 0. Every sample read 1, and the residual offset has a sigma of
-0.044 mV (row comparator_offset). Note that V_N itself carries the offset that
-auto-zero stored, up to about 19 mV in these samples, so a trip point taken
+0.11 mV (row comparator_offset). Note that V_N itself carries the offset that
+auto-zero stored, from -10 to +12 mV in these samples, so a trip point taken
 against V_P without the auto-zero levels would read that offset.
 
 The hysteresis bench holds V_N with a source on the probe ``vn`` and ramps it
 down and up through ``vth_hi`` at 0.044 mV/us, so that the delay adds about
 0.3 mV and the edges of ``out`` do not move V_N. In normal operation
-``stage2`` couples back to V_N through S5 and the wiring between them (0.70 fF
+``stage2`` couples back to V_N through S5 and the wiring between them (1.30 fF
 in row comparator_vn_stage2, against about 0.54 pF on V_N). As ``stage2``
-rises this holds V_N back, which stretches the delay at the slow ramp to 8 to
-12 us, and V_N steps up when ``out`` switches. Both
-crossings of a conversion see the same, so the delay cancels in the pulse
-width. At the fast ramp the two crossings differ by about 3 mV (row
-comparator_window_error, 1.2 % of the 0.25 V window), which the two-point
+rises this holds V_N back, which stretches the delay at the slow ramp to 6 to
+12 us, and V_N steps up when ``out`` switches. Both crossings of a conversion
+see the same, so the delay cancels in the pulse width. At the fast ramp the two crossings differ by about 2.5 mV (row
+comparator_window_error, 1 % of the 0.25 V window), which the two-point
 correction of the channel removes with the gain.
+
+At the fast ramp the delay follows from the first stage alone. Near the
+crossing the pair's differential current grows as gm1 times the ramp times the
+time, and it discharges ``stage1`` from its clamp near the tail (about 1.25 V)
+to the level where ``stage2`` rises (about 0.6 V). With gm1 = I/(n U_T) =
+28 uS at 1 uA and n = 1.4, about 70 fF on ``stage1`` (39.5 fF of wiring from
+the extraction, the second stage's gate and the junctions) and 44 mV/us, the
+time is sqrt(2 C dV / (gm1 s)) = 0.27 us. The second stage and the inverters
+add a few tens of nanoseconds, against 0.37 us simulated at tt. At the slow
+ramp the same estimate gives 2.7 us, and the kickback described above makes up
+the rest of the 6 to 12 us.
 
 The C2 ratio is read from the share of the ``vin`` ramp that reaches V_N, so
 it holds the pair's gate, the switches and the 27 fF of wiring on V_N (row
@@ -622,7 +631,9 @@ with ``tests/cases/comparator_standin.spice``). The trips deck reads the known
 delay and C2 ratio, reads 0 for a stand-in stuck high or low, and for trips
 0.2 mV inside and outside its 5 mV window and above V_P. The fast deck reads
 the known delay at both thresholds, and the hysteresis deck reads 2 and 5 mV
-within 0.4 mV.
+within 0.4 mV. The loop deck reads the unity-gain frequency and phase margin of
+a two-pole stand-in within 2 % and 1 degree of the values worked out by hand
+(``tests/cases/comparator_loop_standin.spice``).
 
 The fault ``comparator_never_trips`` exchanges the gates of the input pair in
 the layout and the schematic (patch

@@ -103,6 +103,9 @@ class Comparator:
 
     def rows(self):
         parts = self.parts()
+
+        # bias and output stage below, pair and compensation in the middle,
+        # C2 and the switches on V_N and V_P above
         return [
             [parts[name] for name in ("inv", "steer", "load", "hsink", "nbias")],
             [parts[name] for name in ("cc", "rz", "s6", "pair", "pbias")],
@@ -121,7 +124,8 @@ def steering(name, w, l, kit=tech.KIT):
 
     The gates swing rail to rail when out switches. Each dummy couples the
     opposite edge onto its node, so that the edges do not kick stage1 back
-    across its trip level; without them out chattered at ff 1.98 V.
+    across its trip level. A pair of two fingers each without dummies made
+    out chatter at ff 1.98 V.
     """
     terminals = (
         fets.Terminal("E", "da", "gb", "da"), fets.Terminal("A", "da", "ga", "s"),
