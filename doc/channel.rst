@@ -308,3 +308,336 @@ most 11.0 %, at ss 1.62 V with the passives low, where C_C is smallest.
 The fault ``cc_removed`` removes C_C from the layout and the schematic (patch
 ``tests/faults/cc_removed.patch``). The settle bench then fails
 integrator_overshoot, and signoff's faults check counts the fault as caught.
+
+Comparator
+----------
+
+The comparator is a two-stage OTA with auto-zero, a few millivolts of
+hysteresis and a buffered output, drawn from the library's primitives on 1.8 V
+devices (cell ``comparator``). A PMOS pair with its n-well on the common
+source drives an NMOS mirror load. An NMOS common-source stage with a PMOS
+current source gives ``stage2``, and two inverters take it to ``out``. The
+pair's tail, the second stage's source and the hysteresis current are all
+mirrored from the 1 uA ``ibias`` input, through an NMOS diode and a PMOS diode.
+V_N (probe ``vn``) is the gate on the diode side of the mirror, so ``out``
+rises when V_N falls through V_P (probe ``vp``), and S5 from ``stage2`` to V_N
+closes a negative feedback loop.
+
+C2 couples the post-amplifier output (pin ``vin``) to V_N, with its top plate
+on V_N. During auto-zero (``open5`` = 0) S5 makes the comparator a follower at
+V_P = ``vcmp``, and C2 stores the post-amplifier level together with the
+comparator's offset. S6 connects the compensation network (R_Z and C_C,
+Miller from ``stage1`` to ``stage2``) in this state only. When ``open5``
+rises, S5 and S6 open and the comparator runs open loop without compensation.
+Because V_N keeps the stored offset, the comparator trips when V_N has moved
+from its auto-zero level by as much as V_P has, and the trip points below are
+given in that sense.
+
+The hysteresis comes from a current of about 26 nA that an NMOS pair steers
+between the two first-stage nodes, with ``outb`` and ``out`` on its gates.
+While ``out`` is low the current is drawn from the diode side. Auto-zero
+happens in this state, so the first rising crossing after it trips at V_P. Once
+``out`` is high the current is drawn from ``stage1``, which holds ``out`` high
+until V_N has risen by the hysteresis. Both crossings of a conversion are
+rising ones, so the hysteresis does not enter the reading. The steering gates
+swing rail to rail, and each node also carries a shorted dummy on the other
+gate, so that the edges of ``out`` do not kick ``stage1`` back across its trip
+level. In schematic simulations a steering pair of two fingers each without
+the dummies made ``out`` chatter at ff 1.98 V. The follower is not bistable, because the steering current only
+moves the trip point.
+
+The V_P multiplexer connects ``vth_hi`` to V_P when ``sel_hi`` is 1 and
+``vth_lo`` when ``sel_lo`` is 1. These two switches are plain switches with
+``closes_at = 1`` (a second inverter ahead of the gate). ``vcmp`` reaches V_P
+through two plain switches in series, one opened by ``sel_hi`` and one by
+``sel_lo``, so it is connected only while both are 0. Both controls at 1 is
+never driven by the controller. It would join ``vth_hi`` and ``vth_lo`` through
+their switches.
+
+Schematic
+~~~~~~~~~
+
+The layout and the netlist are both built from one parameter object
+(``oloprim.comparator.Comparator``), with the defaults listed here. Sizes are
+W/L per finger in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size
+     - Nets
+   * - Input pair
+     - pfet_01v8, n-well on the source, common centroid (DABBAD/DBAABD)
+     - 4 fingers of 4/1 each
+     - V_N on the diode side, V_P on the stage1 side, tail
+   * - Load and second stage
+     - nfet_01v8, one mirror array
+     - diode and mirror 2 fingers of 0.5/1, second stage 4 fingers
+     - diode, stage1; stage2 with its gate on stage1
+   * - Bias diode and feed
+     - nfet_01v8 mirror in two rows
+     - 4 and 4 fingers of 2/2
+     - ibias; pdiode
+   * - PMOS diode, tail, source
+     - pfet_01v8 mirror
+     - 1, 2 and 2 fingers of 2/2 (1, 2 and 2 uA)
+     - pdiode; tail; stage2
+   * - Hysteresis sink
+     - nfet_01v8
+     - 0.42/4 on the bias gate
+     - hsink
+   * - Hysteresis pair with dummies
+     - nfet_01v8
+     - 1 finger of 0.42/0.15 each
+     - diode (gate outb), stage1 (gate out), dummies on the other gate
+   * - Inverters
+     - nfet_01v8 and pfet_01v8, in one stack
+     - nfet 2 fingers of 0.42/2, pfet 2 fingers of 0.84/0.15 each
+     - stage2 to outb, outb to out
+   * - C2
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 16 x 16 um (522 fF by the model's area term)
+     - top plate on vn, bottom plate on vin
+   * - C_C
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 18 x 18 um (659 fF)
+     - top plate on zero, bottom plate on stage2
+   * - R_Z
+     - res_xhigh_po_0p35
+     - 1 segment, l = 10 um (about 57 kOhm)
+     - comp to zero
+   * - S5, S6
+     - plain nfet_01v8 switches on the substrate
+     - 0.42/0.15 and 2/0.15
+     - S5 stage2 to vn, S6 stage1 to comp
+   * - V_P multiplexer
+     - plain nfet_01v8 switches on the substrate
+     - 0.84/0.15 each
+     - vcmp to vmid (sel_hi), vmid to vp (sel_lo), vth_hi to vp and vth_lo
+       to vp (closed by 1)
+
+The long nfet of the first inverter keeps its current small while
+``stage2`` sits near 0.4 V during auto-zero. S6 sits on ``stage1`` so that the
+open comparator's first stage does not carry C_C. It is 2 um wide because
+``stage1`` sits near 0.7 V, where the body effect leaves a minimum switch with
+a large on-resistance at ss 1.62 V, and that resistance in series with R_Z cost
+20 degrees of phase margin.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+   * - vin
+     - Post-amplifier output, bottom plate of C2
+   * - vcmp, vth_hi, vth_lo
+     - References for V_P (0.40, 0.35 and 0.10 V in the plan)
+   * - sel_hi, sel_lo
+     - V_P select, see the table below
+   * - open5
+     - 1 opens S5 and S6 (comparing), 0 closes them (auto-zero)
+   * - ibias
+     - 1 uA into the bias diode
+   * - out
+     - Comparator output, rises when V_N falls through V_P
+   * - vdd, vss
+     - Supply, substrate on vss
+
+.. list-table:: V_P select
+   :header-rows: 1
+
+   * - sel_hi
+     - sel_lo
+     - V_P
+   * - 0
+     - 0
+     - vcmp
+   * - 1
+     - 0
+     - vth_hi
+   * - 0
+     - 1
+     - vth_lo
+   * - 1
+     - 1
+     - never driven (vth_hi and vth_lo joined)
+
+The nets ``vn``, ``vp``, ``stage1``, ``stage2``, ``diode``, ``tail`` and
+``outb`` are labelled in the layout, so that benches can probe them.
+
+Layout
+~~~~~~
+
+The comparator is placed in three rows with routing channels between them
+(``oloprim.block``). The lowest row holds the inverters, the hysteresis pair,
+the load, the hysteresis sink and the NMOS bias. The middle row holds C_C,
+R_Z, S6, the input pair and the PMOS bias. The top row holds C2, S5 and the four
+multiplexer switches. The first-stage and bias nets keep to the channel between
+the two lower rows, and the tracks of ``out`` and ``outb`` run in the channel
+below the lowest row, away from ``stage1``. The cell is 14,983 um²
+(signoff's area figure), about a third of it routing channels.
+
+Figures
+~~~~~~~
+
+The figures below come from the whole ``signoff run signoff/oloprim.toml`` on
+commit af3afee, on the extracted comparator with 1 uA into ``ibias``. The
+slow ramp is 0.44 mV/us at V_N (1 pA at the input), the fast one 44 mV/us
+(100 pA). Trip points are V_N minus V_P, each taken against its level at the
+end of auto-zero, at the moment ``out`` crosses half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.80 V
+     - ss 1.62 V
+     - ss 1.98 V
+     - ff 1.62 V
+     - ff 1.98 V
+   * - Trip after auto-zero at 0.44 mV/us, V_N against V_P (mV)
+     - 0.34
+     - 0.60
+     - 0.32
+     - 0.40
+     - 0.19
+   * - Delay at 0.44 mV/us (us)
+     - 9.29
+     - 6.00
+     - 11.04
+     - 6.79
+     - 12.25
+   * - Delay at 44 mV/us (ns)
+     - 370
+     - 370
+     - 371
+     - 370
+     - 373
+   * - Trip with sel_lo = 1 against vth_lo at 44 mV/us (mV)
+     - -6.23
+     - -6.75
+     - -5.63
+     - -6.78
+     - -5.54
+   * - Trip at vth_lo minus trip at vth_hi at 44 mV/us (mV)
+     - 2.55
+     - 2.62
+     - 2.41
+     - 2.57
+     - 2.36
+   * - out falling after V_P steps to vth_lo (ns)
+     - 35
+     - 36
+     - 34
+     - 33
+     - 32
+   * - Hysteresis (mV)
+     - 4.47
+     - 3.87
+     - 3.66
+     - 5.46
+     - 5.17
+   * - Step on V_N when S5 and S6 open (mV)
+     - 1.13
+     - 0.90
+     - 1.27
+     - 1.01
+     - 1.57
+   * - Supply current in auto-zero, bias input not included (uA)
+     - 5.04
+     - 4.86
+     - 5.14
+     - 4.92
+     - 5.21
+   * - Supply current comparing (uA)
+     - 5.04
+     - 4.87
+     - 5.15
+     - 4.94
+     - 5.23
+   * - Phase margin, follower (deg)
+     - 81.9
+     - 81.0
+     - 81.4
+     - 82.3
+     - 83.5
+   * - Unity-gain frequency, follower (MHz)
+     - 4.22
+     - 3.98
+     - 4.31
+     - 4.09
+     - 4.48
+   * - Loop gain at 1 kHz (dB)
+     - 70.1
+     - 66.9
+     - 70.6
+     - 66.8
+     - 70.6
+   * - C2 against the rest of the capacitance on V_N
+     - 22.1
+     - 21.6
+     - 22.1
+     - 22.0
+     - 22.3
+
+The binding row comparator_trips holds over 30 mismatch samples at ss 1.62 V,
+the corner of least headroom. The trips bench auto-zeroes with V_P = ``vcmp``
+and ``vin`` at 0.8 V, opens S5 and S6, sets V_P to ``vth_hi`` 0.2 us later and
+then ramps ``vin`` down so that V_N falls at 0.44 mV/us. A sample reads 1 only
+when ``out`` is low from 1 us after arming while V_N is more than 5 mV above
+V_P, and high once V_N is more than 5 mV below V_P. A comparator stuck high or
+low, one that trips outside that window and one that falls back after its trip
+all read 0. Every sample read 1, and the residual offset has a sigma of
+0.11 mV (row comparator_offset). Note that V_N itself carries the offset that
+auto-zero stored, from -10 to +12 mV in these samples, so a trip point taken
+against V_P without the auto-zero levels would read that offset.
+
+The hysteresis bench holds V_N with a source on the probe ``vn`` and ramps it
+down and up through ``vth_hi`` at 0.044 mV/us, so that the delay adds about
+0.3 mV and the edges of ``out`` do not move V_N. In normal operation
+``stage2`` couples back to V_N through S5 and the wiring between them (1.30 fF
+in row comparator_vn_stage2, against about 0.54 pF on V_N). As ``stage2``
+rises this holds V_N back, which stretches the delay at the slow ramp to 6 to
+12 us, and V_N steps up when ``out`` switches. Both crossings of a conversion
+see the same, so the delay cancels in the pulse width. At the fast ramp the two crossings differ by about 2.5 mV (row
+comparator_window_error, 1 % of the 0.25 V window), which the two-point
+correction of the channel removes with the gain.
+
+At the fast ramp the delay follows from the first stage alone. Near the
+crossing the pair's differential current grows as gm1 times the ramp times the
+time, and it discharges ``stage1`` from its clamp near the tail (about 1.25 V)
+to the level where ``stage2`` rises (about 0.6 V). With gm1 = I/(n U_T) =
+28 uS at 1 uA and n = 1.4, about 70 fF on ``stage1`` (39.5 fF of wiring from
+the extraction, the second stage's gate and the junctions) and 44 mV/us, the
+time is sqrt(2 C dV / (gm1 s)) = 0.27 us. The second stage and the inverters
+add a few tens of nanoseconds, against 0.37 us simulated at tt. At the slow
+ramp the same estimate gives 2.7 us, and the kickback described above makes up
+the rest of the 6 to 12 us.
+
+The C2 ratio is read from the share of the ``vin`` ramp that reaches V_N, so
+it holds the pair's gate, the switches and the 27 fF of wiring on V_N (row
+comparator_vn_wiring). The loop gain of the follower is taken as
+T = H / (1 - H) from H = V_N / V_P, because S5 closes the loop from
+``stage2`` to V_N and V_P enters only through the pair.
+
+The decks' measurements were checked on a stand-in comparator of ideal
+elements with a known offset, delay and hysteresis (``tests/test_comparator.py``
+with ``tests/cases/comparator_standin.spice``). The trips deck reads the known
+delay and C2 ratio, reads 0 for a stand-in stuck high or low, and for trips
+0.2 mV inside and outside its 5 mV window and above V_P. The fast deck reads
+the known delay at both thresholds, and the hysteresis deck reads 2 and 5 mV
+within 0.4 mV. The loop deck reads the unity-gain frequency and phase margin of
+a two-pole stand-in within 2 % and 1 degree of the values worked out by hand
+(``tests/cases/comparator_loop_standin.spice``).
+
+The fault ``comparator_never_trips`` exchanges the gates of the input pair in
+the layout and the schematic (patch
+``tests/faults/comparator_never_trips.patch``). The follower then latches
+during auto-zero, every sample of the trips bench reads 0, and signoff's
+faults check counts the fault as caught. The later fault comparator_dead of
+the zero bench can use the same patch.
