@@ -189,3 +189,133 @@ def test_simulation_failure_exits_non_zero(cases, tmp_path, capsys):
     status = loopgain.main(["--netlist", str(cases / "loopgain_bad_model.spice"), "--header", str(cases / "loopgain_header.spice"), "--dir", str(tmp_path)])
     assert status != 0
     assert "ngspice failed" in capsys.readouterr().err
+
+
+# Post-amplifier: the break at the gates on sum
+def broken_postamp(cases, name):
+    lines, start, end = loopgain.read_cell(cases / name, "postamp")
+    return loopgain.break_gates(lines, start, end, "postamp")
+
+
+def test_gates_on_sum_move_to_the_break(cases):
+    lines, moved = broken_postamp(cases, "loopgain_postamp_small.spice")
+    assert lines[0] == ".subckt postamp_loop_break vin vcm out ibias open4 vdd vss sum loop_break"
+    assert "X0 stage1 loop_break tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1" in lines
+    assert "X1 tail loop_break stage1 vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1" in lines
+    assert "X3 sum open4 out vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=0.15" in lines
+    assert "X5 sum out sky130_fd_pr__cap_mim_m3_1 l=5 w=5" in lines
+    assert "Cw0 sum out 3.1e-16" in lines
+    assert moved == ["X0", "X1"]
+
+
+def test_no_gate_on_sum(cases):
+    with pytest.raises(ValueError, match="has no transistor gate on sum"):
+        broken_postamp(cases, "loopgain_postamp_no_gate.spice")
+
+
+def test_no_net_sum(cases, tmp_path):
+    path = tmp_path / "renamed.spice"
+    path.write_text((cases / "loopgain_postamp_small.spice").read_text().replace("sum", "summing"))
+    with pytest.raises(ValueError, match="has no net sum"):
+        broken_postamp(tmp_path, "renamed.spice")
+
+
+def test_sum_as_port_is_refused(cases, tmp_path):
+    path = tmp_path / "port.spice"
+    path.write_text((cases / "loopgain_postamp_small.spice").read_text().replace("open4 vdd vss\n", "open4 vdd vss sum\n", 1))
+    with pytest.raises(ValueError, match="ports sum that the bench cannot drive"):
+        broken_postamp(tmp_path, "port.spice")
+
+
+def test_postamp_missing_port(cases, tmp_path):
+    path = tmp_path / "missing.spice"
+    path.write_text((cases / "loopgain_postamp_small.spice").read_text().replace(" open4 vdd vss\n", " vdd vss\n", 1))
+    with pytest.raises(ValueError, match="has no port open4"):
+        broken_postamp(tmp_path, "missing.spice")
+
+
+# Output levels
+def test_levels_read_from_the_log():
+    log = "Circuit: x\nlevel_l350 = 3.512e-01\nlevel_follower = 8.0e-01\n"
+    assert loopgain.read_levels(log, ["l350", "follower"]) == {"l350": pytest.approx(0.3512), "follower": pytest.approx(0.8)}
+
+
+def test_missing_level_fails():
+    with pytest.raises(ValueError, match="no output level for follower"):
+        loopgain.read_levels("level_l350 = 0.35\n", ["l350", "follower"])
+
+
+def test_garbled_level_fails():
+    with pytest.raises(ValueError, match=r"output level of l350 reads 'nan\?'"):
+        loopgain.read_levels("level_l350 = nan?\n", ["l350"])
+
+
+def test_level_just_past_the_tolerance_fails():
+    loopgain.check_levels([0.35], {"l350": 0.35 + 0.0099})
+    with pytest.raises(ValueError, match="out sits at 0.3601 V instead of 0.35 V"):
+        loopgain.check_levels([0.35], {"l350": 0.35 + 0.0101})
+    with pytest.raises(ValueError, match="instead of 0.35 V"):
+        loopgain.check_levels([0.35], {"l350": 0.35 - 0.0101})
+
+
+# Least loop gain and margin over the levels
+@pytest.mark.parametrize("order", [(0.35, 0.8), (0.8, 0.35)])
+def test_least_gain_and_margin_in_both_orders(order):
+    results = {"l350": (61.0, 2e6, 70.0), "l800": (75.0, 3e6, 65.0), "follower": (80.0, 5e6, 55.0)}
+    figures = dict(loopgain.postamp_figures(results, order))
+    assert figures["loop_gain_min_db"] == 61.0
+    assert figures["loop_gain_min_level_v"] == 0.35
+    assert figures["phase_margin_deg"] == 65.0
+    assert figures["phase_margin_level_v"] == 0.8
+    assert figures["ugf_mhz"] == pytest.approx(3.0)
+    assert figures["loop_gain_350mv_db"] == 61.0 and figures["loop_gain_800mv_db"] == 75.0
+    assert figures["follower_phase_margin_deg"] == 55.0
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(ValueError, match="no output level"):
+        loopgain.least({})
+
+
+# Against a hand calculation, with ngspice
+def postamp_standin(frequency, follower=False):
+    """The stand-in post-amplifier by hand: 20 uS into 100 MOhm || 80 pF, then
+    1 mS into 50 kOhm with 0.5 pF of load; C1 of 1 pF and C_F of 50 fF, 20 fF
+    of gate on sum, and with S4 closed 100 kOhm across C_F."""
+    s = 2j * math.pi * frequency
+    c1, cf, cgate = 20 * 50e-15, 50e-15, 20e-15
+    feedback = s * cf + (1 / 100e3 if follower else 0)
+    ground = s * (c1 + cgate)
+    beta = feedback / (feedback + ground)
+    first = 20e-6 / (1 / 100e6 + s * 80e-12)
+    second = 1e-3 / (1 / 50e3 + s * 0.5e-12 + feedback * ground / (feedback + ground))
+    return first * second * beta
+
+
+def hand_margins(follower):
+    """Gain at 1 Hz, and the unity-gain frequency by bisection with its phase
+    margin unwrapped along a fine sweep from 1 Hz."""
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(postamp_standin(middle, follower)) > 1 else (low, middle)
+    phase = 0.0
+    last = postamp_standin(1.0, follower)
+    for index in range(1, 4001):
+        frequency = min(10 ** (index / 400), low)
+        value = postamp_standin(frequency, follower)
+        phase += math.degrees(cmath.phase(value / last))
+        last = value
+    return 20 * math.log10(abs(postamp_standin(1.0, follower))), low, 180 + math.degrees(cmath.phase(postamp_standin(1.0, follower))) + phase
+
+
+@needs_ngspice
+def test_postamp_standin_against_hand_calculation(cases, tmp_path):
+    results = loopgain.simulate_postamp(cases / "loopgain_postamp.spice", (cases / "loopgain_header.spice").resolve(), tmp_path, levels=(0.35, 0.8))
+    for name, follower in (("l350", False), ("l800", False), ("follower", True)):
+        gain_db, ugf, margin = results[name]
+        hand_gain, hand_ugf, hand_margin = hand_margins(follower)
+        print(f"stand-in {name}: {gain_db:.2f} dB, {ugf / 1e6:.3f} MHz, {margin:.1f} deg simulated; {hand_gain:.2f} dB, {hand_ugf / 1e6:.3f} MHz, {hand_margin:.1f} deg by hand")
+        assert gain_db == pytest.approx(hand_gain, abs=0.05)
+        assert ugf == pytest.approx(hand_ugf, rel=0.02)
+        assert margin == pytest.approx(hand_margin, abs=2)
