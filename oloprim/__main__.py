@@ -4,10 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, fets, files, integrator, layout_checks, mim, pnp, resistor, sizing, spice, switch
+from . import cells, fets, files, integrator, layout_checks, mim, pnp, postamp, resistor, sizing, spice, switch
 from .cells import layout
 
-KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator}
+KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator, "postamp": postamp.Postamp}
 
 
 def build(names, out, params_file=cells.DEFAULT):

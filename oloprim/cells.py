@@ -4,7 +4,7 @@ import inspect
 import tomllib
 from pathlib import Path
 
-from . import fets, integrator, mim, pnp, resistor, switch
+from . import fets, integrator, mim, pnp, postamp, resistor, switch
 
 DEFAULT = Path(__file__).with_name("cells.toml")
 
@@ -16,6 +16,7 @@ DRAWERS = {
     resistor.ResistorString: resistor.draw_string,
     pnp.PnpArray: pnp.draw_array,
     integrator.Integrator: integrator.draw_integrator,
+    postamp.Postamp: postamp.draw_postamp,
 }
 
 KINDS = {
@@ -28,6 +29,7 @@ KINDS = {
     "resistor": resistor.ResistorString,
     "pnp": pnp.PnpArray,
     "integrator": integrator.integrator,
+    "postamp": postamp.Postamp,
 }
 
 

@@ -111,10 +111,12 @@ WRITERS = {
 
 
 def write(params):
-    from . import integrator
+    from . import integrator, postamp
 
     if isinstance(params, integrator.Integrator):
         return integrator.schematic(params)
+    if isinstance(params, postamp.Postamp):
+        return postamp.schematic(params)
     for kind, writer in WRITERS.items():
         if isinstance(params, kind):
             return writer(params)

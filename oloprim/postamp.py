@@ -1,0 +1,117 @@
+# Post-amplifier: two-stage Miller OTA with C1, C_F and the auto-zero switch S4
+
+from dataclasses import dataclass
+
+from . import block, fets, mim, resistor, switch, tech
+from .integrator import checked
+from .params import check_name
+
+PORTS = ("vin", "vcm", "out", "ibias", "open4", "vdd", "vss")
+PROBES = ("sum", "stage1", "diode", "tail", "zero")
+
+# Tracks of each channel from its rows outwards; sum lies next to the pair and S4,
+# where only its own stubs reach it
+ORDER = (
+    ("vss", "ibias"),
+    ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd"),
+    ("sum", "out", "zero", "vin", "vcm", "open4", "vss", "vdd"),
+    ("vin", "out", "zero", "vss"),
+)
+PREFERRED = {"sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "diode": 1, "stage1": 1, "tail": 1, "ibias": 1}
+
+
+@dataclass(frozen=True)
+class Postamp:
+    name: str
+    pair_w: float = 4.0
+    pair_l: float = 6.0
+    load_w: float = 8.0
+    load_l: float = 2.0
+    load_fingers: int = 1
+    load_rows: int = 2
+    stage2_units: int = 4
+    bias_w: float = 2.0
+    bias_l: float = 8.0
+    bias_fingers: int = 1
+    bias_rows: int = 2
+    tail_units: int = 2
+    sink_units: int = 4
+    cc_side: float = 29.0
+    rz_length: float = 17.4
+    gain: int = 20
+    unit: float = 5.0
+    s4_w: float = 4.0
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        check_name("name", self.name)
+        tech.check_kit(self.kit)
+
+        # every part checks its own sizes
+        self.rows()
+
+    def rows(self):
+        name = self.name
+        pair = checked("pair_w, pair_l", fets.pair, f"{name}_pair", "nfet_01v8", self.pair_w, self.pair_l)
+        load = checked(
+            "load_w, load_l, load_fingers, load_rows, stage2_units", fets.mirror, f"{name}_load", "pfet_01v8", self.load_w, self.load_l,
+            units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers, rows=self.load_rows,
+        )
+        bias = checked(
+            "bias_w, bias_l, bias_fingers, bias_rows, tail_units, sink_units", fets.mirror, f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l,
+            units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers, rows=self.bias_rows,
+        )
+        cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
+        rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
+        if isinstance(self.gain, bool) or not isinstance(self.gain, int) or self.gain < 2:
+            raise ValueError(f"gain: {self.gain!r} must be a whole number of C_F units of at least 2 (C1 / C_F)")
+        caps = checked("gain, unit", mim.ratio_array, f"{name}_caps", (self.gain, 1), self.unit, names=("c1", "cf"), top="top", shield="vss")
+        s4 = checked("s4_w", switch.Switch, f"{name}_s4", w=self.s4_w, dummy=False, body="substrate")
+
+        # bias at the bottom, the pair between the load and S4 in the middle, C1 with C_F and C_C on top,
+        # so that sum runs in the one channel between the pair, S4 and the capacitor array
+        return [
+            [
+                block.Part("bias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "tail"), ("dc", "out"), ("vss", "vss"))),
+                block.Part("rz", rz, (("a", "stage1"), ("b", "zero"), ("vss", "vss")), "R270"),
+            ],
+            [
+                block.Part("load", load, (("da", "diode"), ("g", "diode"), ("db", "stage1"), ("gc", "stage1"), ("dc", "out"), ("vdd", "vdd"))),
+                block.Part("pair", pair, (("da", "diode"), ("db", "stage1"), ("ga", "sum"), ("gb", "vcm"), ("s", "tail"), ("vss", "vss")), "MY"),
+                block.Part("s4", s4, (("a", "sum"), ("b", "out"), ("ctl", "open4"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
+            ],
+            [
+                block.Part("caps", caps, (("top", "sum"), ("c1", "vin"), ("cf", "out"), ("vss", "vss"))),
+                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss"))),
+            ],
+        ]
+
+    @property
+    def ports(self):
+        return PORTS
+
+
+def draw_postamp(params):
+    from .cells import layout
+
+    rows = params.rows()
+    drawings = {part.name: layout(part.params) for row in rows for part in row}
+    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED, ("bottom", "top", "bottom")).draw(drawings)
+
+
+def schematic(params):
+    """The post-amplifier as instances of its parts' subcircuits, each written in the same file."""
+    from . import spice
+
+    texts = []
+    lines = []
+    for part in [part for row in params.rows() for part in row]:
+        texts.append(spice.write(part.params))
+        ports = part.params.ports
+        net_map = part.net_map
+        lines.append(f"X{part.name} {' '.join(net_map[port] for port in ports)} {part.params.name}")
+    title = (
+        f"{params.name}: two-stage Miller OTA post-amplifier, pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
+        f"C1 / C_F = {params.gain} units of {spice.number(params.unit)} x {spice.number(params.unit)} um"
+    )
+    return "".join(texts) + spice.subcircuit(params.name, PORTS, lines, title)
