@@ -14,7 +14,7 @@ PROBES = ("sum", "stage1", "diode", "tail", "zero")
 ORDER = (
     ("vss", "ibias"),
     ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd"),
-    ("sum", "out", "zero", "vin", "vcm", "open4", "vss", "vdd"),
+    ("sum", "vcm", "open4", "zero", "out", "vin", "vss", "vdd"),
     ("vin", "out", "zero", "vss"),
 )
 PREFERRED = {"sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "diode": 1, "stage1": 1, "tail": 1, "ibias": 1}
@@ -36,8 +36,8 @@ class Postamp:
     bias_rows: int = 2
     tail_units: int = 2
     sink_units: int = 4
-    cc_side: float = 29.0
-    rz_length: float = 17.4
+    cc_side: float = 31.0
+    rz_length: float = 15.8
     gain: int = 20
     unit: float = 5.0
     s4_w: float = 4.0
@@ -81,8 +81,8 @@ class Postamp:
                 block.Part("s4", s4, (("a", "sum"), ("b", "out"), ("ctl", "open4"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
             ],
             [
-                block.Part("caps", caps, (("top", "sum"), ("c1", "vin"), ("cf", "out"), ("vss", "vss"))),
-                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss"))),
+                block.Part("caps", caps, (("top", "sum"), ("c1", "vin"), ("cf", "out"), ("vss", "vss")), "MX"),
+                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss")), "MX"),
             ],
         ]
 
