@@ -1,7 +1,7 @@
 * Post-amplifier: auto-zero, S4 step, gain for a 20 mV ramp on vin, supply and reset settling
 
 .param vcm=0.8 ibias=1u cload=0.5p
-.param t_open=10u t_ramp=30u ramp=20m t_swing=100u swing=5m t_reset=110u
+.param t_open=10u t_ramp=30u ramp=20m t_swing=100u swing=8m t_reset=110u
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -10,7 +10,7 @@ Vcm vcm 0 {vcm}
 Ibias vdd ibias {ibias}
 Cload out 0 {cload}
 
-* integrator output: 20 mV in 2 us, 5 mV more to bring out near 0.3 V, back to vcm at reset
+* integrator output: 20 mV in 2 us, 8 mV more to bring out near 0.3 V, back to vcm at reset
 Vin vin 0 PWL(0 {vcm} {t_ramp} {vcm} {t_ramp+2u} {vcm+ramp} {t_swing} {vcm+ramp}
 + {t_swing+1u} {vcm+ramp+swing} {t_reset} {vcm+ramp+swing} {t_reset+0.2u} {vcm})
 

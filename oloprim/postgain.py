@@ -113,6 +113,7 @@ def ratio(mim_c1_ff, mim_cf_ff, wiring_c1_ff, wiring_cf_ff):
 
 def measure(netlist, header, directory, deck=DECK):
     netlist = Path(netlist).resolve()
+    Path(directory).mkdir(parents=True, exist_ok=True)
     units = mim_units(netlist)
     capacitors, _ = read(netlist)
 

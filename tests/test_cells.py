@@ -9,7 +9,7 @@ from oloprim.__main__ import build, main
 PROJECT_CELLS = ["nfet_pair_w2_l1", "pfet_pair_w2_l1", "nfet_mirror_1_1_2", "pfet_mirror_1_1_2", "pfet_pair_w2_l1_body_s", "nfet_mirror_1_1_2_rows2"]
 PROJECT_SWITCHES = ["switch_compensated_w1", "switch_plain_w1", "switch_plain_w4", "switch_reset_w1"]
 PROJECT_MIMS = ["mim_ratio_20_1", "mim_single_45f", "mim_ratio_1_1", "mim_ratio_7_2", "res_string_1meg", "pnp_1_8", "pnp_1_24"]
-PROJECT_BLOCKS = ["integrator"]
+PROJECT_BLOCKS = ["integrator", "postamp"]
 LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 
 
