@@ -14,10 +14,10 @@ PROBES = ("sum", "stage1", "diode", "tail", "zero")
 ORDER = (
     ("vss", "ibias"),
     ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd"),
-    ("sum", "vcm", "open4", "zero", "out", "vin", "vss", "vdd"),
+    ("sum", "vcm", "open4", "zero", "zero_reset", "out", "vin", "vss", "vdd"),
     ("vin", "out", "zero", "vss"),
 )
-PREFERRED = {"sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "diode": 1, "stage1": 1, "tail": 1, "ibias": 1}
+PREFERRED = {"sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "zero_reset": 2, "diode": 1, "stage1": 1, "tail": 1, "ibias": 1}
 
 
 @dataclass(frozen=True)
@@ -36,7 +36,10 @@ class Postamp:
     bias_rows: int = 2
     tail_units: int = 2
     sink_units: int = 4
-    cc_side: float = 31.0
+    cc_side: float = 14.0
+    cc_reset_w: float = 15.5
+    cc_reset_l: float = 48.0
+    sc_w: float = 2.0
     rz_length: float = 15.8
     gain: int = 20
     unit: float = 5.0
@@ -62,11 +65,13 @@ class Postamp:
             units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers, rows=self.bias_rows,
         )
         cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
+        cc_reset = checked("cc_reset_w, cc_reset_l", mim.single, f"{name}_cc_reset", self.cc_reset_w, self.cc_reset_l, top="top", bottom="bot", shield="vss")
         rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
         if isinstance(self.gain, bool) or not isinstance(self.gain, int) or self.gain < 2:
             raise ValueError(f"gain: {self.gain!r} must be a whole number of C_F units of at least 2 (C1 / C_F)")
         caps = checked("gain, unit", mim.ratio_array, f"{name}_caps", (self.gain, 1), self.unit, names=("c1", "cf"), top="top", shield="vss")
         s4 = checked("s4_w", switch.Switch, f"{name}_s4", w=self.s4_w, dummy=False, body="substrate")
+        sc = checked("sc_w", switch.Switch, f"{name}_sc", w=self.sc_w, dummy=False, body="substrate")
 
         # bias at the bottom, the pair between the load and S4 in the middle, C1 with C_F and C_C on top,
         # so that sum runs in the one channel between the pair, S4 and the capacitor array
@@ -79,10 +84,12 @@ class Postamp:
                 block.Part("load", load, (("da", "diode"), ("g", "diode"), ("db", "stage1"), ("gc", "stage1"), ("dc", "out"), ("vdd", "vdd"))),
                 block.Part("pair", pair, (("da", "diode"), ("db", "stage1"), ("ga", "sum"), ("gb", "vcm"), ("s", "tail"), ("vss", "vss")), "MY"),
                 block.Part("s4", s4, (("a", "sum"), ("b", "out"), ("ctl", "open4"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
+                block.Part("sc", sc, (("a", "zero"), ("b", "zero_reset"), ("ctl", "open4"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
             ],
             [
                 block.Part("caps", caps, (("top", "sum"), ("c1", "vin"), ("cf", "out"), ("vss", "vss")), "MX"),
                 block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss")), "MX"),
+                block.Part("cc_reset", cc_reset, (("top", "zero_reset"), ("bot", "out"), ("vss", "vss")), "MX"),
             ],
         ]
 

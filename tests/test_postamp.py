@@ -62,6 +62,8 @@ def device_lines(text, top="postamp", ports=postamp.PORTS):
     ("bias_rows", 3, "bias_rows"),
     ("tail_units", 0, "tail_units"),
     ("cc_side", 0.5, "cc_side"),
+    ("cc_reset_w", 0.5, "cc_reset_w"),
+    ("sc_w", 0.2, "sc_w"),
     ("rz_length", 0.1, "rz_length"),
     ("gain", 1, "gain"),
     ("gain", 20.0, "gain"),
@@ -131,9 +133,9 @@ def test_layout_labels_ports_and_probes(drawn):
 
 def test_layout_builds_in_three_rows(params, drawn):
     print("three rows of parts, every MiM unit drawn once")
-    assert [[part.name for part in row] for row in params.rows()] == [["bias", "rz"], ["load", "pair", "s4"], ["caps", "cc"]]
+    assert [[part.name for part in row] for row in params.rows()] == [["bias", "rz"], ["load", "pair", "s4", "sc"], ["caps", "cc", "cc_reset"]]
     capm = drawn.layout.find_layer(*tech.LAYERS["capm"])
-    units = sum(len(row) for row in params.rows()[2][0].params.grid()) + 1
+    units = sum(len(row) for row in params.rows()[2][0].params.grid()) + 2
     assert len(list(drawn.cell.each_shape(capm))) == units
     box = drawn.cell.dbbox()
     assert 50 < box.width() < 200 and 50 < box.height() < 200
@@ -156,7 +158,8 @@ def test_schematic_lists_every_device_once(params):
     assert mims[("sum", "vin")] == 20
     assert mims[("sum", "out")] == 1
     assert mims[("zero", "out")] == 1
-    assert set(mims) == {("sum", "vin"), ("sum", "out"), ("zero", "out"), ("vss", "vss")}
+    assert mims[("zero_reset", "out")] == 1
+    assert set(mims) == {("sum", "vin"), ("sum", "out"), ("zero", "out"), ("zero_reset", "out"), ("vss", "vss")}
 
     fets = [(name, nodes, model) for name, nodes, model in devices if "fet" in model]
     pair = {tuple(nodes) for name, nodes, model in fets if name.startswith("Xpair.") and nodes[1] in ("sum", "vcm")}
@@ -171,12 +174,13 @@ def test_schematic_lists_every_device_once(params):
     assert resistors == [["stage1", "zero", "vss"]]
 
 
-def test_s4_is_driven_from_open4(params):
-    print("S4's gate comes from open4 through the switch's own drivers")
+@pytest.mark.parametrize("part, ends", [("s4", {"sum", "out"}), ("sc", {"zero", "zero_reset"})])
+def test_switches_are_driven_from_open4(params, part, ends):
+    print(f"{part}'s gate comes from open4 through the switch's own drivers")
     devices = device_lines(spice.write(params))
-    gates = {nodes[1] for name, nodes, model in devices if name.startswith("Xs4.") and "nfet" in model and {nodes[0], nodes[2]} == {"sum", "out"}}
-    drivers = [nodes for name, nodes, model in devices if name.startswith("Xs4.") and nodes[1] == "open4"]
-    assert gates and not gates & {"open4", "vdd", "vss"}
+    gates = {nodes[1] for name, nodes, model in devices if name.startswith(f"X{part}.") and "nfet" in model and {nodes[0], nodes[2]} == ends}
+    drivers = [nodes for name, nodes, model in devices if name.startswith(f"X{part}.") and nodes[1] == "open4"]
+    assert len(gates) == 1 and not gates & {"open4", "vdd", "vss"}
     assert drivers
 
 
