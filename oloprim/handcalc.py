@@ -92,6 +92,8 @@ ROWS = {
     "switch_leakage_minus": ("leakage", "switch_compensated_w1", -1),
     "mim_single_plate_wiring": ("plate_wiring", "mim_single_45f"),
     "pnp_dvbe_24": ("dvbe", "pnp_1_24"),
+    "postamp_c1": ("postamp_capacitance", "postamp"),
+    "postamp_c_ratio": ("postamp_ratio", "postamp"),
 }
 
 
@@ -319,6 +321,15 @@ def plate_wiring_lines(row, values, params):
         yield from window_lines(row, {row: [(where, value)]}, expected, "fF", window=WIRING_WINDOW, text="by the AC bench")
 
 
+def postamp_capacitance_lines(row, values, params):
+    """C1 of the post-amplifier's array: its units at the model's area value."""
+    return window_lines(row, values, params.gain * mim.unit_capacitance_ff(params.unit, params.unit), "fF", window=MIM_WINDOW)
+
+
+def postamp_ratio_lines(row, values, params):
+    return error_lines(row, values, params.gain, MIM_RATIO_LIMIT_PCT, "by the unit count")
+
+
 def dvbe_mv(ratio):
     """kT/q ln N at the benches' temperature."""
     return 1000 * BOLTZMANN * (BENCH_CELSIUS + 273.15) / CHARGE * math.log(ratio)
@@ -341,6 +352,8 @@ KINDS = {
     "dvbe": dvbe_lines,
     "leakage": leakage_lines,
     "plate_wiring": plate_wiring_lines,
+    "postamp_capacitance": postamp_capacitance_lines,
+    "postamp_ratio": postamp_ratio_lines,
 }
 
 

@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 117
+    assert len(lines) == 127
 
 
 # Window edges
@@ -146,7 +146,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "117 of 117" in capsys.readouterr().out
+    assert "127 of 127" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
@@ -238,6 +238,26 @@ def test_mim_unit_ratio_limit(tmp_path, ratio, misses):
 def test_mim_ratio_sigma_window(tmp_path, ratio, misses):
     expected = handcalc.mim_ratio_sigma(CELLS["mim_ratio_20_1"], "A", "B")
     values = scaled(tmp_path, "mim_ratio_sigma", expected * ratio)
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+# Post-amplifier's C1 and C1 / C_F
+def test_postamp_c1_by_hand():
+    print("C1 of the post-amplifier: 20 units of 2 fF/um2 over 5.15 x 5.15 um")
+    assert handcalc.mim.unit_capacitance_ff(5.0, 5.0) * CELLS["postamp"].gain == pytest.approx(20 * 2 * 5.15 * 5.15)
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.91, 0), (1.14, 0), (1.16, 1), (0.5, 1), (2.0, 1)])
+def test_postamp_c1_window(tmp_path, ratio, misses):
+    print(f"C1 at {ratio} of the hand figure: {misses} miss")
+    values = scaled(tmp_path, "postamp_c1", 20 * 2 * 5.15 * 5.15 * ratio, where="ff_1v62")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.951, 0), (20 * 0.949, 1), (10.0, 1), (40.0, 1)])
+def test_postamp_ratio_limit(tmp_path, ratio, misses):
+    print(f"C1 / C_F of {ratio:.3f}: {misses} miss")
+    values = scaled(tmp_path, "postamp_c_ratio", ratio, where="tt")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
