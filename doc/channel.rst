@@ -5,9 +5,9 @@ The channel turns an input current into a pulse width. The input current
 leaves the virtual ground of an integrator (pin ``iin``), so the integrator
 output ramps up at I/C_INT. A post-amplifier with a gain of 20 and a comparator
 with two thresholds follow, and a Verilog controller counts the pulse between
-the two crossings. This page describes the blocks that are built. Only the
-integrator is built so far. The post-amplifier, the comparator, the controller
-and the channel layout are still open in ``signoff/pending``.
+the two crossings. This page describes the blocks that are built, so far the
+integrator and the post-amplifier. The comparator, the controller and the
+channel layout are still open in ``signoff/pending``.
 
 Integrator
 ----------
@@ -308,3 +308,252 @@ most 11.0 %, at ss 1.62 V with the passives low, where C_C is smallest.
 The fault ``cc_removed`` removes C_C from the layout and the schematic (patch
 ``tests/faults/cc_removed.patch``). The settle bench then fails
 integrator_overshoot, and signoff's faults check counts the fault as caught.
+
+Post-amplifier
+--------------
+
+The post-amplifier inverts the integrator output with a gain of C1/C_F = 20
+(cell ``postamp``). C1 runs from ``vin`` (the integrator output) to the summing
+node ``sum`` and C_F from ``sum`` to ``out``. Both are units of one MiM ratio
+array that share their top plate on ``sum``, so the gain is set by the unit
+count. The amplifier is a two-stage Miller OTA like the integrator's: an NMOS
+pair with its non-inverting input on ``vcm`` (0.80 V), a PMOS mirror load, a
+PMOS common-source second stage and an NMOS sink, all biased from the 1 uA
+``ibias`` input.
+
+S4 lies across C_F. While ``open4`` is 0 the amplifier is a follower at vcm
+through S4, and C1 stores the integrator level minus vcm and the amplifier's
+offset. When ``open4`` rises, S4 opens, and the charge that a change of ``vin``
+moves through C1 lands on C_F. The output then falls from about 0.80 V towards
+0.35 V as the integrator ramps up.
+
+The loop gain must stay at least 60 dB over the whole 0.35 to 0.80 V output
+range at ss 1.62 V (design review row 8). With a feedback factor of about
+1/22 this needs an open-loop gain of at least 87 dB, which long channels
+give: the pair is 6 um long, the load 2 um and the bias mirror 8 um. The loop
+gain is least at the bottom of the range, where the sink M8 has only 0.35 V
+across it.
+
+The follower of auto-zero and the amplifier need different compensation. As a
+follower the loop has a feedback factor of 1 and drives C1 through S4 besides
+the 0.5 pF of the comparator's C2, while amplifying it has a feedback factor
+of 1/22. The Miller capacitance is therefore split. C_C (0.4 pF) is always
+connected. C_C,reset (1.5 pF) is joined to it through the compensation switch
+S_C, which is driven from ``open4`` like S4. With both, the follower has about
+70 degrees of phase margin. Amplifying, C_C alone gives a loop bandwidth of
+about 0.27 MHz, so the lag of the output behind a ramp settles with a time
+constant of about 0.6 us. At 100 pA the output ramps at about 44 mV/us, and by
+hand about 0.02 mV of that settling is left at the first crossing, 4.3 us
+after S4 opens. C_C,reset floats while S_C is open and is reconnected at the
+next reset.
+
+Schematic
+~~~~~~~~~
+
+The layout and the netlist are built from one parameter object
+(``oloprim.postamp.Postamp``), whose defaults are the sizes below. Every device
+has L and W per finger as listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size
+     - Drain, gate, source
+   * - Input pair M1, M2
+     - nfet_01v8, common centroid (DABBAD/DBAABD)
+     - 4 fingers of 4/6 each
+     - M1: diode, sum, tail. M2: stage1, vcm, tail
+   * - Load M3 (diode), M4
+     - pfet_01v8, in one two-row array with M6
+     - 2 fingers of 8/2 each
+     - M3: diode, diode, vdd. M4: stage1, diode, vdd
+   * - Second stage M6
+     - pfet_01v8
+     - 8 fingers of 8/2
+     - out, stage1, vdd
+   * - Bias diode M7, tail M5, sink M8
+     - nfet_01v8, one two-row array
+     - 2, 4 and 8 fingers of 2/8
+     - M7: ibias, ibias, vss. M5: tail, ibias, vss. M8: out, ibias, vss
+   * - C1, C_F
+     - cap_mim_m3_1, one 20:1 array with a dummy ring on a grounded met2 shield
+     - 20 and 1 units of 5 x 5 um (1061 fF and 53 fF by the model's area term)
+     - top plates on sum, bottom plates on vin (C1) and out (C_F)
+   * - C_C
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 14 x 14 um (400 fF)
+     - top plate on zero, bottom plate on out
+   * - C_C,reset
+     - cap_mim_m3_1 on a grounded met2 shield
+     - 15.5 x 48 um (1507 fF)
+     - top plate on zero_reset, bottom plate on out
+   * - R_Z
+     - res_xhigh_po_0p69
+     - 1 segment, l = 15.8 um (50 kOhm at 2000 Ohm/sq)
+     - stage1 to zero
+   * - S4
+     - nfet_01v8 on the substrate, plain switch
+     - 4/0.15
+     - sum to out
+   * - S_C
+     - nfet_01v8 on the substrate, plain switch
+     - 2/0.15
+     - zero to zero_reset
+
+The tail carries 2 uA and the second stage 4 uA. As in the integrator, M6 runs
+at the current density of M4, which keeps ``stage1`` at the level of
+``diode``. Both switches have their own drivers (inverters of 0.42/0.15 and
+0.84/0.15) and close while ``open4`` is 0.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Use
+   * - vin
+     - Input, the integrator output (``vint`` of the channel)
+   * - vcm
+     - Reference of the pair, 0.80 V
+   * - out
+     - Post-amplifier output (``vpost`` of the channel), loaded by C2
+   * - ibias
+     - 1 uA into the bias diode
+   * - open4
+     - Control. At 0 (the reset state) S4 and S_C are closed, at 1 both are open
+   * - vdd, vss
+     - Supply, substrate on vss
+
+The nets ``sum``, ``stage1``, ``diode``, ``tail`` and ``zero`` are labelled in
+the layout, so that benches can probe them.
+
+Layout
+~~~~~~
+
+The cell is placed in three rows (``oloprim.block``). The bias mirror and R_Z
+form the lowest row. The load, the pair, S4 and S_C form the middle row, and
+the C1/C_F array, C_C and C_C,reset the top row. The array is mirrored so that
+its shared top plate faces the pair and S4, and ``sum`` is the track next to
+the middle row. Only ``sum``'s own stubs reach that track. The tracks of
+``zero`` and ``out`` are kept away from ``sum``, because coupling from
+``zero`` (which follows ``stage1`` below the loop bandwidth) into ``sum``
+feeds the first stage back on itself. In a first layout, 6.9 fF between the
+two nets gave that local loop a gain above 1 at low frequency. The row
+``postamp_sum_zero`` now reads 1.7 fF. The cell is 123.4 x 125.1 um
+(15,439 um²).
+
+Figures
+~~~~~~~
+
+The figures below come from the whole ``signoff run`` on commit dbef574, on
+the extracted cell with 0.5 pF on ``out`` and 1 uA into ``ibias``. The bench
+is the command ``python3 -m oloprim.postgain``, which runs
+``benches/postamp.sp`` and reads C1 and C_F from the extracted array: the MiM
+units through the kit's model at each corner, plus the wiring between ``sum``
+and ``vin`` or ``out``. The loop figures come from ``python3 -m oloprim.loopgain
+--cell postamp`` of commit a6d1459 (branch issue11-loop), in a whole signoff
+run of commit dbef574 merged with that branch in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.80 V
+     - ss 1.62 V
+     - ss 1.98 V
+     - ff 1.62 V
+     - ff 1.98 V
+   * - Closed-loop gain, 20 mV ramp on vin
+     - 19.790
+     - 19.789
+     - 19.790
+     - 19.789
+     - 19.790
+   * - C1/C_F of the extracted array
+     - 19.794
+     - 19.794
+     - 19.794
+     - 19.794
+     - 19.794
+   * - Gain over C1/C_F
+     - 0.99978
+     - 0.99976
+     - 0.99979
+     - 0.99975
+     - 0.99979
+   * - Least loop gain, 0.35 to 0.80 V (dB)
+     - 67.9
+     - 67.2
+     - 68.2
+     - 67.2
+     - 68.1
+   * - Loop bandwidth, amplifying (MHz)
+     - 0.275
+     - 0.272
+     - 0.272
+     - 0.277
+     - 0.276
+   * - Phase margin, amplifying (deg)
+     - 85.0
+     - 85.0
+     - 85.0
+     - 85.0
+     - 85.0
+   * - Unity-gain frequency, follower (MHz)
+     - 2.08
+     - 1.88
+     - 2.08
+     - 2.05
+     - 2.11
+   * - Phase margin, follower (deg)
+     - 75.8
+     - 69.8
+     - 76.3
+     - 74.1
+     - 76.2
+   * - S4 step (mV)
+     - 31.7
+     - 24.9
+     - 36.3
+     - 28.1
+     - 41.4
+   * - Reset settling to 1 mV (us)
+     - 0.53
+     - 0.48
+     - 0.54
+     - 0.52
+     - 0.53
+   * - Supply current, bias input not included (uA)
+     - 5.96
+     - 5.95
+     - 5.95
+     - 5.97
+     - 5.97
+
+The loop gain is least at 0.35 V at every corner, where the sink M8 has the
+least drain-source voltage. C1 is 1076.3 fF and C_F 54.37 fF, of which 15.4 fF
+and 1.3 fF are wiring. The gain falls short of C1/C_F by 0.02 %, close to the
+0.03 % that a loop gain of 70 dB gives. The bench reads the gain 56 us after
+the ramp, so the settling of the amplifying loop does not enter it.
+
+The S4 step is the output after S4 and S_C open minus the output in
+auto-zero, read 17 us later. Both switches put channel charge on high-impedance
+nodes, S4 on ``sum`` and S_C on ``zero``. The step on ``sum`` stays, because
+C1 and C_F hold it, while the loop removes the one on ``zero``. The output
+starts its window higher by that amount. The step happens before the
+comparator's auto-zero ends, so the comparator absorbs it on C2.
+
+The reset settling is the time from S4 closing, with ``vin`` back at vcm,
+until ``out`` stays within 1 mV of its follower level. It starts from 0.27 to
+0.29 V, the bottom of the output range, and ends far inside the 10 us of
+reset. The supply
+current is the larger of auto-zero and amplifying.
+
+The fault ``postamp_low_gain`` draws the pair and the load at the minimum
+length of 0.15 um (patch ``tests/faults/postamp_low_gain.patch``). The loop
+gain then falls to about 14 dB at ss 1.62 V, and signoff's faults check counts
+the fault as caught by postamp_loop_gain.
