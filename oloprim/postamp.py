@@ -37,7 +37,7 @@ class Postamp:
     tail_units: int = 2
     sink_units: int = 4
     cc_side: float = 14.0
-    cc_reset_w: float = 15.5
+    cc_reset_w: float = 18.5
     cc_reset_l: float = 48.0
     sc_w: float = 2.0
     rz_length: float = 15.8
