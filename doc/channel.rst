@@ -338,9 +338,9 @@ The follower of auto-zero and the amplifier need different compensation. As a
 follower the loop has a feedback factor of 1 and drives C1 through S4 besides
 the 0.5 pF of the comparator's C2, while amplifying it has a feedback factor
 of 1/22. The Miller capacitance is therefore split. C_C (0.4 pF) is always
-connected. C_C,reset (1.5 pF) is joined to it through the compensation switch
-S_C, which is driven from ``open4`` like S4. With both, the follower has about
-70 degrees of phase margin. Amplifying, C_C alone gives a loop bandwidth of
+connected. C_C,reset (1.8 pF) is joined to it through the compensation switch
+S_C, which is driven from ``open4`` like S4. With both, the follower has 77
+degrees of phase margin at ss 1.62 V. Amplifying, C_C alone gives a loop bandwidth of
 about 0.27 MHz, so the lag of the output behind a ramp settles with a time
 constant of about 0.6 us. At 100 pA the output ramps at about 44 mV/us, and by
 hand about 0.02 mV of that settling is left at the first crossing, 4.3 us
@@ -387,7 +387,7 @@ has L and W per finger as listed.
      - top plate on zero, bottom plate on out
    * - C_C,reset
      - cap_mim_m3_1 on a grounded met2 shield
-     - 15.5 x 48 um (1507 fF)
+     - 18.5 x 48 um (1796 fF)
      - top plate on zero_reset, bottom plate on out
    * - R_Z
      - res_xhigh_po_0p69
@@ -443,20 +443,20 @@ the middle row. Only ``sum``'s own stubs reach that track. The tracks of
 ``zero`` (which follows ``stage1`` below the loop bandwidth) into ``sum``
 feeds the first stage back on itself. In a first layout, 6.9 fF between the
 two nets gave that local loop a gain above 1 at low frequency. The row
-``postamp_sum_zero`` now reads 1.7 fF. The cell is 123.4 x 125.1 um
-(15,439 um²).
+``postamp_sum_zero`` now reads 1.7 fF. The cell is 125.2 x 125.1 um
+(15,663 um²).
 
 Figures
 ~~~~~~~
 
-The figures below come from the whole ``signoff run`` on commit dbef574, on
+The figures below come from the whole ``signoff run`` on commit f0da59e, on
 the extracted cell with 0.5 pF on ``out`` and 1 uA into ``ibias``. The bench
 is the command ``python3 -m oloprim.postgain``, which runs
 ``benches/postamp.sp`` and reads C1 and C_F from the extracted array: the MiM
 units through the kit's model at each corner, plus the wiring between ``sum``
 and ``vin`` or ``out``. The loop figures come from ``python3 -m oloprim.loopgain
 --cell postamp`` of commit a6d1459 (branch issue11-loop), in a whole signoff
-run of commit dbef574 merged with that branch in a scratch copy.
+run of commit f0da59e merged with that branch in a scratch copy.
 
 .. list-table::
    :header-rows: 1
@@ -498,35 +498,35 @@ run of commit dbef574 merged with that branch in a scratch copy.
      - 0.277
      - 0.276
    * - Phase margin, amplifying (deg)
-     - 85.0
-     - 85.0
-     - 85.0
+     - 84.9
+     - 84.9
+     - 84.9
      - 85.0
      - 85.0
    * - Unity-gain frequency, follower (MHz)
-     - 2.08
+     - 1.90
+     - 1.72
+     - 1.89
      - 1.88
-     - 2.08
-     - 2.05
-     - 2.11
+     - 1.92
    * - Phase margin, follower (deg)
-     - 75.8
-     - 69.8
-     - 76.3
-     - 74.1
-     - 76.2
+     - 82.8
+     - 76.6
+     - 83.3
+     - 81.0
+     - 83.1
    * - S4 step (mV)
      - 31.7
      - 24.9
-     - 36.3
-     - 28.1
-     - 41.4
+     - 36.4
+     - 28.2
+     - 41.5
    * - Reset settling to 1 mV (us)
-     - 0.53
-     - 0.48
-     - 0.54
-     - 0.52
-     - 0.53
+     - 0.61
+     - 0.57
+     - 0.62
+     - 0.59
+     - 0.61
    * - Supply current, bias input not included (uA)
      - 5.96
      - 5.95
@@ -552,6 +552,14 @@ until ``out`` stays within 1 mV of its follower level. It starts from 0.27 to
 0.29 V, the bottom of the output range, and ends far inside the 10 us of
 reset. The supply
 current is the larger of auto-zero and amplifying.
+
+At the crossings of ``signoff/crossings.toml`` (ss, ff and tt at both supply
+ends, passives low and high) the least loop gain is 66.8 dB (ff 1.62 V,
+passives low), the follower keeps at least 69.7 degrees (ss 1.62 V, passives
+low) and the reset settles within 0.79 us. These come from
+``signoff sim signoff/crossings.toml postamp`` on commit f0da59e and from the
+loop command above, run by hand on the same extracted cell with the model
+headers of those corners.
 
 The fault ``postamp_low_gain`` draws the pair and the load at the minimum
 length of 0.15 um (patch ``tests/faults/postamp_low_gain.patch``). The loop
