@@ -62,6 +62,12 @@ LEAKAGE_OFFSET = 5e-3
 # The wiring reader against the AC bench of the same extracted netlist
 WIRING_WINDOW = (0.95, 1.05)
 
+# Post-amplifier bench: 1 uA into ibias, vcm of 0.8 V. The supply is the
+# mirror's unit count within 10 %.
+POSTAMP_IBIAS_UA = 1.0
+POSTAMP_VCM = 0.8
+SUPPLY_WINDOW = (0.9, 1.1)
+
 ROWS = {
     "pair_offset_n": ("pelgrom", "nfet_pair_w2_l1"),
     "pair_offset_p": ("pelgrom", "pfet_pair_w2_l1"),
@@ -94,6 +100,10 @@ ROWS = {
     "pnp_dvbe_24": ("dvbe", "pnp_1_24"),
     "postamp_c1": ("postamp_capacitance", "postamp"),
     "postamp_c_ratio": ("postamp_ratio", "postamp"),
+    "postamp_gain": ("postamp_ratio", "postamp"),
+    "postamp_supply": ("postamp_supply", "postamp"),
+    "postamp_s4_step": ("postamp_step", "postamp"),
+    "postamp_reset_settling": ("postamp_slew", "postamp"),
 }
 
 
@@ -330,6 +340,46 @@ def postamp_ratio_lines(row, values, params):
     return error_lines(row, values, params.gain, MIM_RATIO_LIMIT_PCT, "by the unit count")
 
 
+def postamp_part(params, name):
+    return next(part.params for row in params.rows() for part in row if part.name == name)
+
+
+def postamp_supply_lines(row, values, params):
+    expected = (params.tail_units + params.sink_units) * POSTAMP_IBIAS_UA
+    return window_lines(row, values, expected, "uA", window=SUPPLY_WINDOW, text="by the mirror's unit count")
+
+
+def postamp_step_mv(params, vdd, vth):
+    """S4's charge on sum, taken by C_F: an nfet leaves electrons, so out steps up."""
+    return -1000 * switch_charge_fc(postamp_part(params, "s4"), vdd, vth) / mim.unit_capacitance_ff(params.unit, params.unit)
+
+
+def postamp_step_lines(row, values, params):
+    """Compares the S4 step at tt with S4's charge by hand, from the plain switch's threshold there."""
+    measured = dict(values[row]).get("tt")
+    threshold = dict(values.get("switch_plain_vth", [])).get("tt")
+    if measured is None or threshold is None:
+        raise ValueError(f"values: {row} and switch_plain_vth need a value at tt")
+    expected = postamp_step_mv(params, corner_vdd("tt"), threshold)
+    return window_lines(row, {row: [("tt", measured)]}, expected, "mV", text=f"by hand (Vth {threshold:.3f} V)")
+
+
+def postamp_slew_us(params, swing):
+    """Time for the tail current to slew C_C and C_C,reset over the output swing."""
+    cc_ff = mim.unit_capacitance_ff(params.cc_side, params.cc_side) + mim.unit_capacitance_ff(params.cc_reset_w, params.cc_reset_l)
+    return swing * cc_ff / (params.tail_units * POSTAMP_IBIAS_UA) / 1000
+
+
+def postamp_slew_lines(row, values, params):
+    """Compares the reset settling with the slew from the corner's start level back to vcm."""
+    starts = dict(values.get("postamp_reset_start", []))
+    for where, value in values[row]:
+        if where not in starts:
+            raise ValueError(f"values: {row} at {where} needs postamp_reset_start there too")
+        expected = postamp_slew_us(params, POSTAMP_VCM - starts[where])
+        yield from window_lines(row, {row: [(where, value)]}, expected, "us", text=f"by the slew from {starts[where]:.3f} V")
+
+
 def dvbe_mv(ratio):
     """kT/q ln N at the benches' temperature."""
     return 1000 * BOLTZMANN * (BENCH_CELSIUS + 273.15) / CHARGE * math.log(ratio)
@@ -354,6 +404,9 @@ KINDS = {
     "plate_wiring": plate_wiring_lines,
     "postamp_capacitance": postamp_capacitance_lines,
     "postamp_ratio": postamp_ratio_lines,
+    "postamp_supply": postamp_supply_lines,
+    "postamp_step": postamp_step_lines,
+    "postamp_slew": postamp_slew_lines,
 }
 
 

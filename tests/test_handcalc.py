@@ -59,7 +59,7 @@ def test_pelgrom_refuses_a_mirror():
 def test_good_values_agree(cases):
     lines, misses = handcalc.compare(handcalc.read_values(GOOD), CELLS)
     assert misses == 0
-    assert len(lines) == 127
+    assert len(lines) == 143
 
 
 # Window edges
@@ -146,7 +146,7 @@ def test_empty_file(tmp_path):
 # Command line
 def test_main_codes(cases, tmp_path, capsys):
     assert handcalc.main([str(GOOD)]) == 0
-    assert "127 of 127" in capsys.readouterr().out
+    assert "143 of 143" in capsys.readouterr().out
     records = with_value(rows(cases), "pair_offset_p", 0.1)
     assert handcalc.main([str(write(tmp_path / "values.csv", records))]) == 1
     assert handcalc.main([str(tmp_path / "none.csv")]) == 2
@@ -259,6 +259,74 @@ def test_postamp_ratio_limit(tmp_path, ratio, misses):
     print(f"C1 / C_F of {ratio:.3f}: {misses} miss")
     values = scaled(tmp_path, "postamp_c_ratio", ratio, where="tt")
     assert handcalc.compare(values, CELLS)[1] == misses
+
+
+@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.949, 1), (10.0, 1)])
+def test_postamp_gain_limit(tmp_path, ratio, misses):
+    print(f"gain of {ratio:.3f}: {misses} miss")
+    values = scaled(tmp_path, "postamp_gain", ratio, where="ss_1v62")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_postamp_supply_by_hand():
+    print("tail and sink: 2 + 4 units of 1 uA")
+    params = CELLS["postamp"]
+    assert (params.tail_units + params.sink_units) * handcalc.POSTAMP_IBIAS_UA == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.91, 0), (1.09, 0), (1.11, 1), (0.5, 1), (2.0, 1)])
+def test_postamp_supply_window(tmp_path, ratio, misses):
+    print(f"supply at {ratio} of 6 uA: {misses} miss")
+    values = scaled(tmp_path, "postamp_supply", 6.0 * ratio, where="ff_1v98")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_postamp_step_by_hand():
+    print("S4 of 4/0.15 um at tt, Vth 0.887 V: its charge over one 5 um unit")
+    s4 = handcalc.postamp_part(CELLS["postamp"], "s4")
+    expected = -1000 * handcalc.switch_charge_fc(s4, 1.8, 0.887) / (2 * 5.15 * 5.15)
+    assert handcalc.postamp_step_mv(CELLS["postamp"], 1.8, 0.887) == pytest.approx(expected)
+    assert 20 < expected < 60
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1)])
+def test_postamp_step_window(tmp_path, ratio, misses):
+    print(f"S4 step at {ratio} of the hand figure: {misses} miss")
+    threshold = dict(handcalc.read_values(GOOD)["switch_plain_vth"])["tt"]
+    expected = handcalc.postamp_step_mv(CELLS["postamp"], 1.8, threshold)
+    values = scaled(tmp_path, "postamp_s4_step", expected * ratio, where="tt")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_postamp_step_needs_threshold(tmp_path):
+    print("the S4 step without the plain switch's threshold fails")
+    records = [record for record in rows(None) if record["row"] != "switch_plain_vth"]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="postamp_s4_step and switch_plain_vth need a value at tt"):
+        list(handcalc.postamp_step_lines("postamp_s4_step", values, CELLS["postamp"]))
+
+
+def test_postamp_slew_by_hand():
+    print("0.5 V over 400 + 1796 fF at 2 uA")
+    cc = 2 * 14.15 * 14.15 + 2 * 18.65 * 48.15
+    assert handcalc.postamp_slew_us(CELLS["postamp"], 0.5) == pytest.approx(0.5 * cc / 2 / 1000)
+
+
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1)])
+def test_postamp_slew_window(tmp_path, ratio, misses):
+    print(f"reset settling at {ratio} of the slew: {misses} miss")
+    start = dict(handcalc.read_values(GOOD)["postamp_reset_start"])["ss_1v98"]
+    expected = handcalc.postamp_slew_us(CELLS["postamp"], 0.8 - start)
+    values = scaled(tmp_path, "postamp_reset_settling", expected * ratio, where="ss_1v98")
+    assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_postamp_slew_needs_the_start_level(tmp_path):
+    print("the reset settling without its start level at that corner fails")
+    records = [record for record in rows(None) if not (record["row"] == "postamp_reset_start" and record["where"] == "tt")]
+    values = handcalc.read_values(write(tmp_path / "values.csv", records))
+    with pytest.raises(ValueError, match="postamp_reset_settling at tt needs postamp_reset_start"):
+        handcalc.compare(values, CELLS)
 
 
 # Resistor string and PNP figures
