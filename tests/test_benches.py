@@ -105,3 +105,43 @@ def test_equivalent_input_current(tmp_path, cases, leak):
     assert figures["ieq_fa_g15"] == pytest.approx(leak, abs=0.05)
     assert figures["ieq_fa_g16"] == pytest.approx(leak, abs=0.05)
     assert abs(figures["ieq_gmin_fa"]) < 0.05
+
+
+# Post-amplifier bench on an ideal amplifier
+def run_postamp(tmp_path, cases, gain=20.0, step=0.03, tau=0.5e-6, reset=6e-6, amplifying=5e-6):
+    figures = run_bench(tmp_path, "postamp", cases / "postamp_ideal.spice", gain=gain, step=step, tau=tau, reset=reset, amplifying=amplifying)
+    print(f"postamp on the ideal stand-in, gain {gain}, step {step} V, tau {tau} s: " + ", ".join(f"{key} {value:.5g}" for key, value in figures.items() if not key.startswith(("out_", "vin_"))))
+    return figures
+
+
+@needs_ngspice
+def test_postamp_gain_and_step(tmp_path, cases):
+    figures = run_postamp(tmp_path, cases, gain=20.0, step=0.03)
+    assert figures["gain"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["s4_step_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures["reset_start_v"] == pytest.approx(0.8 + 0.03 - 20.0 * 0.028, abs=1e-3)
+
+
+@needs_ngspice
+def test_postamp_step_of_the_other_sign(tmp_path, cases):
+    figures = run_postamp(tmp_path, cases, gain=10.0, step=-0.02)
+    assert figures["gain"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["s4_step_mv"] == pytest.approx(-20.0, abs=0.05)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("tau", [0.5e-6, 1.5e-6])
+def test_postamp_settling_by_hand(tmp_path, cases, tau):
+    # first order from the start level back to vcm, to within 1 mV
+    figures = run_postamp(tmp_path, cases, tau=tau)
+    expected = 1e6 * tau * math.log((0.8 - figures["reset_start_v"]) / 1e-3)
+    assert figures["settle_us"] == pytest.approx(expected, rel=0.02)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("reset, amplifying", [(6e-6, 5e-6), (5e-6, 6e-6)])
+def test_postamp_supply_takes_the_larger(tmp_path, cases, reset, amplifying):
+    figures = run_postamp(tmp_path, cases, reset=reset, amplifying=amplifying)
+    assert figures["idd_reset_ua"] == pytest.approx(1e6 * reset, rel=1e-3)
+    assert figures["idd_amplifying_ua"] == pytest.approx(1e6 * amplifying, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(6.0, rel=1e-3)
