@@ -1,4 +1,4 @@
-# Post-amplifier: two-stage Miller OTA with C1, C_F and the auto-zero switch S4
+# Post-amplifier: two-stage Miller OTA with C1, C_F, S4 and a switched C_C
 
 from dataclasses import dataclass
 
@@ -71,9 +71,11 @@ class Postamp:
             raise ValueError(f"gain: {self.gain!r} must be a whole number of C_F units of at least 2 (C1 / C_F)")
         caps = checked("gain, unit", mim.ratio_array, f"{name}_caps", (self.gain, 1), self.unit, names=("c1", "cf"), top="top", shield="vss")
         s4 = checked("s4_w", switch.Switch, f"{name}_s4", w=self.s4_w, dummy=False, body="substrate")
+        # S_C joins C_C,reset to C_C while open4 is 0: the follower of auto-zero drives C1
+        # through S4 and needs far more compensation than the amplifier
         sc = checked("sc_w", switch.Switch, f"{name}_sc", w=self.sc_w, dummy=False, body="substrate")
 
-        # bias at the bottom, the pair between the load and S4 in the middle, C1 with C_F and C_C on top,
+        # bias at the bottom, the pair between the load and the switches in the middle, C1 with C_F and both C_C on top,
         # so that sum runs in the one channel between the pair, S4 and the capacitor array
         return [
             [
