@@ -113,10 +113,12 @@ WRITERS = {
 
 
 def write(params):
-    from . import comparator, integrator
+    from . import comparator, integrator, postamp
 
     if isinstance(params, integrator.Integrator):
         return integrator.schematic(params)
+    if isinstance(params, postamp.Postamp):
+        return postamp.schematic(params)
     if isinstance(params, comparator.Comparator):
         return comparator.schematic(params)
     for kind, writer in WRITERS.items():
