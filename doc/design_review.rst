@@ -17,11 +17,11 @@ come from a second review of the plan.
 
 At present the FET arrays (common-centroid pairs and mirror arrays), the guard
 rings, the isolated p-well, the switches, the MiM arrays, the resistor strings,
-the PNP arrays, the sizing code and the integrator are built. The
-post-amplifier, the comparator, the channel and its benches and the Verilog
-controller are not built yet, so most tests and runs in the last column do not
-exist yet. When you build a
-part, the last column tells you which test or run must come with it. Names such
+the PNP arrays, the sizing code, the integrator, the post-amplifier and the
+comparator are built. The channel and its benches and the Verilog controller
+are not built yet, so many tests and runs in the last column do not exist yet.
+When you build a part, the last column tells you which test or run must come
+with it. Names such
 as integrator_overshoot are rows of the specification table that signoff
 checks.
 
@@ -104,7 +104,9 @@ checks.
      - The sizing code picks C_INT for 0.85 ms at the kit's high capacitor
        corner with the chain gain taken as 18 (tests
        ``test_unit_just_inside_and_just_past_the_limit``,
-       ``test_largest_unit_in_either_order`` and ``test_plan_point``). The
+       ``test_largest_unit_in_either_order`` and ``test_plan_point``). C2
+       is 21.6 to 22.3 times the other capacitance on V_N at the five
+       corners (row ``comparator_c2_ratio``, CI run on commit f5851a5). The
        measured chain gain, the convert bench and the crossings run of the
        channel come with the channel and its benches. Not built yet.
    * - 6
@@ -138,9 +140,13 @@ checks.
      - Moderate
      - Post-amplifier loop gain of at least 60 dB over 0.35 to 0.80 V at ss
        1.62 V.
-     - The post-amplifier datasheet row and the linearity bench
-       (corrected_error). Come with the post-amplifier and the channel
-       benches. Not built yet.
+     - The project's binding row ``postamp_loop_gain`` (bench
+       ``postamp_loop``) holds the least loop gain over output levels of
+       0.35 to 0.80 V at ss 1.62 V to at least 60 dB. It reads 67.2 dB,
+       least at 0.35 V, and 67.2 to 68.2 dB at the five corners (CI run on
+       commit f5851a5). The fault ``postamp_low_gain`` (the pair and the
+       load at L = 0.15 um) fails this row. The linearity bench
+       (corrected_error) comes with the channel benches. Not built yet.
    * - 9
      - An input of the wrong sign drives the integrator output to about
        0.15 V. This forward-biases the n+ of S3 inside the vref well, next to
@@ -183,8 +189,14 @@ checks.
      - Every Monte Carlo sample runs the 1 pA conversion to its end. ieq_ok
        is 0 unless both edges occur and the reading lies within the ±20 % of
        formula_error. Adopted into the plan as a rule for the zero bench.
-     - The zero bench (zero_input). Comes with the channel and its zero
-       bench. Not built yet. The rule is named in the reason of the open row
+     - At the block, the project's binding row ``comparator_trips``: in 30
+       mismatch samples at ss 1.62 V, every comparator trips within 5 mV of
+       V_P when V_N ramps down at the 1 pA rate after auto-zero (30 of 30,
+       residual offset sigma 0.11 mV, CI run on commit f5851a5). The fault
+       ``comparator_never_trips`` (the pair's gates exchanged) fails this
+       row. In the channel, the zero bench (zero_input) with the fault
+       ``comparator_dead``. Both come with the channel and its zero bench.
+       Not built yet. The rule is named in the reason of the open row
        ``oloprim:spec:zero_input`` in ``signoff/pending``.
 
 Several figures of the plan were recomputed and hold. The longest valid pulse
@@ -195,6 +207,101 @@ post-amplifier has settled to within about 0.05 mV before the first crossing.
 The supply current comes to 26 uA (about 30 uA at ff 1.98 V) against the
 60 uA limit, and the area to about 27,000 um² against 40,000 um². The LVS plan
 for Q_D and the dummies also holds.
+
+Channel stages
+--------------
+
+The post-amplifier and the comparator were simulated on their schematics and
+after extraction while they were designed. The cases below failed and were
+mended, or are left to the channel with the figure that shows them. Unless a
+row says otherwise, the figures come from the whole ``signoff run`` of the CI
+run on commit f5851a5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 8 27 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test, row or cell that covers it
+   * - 1
+     - With one Miller capacitor sized for the follower of auto-zero, the
+       amplifying loop of the post-amplifier ran at 59 kHz (``signoff sim
+       ... postamp_loop`` at ss 1.62 V on commit 609bb6f). Its output then
+       lags a ramp with a time constant of 2.7 us, and at 100 pA
+       (44 mV/us) about 24 mV of the settling is left at the first crossing,
+       4.3 us after S4 opens. The reading would be about 8 % off at 100 pA
+       against the plan's 0.05 mV.
+     - Serious
+     - The Miller capacitance is split. C_C (0.4 pF) stays connected, and
+       C_C,reset (1.8 pF) joins it through the switch S_C while ``open4`` is
+       0. The amplifying loop runs at 0.27 MHz with 85 degrees, the follower
+       at 1.7 to 1.9 MHz with 77 to 83 degrees.
+     - Rows ``postamp_ugf``, ``postamp_phase_margin`` and
+       ``postamp_follower_phase_margin``. The linearity bench of the channel
+       (corrected_error) will show any lag that is left. Not built yet.
+   * - 2
+     - In the first post-amplifier layout (commit bc337c1) the summing node
+       ``sum`` had 6.87 fF to ``zero``, the node between R_Z and C_C. Through
+       it the first stage fed back on itself, and the loop gain read as
+       positive feedback at DC.
+     - Serious
+     - The tracks of ``sum`` lie next to the pair and S4, away from
+       ``zero`` and ``out``, and the capacitor array is mirrored. 1.70 fF
+       is left.
+     - Rows ``postamp_sum_zero`` and ``postamp_sum_stage1``.
+   * - 3
+     - After auto-zero V_N carries the comparator's offset, -10 to +12 mV in
+       the 30 samples. A trip point read as V_N against V_P would report that
+       offset, and a bench that judged the trip that way would fail good
+       samples and could pass a bad one.
+     - Moderate
+     - The trips bench takes V_N and V_P against their levels at the end of
+       auto-zero. A sample reads 1 only when ``out`` stays low while V_N is
+       more than 5 mV above V_P and is high once V_N is more than 5 mV below.
+     - Row ``comparator_trips``. Tests in ``tests/test_comparator.py`` on
+       stand-in comparators: a trip just inside and just past the window,
+       an early trip, stuck high and stuck low.
+   * - 4
+     - In schematic runs a hysteresis pair of two fingers each without
+       dummies made ``out`` chatter at ff 1.98 V: the edges of ``out`` kicked
+       ``stage1`` back across its trip level.
+     - Moderate
+     - Each steering device has a shorted dummy on the other gate, so that
+       both first-stage nodes see both edges alike.
+     - Rows ``comparator_hysteresis`` (3.7 to 5.5 mV) and
+       ``comparator_trips``, at every corner.
+   * - 5
+     - ``stage2`` couples back onto V_N through S5 and the wiring (1.30 fF,
+       row ``comparator_vn_stage2``). At the 1 pA ramp this stretches the
+       delay to 6.0 to 12.3 us, and at 100 pA the crossing at vth_lo lies
+       2.4 to 2.6 mV away from the one at vth_hi, 1 % of the 0.25 V window.
+     - Moderate
+     - Left to the channel. Both crossings of a conversion are rising ones
+       and see the same delay, and a window error that is the same at every
+       current is removed by the two-point correction.
+     - Rows ``comparator_delay_1pa`` and ``comparator_window_error``. The
+       linearity bench of the channel. Not built yet.
+   * - 6
+     - The binding rows at ss 1.62 V (``postamp_loop_gain``,
+       ``comparator_trips``) named a corner that the crossings configuration
+       does not have, and ``signoff sim signoff/crossings.toml`` stopped with
+       SIGNOFF ERROR.
+     - Minor
+     - Rows bound to one corner, and their faults, stand in
+       ``signoff/oloprim.toml``. ``signoff/channel.toml`` keeps the benches
+       and the rows of every corner.
+     - ``signoff validate signoff/crossings.toml`` in the crossings run.
+   * - 7
+     - The three stages take 11,146, 15,663 and 14,983 um², 41,792 um² in
+       all, above the channel's limit of 40,000 um² before any channel
+       routing.
+     - Serious
+     - The layouts of the post-amplifier and the comparator are compacted.
+     - Rows ``postamp_area`` and ``comparator_area``. The channel's binding
+       area row comes with the channel layout. Not built yet.
 
 Primitives
 ----------

@@ -40,6 +40,7 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 | MiM arrays with a grounded shield, every whole-unit ratio, and the shield check | Built, in sign-off |
 | Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) of any odd size | Built, in sign-off |
 | Sizing by capacitive noise matching, integrator with its reset switches, its benches | Built, in sign-off |
-| Post-amplifier, comparator, channel, controller and their benches | Not built |
+| Post-amplifier with a gain of 20, comparator with switched compensation, hysteresis and the V_P multiplexer, their benches | Built, in sign-off |
+| Channel, controller and their benches | Not built |
 
-The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `channel.rst` for the channel's blocks (the integrator so far), `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
+The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `channel.rst` for the channel's blocks (the integrator, the post-amplifier and the comparator so far), `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
