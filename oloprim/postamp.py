@@ -9,15 +9,26 @@ from .params import check_name
 PORTS = ("vin", "vcm", "out", "ibias", "open4", "vdd", "vss")
 PROBES = ("sum", "stage1", "diode", "tail", "zero")
 
-# Tracks of each channel from its rows outwards; sum lies next to the pair and S4,
-# where only its own stubs reach it
+# Tracks of each channel from its rows outwards. Every pin enters one of the two
+# channels between the rows, so that the outer channels stay narrow. sum lies next
+# to the pair and S4, with vcm and vss between it and the switched nets open4,
+# zero and zero_reset
 ORDER = (
-    ("vss", "ibias"),
+    (),
     ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd"),
-    ("sum", "vcm", "open4", "zero", "zero_reset", "out", "vin", "vss", "vdd"),
-    ("vin", "out", "zero", "vss"),
+    ("sum", "vcm", "vss", "vin", "out", "zero_reset", "zero", "open4", "vdd"),
+    ("out", "vin", "zero", "vss"),
 )
-PREFERRED = {"sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "zero_reset": 2, "diode": 1, "stage1": 1, "tail": 1, "ibias": 1}
+PREFERRED = {
+    "sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "zero_reset": 2,
+    "diode": 1, "stage1": 1, "tail": 1, "ibias": 1, "out": 1, "vss": 1, "vdd": 1,
+}
+
+# Space between neighbouring parts of a row, in um. The MiM shields are all on vss
+# and may touch; S_C's n-well keeps nwell.2a (1.27 um) from the load's
+PART_GAP = 0.5
+MIM_GAP = 0.0
+NWELL_GAP = 1.3
 
 
 @dataclass(frozen=True)
@@ -75,23 +86,24 @@ class Postamp:
         # through S4 and needs far more compensation than the amplifier
         sc = checked("sc_w", switch.Switch, f"{name}_sc", w=self.sc_w, dummy=False, body="substrate")
 
-        # bias at the bottom, the pair between the load and the switches in the middle, C1 with C_F and both C_C on top,
-        # so that sum runs in the one channel between the pair, S4 and the capacitor array
+        # bias and R_Z at the bottom; S4, the pair, the load and S_C in the middle with S4
+        # and the pair's gates under the top plates' pin of C1 and C_F, so that sum stays
+        # short; C1 with C_F and both C_C on top
         return [
             [
                 block.Part("bias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "tail"), ("dc", "out"), ("vss", "vss"))),
-                block.Part("rz", rz, (("a", "stage1"), ("b", "zero"), ("vss", "vss")), "R270"),
+                block.Part("rz", rz, (("a", "stage1"), ("b", "zero"), ("vss", "vss")), "R270", PART_GAP),
             ],
             [
-                block.Part("load", load, (("da", "diode"), ("g", "diode"), ("db", "stage1"), ("gc", "stage1"), ("dc", "out"), ("vdd", "vdd"))),
-                block.Part("pair", pair, (("da", "diode"), ("db", "stage1"), ("ga", "sum"), ("gb", "vcm"), ("s", "tail"), ("vss", "vss")), "MY"),
                 block.Part("s4", s4, (("a", "sum"), ("b", "out"), ("ctl", "open4"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
-                block.Part("sc", sc, (("a", "zero"), ("b", "zero_reset"), ("ctl", "open4"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
+                block.Part("pair", pair, (("da", "diode"), ("db", "stage1"), ("ga", "sum"), ("gb", "vcm"), ("s", "tail"), ("vss", "vss")), "R0", PART_GAP),
+                block.Part("load", load, (("da", "diode"), ("g", "diode"), ("db", "stage1"), ("gc", "stage1"), ("dc", "out"), ("vdd", "vdd")), "R0", PART_GAP),
+                block.Part("sc", sc, (("a", "zero"), ("b", "zero_reset"), ("ctl", "open4"), ("vdd", "vdd"), ("vss", "vss")), "MX", NWELL_GAP),
             ],
             [
                 block.Part("caps", caps, (("top", "sum"), ("c1", "vin"), ("cf", "out"), ("vss", "vss")), "MX"),
-                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss")), "MX"),
-                block.Part("cc_reset", cc_reset, (("top", "zero_reset"), ("bot", "out"), ("vss", "vss")), "MX"),
+                block.Part("cc", cc, (("top", "zero"), ("bot", "out"), ("vss", "vss")), "MX", MIM_GAP),
+                block.Part("cc_reset", cc_reset, (("top", "zero_reset"), ("bot", "out"), ("vss", "vss")), "MX", MIM_GAP),
             ],
         ]
 
