@@ -10,19 +10,21 @@ PORTS = ("vin", "vcm", "out", "ibias", "open4", "vdd", "vss")
 PROBES = ("sum", "stage1", "diode", "tail", "zero")
 
 # Tracks of each channel from its rows outwards. Every pin enters one of the two
-# channels between the rows, so that the outer channels stay narrow. sum lies next
-# to the pair and S4, with vcm and vss between it and the switched nets open4,
-# zero and zero_reset
+# channels between the rows, so that the outer channels stay narrow. Under C1 and
+# C_F, sum is the track next to their top plates' own bus, with vss below it as a
+# shield; open4 runs in the lower channel, away from sum and zero
 ORDER = (
     (),
-    ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd"),
-    ("sum", "vcm", "vss", "vin", "out", "zero_reset", "zero", "open4", "vdd"),
+    ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd", "open4"),
+    ("vcm", "open4", "zero", "zero_reset", "vin", "out", "vdd", "vss", "sum"),
     ("out", "vin", "zero", "vss"),
 )
 PREFERRED = {
-    "sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "zero_reset": 2,
+    "sum": 2, "vcm": 2, "open4": 1, "vin": 2, "zero": 2, "zero_reset": 2,
     "diode": 1, "stage1": 1, "tail": 1, "ibias": 1, "out": 1, "vss": 1, "vdd": 1,
 }
+
+ALIGN = ("bottom", "top", "bottom")
 
 # Space between neighbouring parts of a row, in um. The MiM shields are all on vss
 # and may touch; S_C's n-well keeps nwell.2a (1.27 um) from the load's
@@ -117,7 +119,7 @@ def draw_postamp(params):
 
     rows = params.rows()
     drawings = {part.name: layout(part.params) for row in rows for part in row}
-    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED, ("bottom", "top", "bottom")).draw(drawings)
+    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED, ALIGN).draw(drawings)
 
 
 def schematic(params):

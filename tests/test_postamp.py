@@ -133,12 +133,41 @@ def test_layout_labels_ports_and_probes(drawn):
 
 def test_layout_builds_in_three_rows(params, drawn):
     print("three rows of parts, every MiM unit drawn once")
-    assert [[part.name for part in row] for row in params.rows()] == [["bias", "rz"], ["load", "pair", "s4", "sc"], ["caps", "cc", "cc_reset"]]
+    assert [[part.name for part in row] for row in params.rows()] == [["bias", "rz"], ["s4", "pair", "load", "sc"], ["caps", "cc", "cc_reset"]]
     capm = drawn.layout.find_layer(*tech.LAYERS["capm"])
     units = sum(len(row) for row in params.rows()[2][0].params.grid()) + 2
     assert len(list(drawn.cell.each_shape(capm))) == units
     box = drawn.cell.dbbox()
     assert 50 < box.width() < 200 and 50 < box.height() < 200
+    assert box.width() * box.height() < 14500
+
+
+@pytest.fixture(scope="module")
+def routed(params):
+    rows = params.rows()
+    drawings = {part.name: cells.layout(part.params) for row in rows for part in row}
+    result = block.Block(params.name, rows, postamp.PORTS, postamp.PROBES, postamp.ORDER, postamp.PREFERRED, postamp.ALIGN)
+    result.draw(drawings)
+    return result
+
+
+def test_outer_channels_hold_only_c_f_bottom_plate(routed):
+    print("every pin but C_F's bottom plate enters a channel between the rows")
+    bottom, top = routed.row_boxes[0][1], routed.row_boxes[-1][3]
+    outer = {net for net, boxes in routed.tracks.items() for box in boxes if box[3] < bottom or box[1] > top}
+    assert outer == {"out"}
+
+
+def test_sum_track_is_short_and_shielded(routed):
+    print("sum runs from S4 to the top-plate pin next to C1 and C_F, with vss below it and open4 in the other channel")
+    (track,) = routed.tracks["sum"]
+    assert track[2] - track[0] < 20
+    low, high = routed.row_boxes[1][3], routed.row_boxes[2][1]
+    heights = {net: box[1] for net, boxes in routed.tracks.items() for box in boxes if low < box[1] < high}
+    ranked = sorted(heights, key=heights.get)
+    assert ranked[-2:] == ["vss", "sum"]
+    assert "open4" not in ranked
+    assert ranked.index("sum") - ranked.index("zero") > 2
 
 
 # Schematic
