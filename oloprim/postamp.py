@@ -11,16 +11,17 @@ PROBES = ("sum", "stage1", "diode", "tail", "zero")
 
 # Tracks of each channel from its rows outwards. Every pin enters one of the two
 # channels between the rows, so that the outer channels stay narrow. Under C1 and
-# C_F, sum is the track next to their top plates' own bus, with vss below it as a
-# shield; open4 runs in the lower channel, away from sum and zero
+# C_F, vss lies between sum and the array's top-plate bus, and zero is the track
+# furthest from sum. open4 runs two tracks below sum on purpose: its coupling to
+# sum gives back part of the charge that S4 leaves on sum as it opens
 ORDER = (
     (),
-    ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd", "open4"),
-    ("vcm", "open4", "zero", "zero_reset", "vin", "out", "vdd", "vss", "sum"),
+    ("tail", "ibias", "out", "stage1", "zero", "diode", "vss", "vdd"),
+    ("zero", "vcm", "zero_reset", "open4", "vin", "sum", "vss"),
     ("out", "vin", "zero", "vss"),
 )
 PREFERRED = {
-    "sum": 2, "vcm": 2, "open4": 1, "vin": 2, "zero": 2, "zero_reset": 2,
+    "sum": 2, "vcm": 2, "open4": 2, "vin": 2, "zero": 2, "zero_reset": 2,
     "diode": 1, "stage1": 1, "tail": 1, "ibias": 1, "out": 1, "vss": 1, "vdd": 1,
 }
 

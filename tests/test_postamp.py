@@ -159,15 +159,15 @@ def test_outer_channels_hold_only_c_f_bottom_plate(routed):
 
 
 def test_sum_track_is_short_and_shielded(routed):
-    print("sum runs from S4 to the top-plate pin next to C1 and C_F, with vss below it and open4 in the other channel")
+    print("sum runs from S4 to the top-plate pin, with vss between it and the array and zero furthest away")
     (track,) = routed.tracks["sum"]
     assert track[2] - track[0] < 20
     low, high = routed.row_boxes[1][3], routed.row_boxes[2][1]
     heights = {net: box[1] for net, boxes in routed.tracks.items() for box in boxes if low < box[1] < high}
     ranked = sorted(heights, key=heights.get)
-    assert ranked[-2:] == ["vss", "sum"]
-    assert "open4" not in ranked
-    assert ranked.index("sum") - ranked.index("zero") > 2
+    assert ranked[-2:] == ["sum", "vss"]
+    assert ranked[0] == "zero"
+    assert ranked.index("sum") - ranked.index("open4") == 2
 
 
 # Schematic
