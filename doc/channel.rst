@@ -435,28 +435,44 @@ Layout
 ~~~~~~
 
 The cell is placed in three rows (``oloprim.block``). The bias mirror and R_Z
-form the lowest row. The load, the pair, S4 and S_C form the middle row, and
+form the lowest row. S4, the pair, the load and S_C form the middle row, and
 the C1/C_F array, C_C and C_C,reset the top row. The array is mirrored so that
-its shared top plate faces the pair and S4, and ``sum`` is the track next to
-the middle row. Only ``sum``'s own stubs reach that track. The tracks of
-``zero`` and ``out`` are kept away from ``sum``, because coupling from
-``zero`` (which follows ``stage1`` below the loop bandwidth) into ``sum``
-feeds the first stage back on itself. In a first layout, 6.9 fF between the
-two nets gave that local loop a gain above 1 at low frequency. The row
-``postamp_sum_zero`` now reads 1.7 fF. The cell is 125.2 x 125.1 um
-(15,663 um²).
+the pin of its shared top plate faces the middle row. S4 and the pair's gates
+sit right under that pin, so the ``sum`` track is only 11 um long. Every pin
+enters one of the two channels between the rows, except the bottom plate of
+C_F, whose ``out`` track runs above the array. The parts of a row are 0.5 um
+apart and S_C is 1.3 um from the load, for the n-well spacing. The three MiM
+cells abut, because their shields are all on vss.
+
+In the channel under the array, ``sum`` is the track next to the array, with
+the ``vss`` track between it and the array's own top-plate bus, and ``zero`` is
+the track furthest from it. Coupling from ``zero`` (which follows ``stage1``
+below the loop bandwidth) into ``sum`` feeds the first stage back on itself. In
+a first layout, 6.9 fF between the two nets gave that local loop a gain above 1
+at low frequency. The row ``postamp_sum_zero`` now reads 0.27 fF.
+
+Coupling from ``open4`` into ``sum`` moves the output when S4 opens, because
+the charge it brings lands on C_F. That charge has the opposite sign to the
+channel charge that S4 leaves on ``sum``, so ``open4`` is placed two tracks
+below ``sum`` on purpose. Its 0.62 fF to ``sum`` lowers the S4 step at tt from
+45.3 mV to 17.8 mV. In trial arrangements of this layout, ``open4`` in the
+other channel (no coupling) gave 45.3 mV and ``open4`` beside the array's
+top-plate bus (1.28 fF) gave -13.7 mV (whole signoff runs on commits 6c6f7ae
+and 87ed310). A change of ``open4`` while the stage amplifies reaches the output
+scaled by 0.62 fF over C_F, about 1.1 %.
+
+The cell is 117.2 x 120.6 um (14,137 um²).
 
 Figures
 ~~~~~~~
 
-The figures below come from the whole ``signoff run`` on commit f0da59e, on
-the extracted cell with 0.5 pF on ``out`` and 1 uA into ``ibias``. The bench
-is the command ``python3 -m oloprim.postgain``, which runs
+The figures below come from the whole ``signoff run signoff/oloprim.toml`` on
+commit 9470f92, on the extracted cell with 0.5 pF on ``out`` and 1 uA into
+``ibias``. The bench is the command ``python3 -m oloprim.postgain``, which runs
 ``benches/postamp.sp`` and reads C1 and C_F from the extracted array: the MiM
 units through the kit's model at each corner, plus the wiring between ``sum``
 and ``vin`` or ``out``. The loop figures come from ``python3 -m oloprim.loopgain
---cell postamp`` of commit a6d1459 (branch issue11-loop), in a whole signoff
-run of commit f0da59e merged with that branch in a scratch copy.
+--cell postamp`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -468,65 +484,65 @@ run of commit f0da59e merged with that branch in a scratch copy.
      - ff 1.62 V
      - ff 1.98 V
    * - Closed-loop gain, 20 mV ramp on vin
+     - 19.791
      - 19.790
-     - 19.789
+     - 19.791
      - 19.790
-     - 19.789
-     - 19.790
+     - 19.791
    * - C1/C_F of the extracted array
-     - 19.794
-     - 19.794
-     - 19.794
-     - 19.794
-     - 19.794
+     - 19.797
+     - 19.797
+     - 19.797
+     - 19.797
+     - 19.797
    * - Gain over C1/C_F
-     - 0.99978
-     - 0.99976
-     - 0.99979
-     - 0.99975
-     - 0.99979
+     - 0.99970
+     - 0.99968
+     - 0.99972
+     - 0.99967
+     - 0.99972
    * - Least loop gain, 0.35 to 0.80 V (dB)
      - 67.9
-     - 67.2
+     - 67.3
      - 68.2
      - 67.2
-     - 68.1
+     - 68.2
    * - Loop bandwidth, amplifying (MHz)
+     - 0.278
      - 0.275
-     - 0.272
-     - 0.272
-     - 0.277
-     - 0.276
+     - 0.275
+     - 0.280
+     - 0.279
    * - Phase margin, amplifying (deg)
+     - 85.0
      - 84.9
-     - 84.9
-     - 84.9
+     - 85.0
      - 85.0
      - 85.0
    * - Unity-gain frequency, follower (MHz)
+     - 1.91
+     - 1.73
      - 1.90
-     - 1.72
-     - 1.89
      - 1.88
-     - 1.92
+     - 1.93
    * - Phase margin, follower (deg)
-     - 82.8
-     - 76.6
-     - 83.3
-     - 81.0
-     - 83.1
+     - 83.2
+     - 77.0
+     - 83.6
+     - 81.4
+     - 83.5
    * - S4 step (mV)
-     - 31.7
-     - 24.9
-     - 36.4
-     - 28.2
-     - 41.5
+     - 17.8
+     - 16.3
+     - 18.8
+     - 18.4
+     - 22.5
    * - Reset settling to 1 mV (us)
-     - 0.61
+     - 0.62
      - 0.57
      - 0.62
-     - 0.59
-     - 0.61
+     - 0.60
+     - 0.62
    * - Supply current, bias input not included (uA)
      - 5.96
      - 5.95
@@ -536,30 +552,30 @@ run of commit f0da59e merged with that branch in a scratch copy.
 
 The loop gain is least at 0.35 V at every corner, where the sink M8 has the
 least drain-source voltage. C1 is 1076.3 fF and C_F 54.37 fF, of which 15.4 fF
-and 1.3 fF are wiring. The gain falls short of C1/C_F by 0.02 %, close to the
-0.03 % that a loop gain of 70 dB gives. The bench reads the gain 56 us after
-the ramp, so the settling of the amplifying loop does not enter it.
+and 1.3 fF are wiring. The gain falls short of C1/C_F by 0.03 %, as a loop
+gain of 70 dB gives. The bench reads the gain 56 us after the ramp, so the
+settling of the amplifying loop does not enter it.
 
 The S4 step is the output after S4 and S_C open minus the output in
 auto-zero, read 17 us later. Both switches put channel charge on high-impedance
 nodes, S4 on ``sum`` and S_C on ``zero``. The step on ``sum`` stays, because
-C1 and C_F hold it, while the loop removes the one on ``zero``. The output
-starts its window higher by that amount. The step happens before the
+C1 and C_F hold it, while the loop removes the one on ``zero``. The coupling
+from ``open4`` takes back part of the step on ``sum`` (see Layout). The output
+starts its window higher by the rest. The step happens before the
 comparator's auto-zero ends, so the comparator absorbs it on C2.
 
 The reset settling is the time from S4 closing, with ``vin`` back at vcm,
-until ``out`` stays within 1 mV of its follower level. It starts from 0.27 to
-0.29 V, the bottom of the output range, and ends far inside the 10 us of
+until ``out`` stays within 1 mV of its follower level. It starts from 0.26 to
+0.27 V, the bottom of the output range, and ends far inside the 10 us of
 reset. The supply
 current is the larger of auto-zero and amplifying.
 
 At the crossings of ``signoff/crossings.toml`` (ss, ff and tt at both supply
-ends, passives low and high) the least loop gain is 66.8 dB (ff 1.62 V,
-passives low), the follower keeps at least 69.7 degrees (ss 1.62 V, passives
-low) and the reset settles within 0.79 us. These come from
-``signoff sim signoff/crossings.toml postamp`` on commit f0da59e and from the
-loop command above, run by hand on the same extracted cell with the model
-headers of those corners.
+ends, passives low and high) the least loop gain is 67.0 dB (ff 1.62 V,
+passives low), the follower keeps at least 70.0 degrees (ss 1.62 V, passives
+low), the reset settles within 0.79 us and the S4 step lies between 14.1 and
+26.7 mV. These come from ``signoff sim signoff/crossings.toml postamp`` and
+``signoff sim signoff/crossings.toml postamp_loop`` on commit 9470f92.
 
 The fault ``postamp_low_gain`` draws the pair and the load at the minimum
 length of 0.15 um (patch ``tests/faults/postamp_low_gain.patch``). The loop
