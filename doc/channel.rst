@@ -439,10 +439,10 @@ form the lowest row. S4, the pair, the load and S_C form the middle row, and
 the C1/C_F array, C_C and C_C,reset the top row. The array is mirrored so that
 the pin of its shared top plate faces the middle row. S4 and the pair's gates
 sit right under that pin, so the ``sum`` track is only 11 um long. Every pin
-enters one of the two channels between the rows, except the bottom plate of
-C_F, whose ``out`` track runs above the array. The parts of a row are 0.5 um
-apart and S_C is 1.3 um from the load, for the n-well spacing. The three MiM
-cells abut, because their shields are all on vss.
+enters one of the two channels between the rows, except the bottom plates of
+C_F, C_C and C_C,reset, which share one ``out`` track above the top row. The
+parts of a row are 0.5 um apart and S_C is 1.3 um from the load, for the n-well
+spacing. The three MiM cells abut, because their shields are all on vss.
 
 In the channel under the array, ``sum`` is the track next to the array, with
 the ``vss`` track between it and the array's own top-plate bus, and ``zero`` is

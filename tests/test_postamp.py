@@ -151,8 +151,8 @@ def routed(params):
     return result
 
 
-def test_outer_channels_hold_only_c_f_bottom_plate(routed):
-    print("every pin but C_F's bottom plate enters a channel between the rows")
+def test_outer_channels_hold_only_out(routed):
+    print("every pin but the MiM bottom plates on out enters a channel between the rows")
     bottom, top = routed.row_boxes[0][1], routed.row_boxes[-1][3]
     outer = {net for net, boxes in routed.tracks.items() for box in boxes if box[3] < bottom or box[1] > top}
     assert outer == {"out"}
