@@ -25,6 +25,7 @@ OFFSET_TRIES = 10
 # margin over the wide-metal spacings
 CLEARANCE = {"met1": 0.30, "met2": 0.30, "met3": 0.32, "met4": 0.32}
 CAPM_CLEARANCE = 1.40  # Magic's capm.11: met3 of another net near a capm
+STACK_SPACE = 0.32     # stubs of one net closer than this on a track share a via stack
 
 # Pins prefer the layer their stub runs on, then the layer of a via stack
 PIN_PREFERENCE = {"met3": 0, "met2": 1, "met4": 2, "met1": 3}
@@ -343,16 +344,28 @@ class Block:
             self.mark(canvas, stub.net, stub.layer, final)
 
         # via stacks onto the tracks; a met2 stub's met3 pad must keep clear of met3 stubs
-        for stub in stubs:
+        for group in self.stacks(stubs):
+            stub = group[0]
             centre = centres[(stub.channel, stub.net)]
-            middle = tech.snap((stub.box[0] + stub.box[2]) / 2)
-            if stub.layer == "met2":
+            left = min(member.box[0] for member in group)
+            right = max(member.box[2] for member in group)
+            middle = tech.snap((left + right) / 2)
+            bottom = "met2" if any(member.layer == "met2" for member in group) else "met3"
+            width = None
+            if len(group) > 1:
+                width = tech.snap(right - left)
+                for layer in ("met2", "met3")[("met2", "met3").index(bottom):]:
+                    pad = (left, tech.snap(centre - 0.25), right, tech.snap(centre + 0.25))
+                    if not self.clear(canvas, layer, pad, pad, None, stub.net):
+                        raise Collision(f"the shared via pad of {stub.net} in channel {stub.channel} lies on a {layer} stub of another net")
+            elif stub.layer == "met2":
                 pad = (tech.snap(middle - 0.25), tech.snap(centre - 0.25), tech.snap(middle + 0.25), tech.snap(centre + 0.25))
                 if not self.clear(canvas, "met3", pad, pad, "met2", stub.net):
                     raise Collision(f"the via pad of {stub.net} from part {stub.part} in channel {stub.channel} lies on a met3 stub of another net")
-            draw.via_stack(canvas, middle, centre, stub.layer, "met4")
+            draw.via_stack(canvas, middle, centre, bottom, "met4", width=width)
             low, high = extents.get((stub.channel, stub.net), (middle, middle))
-            extents[(stub.channel, stub.net)] = (min(low, middle), max(high, middle))
+            middles = [middle] + [tech.snap((member.box[0] + member.box[2]) / 2) for member in group]
+            extents[(stub.channel, stub.net)] = (min(low, *middles), max(high, *middles))
         for net, trunk_x in trunks.items():
             ys = sorted(centres[(channel, net)] for channel in channels[net])
             canvas.box("met3", tech.snap(trunk_x - TRUNK / 2), tech.snap(ys[0] - TRACK / 2), tech.snap(trunk_x + TRUNK / 2), tech.snap(ys[-1] + TRACK / 2))
@@ -366,6 +379,36 @@ class Block:
             box = (tech.snap(low - 0.5), tech.snap(centre - TRACK / 2), tech.snap(max(high + 0.5, low + 1.5)), tech.snap(centre + TRACK / 2))
             canvas.rect("met4", box)
             self.tracks.setdefault(net, []).append(box)
+
+    def stacks(self, stubs):
+        """Stubs grouped by the via stack that joins them to their track.
+
+        Two stubs of one net that reach the same track less than the metal
+        spacing apart, but not on one line, would get via stacks whose cuts
+        and pads break the spacing rules. They are given one stack as wide as
+        both stubs.
+        """
+        groups = []
+        for stub in stubs:
+            for group in groups:
+                first = group[0]
+                if (first.channel, first.net) != (stub.channel, stub.net):
+                    continue
+                if any(self.crowded(member, stub) for member in group):
+                    group.append(stub)
+                    break
+            else:
+                groups.append([stub])
+        return groups
+
+    @staticmethod
+    def crowded(one, other):
+        middle = (one.box[0] + one.box[2]) / 2
+        other_middle = (other.box[0] + other.box[2]) / 2
+        if abs(middle - other_middle) < tech.DBU / 2:
+            return False
+        gap = max(one.box[0], other.box[0]) - min(one.box[2], other.box[2])
+        return gap < STACK_SPACE
 
     def draw_pad(self, canvas, stub):
         """Draws the via stack from a met1 or met4 pin onto its stub layer."""

@@ -126,3 +126,31 @@ def test_preferred_channel_out_of_range_is_refused():
         block.Block("b", [[block.Part("one", None, ())]], (), preferred={"n": 3})
     with pytest.raises(ValueError, match="align"):
         block.Block("b", [[block.Part("one", None, ())]], (), align=("middle",))
+
+
+def spacing_errors(canvas, layer, space):
+    region = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(layer)))
+    region.merge()
+    return region.space_check(draw.dbu(space)).count()
+
+
+def test_stubs_of_one_net_near_each_other_share_one_via_stack():
+    print("a met2 stub from below and a met3 stub from above of one net land on one track 0.235 um apart")
+    lower = draw.Canvas("lower")
+    lower.rect("met2", (0, 0, 0.4, 2))
+    lower.label("met2", "p", 0.2, 1, (0, 0, 0.4, 2))
+    upper = pin_part("upper", [("q", (0.185, 0, 0.685, 2))])
+    upper.rect("met1", (0, 1.8, 0.2, 2))
+    rows = [[block.Part("lower", None, (("p", "n"),))], [block.Part("upper", None, (("q", "n"),))]]
+    routed = block.Block("shared", rows, ("n",), preferred={"n": 1})
+    canvas = routed.draw({"lower": lower, "upper": upper})
+    assert routed.offset == 0
+    assert len(routed.tracks["n"]) == 1
+    for layer, space in (("via2", 0.2), ("via3", 0.2), ("met2", 0.14), ("met3", 0.3), ("met4", 0.3)):
+        errors = spacing_errors(canvas, layer, space)
+        print(f"  {layer}: {errors} spacing errors")
+        assert errors == 0
+
+    # check the stubs and the stack join on met3
+    met3 = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("met3"))).merged()
+    assert met3.count() == 1
