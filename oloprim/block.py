@@ -17,6 +17,12 @@ TRUNK = 0.50          # met3 trunk width
 TRUNK_PITCH = 1.30
 TRUNK_MARGIN = 2.0
 
+# Least pitches and margins a block may ask for: tracks whose via pads
+# (0.77 um tall on met4) of neighbouring tracks at one x keep the met4 spacing
+TIGHTEST_SPACE = 0.50
+TIGHTEST_MARGIN = 0.50
+LANE_SPACE = 0.60     # between the ends of two tracks in one lane
+
 # Row offsets tried, in um, where stubs of two rows meet in the channel between them
 OFFSET_STEP = 0.70
 OFFSET_TRIES = 10
@@ -114,8 +120,18 @@ class Block:
     this way stops with an error.
     """
 
-    def __init__(self, name, rows, ports, probes=(), order=(), preferred=None, align=()):
+    def __init__(self, name, rows, ports, probes=(), order=(), preferred=None, align=(), margin=CHANNEL_MARGIN, pitch=TRACK_PITCH, trunk_margin=TRUNK_MARGIN, trunk_pitch=TRUNK_PITCH, share_lanes=False):
         self.name = name
+        self.share_lanes = share_lanes
+        self.margin = margin
+        self.pitch = pitch
+        self.trunk_margin = trunk_margin
+        self.trunk_pitch = trunk_pitch
+        if pitch < TRACK + TIGHTEST_SPACE or trunk_pitch < TRUNK + TIGHTEST_SPACE or margin < TIGHTEST_MARGIN or trunk_margin < TIGHTEST_MARGIN:
+            raise ValueError(
+                f"margin, pitch, trunk_margin, trunk_pitch of {self.name}: tracks need a pitch of at least {TRACK + TIGHTEST_SPACE} um, "
+                f"trunks {TRUNK + TIGHTEST_SPACE} um, and both keep at least {TIGHTEST_MARGIN} um from the rows"
+            )
         self.rows = [list(row) for row in rows]
         self.align = list(align) or ["bottom"] * len(self.rows)
         if len(self.align) != len(self.rows) or any(side not in ("bottom", "top") for side in self.align):
@@ -158,7 +174,7 @@ class Block:
         y = 0.0
         for index, row in enumerate(self.rows):
             if index:
-                y = tech.snap(y + 2 * CHANNEL_MARGIN + heights[index] * TRACK_PITCH)
+                y = tech.snap(y + 2 * self.margin + heights[index] * self.pitch)
             x = offset if index % 2 else 0.0
             top = y
             height = max(drawings[part.name].cell.dbbox().height() for part in row)
@@ -265,8 +281,8 @@ class Block:
         the channel. The first track of a channel lies at its edge next to row
         channel - 1 (channel 0: next to row 0)."""
         if channel == row:
-            return tech.snap(self.row_boxes[row][1] - CHANNEL_MARGIN)
-        return tech.snap(self.row_boxes[row][3] + CHANNEL_MARGIN)
+            return tech.snap(self.row_boxes[row][1] - self.margin)
+        return tech.snap(self.row_boxes[row][3] + self.margin)
 
     def channels_of(self, row, net):
         """The channels a pin in a row tries, the one towards its net's preferred channel first."""
@@ -313,23 +329,73 @@ class Block:
             ranked[channel] = [net for net in order if net in nets] + [net for net in self.nets() if net in nets and net not in order]
         return ranked
 
+    def trunks_of(self, ranked):
+        """Channels of every net, and the trunk x of each net in more than one."""
+        channels = {}
+        for channel, nets in sorted(ranked.items()):
+            for net in nets:
+                channels.setdefault(net, []).append(channel)
+        several = [net for net in self.nets() if len(channels.get(net, [])) > 1]
+        return channels, {net: tech.snap(-self.trunk_margin - index * self.trunk_pitch) for index, net in enumerate(several)}
+
+    def lanes(self, stubs):
+        """The lane of every net's track in its channel, counted from the rows below.
+
+        Every net has a lane of its own unless the block shares lanes. Then a
+        net takes the first lane, in the channel's net order, where its track
+        keeps LANE_SPACE from the tracks already there.
+        """
+        ranked = self.tracks_of(stubs)
+        if not self.share_lanes:
+            return {(channel, net): index for channel, nets in ranked.items() for index, net in enumerate(nets)}
+        _, trunks = self.trunks_of(ranked)
+        spans = {}
+        for group in self.stacks(stubs):
+            key = (group[0].channel, group[0].net)
+            for middle in self.middles(group):
+                low, high = spans.get(key, (middle, middle))
+                spans[key] = (min(low, middle), max(high, middle))
+        found = {}
+        for channel, nets in ranked.items():
+            taken = []
+            for net in nets:
+                low, high = spans[(channel, net)]
+                if net in trunks:
+                    low = min(low, trunks[net])
+                box = self.track_span(low, high)
+                lane = 0
+                while lane < len(taken) and any(other[0] < box[1] + LANE_SPACE and box[0] < other[1] + LANE_SPACE for other in taken[lane]):
+                    lane += 1
+                if lane == len(taken):
+                    taken.append([])
+                taken[lane].append(box)
+                found[(channel, net)] = lane
+        return found
+
+    @staticmethod
+    def track_span(low, high):
+        return tech.snap(low - 0.5), tech.snap(max(high + 0.5, low + 1.5))
+
+    @staticmethod
+    def middles(group):
+        """The x of a group's via stack, then of each of its stubs."""
+        left = min(member.box[0] for member in group)
+        right = max(member.box[2] for member in group)
+        return [tech.snap((left + right) / 2)] + [tech.snap((member.box[0] + member.box[2]) / 2) for member in group]
+
     def route(self, canvas, stubs):
         ranked = self.tracks_of(stubs)
+        lanes = self.lanes(stubs)
 
         # track centres: channel 0 grows down, the others up from the rows below
         centres = {}
-        for channel, nets in ranked.items():
+        for (channel, net), lane in lanes.items():
             direction = -1 if channel == 0 else 1
-            for index, net in enumerate(nets):
-                edge = self.near_edge(channel, max(channel - 1, 0))
-                centres[(channel, net)] = tech.snap(edge + direction * (TRACK_PITCH / 2 + index * TRACK_PITCH))
+            edge = self.near_edge(channel, max(channel - 1, 0))
+            centres[(channel, net)] = tech.snap(edge + direction * (self.pitch / 2 + lane * self.pitch))
 
         # trunks at the left for nets in several channels
-        channels = {}
-        for channel, net in centres:
-            channels.setdefault(net, []).append(channel)
-        several = [net for net in self.nets() if len(channels.get(net, [])) > 1]
-        trunks = {net: tech.snap(-TRUNK_MARGIN - index * TRUNK_PITCH) for index, net in enumerate(several)}
+        channels, trunks = self.trunks_of(ranked)
 
         # stubs on from the pin to their tracks, each checked against the stubs of other nets
         extents = {}
@@ -364,7 +430,7 @@ class Block:
                     raise Collision(f"the via pad of {stub.net} from part {stub.part} in channel {stub.channel} lies on a met3 stub of another net")
             draw.via_stack(canvas, middle, centre, bottom, "met4", width=width)
             low, high = extents.get((stub.channel, stub.net), (middle, middle))
-            middles = [middle] + [tech.snap((member.box[0] + member.box[2]) / 2) for member in group]
+            middles = self.middles(group)
             extents[(stub.channel, stub.net)] = (min(low, *middles), max(high, *middles))
         for net, trunk_x in trunks.items():
             ys = sorted(centres[(channel, net)] for channel in channels[net])
@@ -376,7 +442,8 @@ class Block:
         self.tracks = {}
         for (channel, net), (low, high) in sorted(extents.items()):
             centre = centres[(channel, net)]
-            box = (tech.snap(low - 0.5), tech.snap(centre - TRACK / 2), tech.snap(max(high + 0.5, low + 1.5)), tech.snap(centre + TRACK / 2))
+            left, right = self.track_span(low, high)
+            box = (left, tech.snap(centre - TRACK / 2), right, tech.snap(centre + TRACK / 2))
             canvas.rect("met4", box)
             self.tracks.setdefault(net, []).append(box)
 
@@ -426,6 +493,13 @@ class Block:
             centre = (tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2))
             canvas.label("met4", net, *centre, box if net in self.ports else None)
 
+    def heights(self, stubs):
+        """Lanes in each channel."""
+        counts = [0] * (len(self.rows) + 1)
+        for (channel, _), lane in self.lanes(stubs).items():
+            counts[channel] = max(counts[channel], lane + 1)
+        return counts
+
     def draw(self, drawings):
         """Places and routes, trying a few offsets of every second row where a
         stub from one row lands on one from the next. The first pass of each
@@ -435,11 +509,10 @@ class Block:
             offset = tech.snap(step * OFFSET_STEP)
             heights = [0] + [len(self.nets())] * len(self.rows)
             canvas = self.place(drawings, heights, offset)
-            ranked = self.tracks_of(self.stubs(canvas))
-            heights = [len(ranked.get(channel, [])) for channel in range(len(self.rows) + 1)]
+            heights = self.heights(self.stubs(canvas))
             canvas = self.place(drawings, heights, offset)
             stubs = self.stubs(canvas)
-            if any(len(nets) > heights[channel] for channel, nets in self.tracks_of(stubs).items() if 0 < channel < len(self.rows)):
+            if any(needed > heights[channel] for channel, needed in enumerate(self.heights(stubs)) if 0 < channel < len(self.rows)):
                 raise ValueError(f"{self.name}: the channels between rows need more tracks on the second pass than on the first")
             try:
                 self.route(canvas, stubs)

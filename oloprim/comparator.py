@@ -1,6 +1,6 @@
 # Comparator: two-stage OTA with auto-zero, hysteresis and the V_P multiplexer
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import block, fets, mim, resistor, route, switch, tech
 from .integrator import checked
@@ -11,15 +11,25 @@ PROBES = ("vn", "vp", "stage1", "stage2", "diode", "tail", "outb")
 
 # Tracks of each channel from its rows outwards
 ORDER = (
-    ("out", "outb", "stage2", "vss", "vdd", "ibias"),
+    (),
     ("diode", "stage1", "hsink", "stage2", "tail", "pdiode", "ibias", "vss", "vdd"),
     ("vn", "zero", "comp", "stage2", "stage1", "vss", "vdd", "open5"),
-    ("vp", "vmid", "vcmp", "vth_hi", "vth_lo", "vin", "vss", "vdd", "sel_hi", "sel_lo"),
+    ("vin",),
 )
+
+# Nets of the two lower rows meet in channel 1, those of the switches in channel 2
 PREFERRED = {
-    "out": 0, "outb": 0, "diode": 1, "stage1": 1, "pdiode": 1, "stage2": 1, "tail": 1, "hsink": 1,
-    "comp": 1, "zero": 1, "open5": 2, "vn": 2, "vp": 2, "vin": 3,
+    "out": 1, "outb": 1, "diode": 1, "stage1": 1, "pdiode": 1, "stage2": 1, "tail": 1, "hsink": 1,
+    "comp": 1, "zero": 1, "ibias": 1, "vss": 1, "vdd": 1,
+    "open5": 2, "vn": 2, "vp": 2, "vin": 2, "vmid": 2, "vcmp": 2, "sel_hi": 2, "sel_lo": 2, "vth_hi": 2, "vth_lo": 2,
 }
+
+# Drawn sizes in um; parts stand as close as the n-well spacing of 1.27 um allows
+PART_GAP = 1.5
+CHANNEL_MARGIN = 0.5
+TRACK_PITCH = 1.1
+TRUNK_MARGIN = 1.0
+TRUNK_PITCH = 1.0
 
 
 @dataclass(frozen=True)
@@ -104,13 +114,14 @@ class Comparator:
     def rows(self):
         parts = self.parts()
 
-        # bias and output stage below, pair and compensation in the middle,
-        # C2 and the switches on V_N and V_P above
-        return [
-            [parts[name] for name in ("inv", "steer", "load", "hsink", "nbias")],
-            [parts[name] for name in ("cc", "rz", "s6", "pair", "pbias")],
-            [parts[name] for name in ("c2", "s5", "scmp_hi", "scmp_lo", "shi", "slo")],
-        ]
+        # low mirrors below; compensation, auto-zero switches, pair and NMOS
+        # bias in the middle; inverters, the V_P multiplexer and C2 above
+        names = (
+            ("steer", "load", "hsink", "pbias"),
+            ("cc", "rz", "s6", "s5", "pair", "nbias"),
+            ("inv", "scmp_hi", "scmp_lo", "shi", "slo", "c2"),
+        )
+        return [[replace(parts[name], gap=PART_GAP) for name in row] for row in names]
 
     @property
     def ports(self):
@@ -191,7 +202,11 @@ def write_part(params):
 def draw_comparator(params):
     rows = params.rows()
     drawings = {part.name: draw_part(part.params) for row in rows for part in row}
-    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED).draw(drawings)
+    routed = block.Block(
+        params.name, rows, PORTS, PROBES, ORDER, PREFERRED, margin=CHANNEL_MARGIN, pitch=TRACK_PITCH,
+        trunk_margin=TRUNK_MARGIN, trunk_pitch=TRUNK_PITCH, share_lanes=True,
+    )
+    return routed.draw(drawings)
 
 
 def schematic(params):
