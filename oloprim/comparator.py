@@ -99,11 +99,11 @@ class Comparator:
             "hsink": block.Part("hsink", sink, (("d", "hsink"), ("g", "ibias"), ("vss", "vss"))),
             "nbias": block.Part("nbias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "pdiode"), ("vss", "vss"))),
             "pbias": block.Part("pbias", source, (("da", "pdiode"), ("g", "pdiode"), ("db", "tail"), ("dc", "stage2"), ("vdd", "vdd")), "MX"),
-            "inv": block.Part("inv", inverters, (("stage2", "stage2"), ("outb", "outb"), ("out", "out"), ("vdd", "vdd"), ("vss", "vss"))),
+            "inv": block.Part("inv", inverters, (("stage2", "stage2"), ("outb", "outb"), ("out", "out"), ("vdd", "vdd"), ("vss", "vss")), "MY"),
             "s6": block.Part("s6", s6, (("a", "stage1"), ("b", "comp"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss")), "MY"),
             "rz": block.Part("rz", rz, (("a", "comp"), ("b", "zero"), ("vss", "vss")), "MX"),
             "cc": block.Part("cc", cc, (("top", "zero"), ("bot", "stage2"), ("vss", "vss")), "R180"),
-            "s5": block.Part("s5", s5, (("a", "vn"), ("b", "stage2"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss"))),
+            "s5": block.Part("s5", s5, (("a", "vn"), ("b", "stage2"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
             "c2": block.Part("c2", c2, (("top", "vn"), ("bot", "vin"), ("vss", "vss")), "MX"),
             "scmp_hi": block.Part("scmp_hi", low, (("a", "vcmp"), ("b", "vmid"), ("ctl", "sel_hi"), ("vdd", "vdd"), ("vss", "vss"))),
             "scmp_lo": block.Part("scmp_lo", low, (("a", "vp"), ("b", "vmid"), ("ctl", "sel_lo"), ("vdd", "vdd"), ("vss", "vss"))),
@@ -118,8 +118,8 @@ class Comparator:
         # bias in the middle; inverters, the V_P multiplexer and C2 above
         names = (
             ("steer", "load", "hsink", "pbias"),
-            ("cc", "rz", "s6", "s5", "pair", "nbias"),
-            ("inv", "scmp_hi", "scmp_lo", "shi", "slo", "c2"),
+            ("inv", "s6", "rz", "s5", "pair", "nbias"),
+            ("cc", "scmp_hi", "scmp_lo", "shi", "slo", "c2"),
         )
         return [[replace(parts[name], gap=PART_GAP) for name in row] for row in names]
 

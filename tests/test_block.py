@@ -154,3 +154,36 @@ def test_stubs_of_one_net_near_each_other_share_one_via_stack():
     # check the stubs and the stack join on met3
     met3 = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("met3"))).merged()
     assert met3.count() == 1
+
+
+def lane_block(right_pin_centre, share, order=()):
+    part = pin_part("two", [("p", (0, 0, 0.5, 2)), ("q", (right_pin_centre - 0.25, 0, right_pin_centre + 0.25, 2))])
+    parts = [block.Part("two", None, (("p", "n"), ("q", "m")))]
+    routed = block.Block("lanes", [parts], ("n", "m"), order=order, preferred={"n": 1, "m": 1}, share_lanes=share)
+    routed.draw({"two": part})
+    return routed.tracks["n"][0], routed.tracks["m"][0]
+
+
+def test_tracks_that_do_not_meet_share_a_lane():
+    print("two short tracks 0.6 um apart end to end share a lane, but only where the block asks for it")
+    first, second = lane_block(2.85, share=True)
+    assert second[0] - first[2] == pytest.approx(block.LANE_SPACE)
+    assert first[1] == second[1]
+    first, second = lane_block(2.85, share=False)
+    assert first[1] != second[1]
+
+
+def test_tracks_closer_than_the_lane_space_take_two_lanes():
+    print("the same tracks 5 nm closer take a lane each, in the channel's net order")
+    first, second = lane_block(2.845, share=True)
+    assert second[0] - first[2] < block.LANE_SPACE
+    assert first[1] < second[1]
+    first, second = lane_block(2.845, share=True, order=((), ("m", "n")))
+    assert second[1] < first[1]
+
+
+def test_tight_channel_spacing_is_refused():
+    print("a track pitch, trunk pitch or margin below the least the via pads allow")
+    for key, value in (("pitch", 1.05), ("trunk_pitch", 0.95), ("margin", 0.45), ("trunk_margin", 0.4)):
+        with pytest.raises(ValueError, match=f"{key}.*of b: tracks need a pitch of at least 1.1 um"):
+            block.Block("b", [[block.Part("one", None, ())]], (), **{key: value})
