@@ -24,7 +24,7 @@ PREFERRED = {
     "open5": 2, "vn": 2, "vp": 2, "vin": 2, "vmid": 2, "vcmp": 2, "sel_hi": 2, "sel_lo": 2, "vth_hi": 2, "vth_lo": 2,
 }
 
-# Drawn sizes in um; parts stand as close as the n-well spacing of 1.27 um allows
+# Drawn sizes in um; parts stand just past the n-well spacing of 1.27 um
 PART_GAP = 1.5
 CHANNEL_MARGIN = 0.5
 TRACK_PITCH = 1.1
@@ -114,8 +114,10 @@ class Comparator:
     def rows(self):
         parts = self.parts()
 
-        # low mirrors below; compensation, auto-zero switches, pair and NMOS
-        # bias in the middle; inverters, the V_P multiplexer and C2 above
+        # Keep the short mirrors in one low row with the hysteresis pair under
+        # the inverters, so that out and outb stay short. S5 is turned so that
+        # its V_N stub does not cross the switch's own gate node, whose edge
+        # would step V_N when S5 opens.
         names = (
             ("steer", "load", "hsink", "pbias"),
             ("inv", "s6", "rz", "s5", "pair", "nbias"),
