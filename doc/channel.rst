@@ -731,19 +731,27 @@ Layout
 ~~~~~~
 
 The comparator is placed in three rows with routing channels between them
-(``oloprim.block``). The lowest row holds the inverters, the hysteresis pair,
-the load, the hysteresis sink and the NMOS bias. The middle row holds C_C,
-R_Z, S6, the input pair and the PMOS bias. The top row holds C2, S5 and the four
-multiplexer switches. The first-stage and bias nets keep to the channel between
-the two lower rows, and the tracks of ``out`` and ``outb`` run in the channel
-below the lowest row, away from ``stage1``. The cell is 14,983 um²
-(signoff's area figure), about a third of it routing channels.
+(``oloprim.block``). The lowest row holds the short parts: the hysteresis pair,
+the load, the hysteresis sink and the PMOS bias. The middle row holds the
+inverters over the hysteresis pair, S6, R_Z, S5, the input pair and the NMOS
+bias. The top row holds C_C, the four multiplexer switches and C2, with C2 at
+its right end above the pair and S5, so that V_N stays short. The nets of the two lower rows meet in the
+channel between them, and those of the switches in the channel above the
+middle row. S5 is mirrored top to bottom, so that its V_N stub leaves the
+switch at the top and does not pass over the switch's own gate drive, whose
+falling edge would otherwise step V_N when S5 opens.
+
+The channels are drawn tighter than those of the integrator: 1.1 um track
+pitch, 0.5 um from the rows to the first track, 1.0 um trunk pitch and 1.5 um
+between parts. Tracks of different nets whose spans do not meet share a lane of
+their channel (block option ``share_lanes``). The cell is 116.6 x 73.6 um
+(8,588 um², signoff's area figure in the run on commit a40a529).
 
 Figures
 ~~~~~~~
 
 The figures below come from the whole ``signoff run signoff/oloprim.toml`` on
-commit af3afee, on the extracted comparator with 1 uA into ``ibias``. The
+commit a40a529, on the extracted comparator with 1 uA into ``ibias``. The
 slow ramp is 0.44 mV/us at V_N (1 pA at the input), the fast one 44 mV/us
 (100 pA). Trip points are V_N minus V_P, each taken against its level at the
 end of auto-zero, at the moment ``out`` crosses half the supply.
@@ -758,53 +766,53 @@ end of auto-zero, at the moment ``out`` crosses half the supply.
      - ff 1.62 V
      - ff 1.98 V
    * - Trip after auto-zero at 0.44 mV/us, V_N against V_P (mV)
-     - 0.34
-     - 0.60
-     - 0.32
-     - 0.40
-     - 0.19
+     - -0.19
+     - -0.21
+     - -0.18
+     - -0.20
+     - -0.16
    * - Delay at 0.44 mV/us (us)
-     - 9.29
-     - 6.00
-     - 11.04
-     - 6.79
-     - 12.25
+     - 1.02
+     - 0.98
+     - 1.07
+     - 0.97
+     - 1.06
    * - Delay at 44 mV/us (ns)
-     - 370
-     - 370
-     - 371
-     - 370
-     - 373
+     - 377
+     - 376
+     - 375
+     - 376
+     - 379
    * - Trip with sel_lo = 1 against vth_lo at 44 mV/us (mV)
-     - -6.23
-     - -6.75
-     - -5.63
-     - -6.78
-     - -5.54
+     - -13.21
+     - -13.02
+     - -13.09
+     - -13.17
+     - -13.40
    * - Trip at vth_lo minus trip at vth_hi at 44 mV/us (mV)
-     - 2.55
-     - 2.62
-     - 2.41
-     - 2.57
-     - 2.36
+     - 2.70
+     - 2.90
+     - 2.80
+     - 2.82
+     - 2.52
    * - out falling after V_P steps to vth_lo (ns)
      - 35
      - 36
-     - 34
+     - 38
      - 33
      - 32
    * - Hysteresis (mV)
-     - 4.47
+     - 4.46
      - 3.87
      - 3.66
      - 5.46
-     - 5.17
+     - 5.16
    * - Step on V_N when S5 and S6 open (mV)
-     - 1.13
-     - 0.90
-     - 1.27
-     - 1.01
-     - 1.57
+     - -0.53
+     - -0.40
+     - -0.73
+     - -0.39
+     - -1.00
    * - Supply current in auto-zero, bias input not included (uA)
      - 5.04
      - 4.86
@@ -818,17 +826,17 @@ end of auto-zero, at the moment ``out`` crosses half the supply.
      - 4.94
      - 5.23
    * - Phase margin, follower (deg)
-     - 81.9
-     - 81.0
-     - 81.4
-     - 82.3
-     - 83.5
+     - 81.1
+     - 80.4
+     - 80.6
+     - 81.6
+     - 82.6
    * - Unity-gain frequency, follower (MHz)
-     - 4.22
-     - 3.98
-     - 4.31
-     - 4.09
-     - 4.48
+     - 4.28
+     - 4.04
+     - 4.37
+     - 4.15
+     - 4.56
    * - Loop gain at 1 kHz (dB)
      - 70.1
      - 66.9
@@ -836,11 +844,11 @@ end of auto-zero, at the moment ``out`` crosses half the supply.
      - 66.8
      - 70.6
    * - C2 against the rest of the capacitance on V_N
-     - 22.1
-     - 21.6
-     - 22.1
-     - 22.0
-     - 22.3
+     - 30.5
+     - 29.7
+     - 30.5
+     - 30.3
+     - 30.8
 
 The binding row comparator_trips holds over 30 mismatch samples at ss 1.62 V,
 the corner of least headroom. The trips bench auto-zeroes with V_P = ``vcmp``
@@ -850,34 +858,36 @@ when ``out`` is low from 1 us after arming while V_N is more than 5 mV above
 V_P, and high once V_N is more than 5 mV below V_P. A comparator stuck high or
 low, one that trips outside that window and one that falls back after its trip
 all read 0. Every sample read 1, and the residual offset has a sigma of
-0.11 mV (row comparator_offset). Note that V_N itself carries the offset that
-auto-zero stored, from -10 to +12 mV in these samples, so a trip point taken
+0.02 mV (row comparator_offset). Note that V_N itself carries the offset that
+auto-zero stored, from -15 to +26 mV in these samples, so a trip point taken
 against V_P without the auto-zero levels would read that offset.
 
 The hysteresis bench holds V_N with a source on the probe ``vn`` and ramps it
 down and up through ``vth_hi`` at 0.044 mV/us, so that the delay adds about
 0.3 mV and the edges of ``out`` do not move V_N. In normal operation
-``stage2`` couples back to V_N through S5 and the wiring between them (1.30 fF
-in row comparator_vn_stage2, against about 0.54 pF on V_N). As ``stage2``
-rises this holds V_N back, which stretches the delay at the slow ramp to 6 to
-12 us, and V_N steps up when ``out`` switches. Both crossings of a conversion
-see the same, so the delay cancels in the pulse width. At the fast ramp the two crossings differ by about 2.5 mV (row
-comparator_window_error, 1 % of the 0.25 V window), which the two-point
-correction of the channel removes with the gain.
+``stage2`` couples back to V_N only through S5 and 0.15 fF of wiring (row
+comparator_vn_stage2, against about 0.54 pF on V_N), and the compensation node
+``comp`` has no wiring to V_N. V_N is therefore hardly held back while
+``stage2`` rises, and the delay at the slow ramp is about 1 us at every
+corner. Both crossings of a conversion see the same delay, so it cancels in
+the pulse width. At the fast ramp the two crossings differ by 2.5 to 2.9 mV
+(row comparator_window_error, about 1.1 % of the 0.25 V window), which the
+two-point correction of the channel removes with the gain.
 
 At the fast ramp the delay follows from the first stage alone. Near the
 crossing the pair's differential current grows as gm1 times the ramp times the
 time, and it discharges ``stage1`` from its clamp near the tail (about 1.25 V)
 to the level where ``stage2`` rises (about 0.6 V). With gm1 = I/(n U_T) =
-28 uS at 1 uA and n = 1.4, about 70 fF on ``stage1`` (39.5 fF of wiring from
+28 uS at 1 uA and n = 1.4, about 70 fF on ``stage1`` (40.7 fF of wiring from
 the extraction, the second stage's gate and the junctions) and 44 mV/us, the
 time is sqrt(2 C dV / (gm1 s)) = 0.27 us. The second stage and the inverters
-add a few tens of nanoseconds, against 0.37 us simulated at tt. At the slow
-ramp the same estimate gives 2.7 us, and the kickback described above makes up
-the rest of the 6 to 12 us.
+add the rest of the 0.38 us simulated at tt. The estimate does not hold at the
+slow ramp, where the first stage leaves its clamp well before V_N reaches V_P,
+so that the delay is set by the gain rather than by the slewing of
+``stage1``.
 
 The C2 ratio is read from the share of the ``vin`` ramp that reaches V_N, so
-it holds the pair's gate, the switches and the 27 fF of wiring on V_N (row
+it holds the pair's gate, the switches and the 21 fF of wiring on V_N (row
 comparator_vn_wiring). The loop gain of the follower is taken as
 T = H / (1 - H) from H = V_N / V_P, because S5 closes the loop from
 ``stage2`` to V_N and V_P enters only through the pair.
