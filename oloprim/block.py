@@ -118,6 +118,9 @@ class Block:
     trunk at the left of the rows. Each wire is checked against the shapes of
     other nets before it is drawn, so that a floorplan that cannot be routed
     this way stops with an error.
+
+    With share_lanes, tracks of different nets whose spans do not meet may lie
+    on one line (lane) of their channel.
     """
 
     def __init__(self, name, rows, ports, probes=(), order=(), preferred=None, align=(), margin=CHANNEL_MARGIN, pitch=TRACK_PITCH, trunk_margin=TRUNK_MARGIN, trunk_pitch=TRUNK_PITCH, share_lanes=False):
@@ -127,11 +130,12 @@ class Block:
         self.pitch = pitch
         self.trunk_margin = trunk_margin
         self.trunk_pitch = trunk_pitch
-        if pitch < TRACK + TIGHTEST_SPACE or trunk_pitch < TRUNK + TIGHTEST_SPACE or margin < TIGHTEST_MARGIN or trunk_margin < TIGHTEST_MARGIN:
-            raise ValueError(
-                f"margin, pitch, trunk_margin, trunk_pitch of {self.name}: tracks need a pitch of at least {TRACK + TIGHTEST_SPACE} um, "
-                f"trunks {TRUNK + TIGHTEST_SPACE} um, and both keep at least {TIGHTEST_MARGIN} um from the rows"
-            )
+        least = {"margin": TIGHTEST_MARGIN, "pitch": TRACK + TIGHTEST_SPACE, "trunk_margin": TIGHTEST_MARGIN, "trunk_pitch": TRUNK + TIGHTEST_SPACE}
+        for key, value in (("margin", margin), ("pitch", pitch), ("trunk_margin", trunk_margin), ("trunk_pitch", trunk_pitch)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"{key}: {value!r} is not a size in um")
+            if value < least[key] - 1e-9:
+                raise ValueError(f"{key}: {value} um is below the least {least[key]} um that keeps the via pads of {self.name} apart")
         self.rows = [list(row) for row in rows]
         self.align = list(align) or ["bottom"] * len(self.rows)
         if len(self.align) != len(self.rows) or any(side not in ("bottom", "top") for side in self.align):
@@ -475,7 +479,7 @@ class Block:
         if abs(middle - other_middle) < tech.DBU / 2:
             return False
         gap = max(one.box[0], other.box[0]) - min(one.box[2], other.box[2])
-        return gap < STACK_SPACE
+        return gap < STACK_SPACE - tech.DBU / 2
 
     def draw_pad(self, canvas, stub):
         """Draws the via stack from a met1 or met4 pin onto its stub layer."""

@@ -183,7 +183,31 @@ def test_tracks_closer_than_the_lane_space_take_two_lanes():
 
 
 def test_tight_channel_spacing_is_refused():
-    print("a track pitch, trunk pitch or margin below the least the via pads allow")
-    for key, value in (("pitch", 1.05), ("trunk_pitch", 0.95), ("margin", 0.45), ("trunk_margin", 0.4)):
-        with pytest.raises(ValueError, match=f"{key}.*of b: tracks need a pitch of at least 1.1 um"):
+    print("a track pitch, trunk pitch or margin just below the least the via pads allow, and one that is no size")
+    for key, value, least in (("pitch", 1.095, 1.1), ("trunk_pitch", 0.995, 1.0), ("margin", 0.495, 0.5), ("trunk_margin", 0.495, 0.5)):
+        with pytest.raises(ValueError, match=f"^{key}: {value} um is below the least {least} um that keeps the via pads of b apart"):
             block.Block("b", [[block.Part("one", None, ())]], (), **{key: value})
+        block.Block("b", [[block.Part("one", None, ())]], (), **{key: least})
+    with pytest.raises(ValueError, match="^pitch: '1.1' is not a size in um"):
+        block.Block("b", [[block.Part("one", None, ())]], (), pitch="1.1")
+
+
+def stacked_pair(upper_left):
+    lower = draw.Canvas("lower")
+    lower.rect("met2", (0, 0, 0.4, 2))
+    lower.label("met2", "p", 0.2, 1, (0, 0, 0.4, 2))
+    upper = pin_part("upper", [("q", (upper_left, 0, upper_left + 0.5, 2))])
+    upper.rect("met1", (0, 1.8, 0.2, 2))
+    rows = [[block.Part("lower", None, (("p", "n"),))], [block.Part("upper", None, (("q", "n"),))]]
+    canvas = block.Block("pair", rows, ("n",), preferred={"n": 1}).draw({"lower": lower, "upper": upper})
+    return canvas, kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("via3"))).merged().count()
+
+
+def test_stubs_at_the_stack_space_keep_their_own_stacks():
+    print("stubs of one net 0.32 um apart keep a via stack each, 0.315 um apart share one")
+    canvas, cuts = stacked_pair(0.72)
+    assert cuts == 2
+    assert spacing_errors(canvas, "met3", 0.3) == spacing_errors(canvas, "met4", 0.3) == 0
+    canvas, cuts = stacked_pair(0.715)
+    assert cuts == 1
+    assert spacing_errors(canvas, "met3", 0.3) == spacing_errors(canvas, "met4", 0.3) == 0
