@@ -17,6 +17,12 @@ TRUNK = 0.50          # met3 trunk width
 TRUNK_PITCH = 1.30
 TRUNK_MARGIN = 2.0
 
+# Least pitches and margins a block may ask for: tracks whose via pads
+# (0.77 um tall on met4) of neighbouring tracks at one x keep the met4 spacing
+TIGHTEST_SPACE = 0.50
+TIGHTEST_MARGIN = 0.50
+LANE_SPACE = 0.60     # between the ends of two tracks in one lane
+
 # Row offsets tried, in um, where stubs of two rows meet in the channel between them
 OFFSET_STEP = 0.70
 OFFSET_TRIES = 10
@@ -25,6 +31,7 @@ OFFSET_TRIES = 10
 # margin over the wide-metal spacings
 CLEARANCE = {"met1": 0.30, "met2": 0.30, "met3": 0.32, "met4": 0.32}
 CAPM_CLEARANCE = 1.40  # Magic's capm.11: met3 of another net near a capm
+STACK_SPACE = 0.32     # stubs of one net closer than this on a track share a via stack
 
 # Pins prefer the layer their stub runs on, then the layer of a via stack
 PIN_PREFERENCE = {"met3": 0, "met2": 1, "met4": 2, "met1": 3}
@@ -111,10 +118,24 @@ class Block:
     trunk at the left of the rows. Each wire is checked against the shapes of
     other nets before it is drawn, so that a floorplan that cannot be routed
     this way stops with an error.
+
+    With share_lanes, tracks of different nets whose spans do not meet may lie
+    on one line (lane) of their channel.
     """
 
-    def __init__(self, name, rows, ports, probes=(), order=(), preferred=None, align=()):
+    def __init__(self, name, rows, ports, probes=(), order=(), preferred=None, align=(), margin=CHANNEL_MARGIN, pitch=TRACK_PITCH, trunk_margin=TRUNK_MARGIN, trunk_pitch=TRUNK_PITCH, share_lanes=False):
         self.name = name
+        self.share_lanes = share_lanes
+        self.margin = margin
+        self.pitch = pitch
+        self.trunk_margin = trunk_margin
+        self.trunk_pitch = trunk_pitch
+        least = {"margin": TIGHTEST_MARGIN, "pitch": TRACK + TIGHTEST_SPACE, "trunk_margin": TIGHTEST_MARGIN, "trunk_pitch": TRUNK + TIGHTEST_SPACE}
+        for key, value in (("margin", margin), ("pitch", pitch), ("trunk_margin", trunk_margin), ("trunk_pitch", trunk_pitch)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"{key}: {value!r} is not a size in um")
+            if value < least[key] - 1e-9:
+                raise ValueError(f"{key}: {value} um is below the least {least[key]} um that keeps the via pads of {self.name} apart")
         self.rows = [list(row) for row in rows]
         self.align = list(align) or ["bottom"] * len(self.rows)
         if len(self.align) != len(self.rows) or any(side not in ("bottom", "top") for side in self.align):
@@ -157,7 +178,7 @@ class Block:
         y = 0.0
         for index, row in enumerate(self.rows):
             if index:
-                y = tech.snap(y + 2 * CHANNEL_MARGIN + heights[index] * TRACK_PITCH)
+                y = tech.snap(y + 2 * self.margin + heights[index] * self.pitch)
             x = offset if index % 2 else 0.0
             top = y
             height = max(drawings[part.name].cell.dbbox().height() for part in row)
@@ -264,8 +285,8 @@ class Block:
         the channel. The first track of a channel lies at its edge next to row
         channel - 1 (channel 0: next to row 0)."""
         if channel == row:
-            return tech.snap(self.row_boxes[row][1] - CHANNEL_MARGIN)
-        return tech.snap(self.row_boxes[row][3] + CHANNEL_MARGIN)
+            return tech.snap(self.row_boxes[row][1] - self.margin)
+        return tech.snap(self.row_boxes[row][3] + self.margin)
 
     def channels_of(self, row, net):
         """The channels a pin in a row tries, the one towards its net's preferred channel first."""
@@ -312,23 +333,73 @@ class Block:
             ranked[channel] = [net for net in order if net in nets] + [net for net in self.nets() if net in nets and net not in order]
         return ranked
 
+    def trunks_of(self, ranked):
+        """Channels of every net, and the trunk x of each net in more than one."""
+        channels = {}
+        for channel, nets in sorted(ranked.items()):
+            for net in nets:
+                channels.setdefault(net, []).append(channel)
+        several = [net for net in self.nets() if len(channels.get(net, [])) > 1]
+        return channels, {net: tech.snap(-self.trunk_margin - index * self.trunk_pitch) for index, net in enumerate(several)}
+
+    def lanes(self, stubs):
+        """The lane of every net's track in its channel, counted from the rows below.
+
+        Every net has a lane of its own unless the block shares lanes. Then a
+        net takes the first lane, in the channel's net order, where its track
+        keeps LANE_SPACE from the tracks already there.
+        """
+        ranked = self.tracks_of(stubs)
+        if not self.share_lanes:
+            return {(channel, net): index for channel, nets in ranked.items() for index, net in enumerate(nets)}
+        _, trunks = self.trunks_of(ranked)
+        spans = {}
+        for group in self.stacks(stubs):
+            key = (group[0].channel, group[0].net)
+            for middle in self.middles(group):
+                low, high = spans.get(key, (middle, middle))
+                spans[key] = (min(low, middle), max(high, middle))
+        found = {}
+        for channel, nets in ranked.items():
+            taken = []
+            for net in nets:
+                low, high = spans[(channel, net)]
+                if net in trunks:
+                    low = min(low, trunks[net])
+                box = self.track_span(low, high)
+                lane = 0
+                while lane < len(taken) and any(other[0] < box[1] + LANE_SPACE and box[0] < other[1] + LANE_SPACE for other in taken[lane]):
+                    lane += 1
+                if lane == len(taken):
+                    taken.append([])
+                taken[lane].append(box)
+                found[(channel, net)] = lane
+        return found
+
+    @staticmethod
+    def track_span(low, high):
+        return tech.snap(low - 0.5), tech.snap(max(high + 0.5, low + 1.5))
+
+    @staticmethod
+    def middles(group):
+        """The x of a group's via stack, then of each of its stubs."""
+        left = min(member.box[0] for member in group)
+        right = max(member.box[2] for member in group)
+        return [tech.snap((left + right) / 2)] + [tech.snap((member.box[0] + member.box[2]) / 2) for member in group]
+
     def route(self, canvas, stubs):
         ranked = self.tracks_of(stubs)
+        lanes = self.lanes(stubs)
 
         # track centres: channel 0 grows down, the others up from the rows below
         centres = {}
-        for channel, nets in ranked.items():
+        for (channel, net), lane in lanes.items():
             direction = -1 if channel == 0 else 1
-            for index, net in enumerate(nets):
-                edge = self.near_edge(channel, max(channel - 1, 0))
-                centres[(channel, net)] = tech.snap(edge + direction * (TRACK_PITCH / 2 + index * TRACK_PITCH))
+            edge = self.near_edge(channel, max(channel - 1, 0))
+            centres[(channel, net)] = tech.snap(edge + direction * (self.pitch / 2 + lane * self.pitch))
 
         # trunks at the left for nets in several channels
-        channels = {}
-        for channel, net in centres:
-            channels.setdefault(net, []).append(channel)
-        several = [net for net in self.nets() if len(channels.get(net, [])) > 1]
-        trunks = {net: tech.snap(-TRUNK_MARGIN - index * TRUNK_PITCH) for index, net in enumerate(several)}
+        channels, trunks = self.trunks_of(ranked)
 
         # stubs on from the pin to their tracks, each checked against the stubs of other nets
         extents = {}
@@ -343,16 +414,28 @@ class Block:
             self.mark(canvas, stub.net, stub.layer, final)
 
         # via stacks onto the tracks; a met2 stub's met3 pad must keep clear of met3 stubs
-        for stub in stubs:
+        for group in self.stacks(stubs):
+            stub = group[0]
             centre = centres[(stub.channel, stub.net)]
-            middle = tech.snap((stub.box[0] + stub.box[2]) / 2)
-            if stub.layer == "met2":
+            left = min(member.box[0] for member in group)
+            right = max(member.box[2] for member in group)
+            middle = tech.snap((left + right) / 2)
+            bottom = "met2" if any(member.layer == "met2" for member in group) else "met3"
+            width = None
+            if len(group) > 1:
+                width = tech.snap(right - left)
+                for layer in ("met2", "met3")[("met2", "met3").index(bottom):]:
+                    pad = (left, tech.snap(centre - 0.25), right, tech.snap(centre + 0.25))
+                    if not self.clear(canvas, layer, pad, pad, None, stub.net):
+                        raise Collision(f"the shared via pad of {stub.net} in channel {stub.channel} lies on a {layer} stub of another net")
+            elif stub.layer == "met2":
                 pad = (tech.snap(middle - 0.25), tech.snap(centre - 0.25), tech.snap(middle + 0.25), tech.snap(centre + 0.25))
                 if not self.clear(canvas, "met3", pad, pad, "met2", stub.net):
                     raise Collision(f"the via pad of {stub.net} from part {stub.part} in channel {stub.channel} lies on a met3 stub of another net")
-            draw.via_stack(canvas, middle, centre, stub.layer, "met4")
+            draw.via_stack(canvas, middle, centre, bottom, "met4", width=width)
             low, high = extents.get((stub.channel, stub.net), (middle, middle))
-            extents[(stub.channel, stub.net)] = (min(low, middle), max(high, middle))
+            middles = self.middles(group)
+            extents[(stub.channel, stub.net)] = (min(low, *middles), max(high, *middles))
         for net, trunk_x in trunks.items():
             ys = sorted(centres[(channel, net)] for channel in channels[net])
             canvas.box("met3", tech.snap(trunk_x - TRUNK / 2), tech.snap(ys[0] - TRACK / 2), tech.snap(trunk_x + TRUNK / 2), tech.snap(ys[-1] + TRACK / 2))
@@ -363,9 +446,40 @@ class Block:
         self.tracks = {}
         for (channel, net), (low, high) in sorted(extents.items()):
             centre = centres[(channel, net)]
-            box = (tech.snap(low - 0.5), tech.snap(centre - TRACK / 2), tech.snap(max(high + 0.5, low + 1.5)), tech.snap(centre + TRACK / 2))
+            left, right = self.track_span(low, high)
+            box = (left, tech.snap(centre - TRACK / 2), right, tech.snap(centre + TRACK / 2))
             canvas.rect("met4", box)
             self.tracks.setdefault(net, []).append(box)
+
+    def stacks(self, stubs):
+        """Stubs grouped by the via stack that joins them to their track.
+
+        Two stubs of one net that reach the same track less than the metal
+        spacing apart, but not on one line, would get via stacks whose cuts
+        and pads break the spacing rules. They are given one stack as wide as
+        both stubs.
+        """
+        groups = []
+        for stub in stubs:
+            for group in groups:
+                first = group[0]
+                if (first.channel, first.net) != (stub.channel, stub.net):
+                    continue
+                if any(self.crowded(member, stub) for member in group):
+                    group.append(stub)
+                    break
+            else:
+                groups.append([stub])
+        return groups
+
+    @staticmethod
+    def crowded(one, other):
+        middle = (one.box[0] + one.box[2]) / 2
+        other_middle = (other.box[0] + other.box[2]) / 2
+        if abs(middle - other_middle) < tech.DBU / 2:
+            return False
+        gap = max(one.box[0], other.box[0]) - min(one.box[2], other.box[2])
+        return gap < STACK_SPACE - tech.DBU / 2
 
     def draw_pad(self, canvas, stub):
         """Draws the via stack from a met1 or met4 pin onto its stub layer."""
@@ -383,6 +497,13 @@ class Block:
             centre = (tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2))
             canvas.label("met4", net, *centre, box if net in self.ports else None)
 
+    def heights(self, stubs):
+        """Lanes in each channel."""
+        counts = [0] * (len(self.rows) + 1)
+        for (channel, _), lane in self.lanes(stubs).items():
+            counts[channel] = max(counts[channel], lane + 1)
+        return counts
+
     def draw(self, drawings):
         """Places and routes, trying a few offsets of every second row where a
         stub from one row lands on one from the next. The first pass of each
@@ -392,11 +513,10 @@ class Block:
             offset = tech.snap(step * OFFSET_STEP)
             heights = [0] + [len(self.nets())] * len(self.rows)
             canvas = self.place(drawings, heights, offset)
-            ranked = self.tracks_of(self.stubs(canvas))
-            heights = [len(ranked.get(channel, [])) for channel in range(len(self.rows) + 1)]
+            heights = self.heights(self.stubs(canvas))
             canvas = self.place(drawings, heights, offset)
             stubs = self.stubs(canvas)
-            if any(len(nets) > heights[channel] for channel, nets in self.tracks_of(stubs).items() if 0 < channel < len(self.rows)):
+            if any(needed > heights[channel] for channel, needed in enumerate(self.heights(stubs)) if 0 < channel < len(self.rows)):
                 raise ValueError(f"{self.name}: the channels between rows need more tracks on the second pass than on the first")
             try:
                 self.route(canvas, stubs)

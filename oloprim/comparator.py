@@ -1,6 +1,6 @@
 # Comparator: two-stage OTA with auto-zero, hysteresis and the V_P multiplexer
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import block, fets, mim, resistor, route, switch, tech
 from .integrator import checked
@@ -11,15 +11,25 @@ PROBES = ("vn", "vp", "stage1", "stage2", "diode", "tail", "outb")
 
 # Tracks of each channel from its rows outwards
 ORDER = (
-    ("out", "outb", "stage2", "vss", "vdd", "ibias"),
+    (),
     ("diode", "stage1", "hsink", "stage2", "tail", "pdiode", "ibias", "vss", "vdd"),
     ("vn", "zero", "comp", "stage2", "stage1", "vss", "vdd", "open5"),
-    ("vp", "vmid", "vcmp", "vth_hi", "vth_lo", "vin", "vss", "vdd", "sel_hi", "sel_lo"),
+    ("vin",),
 )
+
+# Nets of the two lower rows meet in channel 1, those of the switches in channel 2
 PREFERRED = {
-    "out": 0, "outb": 0, "diode": 1, "stage1": 1, "pdiode": 1, "stage2": 1, "tail": 1, "hsink": 1,
-    "comp": 1, "zero": 1, "open5": 2, "vn": 2, "vp": 2, "vin": 3,
+    "out": 1, "outb": 1, "diode": 1, "stage1": 1, "pdiode": 1, "stage2": 1, "tail": 1, "hsink": 1,
+    "comp": 1, "zero": 1, "ibias": 1, "vss": 1, "vdd": 1,
+    "open5": 2, "vn": 2, "vp": 2, "vin": 2, "vmid": 2, "vcmp": 2, "sel_hi": 2, "sel_lo": 2, "vth_hi": 2, "vth_lo": 2,
 }
+
+# Drawn sizes in um; parts stand just past the n-well spacing of 1.27 um
+PART_GAP = 1.5
+CHANNEL_MARGIN = 0.5
+TRACK_PITCH = 1.1
+TRUNK_MARGIN = 1.0
+TRUNK_PITCH = 1.0
 
 
 @dataclass(frozen=True)
@@ -89,11 +99,11 @@ class Comparator:
             "hsink": block.Part("hsink", sink, (("d", "hsink"), ("g", "ibias"), ("vss", "vss"))),
             "nbias": block.Part("nbias", bias, (("da", "ibias"), ("g", "ibias"), ("db", "pdiode"), ("vss", "vss"))),
             "pbias": block.Part("pbias", source, (("da", "pdiode"), ("g", "pdiode"), ("db", "tail"), ("dc", "stage2"), ("vdd", "vdd")), "MX"),
-            "inv": block.Part("inv", inverters, (("stage2", "stage2"), ("outb", "outb"), ("out", "out"), ("vdd", "vdd"), ("vss", "vss"))),
+            "inv": block.Part("inv", inverters, (("stage2", "stage2"), ("outb", "outb"), ("out", "out"), ("vdd", "vdd"), ("vss", "vss")), "MY"),
             "s6": block.Part("s6", s6, (("a", "stage1"), ("b", "comp"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss")), "MY"),
             "rz": block.Part("rz", rz, (("a", "comp"), ("b", "zero"), ("vss", "vss")), "MX"),
             "cc": block.Part("cc", cc, (("top", "zero"), ("bot", "stage2"), ("vss", "vss")), "R180"),
-            "s5": block.Part("s5", s5, (("a", "vn"), ("b", "stage2"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss"))),
+            "s5": block.Part("s5", s5, (("a", "vn"), ("b", "stage2"), ("ctl", "open5"), ("vdd", "vdd"), ("vss", "vss")), "MX"),
             "c2": block.Part("c2", c2, (("top", "vn"), ("bot", "vin"), ("vss", "vss")), "MX"),
             "scmp_hi": block.Part("scmp_hi", low, (("a", "vcmp"), ("b", "vmid"), ("ctl", "sel_hi"), ("vdd", "vdd"), ("vss", "vss"))),
             "scmp_lo": block.Part("scmp_lo", low, (("a", "vp"), ("b", "vmid"), ("ctl", "sel_lo"), ("vdd", "vdd"), ("vss", "vss"))),
@@ -104,13 +114,16 @@ class Comparator:
     def rows(self):
         parts = self.parts()
 
-        # bias and output stage below, pair and compensation in the middle,
-        # C2 and the switches on V_N and V_P above
-        return [
-            [parts[name] for name in ("inv", "steer", "load", "hsink", "nbias")],
-            [parts[name] for name in ("cc", "rz", "s6", "pair", "pbias")],
-            [parts[name] for name in ("c2", "s5", "scmp_hi", "scmp_lo", "shi", "slo")],
-        ]
+        # Keep the short mirrors in one low row with the hysteresis pair under
+        # the inverters, so that out and outb stay short. S5 is turned so that
+        # its V_N stub does not cross the switch's own gate node, whose edge
+        # would step V_N when S5 opens.
+        names = (
+            ("steer", "load", "hsink", "pbias"),
+            ("inv", "s6", "rz", "s5", "pair", "nbias"),
+            ("cc", "scmp_hi", "scmp_lo", "shi", "slo", "c2"),
+        )
+        return [[replace(parts[name], gap=PART_GAP) for name in row] for row in names]
 
     @property
     def ports(self):
@@ -191,7 +204,11 @@ def write_part(params):
 def draw_comparator(params):
     rows = params.rows()
     drawings = {part.name: draw_part(part.params) for row in rows for part in row}
-    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED).draw(drawings)
+    routed = block.Block(
+        params.name, rows, PORTS, PROBES, ORDER, PREFERRED, margin=CHANNEL_MARGIN, pitch=TRACK_PITCH,
+        trunk_margin=TRUNK_MARGIN, trunk_pitch=TRUNK_PITCH, share_lanes=True,
+    )
+    return routed.draw(drawings)
 
 
 def schematic(params):

@@ -126,3 +126,88 @@ def test_preferred_channel_out_of_range_is_refused():
         block.Block("b", [[block.Part("one", None, ())]], (), preferred={"n": 3})
     with pytest.raises(ValueError, match="align"):
         block.Block("b", [[block.Part("one", None, ())]], (), align=("middle",))
+
+
+def spacing_errors(canvas, layer, space):
+    region = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer(layer)))
+    region.merge()
+    return region.space_check(draw.dbu(space)).count()
+
+
+def test_stubs_of_one_net_near_each_other_share_one_via_stack():
+    print("a met2 stub from below and a met3 stub from above of one net land on one track 0.235 um apart")
+    lower = draw.Canvas("lower")
+    lower.rect("met2", (0, 0, 0.4, 2))
+    lower.label("met2", "p", 0.2, 1, (0, 0, 0.4, 2))
+    upper = pin_part("upper", [("q", (0.185, 0, 0.685, 2))])
+    upper.rect("met1", (0, 1.8, 0.2, 2))
+    rows = [[block.Part("lower", None, (("p", "n"),))], [block.Part("upper", None, (("q", "n"),))]]
+    routed = block.Block("shared", rows, ("n",), preferred={"n": 1})
+    canvas = routed.draw({"lower": lower, "upper": upper})
+    assert routed.offset == 0
+    assert len(routed.tracks["n"]) == 1
+    for layer, space in (("via2", 0.2), ("via3", 0.2), ("met2", 0.14), ("met3", 0.3), ("met4", 0.3)):
+        errors = spacing_errors(canvas, layer, space)
+        print(f"  {layer}: {errors} spacing errors")
+        assert errors == 0
+
+    # check the stubs and the stack join on met3
+    met3 = kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("met3"))).merged()
+    assert met3.count() == 1
+
+
+def lane_block(right_pin_centre, share, order=()):
+    part = pin_part("two", [("p", (0, 0, 0.5, 2)), ("q", (right_pin_centre - 0.25, 0, right_pin_centre + 0.25, 2))])
+    parts = [block.Part("two", None, (("p", "n"), ("q", "m")))]
+    routed = block.Block("lanes", [parts], ("n", "m"), order=order, preferred={"n": 1, "m": 1}, share_lanes=share)
+    routed.draw({"two": part})
+    return routed.tracks["n"][0], routed.tracks["m"][0]
+
+
+def test_tracks_that_do_not_meet_share_a_lane():
+    print("two short tracks 0.6 um apart end to end share a lane, but only where the block asks for it")
+    first, second = lane_block(2.85, share=True)
+    assert second[0] - first[2] == pytest.approx(block.LANE_SPACE)
+    assert first[1] == second[1]
+    first, second = lane_block(2.85, share=False)
+    assert first[1] != second[1]
+
+
+def test_tracks_closer_than_the_lane_space_take_two_lanes():
+    print("the same tracks 5 nm closer take a lane each, in the channel's net order")
+    first, second = lane_block(2.845, share=True)
+    assert second[0] - first[2] < block.LANE_SPACE
+    assert first[1] < second[1]
+    first, second = lane_block(2.845, share=True, order=((), ("m", "n")))
+    assert second[1] < first[1]
+
+
+def test_tight_channel_spacing_is_refused():
+    print("a track pitch, trunk pitch or margin just below the least the via pads allow, and one that is no size")
+    for key, value, least in (("pitch", 1.095, 1.1), ("trunk_pitch", 0.995, 1.0), ("margin", 0.495, 0.5), ("trunk_margin", 0.495, 0.5)):
+        with pytest.raises(ValueError, match=f"^{key}: {value} um is below the least {least} um that keeps the via pads of b apart"):
+            block.Block("b", [[block.Part("one", None, ())]], (), **{key: value})
+        block.Block("b", [[block.Part("one", None, ())]], (), **{key: least})
+    with pytest.raises(ValueError, match="^pitch: '1.1' is not a size in um"):
+        block.Block("b", [[block.Part("one", None, ())]], (), pitch="1.1")
+
+
+def stacked_pair(upper_left):
+    lower = draw.Canvas("lower")
+    lower.rect("met2", (0, 0, 0.4, 2))
+    lower.label("met2", "p", 0.2, 1, (0, 0, 0.4, 2))
+    upper = pin_part("upper", [("q", (upper_left, 0, upper_left + 0.5, 2))])
+    upper.rect("met1", (0, 1.8, 0.2, 2))
+    rows = [[block.Part("lower", None, (("p", "n"),))], [block.Part("upper", None, (("q", "n"),))]]
+    canvas = block.Block("pair", rows, ("n",), preferred={"n": 1}).draw({"lower": lower, "upper": upper})
+    return canvas, kdb.Region(canvas.cell.begin_shapes_rec(canvas.layer("via3"))).merged().count()
+
+
+def test_stubs_at_the_stack_space_keep_their_own_stacks():
+    print("stubs of one net 0.32 um apart keep a via stack each, 0.315 um apart share one")
+    canvas, cuts = stacked_pair(0.72)
+    assert cuts == 2
+    assert spacing_errors(canvas, "met3", 0.3) == spacing_errors(canvas, "met4", 0.3) == 0
+    canvas, cuts = stacked_pair(0.715)
+    assert cuts == 1
+    assert spacing_errors(canvas, "met3", 0.3) == spacing_errors(canvas, "met4", 0.3) == 0
