@@ -48,7 +48,7 @@ handcalc: signoff
 # every bench at the crossings of process, supply and passives, outside CI
 crossings: cells
 	mkdir -p build/crossings
-	set -eo pipefail; for bench in mirror switch_compensated switch_plain switch_leakage mim_ratio mim_single res_string pnp settle; do \
+	set -eo pipefail; for bench in mirror switch_compensated switch_plain switch_leakage mim_ratio mim_single res_string pnp settle postamp_loop postamp comparator_trips comparator_loop; do \
 		signoff sim signoff/crossings.toml $$bench | tee build/crossings/$$bench.txt; \
 	done
 

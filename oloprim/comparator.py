@@ -212,20 +212,10 @@ def draw_comparator(params):
 
 
 def schematic(params):
-    """The comparator as instances of its parts' subcircuits, each written once in the same file."""
     from . import spice
 
-    texts = []
-    lines = []
-    written = set()
-    for part in [part for row in params.rows() for part in row]:
-        if part.params.name not in written:
-            texts.append(write_part(part.params))
-            written.add(part.params.name)
-        net_map = part.net_map
-        lines.append(f"X{part.name} {' '.join(net_map[port] for port in part.params.ports)} {part.params.name}")
     title = (
         f"{params.name}: two-stage comparator, pfet pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
         f"C2 {spice.number(params.c2_side)} x {spice.number(params.c2_side)} um, auto-zero by S5 and S6"
     )
-    return "".join(texts) + spice.subcircuit(params.name, PORTS, lines, title)
+    return spice.block_cell(params, PORTS, title, write_part)

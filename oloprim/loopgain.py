@@ -330,20 +330,22 @@ def margins(frequencies, gains):
     return 20 * math.log10(magnitudes[0]), ugf, 180 + phase
 
 
-def run_ngspice(deck_path, directory):
-    """Runs a deck in batch mode; any error line voids the run. Returns the log."""
+def run_ngspice(deck_path, directory, name="loopgain"):
+    """Runs a deck in batch mode and writes NAME.log beside it; any error line
+    voids the run. Returns the log."""
+    directory = Path(directory)
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(["ngspice", "-b", Path(deck_path).name], cwd=directory, capture_output=True, text=True, timeout=600)
     except FileNotFoundError:
         raise ValueError("simulation: ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise ValueError("simulation: ngspice took more than 600 s") from None
+        raise ValueError(f"simulation: {name} took more than 600 s in ngspice") from None
     log = result.stdout + result.stderr
-    (directory / "loopgain.log").write_text(log)
+    (directory / f"{name}.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise ValueError(f"simulation: ngspice failed ({detail}); see {directory / 'loopgain.log'}")
+        raise ValueError(f"simulation: ngspice failed on {name} ({detail}); see {directory / (name + '.log')}")
     return log
 
 

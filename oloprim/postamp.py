@@ -124,18 +124,10 @@ def draw_postamp(params):
 
 
 def schematic(params):
-    """The post-amplifier as instances of its parts' subcircuits, each written in the same file."""
     from . import spice
 
-    texts = []
-    lines = []
-    for part in [part for row in params.rows() for part in row]:
-        texts.append(spice.write(part.params))
-        ports = part.params.ports
-        net_map = part.net_map
-        lines.append(f"X{part.name} {' '.join(net_map[port] for port in ports)} {part.params.name}")
     title = (
         f"{params.name}: two-stage Miller OTA post-amplifier, pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
         f"C1 / C_F = {params.gain} units of {spice.number(params.unit)} x {spice.number(params.unit)} um"
     )
-    return "".join(texts) + spice.subcircuit(params.name, PORTS, lines, title)
+    return spice.block_cell(params, PORTS, title)

@@ -4,12 +4,11 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from .loopgain import ERROR_LINE, MIM, positional
+from .loopgain import MIM, positional, run_ngspice
 from .wiring import between, netlist_text, read, statements, value
 
 DECK = Path("benches/postamp.sp")
@@ -65,22 +64,10 @@ def transient_deck(header, netlist, deck):
 
 
 def run(deck_text, directory, name):
-    """Runs one deck in ngspice; any error line voids the run."""
+    """Writes one deck and runs it in ngspice; any error line voids the run."""
     path = Path(directory) / f"{name}.sp"
     path.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True, timeout=600)
-    except FileNotFoundError:
-        raise ValueError("simulation: ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ValueError(f"simulation: {name} took more than 600 s") from None
-    log = result.stdout + result.stderr
-    (Path(directory) / f"{name}.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise ValueError(f"simulation: {name} failed ({detail}); see {Path(directory) / (name + '.log')}")
-    return log
+    return run_ngspice(path, directory, name)
 
 
 def printed(log, names):

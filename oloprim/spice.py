@@ -125,3 +125,17 @@ def write(params):
         if isinstance(params, kind):
             return writer(params)
     raise ValueError(f"cell: no SPICE writer for {type(params).__name__}")
+
+
+def block_cell(params, ports, title, write_part=None):
+    """A block as instances of its parts' subcircuits, each subcircuit written once in the same file."""
+    write_part = write_part or write
+    texts = []
+    lines = []
+    written = set()
+    for part in [part for row in params.rows() for part in row]:
+        if part.params.name not in written:
+            texts.append(write_part(part.params))
+            written.add(part.params.name)
+        lines.append(f"X{part.name} {' '.join(part.net_map[port] for port in part.params.ports)} {part.params.name}")
+    return "".join(texts) + subcircuit(params.name, ports, lines, title)
