@@ -560,8 +560,10 @@ The S4 step is the output after S4 and S_C open minus the output in
 auto-zero, read 17 us later. Both switches put channel charge on high-impedance
 nodes, S4 on ``sum`` and S_C on ``zero``. The step on ``sum`` stays, because
 C1 and C_F hold it, while the loop removes the one on ``zero``. The coupling
-from ``open4`` takes back part of the step on ``sum`` (see Layout). The output
-starts its window higher by the rest. The step happens before the
+from ``open4`` takes back part of the step on ``sum`` (see Layout). By hand,
+S4's channel and overlap charge with the 0.62 fF from ``open4`` (row
+``postamp_sum_open4``) gives 14.7 mV at tt against the 17.8 mV simulated
+(``oloprim.handcalc``). The output starts its window higher by the rest. The step happens before the
 comparator's auto-zero ends, so the comparator absorbs it on C2.
 
 The reset settling is the time from S4 closing, with ``vin`` back at vcm,

@@ -16,9 +16,11 @@ netlist and do not move with any corner.
 The figures below are from ``make crossings`` (signoff 1.6c) on 2026-12-21, on
 commit 302ee6c, except those of the integrator, which come from its settle
 bench alone (``signoff sim signoff/crossings.toml settle``) on the sources of
-commit 4fb2bf1. The post-amplifier and the comparator are not built yet, so
-their crossings are still open (``build:run:crossings`` in
-``signoff/pending``).
+commit 4fb2bf1, and those of the post-amplifier and the comparator, which come
+from their own benches (``signoff sim signoff/crossings.toml BENCH``), for
+``postamp_loop`` and ``postamp`` on commit e38d1c1 and for ``comparator_trips``
+and ``comparator_loop`` on commit 2e4cdeb. The channel is not built yet, so its crossings are still open
+(``build:run:crossings`` in ``signoff/pending``).
 
 Passives
 --------
@@ -193,3 +195,80 @@ through S1 and S3 near unity feedback, is the one that moves.
 At tt the reset overshoot is 2.34 % at 1.62 V and 0.69 % at 1.98 V, and 0 while
 integrating. The worst case, 10.99 % at ss 1.62 V with the passives low, where
 C_C is smallest, is within the 20 % of integrator_overshoot.
+
+Post-amplifier
+--------------
+
+The loop gain is least at the 0.35 V end of the output range at every
+crossing, and the follower of auto-zero has least margin with the passives
+low, where C_C and C_C,reset are smallest.
+
+.. list-table:: Post-amplifier at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Least loop gain, passives low / high (dB)
+     - Follower phase margin, low / high (deg)
+     - Reset settling, low / high (us)
+     - S4 step, low / high (mV)
+   * - ss 1.62 V
+     - 67.05 / 67.45
+     - 70.0 / 80.9
+     - 0.40 / 0.75
+     - 18.9 / 14.1
+   * - ss 1.98 V
+     - 68.00 / 68.41
+     - 76.8 / 85.0
+     - 0.46 / 0.79
+     - 22.4 / 16.0
+   * - ff 1.62 V
+     - 66.98 / 67.37
+     - 74.5 / 83.6
+     - 0.43 / 0.77
+     - 21.4 / 15.9
+   * - ff 1.98 V
+     - 67.94 / 68.33
+     - 76.7 / 84.9
+     - 0.45 / 0.78
+     - 26.7 / 19.1
+
+At tt the least loop gain is 67.23 dB at 1.62 V and 68.19 dB at 1.98 V. The
+amplifying loop keeps at least 83.7 degrees at 0.25 to 0.30 MHz, and the gain
+stays within 0.034 % of C1/C_F of the extracted array (19.76 with the passives
+low, 19.82 with them high). Every crossing holds the 60 dB of
+postamp_loop_gain with about 7 dB to spare.
+
+Comparator
+----------
+
+Without mismatch the comparator trips at every crossing, 0.14 to 0.24 mV
+below V_P after auto-zero at the 1 pA ramp, 0.96 to 1.09 us after V_N
+crosses V_P.
+
+.. list-table:: Comparator at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Follower phase margin, passives low / high (deg)
+     - Step on V_N when S5 and S6 open, low / high (mV)
+     - C2 against the rest on V_N, low / high
+   * - ss 1.62 V
+     - 72.9 / 85.9
+     - -0.45 / -0.36
+     - 26.1 / 33.4
+   * - ss 1.98 V
+     - 72.9 / 86.1
+     - -0.81 / -0.65
+     - 26.8 / 34.4
+   * - ff 1.62 V
+     - 73.8 / 87.3
+     - -0.43 / -0.35
+     - 26.7 / 34.2
+   * - ff 1.98 V
+     - 74.9 / 87.6
+     - -1.17 / -0.90
+     - 27.1 / 34.8
+
+At tt the follower has 80.8 and 81.7 degrees at 1.62 V and 1.98 V. The supply
+current stays between 4.86 and 5.23 uA. The trips row itself is a mismatch
+figure at ss 1.62 V and is not run here.

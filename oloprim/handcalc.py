@@ -349,19 +349,23 @@ def postamp_supply_lines(row, values, params):
     return window_lines(row, values, expected, "uA", window=SUPPLY_WINDOW, text="by the mirror's unit count")
 
 
-def postamp_step_mv(params, vdd, vth):
-    """S4's charge on sum, taken by C_F: an nfet leaves electrons, so out steps up."""
-    return -1000 * switch_charge_fc(postamp_part(params, "s4"), vdd, vth) / mim.unit_capacitance_ff(params.unit, params.unit)
+def postamp_step_mv(params, vdd, vth, open4_ff=0.0):
+    """S4's charge on sum, taken by C_F: an nfet leaves electrons, so out steps up.
+    The wiring from open4 to sum adds the charge of open4's rise from 0 to vdd."""
+    charge = switch_charge_fc(postamp_part(params, "s4"), vdd, vth) + open4_ff * vdd
+    return -1000 * charge / mim.unit_capacitance_ff(params.unit, params.unit)
 
 
 def postamp_step_lines(row, values, params):
-    """Compares the S4 step at tt with S4's charge by hand, from the plain switch's threshold there."""
+    """Compares the S4 step at tt with S4's charge and open4's coupling by hand,
+    from the plain switch's threshold and the extracted wiring."""
     measured = dict(values[row]).get("tt")
     threshold = dict(values.get("switch_plain_vth", [])).get("tt")
-    if measured is None or threshold is None:
-        raise ValueError(f"values: {row} and switch_plain_vth need a value at tt")
-    expected = postamp_step_mv(params, corner_vdd("tt"), threshold)
-    return window_lines(row, {row: [("tt", measured)]}, expected, "mV", text=f"by hand (Vth {threshold:.3f} V)")
+    coupling = dict(values.get("postamp_sum_open4", [])).get("tt")
+    if measured is None or threshold is None or coupling is None:
+        raise ValueError(f"values: {row}, switch_plain_vth and postamp_sum_open4 need a value at tt")
+    expected = postamp_step_mv(params, corner_vdd("tt"), threshold, coupling)
+    return window_lines(row, {row: [("tt", measured)]}, expected, "mV", text=f"by hand (Vth {threshold:.3f} V, {coupling:.3f} fF from open4)")
 
 
 def postamp_slew_us(params, swing):

@@ -282,27 +282,33 @@ def test_postamp_supply_window(tmp_path, ratio, misses):
 
 
 def test_postamp_step_by_hand():
-    print("S4 of 4/0.15 um at tt, Vth 0.887 V: its charge over one 5 um unit")
+    print("S4 of 4/0.15 um at tt, Vth 0.887 V: its charge over one 5 um unit, then 0.62 fF from open4 rising by 1.8 V")
     s4 = handcalc.postamp_part(CELLS["postamp"], "s4")
     expected = -1000 * handcalc.switch_charge_fc(s4, 1.8, 0.887) / (2 * 5.15 * 5.15)
     assert handcalc.postamp_step_mv(CELLS["postamp"], 1.8, 0.887) == pytest.approx(expected)
     assert 20 < expected < 60
+    coupled = expected - 1000 * 0.62 * 1.8 / (2 * 5.15 * 5.15)
+    assert handcalc.postamp_step_mv(CELLS["postamp"], 1.8, 0.887, 0.62) == pytest.approx(coupled)
+    assert coupled < expected / 2
 
 
 @pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1)])
 def test_postamp_step_window(tmp_path, ratio, misses):
     print(f"S4 step at {ratio} of the hand figure: {misses} miss")
-    threshold = dict(handcalc.read_values(GOOD)["switch_plain_vth"])["tt"]
-    expected = handcalc.postamp_step_mv(CELLS["postamp"], 1.8, threshold)
+    good = handcalc.read_values(GOOD)
+    threshold = dict(good["switch_plain_vth"])["tt"]
+    coupling = dict(good["postamp_sum_open4"])["tt"]
+    expected = handcalc.postamp_step_mv(CELLS["postamp"], 1.8, threshold, coupling)
     values = scaled(tmp_path, "postamp_s4_step", expected * ratio, where="tt")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-def test_postamp_step_needs_threshold(tmp_path):
-    print("the S4 step without the plain switch's threshold fails")
-    records = [record for record in rows(None) if record["row"] != "switch_plain_vth"]
+@pytest.mark.parametrize("missing", ["switch_plain_vth", "postamp_sum_open4"])
+def test_postamp_step_needs_threshold_and_coupling(tmp_path, missing):
+    print(f"the S4 step without {missing} fails")
+    records = [record for record in rows(None) if record["row"] != missing]
     values = handcalc.read_values(write(tmp_path / "values.csv", records))
-    with pytest.raises(ValueError, match="postamp_s4_step and switch_plain_vth need a value at tt"):
+    with pytest.raises(ValueError, match="postamp_s4_step, switch_plain_vth and postamp_sum_open4 need a value at tt"):
         list(handcalc.postamp_step_lines("postamp_s4_step", values, CELLS["postamp"]))
 
 

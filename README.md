@@ -11,7 +11,7 @@ The first release is the integrating current-to-pulse-width channel of "A Wideba
 | `make` | Installs the Python packages of `requirements.txt` and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
 | `make test` | Runs pytest, the build, the shield check on every MiM cell, the sizing record rebuilt into `build/design`, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
 
-`make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. Outside CI, `make crossings` runs the primitive benches and the integrator's settle bench at the crossings of process, supply and passives (`signoff/crossings.toml`, results in `doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. Outside CI, `make crossings` runs the primitive benches and the stages' own benches (the integrator's settle bench, the post-amplifier's gain and loop gain, the comparator's trips and follower loop) at the crossings of process, supply and passives (`signoff/crossings.toml`, results in `doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 `make sizing` sizes C_INT and the integrator's input pair by capacitive noise matching (`python3 -m oloprim size`) and writes `design/sizing.toml` and `design/sizing.spice`. Both files are generated and committed. The integrator and its benches read them, and signoff's rebuilt check fails when the committed record differs from the one that `make test` rebuilds.
 
