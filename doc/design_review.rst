@@ -105,8 +105,8 @@ checks.
        corner with the chain gain taken as 18 (tests
        ``test_unit_just_inside_and_just_past_the_limit``,
        ``test_largest_unit_in_either_order`` and ``test_plan_point``). C2
-       is 21.6 to 22.3 times the other capacitance on V_N at the five
-       corners (row ``comparator_c2_ratio``, CI run on commit f5851a5). The
+       is 29.7 to 30.8 times the other capacitance on V_N at the five
+       corners (row ``comparator_c2_ratio``, CI run on commit 3d8cecf). The
        measured chain gain, the convert bench and the crossings run of the
        channel come with the channel and its benches. Not built yet.
    * - 6
@@ -142,9 +142,9 @@ checks.
        1.62 V.
      - The project's binding row ``postamp_loop_gain`` (bench
        ``postamp_loop``) holds the least loop gain over output levels of
-       0.35 to 0.80 V at ss 1.62 V to at least 60 dB. It reads 67.2 dB,
+       0.35 to 0.80 V at ss 1.62 V to at least 60 dB. It reads 67.3 dB,
        least at 0.35 V, and 67.2 to 68.2 dB at the five corners (CI run on
-       commit f5851a5). The fault ``postamp_low_gain`` (the pair and the
+       commit 3d8cecf). The fault ``postamp_low_gain`` (the pair and the
        load at L = 0.15 um) fails this row. The linearity bench
        (corrected_error) comes with the channel benches. Not built yet.
    * - 9
@@ -192,7 +192,7 @@ checks.
      - At the block, the project's binding row ``comparator_trips``: in 30
        mismatch samples at ss 1.62 V, every comparator trips within 5 mV of
        V_P when V_N ramps down at the 1 pA rate after auto-zero (30 of 30,
-       residual offset sigma 0.11 mV, CI run on commit f5851a5). The fault
+       residual offset sigma 0.019 mV, CI run on commit 3d8cecf). The fault
        ``comparator_never_trips`` (the pair's gates exchanged) fails this
        row. In the channel, the zero bench (zero_input) with the fault
        ``comparator_dead``. Both come with the channel and its zero bench.
@@ -215,7 +215,7 @@ The post-amplifier and the comparator were simulated on their schematics and
 after extraction while they were designed. The cases below failed and were
 mended, or are left to the channel with the figure that shows them. Unless a
 row says otherwise, the figures come from the whole ``signoff run`` of the CI
-run on commit f5851a5.
+run on commit 3d8cecf, after the layouts of both stages were compacted.
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +237,8 @@ run on commit f5851a5.
      - Serious
      - The Miller capacitance is split. C_C (0.4 pF) stays connected, and
        C_C,reset (1.8 pF) joins it through the switch S_C while ``open4`` is
-       0. The amplifying loop runs at 0.27 MHz with 85 degrees, the follower
-       at 1.7 to 1.9 MHz with 77 to 83 degrees.
+       0. The amplifying loop runs at 0.28 MHz with 85 degrees, the follower
+       at 1.7 to 1.9 MHz with 77 to 84 degrees.
      - Rows ``postamp_ugf``, ``postamp_phase_margin`` and
        ``postamp_follower_phase_margin``. The linearity bench of the channel
        (corrected_error) will show any lag that is left. Not built yet.
@@ -248,12 +248,12 @@ run on commit f5851a5.
        it the first stage fed back on itself, and the loop gain read as
        positive feedback at DC.
      - Serious
-     - The tracks of ``sum`` lie next to the pair and S4, away from
-       ``zero`` and ``out``, and the capacitor array is mirrored. 1.70 fF
-       is left.
+     - The track of ``sum`` lies next to the capacitor array with a
+       ``vss`` track beside it, and ``zero`` is the track furthest from it.
+       0.27 fF is left.
      - Rows ``postamp_sum_zero`` and ``postamp_sum_stage1``.
    * - 3
-     - After auto-zero V_N carries the comparator's offset, -10 to +12 mV in
+     - After auto-zero V_N carries the comparator's offset, up to 26 mV in
        the 30 samples. A trip point read as V_N against V_P would report that
        offset, and a bench that judged the trip that way would fail good
        samples and could pass a bad one.
@@ -274,16 +274,21 @@ run on commit f5851a5.
      - Rows ``comparator_hysteresis`` (3.7 to 5.5 mV) and
        ``comparator_trips``, at every corner.
    * - 5
-     - ``stage2`` couples back onto V_N through S5 and the wiring (1.30 fF,
-       row ``comparator_vn_stage2``). At the 1 pA ramp this stretches the
-       delay to 6.0 to 12.3 us, and at 100 pA the crossing at vth_lo lies
-       2.4 to 2.6 mV away from the one at vth_hi, 1 % of the 0.25 V window.
+     - In the first comparator layout (CI run on commit f5851a5) ``stage2``
+       coupled back onto V_N through S5 and the wiring (1.30 fF, row
+       ``comparator_vn_stage2``). At the 1 pA ramp this held V_N back and
+       stretched the delay to 6.0 to 12.3 us.
      - Moderate
-     - Left to the channel. Both crossings of a conversion are rising ones
-       and see the same delay, and a window error that is the same at every
-       current is removed by the two-point correction.
-     - Rows ``comparator_delay_1pa`` and ``comparator_window_error``. The
-       linearity bench of the channel. Not built yet.
+     - In the compacted layout S5 is turned and V_N keeps away from
+       ``stage2``. 0.15 fF is left, and the delay at the 1 pA ramp is 0.97
+       to 1.07 us. At 100 pA the crossing at vth_lo still lies 2.5 to
+       2.9 mV away from the one at vth_hi, about 1 % of the 0.25 V window.
+       Both crossings of a conversion are rising ones, and a window error
+       that is the same at every current is removed by the two-point
+       correction, so this is left to the channel.
+     - Rows ``comparator_vn_stage2``, ``comparator_delay_1pa`` and
+       ``comparator_window_error``. The linearity bench of the channel. Not
+       built yet.
    * - 6
      - The binding rows at ss 1.62 V (``postamp_loop_gain``,
        ``comparator_trips``) named a corner that the crossings configuration
@@ -295,13 +300,18 @@ run on commit f5851a5.
        and the rows of every corner.
      - ``signoff validate signoff/crossings.toml`` in the crossings run.
    * - 7
-     - The three stages take 11,146, 15,663 and 14,983 um², 41,792 um² in
-       all, above the channel's limit of 40,000 um² before any channel
-       routing.
+     - The first layouts of the three stages took 11,146, 15,663 and
+       14,983 um² (CI run on commit f5851a5), 41,792 um² in all, above the
+       channel's limit of 40,000 um² before any channel routing.
      - Serious
-     - The layouts of the post-amplifier and the comparator are compacted.
-     - Rows ``postamp_area`` and ``comparator_area``. The channel's binding
-       area row comes with the channel layout. Not built yet.
+     - The layouts of the post-amplifier and the comparator are compacted,
+       to 14,137 and 8,588 um². The stages now take 33,871 um², which leaves
+       6,129 um² for the bias distribution and the routing of the channel.
+       The post-amplifier is held at about 14,000 um² by the placer, whose
+       tracks run in channels between the rows.
+     - Rows ``integrator_area``, ``postamp_area`` and ``comparator_area``.
+       The channel's binding area row comes with the channel layout. Not
+       built yet.
 
 Primitives
 ----------
