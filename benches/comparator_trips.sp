@@ -22,6 +22,10 @@ Vvin vin 0 PWL(0 {vin0} {t_arm} {vin0} {t_stop} {vin0-(t_stop-t_arm)*slope_vn/co
 
 Xdut vin vcmp vth_hi vth_lo sel_hi sel_lo open5 ibias out vdd_cell vss comparator
 
+* Start the operating point near the auto-zero levels. Without it one
+* mismatch sample at tt left ngspice's gmin stepping, which then failed.
+.nodeset v(xdut.vn)=0.4 v(xdut.vp)=0.4 v(xdut.stage2)=0.4 v(xdut.stage1)=0.55 v(xdut.diode)=0.55
+
 .control
 tran 2n 150u 0 20n
 
