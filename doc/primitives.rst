@@ -286,6 +286,10 @@ The core is drawn to keep ``a`` quiet:
    * - ``driver_wn``, ``driver_wp``, ``driver_l``
      - Finger sizes of the driver inverters (0.42, 0.84 and 0.15 um)
      - Model minimums
+   * - ``closes_at``
+     - Level of ``ctl`` that closes the switch (0). At 1 a further inverter
+       stands between ``ctl`` and the gate of Q_S
+     - 0 or 1
 
 The values in parentheses are what an entry with only ``name`` and ``kind =
 "switch"`` gets: the compensated switch of ``switch_compensated_w1``.
@@ -304,7 +308,7 @@ The values in parentheses are what an entry with only ``name`` and ``kind =
      - Other side of Q_S (node X for S1)
    * - ``ctl``
      - met2
-     - Control, 0 closes the switch
+     - Control, 0 closes the switch (1 with ``closes_at = 1``)
    * - ``vdd``, ``vss``
      - met3
      - Driver supplies
