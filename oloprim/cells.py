@@ -18,6 +18,7 @@ DRAWERS = {
     integrator.Integrator: integrator.draw_integrator,
     postamp.Postamp: postamp.draw_postamp,
     comparator.Comparator: comparator.draw_comparator,
+    comparator.Inverters: comparator.draw_inverters,
 }
 
 KINDS = {

@@ -168,42 +168,26 @@ class Inverters:
         self.arrays()
 
     def arrays(self):
-        found = []
-        for polarity, w, l in (("n", self.wn, self.ln), ("p", self.wp, self.lp)):
-            device = "nfet_01v8" if polarity == "n" else "pfet_01v8"
-            rail = "vss" if polarity == "n" else "vdd"
-            terminals = (fets.Terminal("A", "outb", "stage2", rail), fets.Terminal("B", "out", "outb", rail))
-            found.append(
-                fets.FetArray(f"{self.name}_{polarity}", device, w, l, "DAABBD", terminals, rail, (rail, "outb", "stage2", "out"), True, self.kit, matched=False)
-            )
-        return found
+        stages = (("stage2", "outb"), ("outb", "out"))
+        return [
+            switch.inverter_array(f"{self.name}_n", "n", stages, self.wn, self.ln, self.kit),
+            switch.inverter_array(f"{self.name}_p", "p", stages, self.wp, self.lp, self.kit),
+        ]
 
     @property
     def ports(self):
         return ("stage2", "outb", "out", "vdd", "vss")
 
 
-def draw_part(params):
-    from .cells import layout
-
-    if isinstance(params, Inverters):
-        return route.Stack(params.name, params.arrays(), params.ports).draw()
-    return layout(params)
-
-
-def write_part(params):
-    from . import spice
-
-    if isinstance(params, Inverters):
-        lines = [line for prefix, array in zip(("XN", "XP"), params.arrays()) for line in spice.fet_lines(array, prefix)]
-        title = f"{params.name}: two inverters, nfet W={spice.number(params.wn)} L={spice.number(params.ln)}, pfet W={spice.number(params.wp)} L={spice.number(params.lp)}"
-        return spice.subcircuit(params.name, params.ports, lines, title)
-    return spice.write(params)
+def draw_inverters(params):
+    return route.Stack(params.name, params.arrays(), params.ports).draw()
 
 
 def draw_comparator(params):
     rows = params.rows()
-    drawings = {part.name: draw_part(part.params) for row in rows for part in row}
+    from .cells import layout
+
+    drawings = {part.name: layout(part.params) for row in rows for part in row}
     routed = block.Block(
         params.name, rows, PORTS, PROBES, ORDER, PREFERRED, margin=CHANNEL_MARGIN, pitch=TRACK_PITCH,
         trunk_margin=TRUNK_MARGIN, trunk_pitch=TRUNK_PITCH, share_lanes=True,
@@ -218,4 +202,4 @@ def schematic(params):
         f"{params.name}: two-stage comparator, pfet pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
         f"C2 {spice.number(params.c2_side)} x {spice.number(params.c2_side)} um, auto-zero by S5 and S6"
     )
-    return spice.block_cell(params, PORTS, title, write_part)
+    return spice.block_cell(params, PORTS, title)

@@ -59,17 +59,7 @@ class Integrator:
 
     def rows(self):
         name = self.name
-        pair = checked("pair_w, pair_l", fets.pair, f"{name}_pair", "nfet_01v8", self.pair_w, self.pair_l)
-        load = checked(
-            "load_w, load_l, load_fingers, load_rows, stage2_units", fets.mirror, f"{name}_load", "pfet_01v8", self.load_w, self.load_l,
-            units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers, rows=self.load_rows,
-        )
-        bias = checked(
-            "bias_w, bias_l, bias_fingers, bias_rows, tail_units, sink_units", fets.mirror, f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l,
-            units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers, rows=self.bias_rows,
-        )
-        cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
-        rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
+        pair, load, bias, cc, rz = miller_parts(self)
         cint = checked("cint_side", mim.single, f"{name}_cint", self.cint_side, self.cint_side, top="top", bottom="bot", shield="vss")
         reset = checked("s1_w, s2_w", switch.ResetSwitch, f"{name}_s12", w=self.s1_w, w2=self.s2_w, body_net="vref", well_net="well")
         s3 = checked("s3_w", switch.Switch, f"{name}_s3", w=self.s3_w, dummy=False, body="substrate")
@@ -106,6 +96,24 @@ def checked(parameters, factory, *args, **options):
         return factory(*args, **options)
     except ValueError as error:
         raise ValueError(f"{parameters}: {error}") from None
+
+
+def miller_parts(params):
+    """Pair, load with the second stage, bias, C_C and R_Z of a two-stage Miller
+    OTA, each checked under the block's own parameter names."""
+    name = params.name
+    pair = checked("pair_w, pair_l", fets.pair, f"{name}_pair", "nfet_01v8", params.pair_w, params.pair_l)
+    load = checked(
+        "load_w, load_l, load_fingers, load_rows, stage2_units", fets.mirror, f"{name}_load", "pfet_01v8", params.load_w, params.load_l,
+        units=(1, 1, params.stage2_units), separate=("C",), fingers=params.load_fingers, rows=params.load_rows,
+    )
+    bias = checked(
+        "bias_w, bias_l, bias_fingers, bias_rows, tail_units, sink_units", fets.mirror, f"{name}_bias", "nfet_01v8", params.bias_w, params.bias_l,
+        units=(1, params.tail_units, params.sink_units), fingers=params.bias_fingers, rows=params.bias_rows,
+    )
+    cc = checked("cc_side", mim.single, f"{name}_cc", params.cc_side, params.cc_side, top="top", bottom="bot", shield="vss")
+    rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, params.rz_length, segments=1, rail="vss")
+    return pair, load, bias, cc, rz
 
 
 def integrator(name, sizing=str(SIZING), **sizes):

@@ -349,19 +349,61 @@ def run_ngspice(deck_path, directory, name="loopgain"):
     return log
 
 
+def write_broken(directory, lines, start, end, broken):
+    """Writes the netlist with the broken cell in place of the cell into the
+    working folder; returns the folder and the file."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    cells_path = directory / "loopgain_cell.spice"
+    cells_path.write_text("\n".join(lines[:start] + broken + lines[end + 1:]) + "\n")
+    return directory, cells_path
+
+
+def add_inputs(parser):
+    """The inputs that signoff gives a command bench, from its environment by default."""
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist with the cell (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, options and .param vdd (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="working folder (default: $SIGNOFF_DIR, else a temporary one)")
+
+
+def run_command(args, program, work):
+    """Checks the inputs, runs work(netlist, header, folder) in --dir or a
+    temporary folder and prints the figures it returns as NAME = VALUE.
+    Returns the exit status, 2 for anything that kept a figure from being made."""
+    if not args.netlist:
+        print(f"{program}: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
+        return 2
+    if not args.header:
+        print(f"{program}: no header given and SIGNOFF_HEADER is not set", file=sys.stderr)
+        return 2
+    header = Path(args.header).resolve()
+    if not header.exists():
+        print(f"{program}: header: {header} does not exist", file=sys.stderr)
+        return 2
+    try:
+        if args.dir:
+            figures = work(args.netlist, header, args.dir)
+        else:
+            with tempfile.TemporaryDirectory(prefix=f"{program}.") as directory:
+                figures = work(args.netlist, header, directory)
+    except ValueError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def simulate_postamp(netlist, header, directory, cell="postamp", levels=LEVELS):
     """Loop gain at the lowest frequency for each output level, margins of the
     amplifier at the level of least margin, and margins of the follower."""
     lines, start, end = read_cell(netlist, cell)
     broken, moved = break_gates(lines, start, end, cell)
     ports = lines[start].split()[2:]
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
     print(f"loopgain: {cell}: moved the gates of {', '.join(moved)} onto {BREAK}", file=sys.stderr)
 
     # write the broken cell and the deck
-    cells_path = directory / "loopgain_cell.spice"
-    cells_path.write_text("\n".join(lines[:start] + broken + lines[end + 1:]) + "\n")
+    directory, cells_path = write_broken(directory, lines, start, end, broken)
     names = [level_name(level) for level in levels] + [FOLLOWER]
     for name in names:
         data = directory / f"loopgain_{name}.txt"
@@ -409,13 +451,10 @@ def simulate(netlist, header, directory, cell="integrator"):
     lines, start, end = read_cell(netlist, cell)
     broken, moved = break_cell(lines, start, end, cell)
     ports = lines[start].split()[2:]
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
     print(f"loopgain: {cell}: moved {', '.join(moved)} onto {BREAK}", file=sys.stderr)
 
     # write the broken cell and the deck
-    cells_path = directory / "loopgain_cell.spice"
-    cells_path.write_text("\n".join(lines[:start] + broken + lines[end + 1:]) + "\n")
+    directory, cells_path = write_broken(directory, lines, start, end, broken)
     data = directory / "loopgain.txt"
     if data.exists():
         data.unlink()
@@ -434,39 +473,17 @@ def main(argv=None):
         prog="python3 -m oloprim.loopgain",
         description="Print the loop gain as NAME = VALUE: the integrator's, broken at C_INT's bottom plate, or the post-amplifier's (--cell postamp) at each output level and as the follower.",
     )
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist with the cell (default: $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, options and .param vdd (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="working folder (default: $SIGNOFF_DIR, else a temporary one)")
+    add_inputs(parser)
     parser.add_argument("--cell", default="integrator")
     args = parser.parse_args(argv)
-    if not args.netlist:
-        print("loopgain: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
-        return 2
-    if not args.header:
-        print("loopgain: no header given and SIGNOFF_HEADER is not set", file=sys.stderr)
-        return 2
-    header = Path(args.header).resolve()
-    if not header.exists():
-        print(f"loopgain: header: {header} does not exist", file=sys.stderr)
-        return 2
-    run = simulate_postamp if args.cell == "postamp" else simulate
-    try:
-        if args.dir:
-            results = run(args.netlist, header, args.dir, args.cell)
-        else:
-            with tempfile.TemporaryDirectory(prefix="loopgain.") as directory:
-                results = run(args.netlist, header, directory, args.cell)
+
+    def work(netlist, header, directory):
         if args.cell == "postamp":
-            figures = postamp_figures(results)
-        else:
-            gain_db, ugf, margin = results
-            figures = [("loop_gain_db", gain_db), ("ugf_mhz", ugf / 1e6), ("phase_margin_deg", margin)]
-    except ValueError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+            return postamp_figures(simulate_postamp(netlist, header, directory, args.cell))
+        gain_db, ugf, margin = simulate(netlist, header, directory, args.cell)
+        return [("loop_gain_db", gain_db), ("ugf_mhz", ugf / 1e6), ("phase_margin_deg", margin)]
+
+    return run_command(args, "loopgain", work)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import block, fets, mim, resistor, switch, tech
-from .integrator import checked
+from .integrator import checked, miller_parts
 from .params import check_name
 
 PORTS = ("vin", "vcm", "out", "ibias", "open4", "vdd", "vss")
@@ -69,18 +69,8 @@ class Postamp:
 
     def rows(self):
         name = self.name
-        pair = checked("pair_w, pair_l", fets.pair, f"{name}_pair", "nfet_01v8", self.pair_w, self.pair_l)
-        load = checked(
-            "load_w, load_l, load_fingers, load_rows, stage2_units", fets.mirror, f"{name}_load", "pfet_01v8", self.load_w, self.load_l,
-            units=(1, 1, self.stage2_units), separate=("C",), fingers=self.load_fingers, rows=self.load_rows,
-        )
-        bias = checked(
-            "bias_w, bias_l, bias_fingers, bias_rows, tail_units, sink_units", fets.mirror, f"{name}_bias", "nfet_01v8", self.bias_w, self.bias_l,
-            units=(1, self.tail_units, self.sink_units), fingers=self.bias_fingers, rows=self.bias_rows,
-        )
-        cc = checked("cc_side", mim.single, f"{name}_cc", self.cc_side, self.cc_side, top="top", bottom="bot", shield="vss")
+        pair, load, bias, cc, rz = miller_parts(self)
         cc_reset = checked("cc_reset_w, cc_reset_l", mim.single, f"{name}_cc_reset", self.cc_reset_w, self.cc_reset_l, top="top", bottom="bot", shield="vss")
-        rz = checked("rz_length", resistor.ResistorString, f"{name}_rz", 0.69, self.rz_length, segments=1, rail="vss")
         if isinstance(self.gain, bool) or not isinstance(self.gain, int) or self.gain < 2:
             raise ValueError(f"gain: {self.gain!r} must be a whole number of C_F units of at least 2 (C1 / C_F)")
         caps = checked("gain, unit", mim.ratio_array, f"{name}_caps", (self.gain, 1), self.unit, names=("c1", "cf"), top="top", shield="vss")

@@ -2,13 +2,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
-from .loopgain import MIM, positional, run_ngspice
+from .loopgain import MIM, add_inputs, positional, run_command, run_ngspice
 from .wiring import between, netlist_text, read, statements, value
 
 DECK = Path("benches/postamp.sp")
@@ -117,34 +115,11 @@ def measure(netlist, header, directory, deck=DECK):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m oloprim.postgain", description="Run the post-amplifier bench on an extracted cell and print its gain against C1 / C_F of the extracted array, as NAME = VALUE.")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="extracted netlist of postamp (default: $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, options and .param vdd (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="working folder (default: $SIGNOFF_DIR, else a temporary one)")
+    add_inputs(parser)
     parser.add_argument("--deck", default=str(DECK), help="bench deck")
     args = parser.parse_args(argv)
-    if not args.netlist:
-        print("postgain: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
-        return 2
-    if not args.header:
-        print("postgain: no header given and SIGNOFF_HEADER is not set", file=sys.stderr)
-        return 2
-    header = Path(args.header).resolve()
-    if not header.exists():
-        print(f"postgain: header: {header} does not exist", file=sys.stderr)
-        return 2
     deck = Path(args.deck).resolve()
-    try:
-        if args.dir:
-            figures = measure(args.netlist, header, args.dir, deck)
-        else:
-            with tempfile.TemporaryDirectory(prefix="postgain.") as directory:
-                figures = measure(args.netlist, header, directory, deck)
-    except ValueError as error:
-        print(f"postgain: {error}", file=sys.stderr)
-        return 2
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
-    return 0
+    return run_command(args, "postgain", lambda netlist, header, directory: list(measure(netlist, header, directory, deck).items()))
 
 
 if __name__ == "__main__":

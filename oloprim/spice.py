@@ -121,21 +121,28 @@ def write(params):
         return postamp.schematic(params)
     if isinstance(params, comparator.Comparator):
         return comparator.schematic(params)
+    if isinstance(params, comparator.Inverters):
+        return inverters_cell(params)
     for kind, writer in WRITERS.items():
         if isinstance(params, kind):
             return writer(params)
     raise ValueError(f"cell: no SPICE writer for {type(params).__name__}")
 
 
-def block_cell(params, ports, title, write_part=None):
+def inverters_cell(params):
+    lines = [line for prefix, array in zip(("XN", "XP"), params.arrays()) for line in fet_lines(array, prefix)]
+    title = f"{params.name}: two inverters, nfet W={number(params.wn)} L={number(params.ln)}, pfet W={number(params.wp)} L={number(params.lp)}"
+    return subcircuit(params.name, params.ports, lines, title)
+
+
+def block_cell(params, ports, title):
     """A block as instances of its parts' subcircuits, each subcircuit written once in the same file."""
-    write_part = write_part or write
     texts = []
     lines = []
     written = set()
     for part in [part for row in params.rows() for part in row]:
         if part.params.name not in written:
-            texts.append(write_part(part.params))
+            texts.append(write(part.params))
             written.add(part.params.name)
         lines.append(f"X{part.name} {' '.join(part.net_map[port] for port in part.params.ports)} {part.params.name}")
     return "".join(texts) + subcircuit(params.name, ports, lines, title)

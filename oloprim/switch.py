@@ -164,11 +164,11 @@ def inverters(params):
     return chain(params)
 
 
-def driver(params, polarity):
-    stages = inverters(params)
+def inverter_array(name, polarity, stages, w, l, kit=tech.KIT):
+    """The nfet or pfet half of a chain of inverters, two fingers each, from
+    stages given as (input, output)."""
     device = "nfet_01v8" if polarity == "n" else "pfet_01v8"
     rail = "vss" if polarity == "n" else "vdd"
-    w = params.driver_wn if polarity == "n" else params.driver_wp
     letters = fets.LETTERS[: len(stages)]
     terminals = tuple(fets.Terminal(letter, out, into, rail) for letter, (into, out) in zip(letters, stages))
     pattern = fets.DUMMY + "".join(letter * 2 for letter in letters) + fets.DUMMY
@@ -177,9 +177,12 @@ def driver(params, polarity):
         for net in (terminal.drain, terminal.gate):
             if net not in nets:
                 nets.append(net)
-    return fets.FetArray(
-        f"{params.name}_{polarity}drv", device, w, params.driver_l, pattern, terminals, rail, tuple([rail] + nets), True, params.kit, matched=False
-    )
+    return fets.FetArray(name, device, w, l, pattern, terminals, rail, tuple([rail] + nets), True, kit, matched=False)
+
+
+def driver(params, polarity):
+    w = params.driver_wn if polarity == "n" else params.driver_wp
+    return inverter_array(f"{params.name}_{polarity}drv", polarity, inverters(params), w, params.driver_l, params.kit)
 
 
 def core(params):

@@ -8,41 +8,11 @@ import pytest
 
 from oloprim import comparator, spice, tech
 from oloprim.__main__ import build
+from netlists import flatten
 from test_benches import needs_ngspice, run_bench
 
 SLOW = 0.44   # mV/us at V_N, 1 pA
 FAST = 44.0   # mV/us at V_N, 100 pA
-
-
-def flatten(text, top):
-    """Device lines of a hierarchical netlist as (path, nodes, model), subcircuits expanded."""
-    subcircuits = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            subcircuits[current] = (words[2:], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current:
-            subcircuits[current][1].append(words)
-
-    def expand(name, nets, prefix):
-        ports, lines = subcircuits[name]
-        mapping = dict(zip(ports, nets))
-        for words in lines:
-            nodes = [word for word in words[1:] if "=" not in word]
-            model = nodes.pop()
-            local = [mapping.get(node, f"{prefix}{node}") for node in nodes]
-            if model in subcircuits:
-                yield from expand(model, local, f"{prefix}{words[0]}.")
-            else:
-                yield (f"{prefix}{words[0]}", local, model)
-
-    return list(expand(top, list(subcircuits[top][0]), ""))
 
 
 # Bad input
@@ -116,7 +86,7 @@ def test_every_device_once(params, devices):
     expected = 0
     for row in params.rows():
         for part in row:
-            expected += len(flatten(comparator.write_part(part.params), part.params.name))
+            expected += len(flatten(spice.write(part.params), part.params.name))
     assert len(devices) == expected
     instances = re.findall(r"^X(\S+) .* comparator_\S+$", text.split(".subckt comparator ")[1], re.M)
     assert sorted(instances) == sorted(part.name for row in params.rows() for part in row)

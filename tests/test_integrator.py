@@ -6,6 +6,8 @@ import pytest
 
 from oloprim import integrator, spice
 
+from netlists import flatten
+
 RECORD = """
 [pair]
 finger_w_um = 3.5
@@ -21,37 +23,6 @@ def record(tmp_path):
     path = tmp_path / "sizing.toml"
     path.write_text(RECORD)
     return path
-
-
-def device_lines(text):
-    """Flattened device lines of a hierarchical netlist: (name path, nodes, model)."""
-    subcircuits = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            subcircuits[current] = (words[2:], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current:
-            subcircuits[current][1].append(words)
-
-    def expand(name, nets, prefix):
-        ports, lines = subcircuits[name]
-        mapping = dict(zip(ports, nets))
-        for words in lines:
-            nodes = [word for word in words[1:] if "=" not in word]
-            model = nodes.pop()
-            local = [mapping.get(node, f"{prefix}{node}") for node in nodes]
-            if model in subcircuits:
-                yield from expand(model, local, f"{prefix}{words[0]}.")
-            else:
-                yield (f"{prefix}{words[0]}", local, model)
-
-    return list(expand("integrator", list(integrator.PORTS), ""))
 
 
 def test_sizes_come_from_the_record(record):
@@ -92,7 +63,7 @@ def test_schematic_joins_the_stages(record):
     text = spice.write(params)
     assert " m=" not in text
     assert re.search(r"^\.subckt integrator iin vref out ibias open1 open3 close2 vdd vss vwell$", text, re.M)
-    devices = device_lines(text)
+    devices = flatten(text, "integrator")
     mims = [nodes for name, nodes, model in devices if model == "sky130_fd_pr__cap_mim_m3_1"]
     assert sorted(map(tuple, mims)) == [("iin", "out"), ("zero", "out")]
     pair = [nodes for name, nodes, model in devices if name.startswith("Xpair.") and nodes[1] in ("iin", "vref")]
@@ -104,7 +75,7 @@ def test_schematic_joins_the_stages(record):
 def test_diffusions_on_iin_are_only_in_the_vref_well(record):
     print("every drain or source on iin belongs to S1 or its dummy, inside the vref ring")
     params = integrator.integrator("integrator", sizing=str(record))
-    devices = device_lines(spice.write(params))
+    devices = flatten(spice.write(params), "integrator")
     on_iin = [name for name, nodes, model in devices if "fet" in model and "iin" in (nodes[0], nodes[2])]
     assert on_iin and all(name.startswith("Xs12.") for name in on_iin)
     bodies = {nodes[3] for name, nodes, model in devices if name in on_iin}

@@ -9,6 +9,8 @@ import pytest
 
 from oloprim import block, cells, postamp, postgain, spice, tech
 
+from netlists import flatten
+
 LABEL_TEXTS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 LABEL_PINS = [(67, 16), (68, 16), (69, 16), (70, 16), (71, 16)]
 
@@ -21,37 +23,6 @@ def params():
 @pytest.fixture(scope="module")
 def drawn(params):
     return postamp.draw_postamp(params)
-
-
-def device_lines(text, top="postamp", ports=postamp.PORTS):
-    """Flattened device lines of a hierarchical netlist: (name path, nodes, model)."""
-    subcircuits = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = words[1]
-            subcircuits[current] = (words[2:], [])
-        elif words[0] == ".ends":
-            current = None
-        elif current:
-            subcircuits[current][1].append(words)
-
-    def expand(name, nets, prefix):
-        subcircuit_ports, lines = subcircuits[name]
-        mapping = dict(zip(subcircuit_ports, nets))
-        for words in lines:
-            nodes = [word for word in words[1:] if "=" not in word]
-            model = nodes.pop()
-            local = [mapping.get(node, f"{prefix}{node}") for node in nodes]
-            if model in subcircuits:
-                yield from expand(model, local, f"{prefix}{words[0]}.")
-            else:
-                yield (f"{prefix}{words[0]}", local, model)
-
-    return list(expand(top, list(ports), ""))
 
 
 # Parameters
@@ -175,7 +146,7 @@ def test_schematic_lists_every_device_once(params):
     print("every device once, on the nets of the design")
     text = spice.write(params)
     assert " m=" not in text
-    devices = device_lines(text)
+    devices = flatten(text, "postamp")
     names = Counter(name for name, _, _ in devices)
     assert max(names.values()) == 1
     for row in params.rows():
@@ -206,7 +177,7 @@ def test_schematic_lists_every_device_once(params):
 @pytest.mark.parametrize("part, ends", [("s4", {"sum", "out"}), ("sc", {"zero", "zero_reset"})])
 def test_switches_are_driven_from_open4(params, part, ends):
     print(f"{part}'s gate comes from open4 through the switch's own drivers")
-    devices = device_lines(spice.write(params))
+    devices = flatten(spice.write(params), "postamp")
     gates = {nodes[1] for name, nodes, model in devices if name.startswith(f"X{part}.") and "nfet" in model and {nodes[0], nodes[2]} == ends}
     drivers = [nodes for name, nodes, model in devices if name.startswith(f"X{part}.") and nodes[1] == "open4"]
     assert len(gates) == 1 and not gates & {"open4", "vdd", "vss"}
@@ -215,7 +186,7 @@ def test_switches_are_driven_from_open4(params, part, ends):
 
 def test_no_diffusion_of_the_pair_on_sum(params):
     print("only S4 has a drain or source on sum")
-    devices = device_lines(spice.write(params))
+    devices = flatten(spice.write(params), "postamp")
     on_sum = [name for name, nodes, model in devices if "fet" in model and "sum" in (nodes[0], nodes[2])]
     assert on_sum and all(name.startswith("Xs4.") for name in on_sum)
 
