@@ -10,6 +10,10 @@ from oloprim import cells, handcalc
 
 CELLS = cells.load()
 
+# Delta Vbe by hand at 27 C for 1:8 and 1:24, the dvbe rows' expected figures
+DVBE_8 = 1000 * 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(8)
+DVBE_24 = 1000 * 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(24)
+
 # values.csv as a signoff run of the project wrote it
 GOOD = Path(__file__).parent / "fixtures" / "values_good.csv"
 
@@ -35,6 +39,21 @@ def with_value(records, row, value, where=None):
             record["value"] = str(value)
         changed.append(record)
     return changed
+
+
+def exactly(expected, ratio):
+    """A value whose ratio to expected is ratio to the last bit where one exists,
+    so that a window's own edge can be tried through the values file. Where none
+    exists, the nearest value on the side of 1 is taken."""
+    candidates = [expected * ratio]
+    for _ in range(64):
+        candidates.insert(0, math.nextafter(candidates[0], -math.inf))
+        candidates.append(math.nextafter(candidates[-1], math.inf))
+    exact = [value for value in candidates if value / expected == ratio]
+    if exact:
+        return exact[0]
+    inside = [value for value in candidates if (value / expected < ratio) == (ratio > 1)]
+    return min(inside, key=lambda value: abs(value / expected - ratio))
 
 
 # Pelgrom estimate
@@ -63,15 +82,15 @@ def test_good_values_agree(cases):
 
 
 # Window edges
-@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (0.5, 1), (2.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.7, 0), (0.71, 0), (1.39, 0), (1.4, 0), (1.41, 1), (0.5, 1), (2.0, 1)])
 def test_pelgrom_window(cases, tmp_path, ratio, misses):
     expected = handcalc.pelgrom_offset_mv(CELLS["nfet_pair_w2_l1"])
-    records = with_value(rows(cases), "pair_offset_n", expected * ratio)
+    records = with_value(rows(cases), "pair_offset_n", exactly(expected, ratio))
     values = handcalc.read_values(write(tmp_path / "values.csv", records))
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("error, misses", [(9.9, 0), (10.1, 1), (-9.9, 0), (-10.1, 1), (-50.0, 1)])
+@pytest.mark.parametrize("error, misses", [(9.9, 0), (10.1, 1), (-9.9, 0), (-10.1, 1), (9.99, 0), (10.0, 0), (10.01, 1), (-9.99, 0), (-10.0, 0), (-10.01, 1), (-50.0, 1)])
 def test_mirror_limit(cases, tmp_path, error, misses):
     records = with_value(rows(cases), "mirror_error_c_p", error, where="ss_1v62")
     values = handcalc.read_values(write(tmp_path / "values.csv", records))
@@ -80,13 +99,24 @@ def test_mirror_limit(cases, tmp_path, error, misses):
 
 @pytest.mark.parametrize(
     "da, db, misses",
-    [(10.49, 10.0, 0), (10.51, 10.0, 1), (10.0, 10.51, 0), (9.51, 10.0, 0), (9.49, 10.0, 1), (10.0, 10.52, 0), (10.0, 10.53, 1)],
+    [(10.49, 10.0, 0), (10.51, 10.0, 1), (10.0, 10.51, 0), (9.51, 10.0, 0), (9.49, 10.0, 1), (10.0, 10.52, 0), (10.0, 10.53, 1), (10.499, 10.0, 0), (10.501, 10.0, 1), (9.501, 10.0, 0), (9.499, 10.0, 1)],
 )
 def test_drain_balance_limit(cases, tmp_path, da, db, misses):
     records = with_value(rows(cases), "pair_da_wiring_p", da, where="ss_1v98")
     records = with_value(records, "pair_db_wiring_p", db, where="ss_1v98")
     values = handcalc.read_values(write(tmp_path / "values.csv", records))
     assert handcalc.compare(values, CELLS)[1] == misses
+
+
+def test_drain_balance_edge(cases, tmp_path, monkeypatch):
+    difference = 100 * (10.5 / 10.0 - 1)
+    print(f"drains 10.5 and 10 fF against a limit of exactly {difference!r} %: agree; a bit lower: miss")
+    records = with_value(rows(cases), "pair_da_wiring_p", 10.5, where="ss_1v98")
+    values = handcalc.read_values(write(tmp_path / "values.csv", with_value(records, "pair_db_wiring_p", 10.0, where="ss_1v98")))
+    monkeypatch.setattr(handcalc, "DRAIN_BALANCE_LIMIT_PCT", difference)
+    assert handcalc.compare(values, CELLS)[1] == 0
+    monkeypatch.setattr(handcalc, "DRAIN_BALANCE_LIMIT_PCT", math.nextafter(difference, 0))
+    assert handcalc.compare(values, CELLS)[1] == 1
 
 
 def test_drain_balance_needs_other_drain(cases, tmp_path):
@@ -136,6 +166,42 @@ def test_missing_column(cases, tmp_path):
         handcalc.read_values(path)
 
 
+def test_exactly_the_required_columns(cases, tmp_path):
+    print("a values file with only row, where and value reads and agrees")
+    path = write(tmp_path / "values.csv", rows(cases), fields=("row", "where", "value"))
+    assert handcalc.compare(handcalc.read_values(path), CELLS)[1] == 0
+
+
+def test_missing_cell(cases, tmp_path, monkeypatch, capsys):
+    print("a row whose cell is not in the cell list fails with a clear error and status 2")
+    partial = {name: params for name, params in CELLS.items() if name != "pnp_1_24"}
+    with pytest.raises(ValueError, match="^cells: pnp_1_24 is not in the cell list"):
+        handcalc.compare(handcalc.read_values(GOOD), partial)
+    monkeypatch.setattr(handcalc.cell_list, "load", lambda: partial)
+    assert handcalc.main([str(GOOD)]) == 2
+    assert "handcalc: cells: pnp_1_24 is not in the cell list" in capsys.readouterr().err
+
+
+# Each window and limit at its own edge, with values that meet it to the last bit
+@pytest.mark.parametrize("window", [handcalc.WINDOW, handcalc.MIM_WINDOW, handcalc.SUPPLY_WINDOW, handcalc.WIRING_WINDOW])
+def test_window_edges(window):
+    low, high = window
+    print(f"window {low} to {high}: both edges agree, a bit past each misses")
+    for value, good in [(low, True), (high, True), (math.nextafter(low, 0), False), (math.nextafter(high, 2), False)]:
+        [(_, judged)] = handcalc.window_lines("row", {"row": [("tt", value)]}, 1.0, "", window=window)
+        assert judged == good, value
+
+
+@pytest.mark.parametrize("value", [105.0, 95.0, 102.0, 110.0])
+def test_error_limit_edge(value):
+    error = abs(100 * (value / 100.0 - 1))
+    print(f"{value} against 100: an error limit of exactly {error!r} % agrees, one a bit lower misses")
+    [(_, judged)] = handcalc.error_lines("row", {"row": [("tt", value)]}, 100.0, error, "")
+    assert judged
+    [(_, judged)] = handcalc.error_lines("row", {"row": [("tt", value)]}, 100.0, math.nextafter(error, 0), "")
+    assert not judged
+
+
 def test_empty_file(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("")
@@ -171,11 +237,11 @@ def charge_case(tmp_path, ratio):
     params = CELLS["switch_plain_w1"]
     threshold = dict(handcalc.read_values(GOOD)["switch_plain_vth"])["tt"]
     expected = handcalc.switch_charge_fc(params, 1.8, threshold)
-    records = with_value(rows(None), "switch_plain_charge", expected * ratio, where="tt")
+    records = with_value(rows(None), "switch_plain_charge", exactly(expected, ratio), where="tt")
     return handcalc.read_values(write(tmp_path / "values.csv", records))
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (2.0, 1), (0.5, 1), (-1.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.7, 0), (0.71, 0), (1.39, 0), (1.4, 0), (1.41, 1), (2.0, 1), (0.5, 1), (-1.0, 1)])
 def test_switch_charge_window(tmp_path, ratio, misses):
     assert handcalc.compare(charge_case(tmp_path, ratio), CELLS)[1] == misses
 
@@ -221,23 +287,23 @@ def scaled(tmp_path, row, factor, where=None):
     return handcalc.read_values(write(tmp_path / "values.csv", records))
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.91, 0), (1.14, 0), (1.16, 1), (0.5, 1), (2.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.9, 0), (0.91, 0), (1.14, 0), (1.15, 0), (1.16, 1), (0.5, 1), (2.0, 1)])
 def test_mim_capacitance_window(tmp_path, ratio, misses):
     expected = handcalc.mim_capacitance_ff(CELLS["mim_ratio_20_1"], "B")
-    values = scaled(tmp_path, "mim_cf", expected * ratio, where="ss_1v98")
+    values = scaled(tmp_path, "mim_cf", exactly(expected, ratio), where="ss_1v98")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.951, 0), (20 * 0.949, 1), (10.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.951, 0), (20 * 0.949, 1), (20 * 1.0499, 0), (20 * 1.0501, 1), (20 * 0.9501, 0), (20 * 0.9499, 1), (10.0, 1)])
 def test_mim_unit_ratio_limit(tmp_path, ratio, misses):
     values = scaled(tmp_path, "mim_ratio", ratio, where="tt")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.7, 0), (0.71, 0), (1.39, 0), (1.4, 0), (1.41, 1)])
 def test_mim_ratio_sigma_window(tmp_path, ratio, misses):
     expected = handcalc.mim_ratio_sigma(CELLS["mim_ratio_20_1"], "A", "B")
-    values = scaled(tmp_path, "mim_ratio_sigma", expected * ratio)
+    values = scaled(tmp_path, "mim_ratio_sigma", exactly(expected, ratio))
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
@@ -247,21 +313,22 @@ def test_postamp_c1_by_hand():
     assert handcalc.mim.unit_capacitance_ff(5.0, 5.0) * CELLS["postamp"].gain == pytest.approx(20 * 2 * 5.15 * 5.15)
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.91, 0), (1.14, 0), (1.16, 1), (0.5, 1), (2.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.9, 0), (0.91, 0), (1.14, 0), (1.15, 0), (1.16, 1), (0.5, 1), (2.0, 1)])
 def test_postamp_c1_window(tmp_path, ratio, misses):
     print(f"C1 at {ratio} of the hand figure: {misses} miss")
-    values = scaled(tmp_path, "postamp_c1", 20 * 2 * 5.15 * 5.15 * ratio, where="ff_1v62")
+    expected = handcalc.mim.unit_capacitance_ff(5.0, 5.0) * CELLS["postamp"].gain
+    values = scaled(tmp_path, "postamp_c1", exactly(expected, ratio), where="ff_1v62")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.951, 0), (20 * 0.949, 1), (10.0, 1), (40.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.951, 0), (20 * 0.949, 1), (20 * 1.0499, 0), (20 * 1.0501, 1), (20 * 0.9501, 0), (20 * 0.9499, 1), (10.0, 1), (40.0, 1)])
 def test_postamp_ratio_limit(tmp_path, ratio, misses):
     print(f"C1 / C_F of {ratio:.3f}: {misses} miss")
     values = scaled(tmp_path, "postamp_c_ratio", ratio, where="tt")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.949, 1), (10.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(20 * 1.049, 0), (20 * 1.051, 1), (20 * 0.949, 1), (20 * 1.0499, 0), (20 * 1.0501, 1), (20 * 0.9501, 0), (20 * 0.9499, 1), (10.0, 1)])
 def test_postamp_gain_limit(tmp_path, ratio, misses):
     print(f"gain of {ratio:.3f}: {misses} miss")
     values = scaled(tmp_path, "postamp_gain", ratio, where="ss_1v62")
@@ -274,10 +341,10 @@ def test_postamp_supply_by_hand():
     assert (params.tail_units + params.sink_units) * handcalc.POSTAMP_IBIAS_UA == pytest.approx(6.0)
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.91, 0), (1.09, 0), (1.11, 1), (0.5, 1), (2.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.9, 0), (0.91, 0), (1.09, 0), (1.1, 0), (1.11, 1), (0.5, 1), (2.0, 1)])
 def test_postamp_supply_window(tmp_path, ratio, misses):
     print(f"supply at {ratio} of 6 uA: {misses} miss")
-    values = scaled(tmp_path, "postamp_supply", 6.0 * ratio, where="ff_1v98")
+    values = scaled(tmp_path, "postamp_supply", exactly(6.0, ratio), where="ff_1v98")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
@@ -292,14 +359,14 @@ def test_postamp_step_by_hand():
     assert coupled < expected / 2
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.7, 0), (0.71, 0), (1.39, 0), (1.4, 0), (1.41, 1)])
 def test_postamp_step_window(tmp_path, ratio, misses):
     print(f"S4 step at {ratio} of the hand figure: {misses} miss")
     good = handcalc.read_values(GOOD)
     threshold = dict(good["switch_plain_vth"])["tt"]
     coupling = dict(good["postamp_sum_open4"])["tt"]
     expected = handcalc.postamp_step_mv(CELLS["postamp"], 1.8, threshold, coupling)
-    values = scaled(tmp_path, "postamp_s4_step", expected * ratio, where="tt")
+    values = scaled(tmp_path, "postamp_s4_step", exactly(expected, ratio), where="tt")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
@@ -318,12 +385,12 @@ def test_postamp_slew_by_hand():
     assert handcalc.postamp_slew_us(CELLS["postamp"], 0.5) == pytest.approx(0.5 * cc / 2 / 1000)
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.7, 0), (0.71, 0), (1.39, 0), (1.4, 0), (1.41, 1)])
 def test_postamp_slew_window(tmp_path, ratio, misses):
     print(f"reset settling at {ratio} of the slew: {misses} miss")
     start = dict(handcalc.read_values(GOOD)["postamp_reset_start"])["ss_1v98"]
     expected = handcalc.postamp_slew_us(CELLS["postamp"], 0.8 - start)
-    values = scaled(tmp_path, "postamp_reset_settling", expected * ratio, where="ss_1v98")
+    values = scaled(tmp_path, "postamp_reset_settling", exactly(expected, ratio), where="ss_1v98")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
@@ -345,25 +412,25 @@ def test_dvbe_by_hand():
     assert handcalc.dvbe_mv(24) == pytest.approx(82.20, abs=0.01)
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (2.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.7, 0), (0.71, 0), (1.39, 0), (1.4, 0), (1.41, 1), (2.0, 1)])
 def test_string_window(tmp_path, ratio, misses):
-    values = scaled(tmp_path, "res_total", handcalc.string_kohm(CELLS["res_string_1meg"]) * ratio, where="ff_1v62")
+    values = scaled(tmp_path, "res_total", exactly(handcalc.string_kohm(CELLS["res_string_1meg"]), ratio), where="ff_1v62")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("value, misses", [(0.6 * 1.019, 0), (0.6 * 1.021, 1), (0.6 * 0.981, 0), (0.6 * 0.979, 1), (0.4, 1)])
+@pytest.mark.parametrize("value, misses", [(0.6 * 1.019, 0), (0.6 * 1.021, 1), (0.6 * 0.981, 0), (0.6 * 0.979, 1), (0.6 * 1.0199, 0), (0.6 * 1.0201, 1), (0.6 * 0.9801, 0), (0.6 * 0.9799, 1), (0.4, 1)])
 def test_tap_limit(tmp_path, value, misses):
     values = scaled(tmp_path, "res_tap2", value, where="tt")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("value, misses", [(53.78 * 1.09, 0), (53.78 * 1.11, 1), (53.78 * 0.91, 0), (53.78 * 0.89, 1), (-53.78, 1), (26.9, 1)])
+@pytest.mark.parametrize("value, misses", [(53.78 * 1.09, 0), (53.78 * 1.11, 1), (53.78 * 0.91, 0), (53.78 * 0.89, 1), (DVBE_8 * 1.0999, 0), (DVBE_8 * 1.1001, 1), (DVBE_8 * 0.9001, 0), (DVBE_8 * 0.8999, 1), (-53.78, 1), (26.9, 1)])
 def test_dvbe_limit(tmp_path, value, misses):
     values = scaled(tmp_path, "pnp_dvbe", value, where="ss_1v98")
     assert handcalc.compare(values, CELLS)[1] == misses
 
 
-@pytest.mark.parametrize("value, misses", [(82.20 * 1.09, 0), (82.20 * 1.11, 1), (82.20 * 0.91, 0), (82.20 * 0.89, 1), (53.78, 1), (-82.20, 1)])
+@pytest.mark.parametrize("value, misses", [(82.20 * 1.09, 0), (82.20 * 1.11, 1), (82.20 * 0.91, 0), (82.20 * 0.89, 1), (DVBE_24 * 1.0999, 0), (DVBE_24 * 1.1001, 1), (DVBE_24 * 0.9001, 0), (DVBE_24 * 0.8999, 1), (53.78, 1), (-82.20, 1)])
 def test_dvbe_24_limit(tmp_path, value, misses):
     values = scaled(tmp_path, "pnp_dvbe_24", value, where="ff_1v62")
     assert handcalc.compare(values, CELLS)[1] == misses
@@ -411,12 +478,12 @@ def leakage_case(tmp_path, row, ratio):
     perimeter = dict(values["switch_a_junction_perimeter"])["tt"]
     offset = handcalc.LEAKAGE_OFFSET if row == "switch_leakage_plus" else -handcalc.LEAKAGE_OFFSET
     expected = handcalc.leakage_fa(CELLS["switch_compensated_w1"], area, perimeter, offset)
-    records = with_value(rows(None), row, expected * ratio, where="tt")
+    records = with_value(rows(None), row, exactly(expected, ratio), where="tt")
     return handcalc.read_values(write(tmp_path / "values.csv", records))
 
 
 @pytest.mark.parametrize("row", ["switch_leakage_plus", "switch_leakage_minus"])
-@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.71, 0), (1.39, 0), (1.41, 1), (-1.0, 1), (2.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.69, 1), (0.7, 0), (0.71, 0), (1.39, 0), (1.4, 0), (1.41, 1), (-1.0, 1), (2.0, 1)])
 def test_leakage_window(tmp_path, row, ratio, misses):
     assert handcalc.compare(leakage_case(tmp_path, row, ratio), CELLS)[1] == misses
 
@@ -433,11 +500,11 @@ def plate_case(tmp_path, ratio, where="ss_1v98"):
     values = handcalc.read_values(GOOD)
     capacitance = dict(values["mim_single_c"])[where]
     added = dict(values["mim_single_wiring"])[where]
-    records = with_value(rows(None), "mim_single_plate_wiring", capacitance * added / (100 + added) * ratio, where=where)
+    records = with_value(rows(None), "mim_single_plate_wiring", exactly(capacitance * added / (100 + added), ratio), where=where)
     return handcalc.read_values(write(tmp_path / "values.csv", records))
 
 
-@pytest.mark.parametrize("ratio, misses", [(0.94, 1), (0.96, 0), (1.04, 0), (1.06, 1), (0.5, 1), (1000.0, 1)])
+@pytest.mark.parametrize("ratio, misses", [(0.94, 1), (0.95, 0), (0.96, 0), (1.04, 0), (1.05, 0), (1.06, 1), (0.5, 1), (1000.0, 1)])
 def test_plate_wiring_window(tmp_path, ratio, misses):
     assert handcalc.compare(plate_case(tmp_path, ratio), CELLS)[1] == misses
 
