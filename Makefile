@@ -9,12 +9,18 @@ VALUES = build/signoff/oloprim/spec/values.csv
 
 all: setup cells
 
-# install the Python packages the library imports
+# The build backend comes from Debian's setuptools wheel, not from PyPI, which
+# serves only the packages that the library imports.
+WHEELS ?= /usr/share/python-wheels
+
+# install the Python packages the library imports, then the library itself
 setup: build/.setup
 
-build/.setup: requirements.txt
+build/.setup: requirements.txt pyproject.toml
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@ls $(WHEELS)/setuptools-*.whl >/dev/null 2>&1 || { echo "make: no setuptools wheel in $(WHEELS) (Debian package python3-setuptools-whl)"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-index --find-links $(WHEELS) -e .
 	touch $@
 
 # every layout and netlist of the cell list

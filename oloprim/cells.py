@@ -8,6 +8,9 @@ from . import comparator, fets, integrator, mim, pnp, postamp, resistor, switch
 
 DEFAULT = Path(__file__).with_name("cells.toml")
 
+# Parameters that name a file
+FILES = ("sizing",)
+
 DRAWERS = {
     fets.FetArray: fets.draw_array,
     switch.Switch: switch.draw_switch,
@@ -68,6 +71,17 @@ def make(entry):
         raise ValueError(f"cell {name}: {error}") from None
 
 
+def relative_to(entry, folder):
+    """A file named in a parameter file is taken from the parameter file's folder."""
+    if not isinstance(entry, dict):
+        return entry
+    entry = dict(entry)
+    for key in FILES:
+        if isinstance(entry.get(key), str) and entry[key] and not Path(entry[key]).is_absolute():
+            entry[key] = str(folder / entry[key])
+    return entry
+
+
 def load(path=DEFAULT):
     """Reads a parameter file; every cell is checked before any is returned."""
     path = Path(path)
@@ -91,7 +105,7 @@ def load(path=DEFAULT):
         raise ValueError(f"cells: {path} lists no [[cell]]")
     cells = {}
     for entry in entries:
-        params = make(entry)
+        params = make(relative_to(entry, path.parent))
         if params.name in cells:
             raise ValueError(f"cell {params.name}: listed twice")
         cells[params.name] = params

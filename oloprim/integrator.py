@@ -7,7 +7,8 @@ from pathlib import Path
 from . import block, fets, mim, resistor, switch, tech
 from .params import check_name
 
-SIZING = Path("design/sizing.toml")
+# The committed sizing record, found from the package so that any folder can build
+SIZING = Path(__file__).resolve().parent.parent / "design" / "sizing.toml"
 
 PORTS = ("iin", "vref", "out", "ibias", "open1", "open3", "close2", "vdd", "vss", "vwell")
 PROBES = ("diode", "stage1", "tail", "zero", "x")

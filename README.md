@@ -8,17 +8,21 @@ The first release is the integrating current-to-pulse-width channel of "A Wideba
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages of `requirements.txt` and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
+| `make` | Installs the Python packages of `requirements.txt`, installs the library in editable mode with its `oloprim` command, and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
 | `make test` | Runs pytest, the build, the shield check on every MiM cell, the sizing record rebuilt into `build/design`, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
 
 `make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. Outside CI, `make crossings` runs the primitive benches and the stages' own benches (the integrator's settle bench, the post-amplifier's gain and loop gain, the comparator's trips and follower loop) at the crossings of process, supply and passives (`signoff/crossings.toml`, results in `doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 `make sizing` sizes C_INT and the integrator's input pair by capacitive noise matching (`python3 -m oloprim size`) and writes `design/sizing.toml` and `design/sizing.spice`. Both files are generated and committed. The integrator and its benches read them, and signoff's rebuilt check fails when the committed record differs from the one that `make test` rebuilds.
 
-You can build single cells, or cells from a parameter file of your own:
+You can build single cells, or cells from a parameter file of your own, from any folder:
 
-    python3 -m oloprim build nfet_pair_w2_l1
-    python3 -m oloprim build --params my_cells.toml --out my_build
+    oloprim build nfet_pair_w2_l1
+    oloprim build --params my_cells.toml --out my_build
+
+`python3 -m oloprim` does the same from the project's root. A file named in a parameter file (the integrator's `sizing` record) is read relative to the parameter file's folder. The project's cell list is package data (`oloprim/cells.toml`), and its integrator reads the committed `design/sizing.toml`, which lies beside the package, so the editable install that `make` makes is the one that builds it.
+
+`make` installs the package with `pip install -e .`. The build backend (setuptools) comes from the wheel of Debian's `python3-setuptools-whl` package in `/usr/share/python-wheels`, so that nothing but the packages the library imports is fetched from PyPI.
 
 ## Sign-off
 
