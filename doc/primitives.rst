@@ -11,6 +11,13 @@ The cells that ``make`` builds are listed in ``oloprim/cells.toml``. You can
 write a parameter file of your own in the same form and build it with
 ``python3 -m oloprim build --params FILE``.
 
+A build writes every file into a hidden folder of the build folder and reads it
+back (the GDS must hold the cell as its top cell, the netlist its subcircuit)
+before any installed file is replaced. If a check fails or the build is
+stopped, the installed files stay as they were. A build that is killed while
+it moves its files in leaves the file ``.incomplete`` in the build folder, and
+the next build redoes the cells named there, whichever cells you ask for.
+
 .. code-block:: toml
 
    [[cell]]

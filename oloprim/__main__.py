@@ -14,6 +14,13 @@ def build(names, out, params_file=cells.DEFAULT):
     known = cells.load(params_file)
     if not names:
         raise ValueError("cells: the cell list is empty")
+
+    # redo the cells that a killed build may have left mixed
+    out = Path(out)
+    redo = list(dict.fromkeys(Path(path).stem for path in files.marked(out)))
+    if redo:
+        print(f"{out / files.MARKER}: left by an interrupted build, building {', '.join(redo)} again", flush=True)
+    names = list(dict.fromkeys([*names, *redo]))
     unknown = [name for name in names if name not in known]
     if unknown:
         raise ValueError(f"cells: {', '.join(unknown)} not in {params_file} (known: {', '.join(known)})")
@@ -27,14 +34,11 @@ def build(names, out, params_file=cells.DEFAULT):
         except ValueError as error:
             raise ValueError(f"cell {name}: {error}") from None
 
-    # write every file beside its place first, then move them all in
-    out = Path(out)
-    files.write_all(
-        [item for name, canvas, netlist in drawn for item in (
-            (out / "gds" / f"{name}.gds", canvas.write),
-            (out / "spice" / f"{name}.spice", files.text(netlist)),
-        )]
-    )
+    # write and check every file first, then move them all in
+    files.write_all(out, [item for name, canvas, netlist in drawn for item in (
+        (f"gds/{name}.gds", canvas.write, files.layout(name)),
+        (f"spice/{name}.spice", files.text(netlist), files.subcircuit(name)),
+    )])
     for name, _, _ in drawn:
         print(f"built {name}: {out / 'gds' / (name + '.gds')} {out / 'spice' / (name + '.spice')}", flush=True)
 

@@ -60,7 +60,10 @@ class Canvas:
         return kdb.Region(self.cell.begin_shapes_rec(self.layer(name)))
 
     def write(self, path):
-        self.layout.write(str(path))
+        # Leave out the GDS timestamps, so that a rebuild gives the same bytes
+        options = kdb.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
 
     def bbox(self):
         box = self.cell.dbbox()

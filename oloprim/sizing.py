@@ -56,6 +56,10 @@ MIM_HIGH = "hh"
 MIM_FORM = ("wc='w+m3_dw*1e6+tol_m3*1e6'", "lc='l+m3_dw*1e6+tol_m3*1e6'", "carea='camimc*(wc)*(lc)'",
             "cperim='cpmimc*((wc)+(lc))*2'", "czero='carea+cperim+")
 
+# Tables of sizing.toml and parameters of sizing.spice
+RECORD_TABLES = ("inputs", "cint", "cp", "pair")
+PARAMETERS = ("cint_ff", "cint_side_um", "pair_w_um", "pair_l_um")
+
 QUANTITIES = ("cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "gm")
 BEGIN = "sizing begin"
 END = "sizing end"
@@ -703,7 +707,8 @@ def size(args, argv):
 
     # write both files
     out = Path(args.out)
-    files.write_all([(out / "sizing.toml", files.text(render_toml(sizing, command))), (out / "sizing.spice", files.text(render_spice(sizing, command)))])
+    files.write_all(out, [("sizing.toml", files.text(render_toml(sizing, command)), files.toml(RECORD_TABLES)),
+                          ("sizing.spice", files.text(render_spice(sizing, command)), files.parameters(PARAMETERS))])
     chosen, best = sizing.chosen, sizing.best
     print(f"sizing: C_INT {chosen.cint_ff:.4g} fF (side {um(chosen.side_nm)} um, {chosen.t_us:.4g} us at the high corner); "
           f"pair w={um(best.w_nm)} l={um(best.l_nm)} um, C_P {best.cp_ff:.4g} fF, gm {best.device.gm * 1e6:.4g} uS", flush=True)

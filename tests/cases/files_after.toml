@@ -1,0 +1,23 @@
+# Cells of the file-writing tests, changed so that every file of a rebuild differs
+
+[[cell]]
+name = "pair_a"
+kind = "pair"
+device = "nfet_01v8"
+w = 3.0
+l = 1.0
+
+[[cell]]
+name = "pair_b"
+kind = "pair"
+device = "pfet_01v8"
+w = 2.0
+l = 0.5
+
+[[cell]]
+name = "mirror_c"
+kind = "mirror"
+device = "nfet_01v8"
+w = 3.0
+l = 1.0
+units = [1, 2]
