@@ -134,7 +134,7 @@ class Arguments(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = Arguments(prog="python -m oloprim check-layout",
+    parser = Arguments(prog="oloprim check-layout",
                        description="Check that every capm plate lies over its labelled met2 shield.")
     parser.add_argument("gds", help="layout to check")
     parser.add_argument("--shield", default=DEFAULT_SHIELD,
