@@ -5,7 +5,25 @@ Every primitive is drawn from a frozen parameter object. The same object is
 handed to ``oloprim.spice``, which writes the subcircuit without looking at the
 drawing. Parameters are checked when the object is made, and a bad value raises
 a ``ValueError`` that names the parameter and the rule, before any file is
-written.
+written. A value of the wrong type (a list where a number goes, a string, true
+or false for a number, nan or inf) is refused in the same way.
+
+Every number also has a largest value, given in the column Largest of each
+table. The widths and lengths of the FETs end where the model bins end, and
+the counts keep one cell's build within a few seconds. The integrator, the
+post-amplifier and the comparator hand each of their sizes to the primitive it
+sets, so the same bounds apply to them, and the error names the block's
+parameters together with the primitive's.
+
+A cell name and every net name that you give must start with a lower-case
+letter and hold only a-z, 0-9 and ``_``, with nothing after the last of them
+(a name that ends in a newline is refused). A cell name must not start with
+``sky130_``, the prefix of the kit's devices and cells, because the cell's
+subcircuit would take the place of the kit's own. A switch or a block must not
+be named ``sky130`` either, because its parts are named after it
+(``sky130_core``, ``sky130_pair``). A net that you name must differ from every
+pin and inner net of its cell, except where the cell joins them on purpose,
+which the sections below state.
 
 The cells that ``make`` builds are listed in ``oloprim/cells.toml``. You can
 write a parameter file of your own in the same form and build it with
@@ -60,24 +78,31 @@ runs below the first row and is joined to the rail spine.
    * - Parameter
      - Meaning
      - Rule
+     - Largest
    * - ``name``
      - Cell and subcircuit name
-     - Lower-case letters, digits and ``_``
+     - Lower-case letters, digits and ``_``, not starting with ``sky130_``
+     - 
    * - ``device``
      - ``nfet_01v8`` or ``pfet_01v8``
      - Known devices only
+     - 
    * - ``w``, ``l``
      - Finger width and length in um
      - At least 0.42 and 0.15 um, on the 5 nm grid
+     - 100 um each, the largest W and L of the model bins
    * - ``pattern``
      - Rows of fingers, ``D`` for a dummy
      - Dummies at both ends of every row, equal row lengths, one centroid
+     - 200 fingers, dummies included
    * - ``guard``
      - Guard ring around the array (default on)
+     - 
      - 
    * - ``kit``
      - Process kit (default ``sky130A``)
      - ``sky130A`` only
+     - 
 
 Pair
 ~~~~
@@ -121,6 +146,8 @@ Mirror array
 ``fets.mirror`` gives N devices with their sources on the rail, with ratios set
 by unit counts (``units = [1, 1, 2]``). Each unit is ``fingers`` fingers (two by
 default, so that a unit has its drain in the middle and its sources outside).
+A device holds at most 64 units and a unit at most 16 fingers, and the whole
+pattern must stay within the 200 fingers of a FET array.
 All gates are on ``g`` unless a device is named in ``separate``, which gives it
 its own gate pin (``gc`` for device C). Without a pattern of your own, the
 generator places half of the units of every device on each side of the centre
@@ -264,32 +291,44 @@ The core is drawn to keep ``a`` quiet:
    * - Parameter
      - Meaning
      - Rule
+     - Largest
    * - ``w``, ``l``
      - Width and length of Q_S in um (1.0 and 0.15)
      - L at least 0.15 um. With the dummy, w at least 0.84 um and w/2 on the
        5 nm grid; without it, w at least 0.42 um
+     - w 200 um with the dummy (two fingers of w/2) and 100 um without it, L 100 um
    * - ``dummy``
      - Half-size dummy Q_D on ``a`` (on)
+     - 
      - 
    * - ``dummy_ratio``
      - Size of Q_D against Q_S (0.5)
      - 0.5 only
+     - 
    * - ``body``
      - ``isolated`` or ``substrate`` (``isolated``)
      - 
+     - 
    * - ``body_net``
      - Port of the isolated p-well's tap ring (``vref``)
-     - Needed with ``isolated``, not a pin name of the switch
+     - Needed with ``isolated``, not a pin name of the switch nor one of its
+       inner nets (``gs``, with the dummy ``gd``, ``n2`` and ``n3``, with
+       ``closes_at = 1`` also ``ctl_n``)
+     - 
    * - ``well_net``
      - Port of the isolated p-well's n-well ring (``well``)
-     - Needed with ``isolated``, not a pin name of the switch nor ``body_net``
+     - Needed with ``isolated``, not a pin name of the switch, not
+       ``body_net``, not an inner net
+     - 
    * - ``driver_wn``, ``driver_wp``, ``driver_l``
      - Finger sizes of the driver inverters (0.42, 0.84 and 0.15 um)
      - Model minimums
+     - 100 um each
    * - ``closes_at``
      - Level of ``ctl`` that closes the switch (0). At 1 a further inverter
        stands between ``ctl`` and the gate of Q_S
      - 0 or 1
+     - 
 
 The values in parentheses are what an entry with only ``name`` and ``kind =
 "switch"`` gets: the compensated switch of ``switch_compensated_w1``.
@@ -362,21 +401,27 @@ the subcircuit writer does with the prefixes ``XS``, ``XN`` and ``XP``.
    * - Parameter
      - Meaning
      - Rule
+     - Largest
    * - ``w``, ``l``
      - Width and length of S1's Q_S in um (1.0 and 0.15)
      - w at least 0.84 um with w/2 on the 5 nm grid, L at least 0.15 um
+     - w 200 um (two fingers of w/2), L 100 um
    * - ``w2``
      - Width of S2 in um, one finger of length ``l`` (1.0)
      - At least 0.42 um, on the 5 nm grid
+     - 100 um
    * - ``body_net``
      - Port of the tap ring and S2's source (``vref``)
      - Not a pin name of the reset switch nor one of its inner nets
+     - 
    * - ``well_net``
      - Port of the n-well ring (``well``)
      - Not a pin name, not ``body_net``, not an inner net
+     - 
    * - ``driver_wn``, ``driver_wp``, ``driver_l``
      - Finger sizes of the driver inverters (0.42, 0.84 and 0.15 um)
      - Model minimums
+     - 100 um each
 
 The inner nets are ``gs``, ``gd``, ``g2``, ``n2``, ``n3`` and ``close_n``. The
 values in parentheses are what an entry with only ``name`` and ``kind =
@@ -451,8 +496,9 @@ column has a point mirror of the same capacitor, and each column's units sit
 in its middle rows, with dummies in the rows left over. Of the row counts that
 give such a grid, the one with the shortest longer side is used, then the one
 with the fewest dummies. The capacitors share their top plate, which takes the
-sensitive node (the post-amplifier's summing node for C1 and C_F).
-``mim.single`` is one unit without dummies.
+sensitive node (the post-amplifier's summing node for C1 and C_F). Each
+bottom plate named in ``names`` must differ from the others, from ``top`` and
+from ``shield``. ``mim.single`` is one unit without dummies.
 
 .. list-table:: Parameters of a MiM array
    :header-rows: 1
@@ -460,27 +506,35 @@ sensitive node (the post-amplifier's summing node for C1 and C_F).
    * - Parameter
      - Meaning
      - Rule
+     - Largest
    * - ``unit_w``, ``unit_l``
      - capm size of a unit in um
      - At least 1 um (capm.1), on the 5 nm grid
+     - 100 um each (20 pF in one unit)
    * - ``pattern``
      - Rows of capacitor letters, ``D`` for a dummy
      - One centroid, equal row lengths, one capacitor in each column
+     - 400 units, its own dummies included and the dummy ring not counted
    * - ``capacitors``
      - Letter, top net and bottom net of each capacitor
+     - No two capacitors on the same two nets
      - 
    * - ``ratio``
      - Unit counts the pattern must give (``ratio_array``: the ratio itself)
      - Whole units only; every whole-unit ratio is drawn
+     - 400 units for one capacitor, within the bound of the pattern
    * - ``shield``
      - Net of the met2 shield and the dummies (default ``vss``)
      - Not a plate of a capacitor
+     - 
    * - ``dummies``
      - Ring of dummy units (``ratio_array``: on, ``single``: off)
+     - 
      - 
    * - ``overhang``
      - Shield past every met3 plate in um
      - At least 1 um
+     - 10 um
 
 .. list-table:: Pins of a ratio array (``mim_ratio_20_1``)
    :header-rows: 1
@@ -535,38 +589,47 @@ the rail.
      - Meaning
      - Default
      - Rule
+     - Largest
    * - ``name``
      - Cell and subcircuit name
      - 
-     - Lower-case letters, digits and ``_``
+     - Lower-case letters, digits and ``_``, not starting with ``sky130_``
+     - 
    * - ``width``
      - Segment width in um, which selects the model
      - 0.69
      - 0.35, 0.69, 1.41, 2.85 or 5.73
+     - 
    * - ``length``
      - Body length of each segment in um (the model's l)
      - 63.4
      - At least 0.5 um (the model's smallest), on the 5 nm grid
+     - 1000 um
    * - ``segments``
      - Segments in series from ``a`` to ``b``
      - 5
      - A whole number, at least 1
+     - 100
    * - ``link``
      - Layer of the links between heads
      - ``li``
      - ``li`` or ``met1``
+     - 
    * - ``dummies``
      - Dummy segment at each end
      - true
      - true or false
+     - 
    * - ``rail``
      - Net of the guard ring, the dummies and the substrate terminal
      - ``vss``
-     - Lower-case letters, digits and ``_``
+     - Lower-case letters, digits and ``_``, not ``a``, ``b`` nor a tap
+     - 
    * - ``kit``
      - Process kit
      - ``sky130A``
      - ``sky130A`` only
+     - 
 
 An entry with only ``name`` and ``kind = "resistor"`` gets the defaults, which
 give the string of ``res_string_1meg``.
@@ -613,34 +676,42 @@ array, and ``e1`` leaves the centre on met3.
      - Meaning
      - Default
      - Rule
+     - Largest
    * - ``name``
      - Cell and subcircuit name
      - 
-     - Lower-case letters, digits and ``_``
+     - Lower-case letters, digits and ``_``, not starting with ``sky130_``
+     - 
    * - ``unit``
      - Emitter size of every unit
      - ``W3p40L3p40``
      - ``W3p40L3p40`` or ``W0p68L0p68``
+     - 
    * - ``rows``, ``columns``
      - Size of the 1:N group, dummies not counted
      - 3, 3
      - Equal and odd, with rows x columns = 1 + N
+     - 15 each, so N is at most 224
    * - ``ratio``
      - ``[1, N]``, ``e1`` against ``en``
      - ``[1, 8]``
      - First entry 1, N a whole number of at least 1
+     - 
    * - ``dummies``
      - Ring of dummy units
      - true
      - true or false
+     - 
    * - ``rail``
      - Net of the collector ring (substrate)
      - ``vss``
      - Lower-case letters, digits and ``_``, not ``b``, ``e1`` or ``en``
+     - 
    * - ``kit``
      - Process kit
      - ``sky130A``
      - ``sky130A`` only
+     - 
 
 An entry with only ``name`` and ``kind = "pnp"`` gets the defaults, which give
 the array of ``pnp_1_8``. The rule on ``rows``, ``columns`` and ``ratio`` allows

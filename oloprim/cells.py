@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from . import comparator, fets, integrator, mim, pnp, postamp, resistor, switch
+from .params import check_cell_name
 
 DEFAULT = Path(__file__).with_name("cells.toml")
 
@@ -49,13 +50,22 @@ def make(entry):
         raise ValueError("cell: every [[cell]] entry must be a table")
     entry = dict(entry)
     name = entry.pop("name", None)
-    if not name:
+    if name is None or name == "":
         raise ValueError("cell: an entry has no name")
+
+    # check the name ahead of the rest, which is reported under it
+    try:
+        check_cell_name("name", name)
+    except ValueError as error:
+        raise ValueError(f"cell: {error}") from None
     kind = entry.pop("kind", None)
-    if kind not in KINDS:
-        raise ValueError(f"cell {name}: kind '{kind}' is not one of {', '.join(KINDS)}")
+    if not isinstance(kind, str) or kind not in KINDS:
+        raise ValueError(f"cell {name}: kind {kind!r} is not one of {', '.join(KINDS)}")
     factory = KINDS[kind]
-    accepted = set(inspect.signature(factory).parameters) - {"name"}
+    accepted = {
+        parameter.name for parameter in inspect.signature(factory).parameters.values()
+        if parameter.kind in (parameter.POSITIONAL_OR_KEYWORD, parameter.KEYWORD_ONLY)
+    } - {"name"}
     unknown = sorted(set(entry) - accepted)
     if unknown:
         raise ValueError(f"cell {name}: {', '.join(unknown)} is not a parameter of a {kind} (known: {', '.join(sorted(accepted))})")

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 from . import block, fets, mim, resistor, route, switch, tech
 from .integrator import checked
-from .params import check_name
+from .params import check_cell_name, check_types
 
 PORTS = ("vin", "vcmp", "vth_hi", "vth_lo", "sel_hi", "sel_lo", "open5", "ibias", "out", "vdd", "vss")
 PROBES = ("vn", "vp", "stage1", "stage2", "diode", "tail", "outb")
@@ -61,10 +61,11 @@ class Comparator:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name, parts=True)
         tech.check_kit(self.kit)
 
-        # every part checks its own sizes
+        # check the type of every size here and its rule and bound in the part it sets
+        check_types(self)
         self.rows()
 
     def parts(self):

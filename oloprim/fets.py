@@ -4,11 +4,16 @@ import re
 from dataclasses import dataclass, field
 
 from . import draw, guard, tech
-from .params import check_length, check_name, check_count
+from .params import check_cell_name, check_count, check_length, check_list, check_name
 
 DUMMY = "D"
 LETTERS = [letter for letter in "ABCEFGHIJKLMNOPQRSTUVWXYZ"]
-ROW = re.compile(r"^[A-Z]+$")
+ROW = re.compile(r"[A-Z]+")
+
+# Largest array: fingers of a pattern, dummies included, and a mirror device's units and fingers
+PATTERN_MAX = 200
+UNITS_MAX = 64
+FINGERS_MAX = 16
 
 # Drawn pitches in um, each larger than the rules it serves
 SD = 0.50           # diffusion between gates: licon.11 + licon.1 + licon.11 with room for a 0.26 um met1 strap
@@ -60,11 +65,11 @@ class FetArray:
     track_orders: tuple = ()
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name)
         tech.check_kit(self.kit)
         info = tech.check_device(self.device)
-        check_length("w", self.w, info["w_min"], "difftap.2 and the model's smallest W")
-        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L")
+        check_length("w", self.w, info["w_min"], "difftap.2 and the model's smallest W", info["w_max"], "the model's largest W")
+        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L", info["l_max"], "the model's largest L")
         check_name("rail", self.rail)
         if not isinstance(self.guard, bool):
             raise ValueError(f"guard: {self.guard!r} must be true or false")
@@ -75,7 +80,7 @@ class FetArray:
             if not isinstance(self.widths, tuple) or len(self.widths) != len(self.rows):
                 raise ValueError(f"widths: {self.widths!r} must give one finger width for each of the {len(self.rows)} rows")
             for index, width in enumerate(self.widths):
-                check_length(f"widths[{index}]", width, info["w_min"], "difftap.2 and the model's smallest W")
+                check_length(f"widths[{index}]", width, info["w_min"], "difftap.2 and the model's smallest W", info["w_max"], "the model's largest W")
         letters = {letter for letter in self.pattern if letter not in "/" + DUMMY}
         given = [terminal.letter for terminal in self.terminals]
         if len(set(given)) != len(given):
@@ -103,6 +108,9 @@ class FetArray:
             if not self.well_net:
                 raise ValueError("well_net: an isolated p-well needs the port of its n-well ring")
             check_name("well_net", self.well_net)
+            others = {self.rail} | {net for terminal in self.terminals for net in (terminal.drain, terminal.gate, terminal.source)}
+            if self.well_net in others:
+                raise ValueError(f"well_net: '{self.well_net}' is already a net of the array; the n-well ring needs a port of its own")
         elif self.well_net:
             raise ValueError("well_net: only an isolated p-well has an n-well ring")
         if not isinstance(self.gate_shield, bool):
@@ -230,10 +238,13 @@ def check_pattern(pattern, same_length=True):
         raise ValueError(f"pattern: {pattern!r} is not a string of finger letters")
     if not pattern:
         raise ValueError("pattern: empty")
+    fingers = len(pattern.replace("/", ""))
+    if fingers > PATTERN_MAX:
+        raise ValueError(f"pattern: {fingers} fingers is over the maximum of {PATTERN_MAX}, dummies included")
     rows = pattern.split("/")
     for row in rows:
-        if not ROW.match(row):
-            raise ValueError(f"pattern: row '{row}' must hold only the letters A to Z")
+        if not ROW.fullmatch(row):
+            raise ValueError(f"pattern: row {row!r} must hold only the letters A to Z")
         if len(row) < 3 or row[0] != DUMMY or row[-1] != DUMMY:
             raise ValueError(f"pattern: row '{row}' must start and end with a dummy '{DUMMY}' around its devices")
         if set(row) == {DUMMY}:
@@ -345,12 +356,13 @@ def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(),
     """N devices on one gate with sources on the rail; ratios by unit count."""
     tech.check_kit(kit)
     info = tech.check_device(device)
-    if not isinstance(units, (tuple, list)) or len(units) < 2:
+    check_list("units", units, "unit counts, one for each device")
+    if len(units) < 2:
         raise ValueError("units: a mirror needs at least two devices")
     for index, count in enumerate(units):
-        check_count(f"units[{index}]", count, 1)
-    check_count("fingers", fingers, 1)
-    if isinstance(rows, bool) or rows not in ROWS:
+        check_count(f"units[{index}]", count, 1, UNITS_MAX, "units of one device")
+    check_count("fingers", fingers, 1, FINGERS_MAX, "fingers of one unit")
+    if not isinstance(rows, int) or isinstance(rows, bool) or rows not in ROWS:
         raise ValueError(f"rows: {rows!r} must be 1 or 2")
     if pattern is not None and rows != 1:
         raise ValueError("rows: give either rows or a pattern of your own, the pattern sets its rows")
@@ -358,14 +370,18 @@ def mirror(name, device="nfet_01v8", w=2.0, l=1.0, units=(1, 1, 2), separate=(),
         raise ValueError(f"units: at most {len(LETTERS)} devices")
     rail = "vss" if info["polarity"] == "n" else "vdd"
     letters = LETTERS[: len(units)]
+    check_list("separate", separate, "device letters")
     for letter in separate:
         if letter not in letters:
-            raise ValueError(f"separate: '{letter}' is not one of the devices {''.join(letters)}")
+            raise ValueError(f"separate: {letter!r} is not one of the devices {''.join(letters)}")
     terminals = tuple(
         Terminal(letter, f"d{letter.lower()}", f"g{letter.lower()}" if letter in separate else "g", rail) for letter in letters
     )
     if pattern is None:
         pattern = mirror_pattern(units, fingers, rows)
+        drawn = len(pattern.replace("/", ""))
+        if drawn > PATTERN_MAX:
+            raise ValueError(f"units, fingers: the mirror would hold {drawn} fingers, over the maximum of {PATTERN_MAX} with its dummies")
     else:
         check_pattern(pattern)
         sums = centroids(pattern)

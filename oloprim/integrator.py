@@ -1,11 +1,12 @@
 # Integrator: two-stage Miller OTA with C_INT and the low-leakage reset
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import block, fets, mim, resistor, switch, tech
-from .params import check_name
+from .params import check_cell_name, check_types
 
 SIZING = Path("design/sizing.toml")
 
@@ -51,10 +52,11 @@ class Integrator:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name, parts=True)
         tech.check_kit(self.kit)
 
-        # every part checks its own sizes
+        # check the type of every size here and its rule and bound in the part it sets
+        check_types(self)
         self.rows()
 
     def rows(self):
@@ -118,6 +120,8 @@ def miller_parts(params):
 
 def integrator(name, sizing=str(SIZING), **sizes):
     """An integrator whose input pair and C_INT come from the sizing record."""
+    if not isinstance(sizing, str) or not sizing:
+        raise ValueError(f"sizing: {sizing!r} is not the path of a sizing record")
     path = Path(sizing)
     try:
         record = tomllib.loads(path.read_text(encoding="utf-8"))
@@ -125,12 +129,17 @@ def integrator(name, sizing=str(SIZING), **sizes):
         raise ValueError(f"sizing: {path} does not exist (write it with python3 -m oloprim size)") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ValueError(f"sizing: {path} is not a sizing record ({error})") from None
+    except OSError as error:
+        raise ValueError(f"sizing: {path} cannot be read ({error.strerror})") from None
     try:
         pair_w = record["pair"]["finger_w_um"]
         pair_l = record["pair"]["l_um"]
         cint_side = record["cint"]["side_um"]
     except (KeyError, TypeError):
         raise ValueError(f"sizing: {path} lacks pair.finger_w_um, pair.l_um or cint.side_um") from None
+    for key, value in (("pair.finger_w_um", pair_w), ("pair.l_um", pair_l), ("cint.side_um", cint_side)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"sizing: {key} = {value!r} in {path} is not a length in um")
     for key in ("pair_w", "pair_l", "cint_side"):
         if key in sizes:
             raise ValueError(f"{key}: comes from the sizing record {path}, not from the cell list")

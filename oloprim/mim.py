@@ -5,10 +5,10 @@ import re
 from dataclasses import dataclass
 
 from . import draw, fets, tech
-from .params import check_length, check_name
+from .params import check_cell_name, check_length, check_list, check_name
 
 DUMMY = "D"
-ROW = re.compile(r"^[A-Z]+$")
+ROW = re.compile(r"[A-Z]+")
 
 # Drawn sizes in um
 M3_MARGIN = 0.30       # met3 plate around capm, capm.3 with margin
@@ -32,6 +32,11 @@ PAD = 1.00
 PAD_CLEAR = 0.50       # pads and the top buses off the shield
 OVERHANG_MIN = 1.0     # shield past every met3 plate
 UNIT_MIN = tech.rule("capm.1")
+
+# Largest unit side and shield overhang in um, and most units in a pattern, its dummies included
+UNIT_MAX = 100.0
+OVERHANG_MAX = 10.0
+PATTERN_MAX = 400
 
 # MiM model: C = CA (w + DW) (l + DW)
 CA_FF_PER_UM2 = 2.0
@@ -59,20 +64,26 @@ class MimArray:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name)
         tech.check_kit(self.kit)
-        check_length("unit_w", self.unit_w, UNIT_MIN, "capm.1, the smallest capm")
-        check_length("unit_l", self.unit_l, UNIT_MIN, "capm.1, the smallest capm")
-        check_length("overhang", self.overhang, OVERHANG_MIN, "the shield must overhang every met3 plate by 1 um")
+        check_length("unit_w", self.unit_w, UNIT_MIN, "capm.1, the smallest capm", UNIT_MAX, "20 pF in one unit")
+        check_length("unit_l", self.unit_l, UNIT_MIN, "capm.1, the smallest capm", UNIT_MAX, "20 pF in one unit")
+        check_length(
+            "overhang", self.overhang, OVERHANG_MIN, "the shield must overhang every met3 plate by 1 um",
+            OVERHANG_MAX, "a wider shield adds area and no shielding",
+        )
         check_name("shield", self.shield)
         if not isinstance(self.dummies, bool):
             raise ValueError(f"dummies: {self.dummies!r} must be true or false")
         if not isinstance(self.pattern, str) or not self.pattern:
             raise ValueError("pattern: empty")
+        units = len(self.pattern.replace("/", ""))
+        if units > PATTERN_MAX:
+            raise ValueError(f"pattern: {units} units is over the maximum of {PATTERN_MAX}, dummies included")
         rows = self.pattern.split("/")
         for row in rows:
-            if not ROW.match(row):
-                raise ValueError(f"pattern: row '{row}' must hold only the letters A to Z, with D for a dummy")
+            if not ROW.fullmatch(row):
+                raise ValueError(f"pattern: row {row!r} must hold only the letters A to Z, with D for a dummy")
         if len({len(row) for row in rows}) != 1:
             raise ValueError("pattern: every row must hold the same number of units")
         given = [capacitor.letter for capacitor in self.capacitors]
@@ -92,6 +103,14 @@ class MimArray:
                 raise ValueError(f"shield: '{self.shield}' is also a plate of capacitor {capacitor.letter}")
             if capacitor.top == capacitor.bottom:
                 raise ValueError(f"capacitors: {capacitor.letter} has both plates on '{capacitor.top}'")
+        plates = {}
+        for capacitor in self.capacitors:
+            other = plates.setdefault((capacitor.top, capacitor.bottom), capacitor.letter)
+            if other != capacitor.letter:
+                raise ValueError(
+                    f"capacitors: {other} and {capacitor.letter} both lie from '{capacitor.top}' to '{capacitor.bottom}', "
+                    f"so they are one capacitor and no ratio between them can be measured"
+                )
         fets.check_centroid(self.pattern)
 
         # one capacitor in each column, so that every unit has the same tabs
@@ -147,6 +166,8 @@ def check_ratio(ratio, counts):
     for value in ratio:
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
             raise ValueError(f"ratio: {value!r} is not a whole number of units, so the unit count cannot make it")
+        if value > PATTERN_MAX:
+            raise ValueError(f"ratio: {value} units is over the maximum of {PATTERN_MAX} units in an array")
     for count, value in zip(counts[1:], ratio[1:]):
         if count * ratio[0] != counts[0] * value:
             raise ValueError(f"ratio: the unit counts {counts} cannot make {':'.join(map(str, ratio))}")
@@ -222,18 +243,36 @@ def plate_pitches(unit_w, unit_l):
 
 def ratio_array(name, ratio=(20, 1), unit=5.0, names=("c1", "cf"), top="top", shield="vss", dummies=True, overhang=1.5, kit=tech.KIT):
     """Capacitors in a whole-unit ratio that share their top plate."""
-    if not isinstance(names, (tuple, list)) or len(names) != len(ratio):
+    check_list("ratio", ratio, "unit counts, one for each capacitor")
+    if not ratio:
+        raise ValueError("ratio: empty, give one unit count for each capacitor")
+    if len(ratio) > len(fets.LETTERS):
+        raise ValueError(f"ratio: at most {len(fets.LETTERS)} capacitors")
+    check_list("names", names, "bottom-plate names")
+    if len(names) != len(ratio):
         raise ValueError("names: give one bottom-plate name for each capacitor of the ratio")
+    check_name("top", top)
+    for index, bottom in enumerate(names):
+        check_name(f"names[{index}]", bottom)
+        if bottom in names[:index]:
+            raise ValueError(f"names: '{bottom}' is given twice; each capacitor of the ratio needs a bottom plate of its own")
+        if bottom in (top, shield):
+            raise ValueError(f"names[{index}]: '{bottom}' is already the {'shared top plate' if bottom == top else 'shield'}")
     check_ratio(tuple(ratio), list(ratio))
-    check_length("unit", unit, UNIT_MIN, "capm.1, the smallest capm")
+    check_length("unit", unit, UNIT_MIN, "capm.1, the smallest capm", UNIT_MAX, "20 pF in one unit")
     letters = fets.LETTERS[: len(ratio)]
     capacitors = tuple(Capacitor(letter, top, bottom) for letter, bottom in zip(letters, names))
     pattern = centroid_grid(ratio, *plate_pitches(unit, unit))
+    units = len(pattern.replace("/", ""))
+    if units > PATTERN_MAX:
+        raise ValueError(f"ratio: the array would hold {units} units, over the maximum of {PATTERN_MAX} with its dummies")
     return MimArray(name, unit, unit, pattern, capacitors, shield, dummies, overhang, tuple(ratio), kit)
 
 
 def single(name, unit_w=4.5, unit_l=4.5, top="top", bottom="bot", shield="vss", dummies=False, overhang=1.5, kit=tech.KIT):
     """One capacitor of one unit."""
+    check_name("top", top)
+    check_name("bottom", bottom)
     return MimArray(name, unit_w, unit_l, "A", (Capacitor("A", top, bottom),), shield, dummies, overhang, (), kit)
 
 

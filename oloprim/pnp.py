@@ -3,10 +3,13 @@
 from dataclasses import dataclass
 
 from . import draw, guard, tech
-from .params import check_count, check_name
+from .params import check_cell_name, check_count, check_name
 
 # Emitter sides of the kit's pnp_05v5 models, in um
 UNITS = {"W3p40L3p40": 3.40, "W0p68L0p68": 0.68}
+
+# Longest side of the 1:N group, in units
+SIDE_MAX = 15
 
 # Drawn sizes in um
 GAP = 0.60          # emitter to base tap, difftap.3 with both implants between
@@ -37,15 +40,16 @@ class PnpArray:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name)
         tech.check_kit(self.kit)
-        if self.unit not in UNITS:
-            raise ValueError(f"unit: '{self.unit}' is no pnp_05v5 the kit has a model for (known: {', '.join(UNITS)})")
-        check_count("rows", self.rows, 1)
-        check_count("columns", self.columns, 1)
-        if not isinstance(self.ratio, (tuple, list)) or len(self.ratio) != 2 or self.ratio[0] != 1:
+        if not isinstance(self.unit, str) or self.unit not in UNITS:
+            raise ValueError(f"unit: {self.unit!r} is no pnp_05v5 the kit has a model for (known: {', '.join(UNITS)})")
+        check_count("rows", self.rows, 1, SIDE_MAX, "units along a side")
+        check_count("columns", self.columns, 1, SIDE_MAX, "units along a side")
+        first = self.ratio[0] if isinstance(self.ratio, (tuple, list)) and len(self.ratio) == 2 else None
+        if not isinstance(first, int) or isinstance(first, bool) or first != 1:
             raise ValueError(f"ratio: {self.ratio!r} must be 1:N, a centre unit against the units around it")
-        check_count("ratio[1]", self.ratio[1], 1)
+        check_count("ratio[1]", self.ratio[1], 1, SIDE_MAX * SIDE_MAX - 1, f"the units around the centre of {SIDE_MAX} x {SIDE_MAX}")
         if self.rows != self.columns or self.rows % 2 == 0 or self.rows * self.columns != 1 + self.ratio[1]:
             side = int(round((1 + self.ratio[1]) ** 0.5))
             need = f"a {side} x {side} array" if side * side == 1 + self.ratio[1] and side % 2 else "a square array of an odd side and 1 + N units"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from . import block, fets, mim, resistor, switch, tech
 from .integrator import checked, miller_parts
-from .params import check_name
+from .params import check_cell_name, check_types
 
 PORTS = ("vin", "vcm", "out", "ibias", "open4", "vdd", "vss")
 PROBES = ("sum", "stage1", "diode", "tail", "zero")
@@ -61,10 +61,11 @@ class Postamp:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name, parts=True)
         tech.check_kit(self.kit)
 
-        # every part checks its own sizes
+        # check the type of every size here and its rule and bound in the part it sets
+        check_types(self)
         self.rows()
 
     def rows(self):

@@ -3,12 +3,16 @@
 from dataclasses import dataclass
 
 from . import draw, guard, tech
-from .params import check_count, check_length, check_name
+from .params import check_cell_name, check_count, check_length, check_name
 
 # The kit's widths of res_xhigh_po, each with a model of its own
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 LENGTH_MIN = 0.5
 LINKS = ("li", "met1")
+
+# Longest segment in um and most segments in a string
+LENGTH_MAX = 1000.0
+SEGMENTS_MAX = 100
 
 # Drawn sizes in um
 HEAD = 2.16            # poly past the body on each end: a 2.0 um contact plus 0.08 um of li and poly (licon.1c + li.5)
@@ -34,17 +38,19 @@ class ResistorString:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name)
         tech.check_kit(self.kit)
-        if not isinstance(self.width, (int, float)) or not any(abs(self.width - width) < 1e-9 for width in WIDTHS):
-            raise ValueError(f"width: {self.width} um is not a width of res_xhigh_po (the kit has {', '.join(str(width) for width in WIDTHS)})")
-        check_length("length", self.length, LENGTH_MIN, "the model's smallest body length")
-        check_count("segments", self.segments, 1)
+        if not isinstance(self.width, (int, float)) or isinstance(self.width, bool) or not any(abs(self.width - width) < 1e-9 for width in WIDTHS):
+            raise ValueError(f"width: {self.width!r} um is not a width of res_xhigh_po (the kit has {', '.join(str(width) for width in WIDTHS)})")
+        check_length("length", self.length, LENGTH_MIN, "the model's smallest body length", LENGTH_MAX, "1 mm of poly in one segment")
+        check_count("segments", self.segments, 1, SEGMENTS_MAX, "segments in one string")
         if self.link not in LINKS:
-            raise ValueError(f"link: '{self.link}' is not a link layer (known: {', '.join(LINKS)})")
+            raise ValueError(f"link: {self.link!r} is not a link layer (known: {', '.join(LINKS)})")
         if not isinstance(self.dummies, bool):
             raise ValueError(f"dummies: {self.dummies!r} must be true or false")
         check_name("rail", self.rail)
+        if self.rail in self.nodes:
+            raise ValueError(f"rail: '{self.rail}' is already a node of the string, which would tie it to the guard ring and the substrate")
 
     @property
     def model(self):

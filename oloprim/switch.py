@@ -1,12 +1,17 @@
 # Charge-compensated switch, plain switch and reset switch
 
 import dataclasses
+import math
 from dataclasses import dataclass
 
 from . import fets, route, tech
-from .params import check_length, check_name
+from .params import check_cell_name, check_length, check_name
 
 BODIES = ("substrate", "isolated")
+
+# Pins of a switch and of a reset switch ahead of their well nets
+SWITCH_PINS = ("a", "b", "ctl", "vdd", "vss")
+RESET_PINS = ("a", "b", "ctl", "close", "vdd", "vss")
 
 # Control levels that close a switch
 CLOSING_LEVELS = (0, 1)
@@ -19,7 +24,7 @@ CORE_GAP = 3.0
 
 def check_well_nets(params, pins, internal, what, well):
     """The tap ring's net and the n-well ring's net: each a pin of its own."""
-    if not params.body_net:
+    if isinstance(params.body_net, str) and not params.body_net:
         raise ValueError(f"body_net: {well} needs the port its tap ring is tied to")
     check_name("body_net", params.body_net)
     if params.body_net in pins:
@@ -34,10 +39,30 @@ def check_well_nets(params, pins, internal, what, well):
 
 
 def check_drivers(params):
-    info = tech.DEVICES["nfet_01v8"]
-    check_length("driver_wn", params.driver_wn, info["w_min"], "difftap.2 and the model's smallest W")
-    check_length("driver_wp", params.driver_wp, tech.DEVICES["pfet_01v8"]["w_min"], "difftap.2 and the model's smallest W")
-    check_length("driver_l", params.driver_l, info["l_min"], "poly.1a and the model's smallest L")
+    nfet = tech.DEVICES["nfet_01v8"]
+    pfet = tech.DEVICES["pfet_01v8"]
+    check_length("driver_wn", params.driver_wn, nfet["w_min"], "difftap.2 and the model's smallest W", nfet["w_max"], "the model's largest W")
+    check_length("driver_wp", params.driver_wp, pfet["w_min"], "difftap.2 and the model's smallest W", pfet["w_max"], "the model's largest W")
+    check_length(
+        "driver_l", params.driver_l, nfet["l_min"], "poly.1a and the model's smallest L", min(nfet["l_max"], pfet["l_max"]), "the model's largest L"
+    )
+
+
+def check_core_width(params, info):
+    """Q_S of w in one finger, or in two fingers of w/2 beside the dummy."""
+    if params.dummy:
+        check_length(
+            "w", params.w, 2 * info["w_min"], "two fingers of w/2, each at least the model's smallest W",
+            2 * info["w_max"], "two fingers of w/2, each at most the model's largest W",
+        )
+        tech.check_grid("w / 2", params.w / 2)
+    else:
+        check_length("w", params.w, info["w_min"], "difftap.2 and the model's smallest W", info["w_max"], "the model's largest W")
+
+
+def inner_nets(params, pins):
+    """Nets of the driver chain that are no pin of the cell."""
+    return tuple(dict.fromkeys(net for stage in inverters(params) for net in stage if net not in pins))
 
 
 @dataclass(frozen=True)
@@ -65,25 +90,28 @@ class Switch:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name, parts=True)
         tech.check_kit(self.kit)
         info = tech.DEVICES["nfet_01v8"]
-        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L")
-        if isinstance(self.closes_at, bool) or self.closes_at not in CLOSING_LEVELS:
+        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L", info["l_max"], "the model's largest L")
+        if not isinstance(self.closes_at, int) or isinstance(self.closes_at, bool) or self.closes_at not in CLOSING_LEVELS:
             raise ValueError(f"closes_at: {self.closes_at!r} must be 0 (ctl low closes the switch) or 1 (ctl high closes it)")
         if not isinstance(self.dummy, bool):
             raise ValueError(f"dummy: {self.dummy!r} must be true or false")
-        if self.dummy:
-            if self.dummy_ratio != 0.5:
-                raise ValueError(f"dummy_ratio: {self.dummy_ratio} must be 0.5, the dummy is half the main switch")
-            check_length("w", self.w, 2 * info["w_min"], "two fingers of w/2, each at least the model's smallest W")
-            tech.check_grid("w / 2", self.w / 2)
-        else:
-            check_length("w", self.w, info["w_min"], "difftap.2 and the model's smallest W")
+        if not isinstance(self.dummy_ratio, (int, float)) or isinstance(self.dummy_ratio, bool) or not math.isfinite(self.dummy_ratio):
+            raise ValueError(f"dummy_ratio: {self.dummy_ratio!r} is not a number")
+        if self.dummy and self.dummy_ratio != 0.5:
+            raise ValueError(f"dummy_ratio: {self.dummy_ratio} must be 0.5, the dummy is half the main switch")
+        check_core_width(self, info)
         if self.body not in BODIES:
-            raise ValueError(f"body: '{self.body}' is not a body option (known: {', '.join(BODIES)})")
+            raise ValueError(f"body: {self.body!r} is not a body option (known: {', '.join(BODIES)})")
+
+        # check the well nets as names even where the body is the substrate and leaves them out
         if self.body == "isolated":
-            check_well_nets(self, ("a", "b", "ctl", "vdd", "vss"), (), "switch", "an isolated p-well")
+            check_well_nets(self, SWITCH_PINS, inner_nets(self, SWITCH_PINS), "switch", "an isolated p-well")
+        else:
+            check_name("body_net", self.body_net)
+            check_name("well_net", self.well_net)
         check_drivers(self)
 
     @property
@@ -92,14 +120,10 @@ class Switch:
 
     @property
     def ports(self):
-        ports = ["a", "b", "ctl", "vdd", "vss"]
+        ports = list(SWITCH_PINS)
         if self.body == "isolated":
             ports.extend([self.body_net, self.well_net])
         return tuple(ports)
-
-
-# Nets inside a reset switch, which no pin may take
-RESET_INTERNAL = ("gs", "gd", "g2", "n2", "n3", "close_n")
 
 
 @dataclass(frozen=True)
@@ -127,14 +151,13 @@ class ResetSwitch:
     body = "isolated"
 
     def __post_init__(self):
-        check_name("name", self.name)
+        check_cell_name("name", self.name, parts=True)
         tech.check_kit(self.kit)
         info = tech.DEVICES["nfet_01v8"]
-        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L")
-        check_length("w", self.w, 2 * info["w_min"], "two fingers of w/2, each at least the model's smallest W")
-        tech.check_grid("w / 2", self.w / 2)
-        check_length("w2", self.w2, info["w_min"], "difftap.2 and the model's smallest W")
-        check_well_nets(self, ("a", "b", "ctl", "close", "vdd", "vss"), RESET_INTERNAL, "reset switch", "the isolated p-well")
+        check_length("l", self.l, info["l_min"], "poly.1a and the model's smallest L", info["l_max"], "the model's largest L")
+        check_core_width(self, info)
+        check_length("w2", self.w2, info["w_min"], "difftap.2 and the model's smallest W", info["w_max"], "the model's largest W")
+        check_well_nets(self, RESET_PINS, inner_nets(self, RESET_PINS), "reset switch", "the isolated p-well")
         check_drivers(self)
 
     @property
@@ -143,7 +166,7 @@ class ResetSwitch:
 
     @property
     def ports(self):
-        return ("a", "b", "ctl", "close", "vdd", "vss", self.body_net, self.well_net)
+        return RESET_PINS + (self.body_net, self.well_net)
 
 
 # Driver chain: ctl, then the gate of Q_S, then three more inverters to the gate of Q_D

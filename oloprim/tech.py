@@ -9,6 +9,9 @@ import math
 KIT = "sky130A"
 KITS = (KIT,)
 
+# Names of the kit's devices and cells start with this
+PREFIX = "sky130_"
+
 # Database unit and manufacturing grid, in microns
 DBU = 0.001
 GRID = 0.005
@@ -133,10 +136,10 @@ RULES = {
     "capm.11": 0.5,         # capm spacing to met3 it does not sit on
 }
 
-# Devices with their smallest drawn W and L from the model bins
+# Devices with their smallest and largest drawn W and L from the model bins
 DEVICES = {
-    "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "w_min": 0.42, "l_min": 0.15, "polarity": "n"},
-    "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "w_min": 0.42, "l_min": 0.15, "polarity": "p"},
+    "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "w_min": 0.42, "l_min": 0.15, "w_max": 100.0, "l_max": 100.0, "polarity": "n"},
+    "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "w_min": 0.42, "l_min": 0.15, "w_max": 100.0, "l_max": 100.0, "polarity": "p"},
 }
 
 
@@ -145,13 +148,13 @@ def rule(name):
 
 
 def check_kit(kit):
-    if kit not in KITS:
-        raise ValueError(f"kit: '{kit}' is not a kit oloprim draws for (known: {', '.join(KITS)})")
+    if not isinstance(kit, str) or kit not in KITS:
+        raise ValueError(f"kit: {kit!r} is not a kit oloprim draws for (known: {', '.join(KITS)})")
 
 
 def check_device(device):
-    if device not in DEVICES:
-        raise ValueError(f"device: '{device}' is not a device oloprim draws (known: {', '.join(DEVICES)})")
+    if not isinstance(device, str) or device not in DEVICES:
+        raise ValueError(f"device: {device!r} is not a device oloprim draws (known: {', '.join(DEVICES)})")
     return DEVICES[device]
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 SCALES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)]
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)$")
 UNITS = {"af": 1e18, "ff": 1e15}
-FIGURE = re.compile(r"^[a-z][a-z0-9_]*_(af|ff|um2|um)$")
+FIGURE = re.compile(r"[a-z][a-z0-9_]*_(af|ff|um2|um)")
 JUNCTION = {"area": ("um2", "ad", "as"), "perimeter": ("um", "pd", "ps")}
 
 
@@ -140,7 +140,7 @@ def figures(capacitors, nets, requests, junction=None):
     results = []
     for request in requests:
         name, _, what = request.partition("=")
-        match = FIGURE.match(name)
+        match = FIGURE.fullmatch(name)
         if not match or not what:
             raise ValueError(f"figure: '{request}' must read NAME_af=NET, NAME_ff=NET, NAME_af=NET:NET, NAME_um2=area:NET or NAME_um=perimeter:NET")
         kind, _, net = what.partition(":")

@@ -96,15 +96,31 @@ def test_unknown_object():
 
 
 # Wide and long devices
-@pytest.mark.parametrize("w, l", [(100.005, 0.15), (2.0, 123.455)])
+PAST_THE_MODEL = pytest.mark.xfail(
+    strict=True, raises=ValueError,
+    reason="fets.pair now refuses W and L over 100 um, where the model bins of nfet_01v8 and pfet_01v8 end",
+)
+
+
+@pytest.mark.parametrize("w, l", [pytest.param(100.005, 0.15, marks=PAST_THE_MODEL), pytest.param(2.0, 123.455, marks=PAST_THE_MODEL)])
 def test_six_digit_sizes(w, l):
     _, devices = parse(spice.write(fets.pair("x", w=w, l=l)))
     values = settings(devices[0])
     assert (float(values["w"]), float(values["l"])) == (w, l)
 
 
-@pytest.mark.parametrize("w, l", [(1000.005, 0.15), (2.0, 1234.565)])
+@pytest.mark.parametrize("w, l", [pytest.param(1000.005, 0.15, marks=PAST_THE_MODEL), pytest.param(2.0, 1234.565, marks=PAST_THE_MODEL)])
 def test_seven_digit_sizes(w, l):
     _, devices = parse(spice.write(fets.pair("x", w=w, l=l)))
     values = settings(devices[0])
     assert (float(values["w"]), float(values["l"])) == (w, l)
+
+
+@pytest.mark.parametrize("w, l, past", [(100.0, 0.15, {"w": 100.005}), (2.0, 100.0, {"l": 100.005}), (99.995, 99.995, {"w": 100.005, "l": 100.005})])
+def test_largest_sizes(w, l, past):
+    _, devices = parse(spice.write(fets.pair("x", w=w, l=l)))
+    values = settings(devices[0])
+    assert (float(values["w"]), float(values["l"])) == (w, l)
+    print(f"{past} is past the model")
+    with pytest.raises(ValueError, match="^[wl]: 100.005 um is over the maximum of 100.0 um"):
+        fets.pair("x", **past)

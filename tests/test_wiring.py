@@ -57,6 +57,13 @@ def test_malformed_requests_fail(cases, request_text):
         run(cases, request_text)
 
 
+@pytest.mark.parametrize("request_text", ["a_gs_af\n=a:gs", "a_ff\n=a"])
+def test_figure_name_must_end_in_its_unit(cases, request_text):
+    print(f"{request_text!r}: nothing may follow the unit of the name")
+    with pytest.raises(ValueError, match="(?s)^figure: .* must read NAME_af=NET"):
+        run(cases, request_text)
+
+
 # Files
 def test_missing_file(cases):
     with pytest.raises(ValueError, match="does not exist"):

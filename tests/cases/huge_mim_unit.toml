@@ -1,0 +1,4 @@
+[[cell]]
+name = "mim_huge_unit"
+kind = "mim_single"
+unit_w = 1e6

@@ -1,0 +1,4 @@
+[[cell]]
+name = "mirror_huge_units"
+kind = "mirror"
+units = [1, 100000]

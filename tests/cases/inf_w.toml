@@ -1,0 +1,4 @@
+[[cell]]
+name = "pair_w_inf"
+kind = "pair"
+w = inf

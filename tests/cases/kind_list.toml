@@ -1,0 +1,3 @@
+[[cell]]
+name = "pair_kind_list"
+kind = ["pair"]

@@ -1,0 +1,3 @@
+[[cell]]
+name = "sky130_fd_pr__nfet_01v8"
+kind = "pair"

@@ -1,0 +1,3 @@
+[[cell]]
+name = "nfet_pair\n"
+kind = "pair"

@@ -1,0 +1,4 @@
+[[cell]]
+name = "pair_w_nan"
+kind = "pair"
+w = nan

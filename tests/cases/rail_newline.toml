@@ -1,0 +1,4 @@
+[[cell]]
+name = "res_rail"
+kind = "resistor"
+rail = "vss\n"

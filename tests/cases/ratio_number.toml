@@ -1,0 +1,4 @@
+[[cell]]
+name = "mim_ratio_number"
+kind = "mim_ratio"
+ratio = 20

@@ -1,0 +1,4 @@
+[[cell]]
+name = "mirror_separate_number"
+kind = "mirror"
+separate = 1

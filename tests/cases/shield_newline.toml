@@ -1,0 +1,4 @@
+[[cell]]
+name = "mim_shield"
+kind = "mim_single"
+shield = "vss\n"

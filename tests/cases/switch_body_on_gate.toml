@@ -1,0 +1,4 @@
+[[cell]]
+name = "sw_body_on_gs"
+kind = "switch"
+body_net = "gs"

@@ -1,0 +1,4 @@
+[[cell]]
+name = "mim_top"
+kind = "mim_ratio"
+top = "top\n"
