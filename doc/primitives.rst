@@ -26,15 +26,10 @@ pin and inner net of its cell, except where the cell joins them on purpose,
 which the sections below state.
 
 The cells that ``make`` builds are listed in ``oloprim/cells.toml``. You can
-write a parameter file of your own in the same form and build it with
-``python3 -m oloprim build --params FILE``.
-
-A build writes every file into a hidden folder of the build folder and reads it
-back (the GDS must hold the cell as its top cell, the netlist its subcircuit)
-before any installed file is replaced. If a check fails or the build is
-stopped, the installed files stay as they were. A build that is killed while
-it moves its files in leaves the file ``.incomplete`` in the build folder, and
-the next build redoes the cells named there, whichever cells you ask for.
+write a parameter file of your own in the same form and build it from any
+folder with ``oloprim build --params FILE`` (``make`` installs the command). A
+file that a parameter names, such as the integrator's ``sizing`` record, is
+read relative to the parameter file's folder.
 
 .. code-block:: toml
 
@@ -44,6 +39,14 @@ the next build redoes the cells named there, whichever cells you ask for.
    device = "nfet_01v8"
    w = 2.0
    l = 1.0
+
+A build writes every file into a hidden folder of the build folder and reads it
+back (the GDS must hold the cell as its top cell, the netlist its subcircuit)
+before any installed file is replaced. If a check fails or the build is
+stopped, the installed files stay as they were. A build that is killed while
+it moves its files in leaves the file ``.incomplete`` in the build folder, and
+the next build redoes the cells named there, whichever cells you ask for.
+Every GDS is written without timestamps, so a rebuild gives the same bytes.
 
 FET array
 ---------

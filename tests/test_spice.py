@@ -116,6 +116,12 @@ def test_seven_digit_sizes(w, l):
     assert (float(values["w"]), float(values["l"])) == (w, l)
 
 
+@pytest.mark.parametrize("value, text", [(100.005, "100.005"), (123.455, "123.455"), (1000.005, "1000.005"), (1234.565, "1234.565"), (0.15, "0.15"), (2.0, "2")])
+def test_numbers_keep_every_nanometre(value, text):
+    print(f"{value} um is written as {text}")
+    assert spice.number(value) == text
+
+
 @pytest.mark.parametrize("w, l, past", [(100.0, 0.15, {"w": 100.005}), (2.0, 100.0, {"l": 100.005}), (99.995, 99.995, {"w": 100.005, "l": 100.005})])
 def test_largest_sizes(w, l, past):
     _, devices = parse(spice.write(fets.pair("x", w=w, l=l)))
