@@ -1,6 +1,9 @@
 # Drawing helpers on klayout.db cells
 
+import errno
 import math
+import os
+import re
 
 import klayout.db as kdb
 
@@ -63,7 +66,14 @@ class Canvas:
         # Leave out the GDS timestamps, so that a rebuild gives the same bytes
         options = kdb.SaveLayoutOptions()
         options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)
+
+        # klayout reports a failed write, a full disk among them, as a RuntimeError with the errno in its text
+        try:
+            self.layout.write(str(path), options)
+        except RuntimeError as error:
+            found = re.search(r"errno=(\d+)", str(error))
+            number = int(found.group(1)) if found else errno.EIO
+            raise OSError(number, os.strerror(number) if found else str(error), str(path)) from None
 
     def bbox(self):
         box = self.cell.dbbox()

@@ -40,7 +40,10 @@ def write_all(folder, files):
         for name, writer, check in files:
             path = staging / "new" / name
             path.parent.mkdir(parents=True, exist_ok=True)
-            writer(path)
+            try:
+                writer(path)
+            except OSError as error:
+                raise ValueError(f"{folder / name}: the new file could not be written ({error.strerror or error}), so nothing was replaced") from None
             try:
                 check(path)
             except ValueError as problem:

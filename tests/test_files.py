@@ -125,6 +125,34 @@ def test_bad_gds_through_command(out, after, monkeypatch, capsys):
     assert snapshot(out) == installed
 
 
+def test_full_disk_through_command(out, after, monkeypatch, capsys):
+    print("klayout's write error on a full disk ends in a clear error, and the installed files stay")
+    installed = snapshot(out)
+
+    def full(layout, path, options):
+        raise RuntimeError(f"Write error on file: {path} (errno=28), writing layer 67/44, writing cell 'pair_a' in Layout.write")
+
+    monkeypatch.setattr(draw.kdb.Layout, "write", full)
+    assert cli.main(["build", "--out", str(out), "--params", str(after), *CELLS]) == 2
+    assert capsys.readouterr().err == f"oloprim: {out / 'gds' / 'pair_a.gds'}: the new file could not be written (No space left on device), so nothing was replaced\n"
+    assert snapshot(out) == installed
+
+
+def test_full_disk_on_a_netlist(out, after, monkeypatch, capsys):
+    print("a netlist that cannot be written ends in a clear error, and the installed files stay")
+    installed = snapshot(out)
+
+    def full(content):
+        def write(path):
+            raise OSError(28, "No space left on device", str(path))
+        return write
+
+    monkeypatch.setattr(files, "text", full)
+    assert cli.main(["build", "--out", str(out), "--params", str(after), *CELLS]) == 2
+    assert capsys.readouterr().err == f"oloprim: {out / 'spice' / 'pair_a.spice'}: the new file could not be written (No space left on device), so nothing was replaced\n"
+    assert snapshot(out) == installed
+
+
 def sized(cases, out):
     return cli.main(["size", "--recorded", str(cases / "sizing_fets.out"), str(cases / "sizing_switch.out"), "--out", str(out)])
 
