@@ -15,3 +15,21 @@ if str(ROOT) not in sys.path:
 @pytest.fixture
 def cases():
     return Path(__file__).resolve().parent / "cases"
+
+
+# A small sizing record for the integrator
+RECORD = """
+[pair]
+finger_w_um = 3.5
+l_um = 1.0
+
+[cint]
+side_um = 4.5
+"""
+
+
+@pytest.fixture
+def record(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text(RECORD)
+    return path

@@ -8,23 +8,6 @@ from oloprim import integrator, spice
 
 from netlists import flatten
 
-RECORD = """
-[pair]
-finger_w_um = 3.5
-l_um = 1.0
-
-[cint]
-side_um = 4.5
-"""
-
-
-@pytest.fixture
-def record(tmp_path):
-    path = tmp_path / "sizing.toml"
-    path.write_text(RECORD)
-    return path
-
-
 def test_sizes_come_from_the_record(record):
     print("pair and C_INT from the sizing record")
     params = integrator.integrator("integrator", sizing=str(record))

@@ -10,23 +10,7 @@ import pytest
 from oloprim import cells, comparator, fets, integrator, mim, params, pnp, postamp, resistor, switch
 from oloprim.__main__ import main
 
-RECORD = """
-[pair]
-finger_w_um = 3.5
-l_um = 1.0
-
-[cint]
-side_um = 4.5
-"""
-
 BAD_NAMES = ["Vss", "1abc", "a-b", "", "abc\n", "ab\nc", " abc", "abc ", "a b", "_abc", 5, True, ("abc",)]
-
-
-@pytest.fixture
-def record(tmp_path):
-    path = tmp_path / "sizing.toml"
-    path.write_text(RECORD)
-    return path
 
 
 def make(kind, record=None, **values):
