@@ -123,6 +123,10 @@ def terminate_as_exit():
     """Makes SIGTERM raise SystemExit, so that cleanup runs. Returns the old handler."""
     if threading.current_thread() is not threading.main_thread():
         return None
+
+    # leave a SIGTERM that the caller ignores ignored
+    if signal.getsignal(signal.SIGTERM) is signal.SIG_IGN:
+        return None
     return signal.signal(signal.SIGTERM, terminated)
 
 

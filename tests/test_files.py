@@ -22,6 +22,10 @@ SIGNALLED = """
 import os, signal, sys
 from oloprim.__main__ import main
 number, out, params, *cells = sys.argv[1:]
+
+# A job that a non-interactive shell starts in the background inherits SIGINT
+# as ignored, so restore Python's own handler, as an interactive shell gives it
+signal.signal(signal.SIGINT, signal.default_int_handler)
 real = os.replace
 moved = []
 
@@ -178,6 +182,23 @@ def test_bad_sizing_record_replaces_nothing(cases, tmp_path, monkeypatch, capsys
 
 
 # Interrupted moves
+def test_ignored_sigterm_stays_ignored(tmp_path):
+    print("a build run with SIGTERM ignored leaves it ignored, during the write and after")
+    seen = []
+
+    def write(path):
+        seen.append(signal.getsignal(signal.SIGTERM))
+        path.write_text("* x\n.subckt x a\n.ends x\n")
+
+    before = signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    try:
+        files.write_all(tmp_path, [("x.spice", write, files.subcircuit("x"))])
+        assert seen == [signal.SIG_IGN]
+        assert signal.getsignal(signal.SIGTERM) is signal.SIG_IGN
+    finally:
+        signal.signal(signal.SIGTERM, before)
+
+
 def test_exception_during_moves_puts_old_files_back(out, after, monkeypatch):
     installed = snapshot(out)
     handler = signal.getsignal(signal.SIGTERM)

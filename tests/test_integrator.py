@@ -8,6 +8,7 @@ from oloprim import integrator, spice
 
 from netlists import flatten
 
+
 def test_sizes_come_from_the_record(record):
     print("pair and C_INT from the sizing record")
     params = integrator.integrator("integrator", sizing=str(record))
