@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 from . import block, fets, mim, resistor, route, switch, tech
 from .integrator import checked
-from .params import check_cell_name, check_types
+from .params import check_block
 
 PORTS = ("vin", "vcmp", "vth_hi", "vth_lo", "sel_hi", "sel_lo", "open5", "ibias", "out", "vdd", "vss")
 PROBES = ("vn", "vp", "stage1", "stage2", "diode", "tail", "outb")
@@ -61,11 +61,7 @@ class Comparator:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_cell_name("name", self.name, parts=True)
-        tech.check_kit(self.kit)
-
-        # check the type of every size here and its rule and bound in the part it sets
-        check_types(self)
+        check_block(self)
         self.rows()
 
     def parts(self):

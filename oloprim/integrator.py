@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import block, fets, mim, resistor, switch, tech
-from .params import check_cell_name, check_types
+from .params import check_block
 
 # The committed sizing record, found from the package so that any folder can build
 SIZING = Path(__file__).resolve().parent.parent / "design" / "sizing.toml"
@@ -53,11 +53,7 @@ class Integrator:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_cell_name("name", self.name, parts=True)
-        tech.check_kit(self.kit)
-
-        # check the type of every size here and its rule and bound in the part it sets
-        check_types(self)
+        check_block(self)
         self.rows()
 
     def rows(self):

@@ -65,3 +65,11 @@ def check_types(params):
             raise ValueError(f"{field.name}: {value!r} is not a length in um")
         if field.type is int and (not isinstance(value, int) or isinstance(value, bool)):
             raise ValueError(f"{field.name}: {value!r} is not a whole number")
+
+
+def check_block(params):
+    """Name, kit and the type of every size of a block. The part that a size
+    sets checks its rule and its bound."""
+    check_cell_name("name", params.name, parts=True)
+    tech.check_kit(params.kit)
+    check_types(params)

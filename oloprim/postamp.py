@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from . import block, fets, mim, resistor, switch, tech
 from .integrator import checked, miller_parts
-from .params import check_cell_name, check_types
+from .params import check_block
 
 PORTS = ("vin", "vcm", "out", "ibias", "open4", "vdd", "vss")
 PROBES = ("sum", "stage1", "diode", "tail", "zero")
@@ -61,11 +61,7 @@ class Postamp:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_cell_name("name", self.name, parts=True)
-        tech.check_kit(self.kit)
-
-        # check the type of every size here and its rule and bound in the part it sets
-        check_types(self)
+        check_block(self)
         self.rows()
 
     def rows(self):
