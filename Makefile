@@ -5,9 +5,9 @@ PYTHON ?= python3
 CONFIG = signoff/oloprim.toml
 VALUES = build/signoff/oloprim/spec/values.csv
 
-.PHONY: all setup cells test pytest layout-checks signoff handcalc crossings sizing rebuilt clean
+.PHONY: all setup cells model test test-rtl pytest layout-checks signoff handcalc crossings sizing rebuilt clean
 
-all: setup cells
+all: setup cells model
 
 # The build backend comes from Debian's setuptools wheel, not from PyPI, which
 # serves only the packages that the library imports.
@@ -27,12 +27,40 @@ build/.setup: requirements.txt pyproject.toml
 cells: setup
 	$(PYTHON) -m oloprim build
 
-test: all pytest layout-checks signoff handcalc
+test: all pytest test-rtl layout-checks signoff handcalc
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# the controller's Verilator model for d_cosim
+RTL = rtl/channel_ctrl.v
+MODEL = build/channel_ctrl.so
+MODEL_WORK = build/model
+
+model: $(MODEL)
+
+# vlnggen refuses a folder that holds an inputs.h and exits 0 when the build
+# fails, so it runs in a fresh folder and the library it leaves is checked
+$(MODEL): $(RTL)
+	verilator --lint-only -Wall $(RTL)
+	rm -rf $(MODEL_WORK)
+	mkdir -p $(MODEL_WORK)
+	@echo "model: ngspice vlnggen $(RTL) in $(MODEL_WORK)"
+	cd $(MODEL_WORK) && ngspice vlnggen $(CURDIR)/$(RTL) > vlnggen.txt 2>&1
+	@test -f $(MODEL_WORK)/channel_ctrl.so || { cat $(MODEL_WORK)/vlnggen.txt; echo "make: vlnggen built no channel_ctrl.so"; exit 1; }
+	mv $(MODEL_WORK)/channel_ctrl.so $@
+
+# the controller's Icarus testbench, case by case
+BENCH = build/tb/channel_ctrl_tb.vvp
+
+$(BENCH): tb/channel_ctrl_tb.v $(RTL)
+	mkdir -p build/tb
+	iverilog -g2005 -Wall -o $@ tb/channel_ctrl_tb.v $(RTL)
+
+test-rtl: $(BENCH)
+	tb/run $(BENCH)
 
 # own layout checks: the shield under every MiM cell
 layout-checks: cells

@@ -8,8 +8,10 @@ The first release is the integrating current-to-pulse-width channel of "A Wideba
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages of `requirements.txt`, installs the library in editable mode with its `oloprim` command, and builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list |
-| `make test` | Runs pytest, the build, the shield check on every MiM cell, the sizing record rebuilt into `build/design`, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
+| `make` | Installs the Python packages of `requirements.txt`, installs the library in editable mode with its `oloprim` command, builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`) of the cell list, and builds the controller's Verilator model |
+| `make model` | Builds the controller's Verilator model for ngspice's d_cosim (`build/channel_ctrl.so`) with `ngspice vlnggen`, after a Verilator lint of `rtl/channel_ctrl.v` |
+| `make test-rtl` | Runs every case of the controller's Icarus testbench (`tb/`) and fails when one fails |
+| `make test` | Runs pytest, the Icarus testbench, the build, the shield check on every MiM cell, the sizing record rebuilt into `build/design`, the whole sign-off run (`signoff run signoff/oloprim.toml`), the hand calculations against its figures, and prints `signoff/pending` |
 
 `make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. Outside CI, `make crossings` runs the primitive benches and the stages' own benches (the integrator's settle bench, the post-amplifier's gain and loop gain, the comparator's trips and follower loop) at the crossings of process, supply and passives (`signoff/crossings.toml`, results in `doc/crossings.rst`). CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -32,7 +34,7 @@ The locked files (`signoff/oloprim.limits.toml`, `signoff/yield.limits.toml`) ar
 
 ## Other tools
 
-The build and the benches use the tools of the machine as installed: Python 3.11 with the klayout module, ngspice, Magic and netgen (through `signoff`), and the sky130A PDK under `$PDK_ROOT`.
+The build and the benches use the tools of the machine as installed: Python 3.11 with the klayout module, ngspice, Magic and netgen (through `signoff`), Icarus Verilog and Verilator 5 for the controller, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Status
 
@@ -45,6 +47,7 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 | Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) of any odd size | Built, in sign-off |
 | Sizing by capacitive noise matching, integrator with its reset switches, its benches | Built, in sign-off |
 | Post-amplifier with a gain of 20, comparator with switched compensation, hysteresis and the V_P multiplexer, their benches | Built, in sign-off |
-| Channel, controller and their benches | Not built |
+| Controller (`rtl/channel_ctrl.v`) with its Icarus testbench and its Verilator model | Built, not yet run in a channel bench |
+| Channel and its benches | Not built |
 
 The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `channel.rst` for the channel's blocks (the integrator, the post-amplifier and the comparator so far), `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
