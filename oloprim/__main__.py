@@ -4,10 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, comparator, fets, files, integrator, layout_checks, mim, pnp, postamp, resistor, sizing, spice, switch
+from . import cells, channel, comparator, fets, files, integrator, layout_checks, mim, pnp, postamp, resistor, sizing, spice, switch
 from .cells import layout
 
-KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator, "postamp": postamp.Postamp, "comparator": comparator.Comparator}
+KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator, "postamp": postamp.Postamp, "comparator": comparator.Comparator, "channel": channel.Channel}
 
 
 def build(names, out, params_file=cells.DEFAULT):
@@ -30,17 +30,21 @@ def build(names, out, params_file=cells.DEFAULT):
     for name in names:
         params = known[name]
         try:
-            drawn.append((name, layout(params), spice.write(params)))
+            drawn.append((name, layout(params) if cells.has_layout(params) else None, spice.write(params)))
         except ValueError as error:
             raise ValueError(f"cell {name}: {error}") from None
 
     # write and check every file first, then move them all in
-    files.write_all(out, [item for name, canvas, netlist in drawn for item in (
-        (f"gds/{name}.gds", canvas.write, files.layout(name)),
-        (f"spice/{name}.spice", files.text(netlist), files.subcircuit(name)),
-    )])
-    for name, _, _ in drawn:
-        print(f"built {name}: {out / 'gds' / (name + '.gds')} {out / 'spice' / (name + '.spice')}", flush=True)
+    written = []
+    for name, canvas, netlist in drawn:
+        if canvas is not None:
+            written.append((f"gds/{name}.gds", canvas.write, files.layout(name)))
+        written.append((f"spice/{name}.spice", files.text(netlist), files.subcircuit(name)))
+    files.write_all(out, written)
+    for name, canvas, _ in drawn:
+        made = [out / "gds" / f"{name}.gds"] if canvas is not None else []
+        made.append(out / "spice" / f"{name}.spice")
+        print(f"built {name}: {' '.join(map(str, made))}", flush=True)
 
 
 def main(argv=None):

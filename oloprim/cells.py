@@ -4,7 +4,7 @@ import inspect
 import tomllib
 from pathlib import Path
 
-from . import comparator, fets, integrator, mim, pnp, postamp, resistor, switch
+from . import channel, comparator, fets, integrator, mim, pnp, postamp, resistor, switch
 from .params import check_cell_name
 
 DEFAULT = Path(__file__).with_name("cells.toml")
@@ -37,7 +37,16 @@ KINDS = {
     "integrator": integrator.integrator,
     "postamp": postamp.Postamp,
     "comparator": comparator.Comparator,
+    "channel": channel.channel,
 }
+
+
+# Cells that have a schematic and no layout yet
+SCHEMATIC_ONLY = (channel.Channel,)
+
+
+def has_layout(params):
+    return not isinstance(params, SCHEMATIC_ONLY)
 
 
 def layout(params):

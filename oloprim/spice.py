@@ -113,8 +113,10 @@ WRITERS = {
 
 
 def write(params):
-    from . import comparator, integrator, postamp
+    from . import channel, comparator, integrator, postamp
 
+    if isinstance(params, channel.Channel):
+        return channel.schematic(params)
     if isinstance(params, integrator.Integrator):
         return integrator.schematic(params)
     if isinstance(params, postamp.Postamp):

@@ -10,6 +10,7 @@ PROJECT_CELLS = ["nfet_pair_w2_l1", "pfet_pair_w2_l1", "nfet_mirror_1_1_2", "pfe
 PROJECT_SWITCHES = ["switch_compensated_w1", "switch_plain_w1", "switch_plain_w4", "switch_reset_w1"]
 PROJECT_MIMS = ["mim_ratio_20_1", "mim_single_45f", "mim_ratio_1_1", "mim_ratio_7_2", "res_string_1meg", "pnp_1_8", "pnp_1_24"]
 PROJECT_BLOCKS = ["integrator", "postamp", "comparator"]
+PROJECT_SCHEMATICS = ["channel"]
 LABEL_LAYERS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 
 
@@ -37,7 +38,7 @@ def labels(layout):
 # Parameter file
 def test_project_file_loads():
     loaded = cells.load()
-    assert list(loaded) == PROJECT_CELLS + PROJECT_SWITCHES + PROJECT_MIMS + PROJECT_BLOCKS
+    assert list(loaded) == PROJECT_CELLS + PROJECT_SWITCHES + PROJECT_MIMS + PROJECT_BLOCKS + PROJECT_SCHEMATICS
     assert all(isinstance(loaded[name], fets.FetArray) for name in PROJECT_CELLS)
     assert all(isinstance(loaded[name], (switch.Switch, switch.ResetSwitch)) for name in PROJECT_SWITCHES)
 
