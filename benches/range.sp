@@ -46,7 +46,7 @@ foreach name zero minus_1p minus_100p minus_1n over_740p over_1n over_10n over_3
   let current = currents[index]
   alter vcase dc=$&current
 
-  tran 20n 2.1m 0 1u
+  tran 20n 2.08m 0 1u
 
   * the cycle at the case's input ends as its flag rises
   let flagged = v(timeout) + v(overrange) + v(overflow) + v(valid)

@@ -5,9 +5,9 @@ The channel turns an input current into a pulse width. The input current
 leaves the virtual ground of an integrator (pin ``iin``), so the integrator
 output ramps up at I/C_INT. A post-amplifier with a gain of 20 and a comparator
 with two thresholds follow, and a Verilog controller counts the pulse between
-the two crossings. This page describes the blocks that are built: the
-integrator, the post-amplifier and the comparator. The controller and the
-channel layout are still open in ``signoff/pending``.
+the two crossings. This page describes the integrator, the post-amplifier,
+the comparator, the controller and the channel's schematic with its benches.
+The channel layout is still open in ``signoff/pending``.
 
 Integrator
 ----------

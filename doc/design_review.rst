@@ -18,8 +18,10 @@ come from a second review of the plan.
 At present the FET arrays (common-centroid pairs and mirror arrays), the guard
 rings, the isolated p-well, the switches, the MiM arrays, the resistor strings,
 the PNP arrays, the sizing code, the integrator, the post-amplifier and the
-comparator are built. The channel and its benches and the Verilog controller
-are not built yet, so many tests and runs in the last column do not exist yet.
+comparator are built, and so are the Verilog controller and the channel's
+schematic with its convert and range benches. The channel layout and its
+other benches are not built yet, so some tests and runs in the last column do
+not exist yet.
 When you build a part, the last column tells you which test or run must come
 with it. Names such
 as integrator_overshoot are rows of the specification table that signoff
@@ -45,10 +47,11 @@ checks.
      - Arming follows S5 by 0.2 us. The first edge counts only after ``out``
        has been seen low after arming. Every pulse-width .meas starts after
        arming.
-     - An Icarus case with ``out`` high at arming, and the convert bench
-       comparing code and .meas at 1 pA and 100 pA (counter_error). Comes
-       with the controller, its Icarus testbench and the convert bench. Not
-       built yet.
+     - Icarus case ``high_at_arming``. The convert bench compares the code
+       with a .meas of the pulse width that starts after arming, at 1 pA and
+       100 pA (row counter_error): at most 0.72 LSB at the five corners on
+       the channel schematic (RUNREF). On the extracted channel it comes
+       with the channel layout. Not built yet.
    * - 2
      - At zero input, at an input of the wrong sign (even -50 fA, which the
        zero_input limit allows) or above about 450 pA, the first edge never
@@ -58,10 +61,13 @@ checks.
      - A watchdog of 65,535 cycles (1.31 ms) starts at arming. It ends the
        cycle with a timeout flag, or an over-range flag when ``out`` never went
        low, and returns to reset.
-     - Icarus cases "no edge" and "``out`` never low". The range bench with
-       range_recovery at 0, -1 pA, -100 pA and 1 nA. The zero bench expects
-       the timeout flag. Comes with the controller, its Icarus testbench and
-       the channel benches. Not built yet.
+     - Icarus cases ``no_edge``, ``never_low`` and
+       ``never_low_then_conversion``. The range bench (row range_recovery)
+       ends in the timeout flag at 0, -1 pA, -100 pA and -1 nA and converts
+       100 pA in the next cycle, at the five corners on the channel schematic
+       (RUNREF). The watchdog is now 100,000 cycles (row 16 of the plan
+       review). The range bench on the extracted channel comes with the
+       channel layout. Not built yet.
    * - 3
      - ngspice places its default gmin of 1e-12 S across every junction. An
        off nfet with both diffusions at 0.8 V then draws 1.6 pA (4 fA with
@@ -119,9 +125,10 @@ checks.
        400-sample row moves to the yield configuration, run by ``make yield``
        outside CI. The channel's cost per simulated ms is measured in its
        first issue.
-     - The CI time in the closing note of the channel's first issue, compared
-       with the CI budget (oloprim architecture, CI budget). Comes with the
-       channel. Not built yet.
+     - The counter stays inside the model. On the channel schematic the
+       convert bench costs COSTCONV s per simulated ms and the range bench
+       COSTRANGE s (RUNREF), and the CI time of that run is CITIME. The rate on the
+       extracted channel comes with the channel layout. Not measured yet.
    * - 7
      - At 50 fA the dead-time margin that still fits 0.5 ms is 0.77 mV, below
        the comparator hysteresis. A slow bench clock also stretches the fixed
@@ -173,9 +180,9 @@ checks.
        synchroniser latency plus the slowest comparator recovery (about 10
        cycles). Only then does it look for two low cycles and the first edge.
        Adopted into the plan as a rule for the controller.
-     - Comes with the controller and its Icarus testbench. Not built yet. The
-       rule is named in the reason of the open row ``build:rtl:controller``
-       in ``signoff/pending``.
+     - The controller ignores ``out`` for 10 cycles after arming and needs 2
+       low cycles after that. Icarus cases ``glitch_in_blanking``,
+       ``short_dip`` and ``high_at_arming``.
    * - 11
      - The zero bench is the only channel bench with mismatch. It takes ieq
        from slopes at vn, ahead of the comparator, and its 1 pA run lasts

@@ -47,7 +47,8 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 | Resistor strings (res_xhigh_po), PNP arrays (pnp_05v5) of any odd size | Built, in sign-off |
 | Sizing by capacitive noise matching, integrator with its reset switches, its benches | Built, in sign-off |
 | Post-amplifier with a gain of 20, comparator with switched compensation, hysteresis and the V_P multiplexer, their benches | Built, in sign-off |
-| Controller (`rtl/channel_ctrl.v`) with its Icarus testbench and its Verilator model | Built, not yet run in a channel bench |
-| Channel and its benches | Not built |
+| Controller (`rtl/channel_ctrl.v`) with its Icarus testbench and its Verilator model | Built, run inside the channel benches |
+| Channel schematic, its convert and range benches, the fault cint_doubled | Built, in sign-off on the schematic |
+| Channel layout, the clamp on `iin`, the linearity, noise, zero and fifty benches | Not built |
 
-The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `channel.rst` for the channel's blocks (the integrator, the post-amplifier and the comparator so far), `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
+The user guide is in `doc/`: `primitives.rst` for the primitives and their datasheet figures, `channel.rst` for the channel's blocks, its controller and its schematic benches, `crossings.rst` for the crossing corners, `design_review.rst` for the review of the channel plan and of the primitives.
