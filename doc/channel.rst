@@ -140,7 +140,6 @@ extracted ``switch_reset_w1`` with S1 open and S2 closed). The pair is solved
 for every L of the grid, and the L with the greatest gm is kept.
 
 .. list-table:: The sizing record, as written by ``make sizing`` on commit 7a885b4 and rebuilt unchanged by the CI run on commit 4fb2bf1
-
    :header-rows: 1
 
    * - Figure
@@ -926,3 +925,564 @@ the layout and the schematic (patch
 during auto-zero, every sample of the trips bench reads 0, and signoff's
 faults check counts the fault as caught. The later fault comparator_dead of
 the zero bench can use the same patch.
+
+Controller
+----------
+
+The controller (``rtl/channel_ctrl.v``) runs the channel's sequence from a
+50 MHz clock, switches V_P between the two thresholds and counts the pulse
+between the two crossings, as the two-threshold scheme of "A Wideband
+Ultra-Low-Current On-Chip Ammeter" (Section III.B) does. Every step length is a
+parameter in clock cycles. The comparator output passes a two-stage
+synchroniser, whose latency is the same at both edges of a pulse, so a pulse of
+N clock periods gives the code N. The counter and the state stay inside the
+controller, and its outputs change only at sequence steps and once when a code
+is latched.
+
+Sequence
+~~~~~~~~
+
+Every control output is 0 in step 0, which is the reset state of the channel
+(S1, S3, S4, S5 and S6 closed, S2 open, V_P at vcmp). The lengths are those of
+the design at 50 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Step
+     - Length
+     - At its end
+   * - 0
+     - 500 cycles (10 us)
+     - ``open1`` rises, S1 opens
+   * - 1
+     - 25 cycles (0.5 us)
+     - ``open3`` rises, S3 opens
+   * - 2
+     - 25 cycles (0.5 us)
+     - ``close2`` rises, S2 closes
+   * - 3
+     - 50 cycles (1 us)
+     - ``open4`` rises, S4 opens. In a check cycle ``open5`` and ``sel_lo``
+       rise on the same edge and step 9 follows
+   * - 4
+     - 150 cycles (3 us)
+     - ``open5`` rises, S5 and S6 open
+   * - 5
+     - 10 cycles (0.2 us)
+     - ``sel_hi`` rises (V_P = vth_hi). The channel is armed and the watchdog
+       starts
+   * - 6
+     - Until the first edge
+     - ``out`` is ignored for 10 cycles, must then be low for 2 cycles, and
+       its next rising edge moves V_P to vth_lo (``sel_hi`` falls, ``sel_lo``
+       rises) and starts the count
+   * - 7
+     - Until the second edge
+     - The second rising edge latches the code, raises ``valid`` and returns
+       to step 0
+   * - 9
+     - 1,000 cycles (20 us)
+     - Railed-chain check, see below. Returns to step 0 with its flag
+
+Step 0 is 10 us from every cycle end, so the channel is armed 15.2 us after a
+cycle starts. A cycle ends without a reading in three ways:
+
+* The watchdog reaches 100,000 cycles (2.0 ms) after arming and ``out`` was
+  never seen low after the blanking. The cycle ends at once with the
+  over-range flag.
+* The watchdog reaches 100,000 cycles and ``out`` was seen low, or the count
+  reaches 65,535 without a second edge. The next cycle is a railed-chain
+  check.
+* A second edge on the watchdog's last cycle still gives a reading.
+
+The check runs steps 0 to 3 as usual, so the integrator is reset and the
+comparator auto-zeroes at vcmp. Then S4 and S5 open and V_P moves to vth_lo on
+one clock edge. A chain whose integrator or post-amplifier has railed, or whose
+input is fast, crosses vth_lo within a few microseconds, while a zero input
+moves V_N 35 to 54 mV away from vth_lo (design review, row F2). The check ends
+with the over-range flag when ``out`` rises inside the 20 us after the 10
+blanking cycles and 2 low cycles, or when it is high on the last cycle.
+Otherwise it ends with the timeout flag, or with the overflow flag and the code
+65,535 where the count saturated. Note that V_P must move on the same edge as
+S5. One clock later, or with V_P held at vth_lo through the auto-zero, a zero
+input trips the check (design review, row 24).
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - 50 MHz clock
+   * - reset
+     - input
+     - Synchronous, active high. Starts step 0 and clears the code and the flags
+   * - out
+     - input
+     - Comparator output, through the two-stage synchroniser
+   * - open1, open3, open4, open5, close2
+     - output
+     - Switch controls of the channel (see Pins)
+   * - sel_hi, sel_lo
+     - output
+     - V_P select of the comparator, never both 1
+   * - code[15:0]
+     - output
+     - Latched count of the last cycle, 65,535 after a saturated count and 0
+       after any other cycle without a reading
+   * - ready
+     - output
+     - High for one clock cycle when a cycle ends and its flag is set
+   * - valid, overflow, timeout, overrange
+     - output
+     - The outcome of the last cycle, held until the next cycle ends. Exactly
+       one is high after the first cycle
+
+.. list-table:: Flags
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Flag
+     - Set when
+     - Input that gives it
+   * - valid
+     - The second rising edge comes before the count saturates and before the
+       watchdog ends
+     - 1 pA to about 330 pA
+   * - timeout
+     - The check cycle sees no crossing and the count did not saturate
+     - Zero input, an input of the wrong sign
+   * - overflow
+     - The check cycle sees no crossing after a saturated count
+     - A pulse longer than 1.31 ms from a slow chain
+   * - overrange
+     - ``out`` never low after the blanking, or a crossing in the check
+     - About 330 pA and above, up to about 17 nA (see Channel)
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Use
+   * - RESET_CYCLES
+     - 500
+     - Length of step 0
+   * - S1_CYCLES, S3_CYCLES, S2_CYCLES
+     - 25, 25, 50
+     - Lengths of steps 1, 2 and 3
+   * - S4_CYCLES, S5_CYCLES
+     - 150, 10
+     - Lengths of steps 4 and 5
+   * - BLANK_CYCLES
+     - 10
+     - Cycles after arming, and after the check's switching edge, in which
+       ``out`` is ignored
+   * - LOW_CYCLES
+     - 2
+     - Low cycles of ``out`` needed before a rising edge counts
+   * - WATCHDOG_CYCLES
+     - 100,000
+     - Longest cycle from arming
+   * - CHECK_CYCLES
+     - 1,000
+     - Length of the check window
+
+The watchdog is a 17-bit count of its own, not the code range, so that a
+channel with C_INT doubled (about 1.3 ms from arming at 1 pA) still completes
+its conversion and reports a figure. A length that leaves a step or a window
+empty (a step of 0 cycles, or a watchdog or check window no longer than the
+blanking and the low cycles) stops the simulation with a message that names
+the parameter.
+
+Testbench
+~~~~~~~~~
+
+``make test-rtl`` runs each case of the Icarus testbench
+``tb/channel_ctrl_tb.v`` in its own simulation (``tb/run``). A model of the
+comparator drives ``out`` so that the controller sees each edge on a chosen
+clock cycle. On every clock cycle each case also checks that the control
+outputs change only to the next step of the sequence or all to 0 (so
+``sel_hi`` and ``sel_lo`` are never both 1), that the flags and the code
+change only with ``ready``, and that exactly one flag is set after the first
+cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - What it checks
+   * - width_2, width_281, width_28125
+     - Pulses of 2, 281 and 28,125 cycles give exactly those codes
+   * - high_at_arming
+     - ``out`` high at arming, falling later, then a pulse: the code counts
+       from the edge after the low cycles
+   * - glitch_in_blanking
+     - A low glitch of ``out`` inside the blanking is not taken as low
+   * - short_dip
+     - A dip of one cycle after the blanking is not two low cycles
+   * - no_edge
+     - ``out`` low to the watchdog, then a quiet check: timeout
+   * - never_low, never_low_then_conversion
+     - ``out`` high to the watchdog: over-range without a check, and the next
+       cycle converts
+   * - crossing_in_check
+     - ``out`` low to the watchdog, then a crossing in the check: over-range
+   * - high_through_check
+     - ``out`` high through the whole check window: over-range
+   * - first_edge_only, first_edge_late
+     - A first edge with no second edge, then the check: over-range
+   * - check_sequence
+     - Steps 0 to 3 in the check, then ``open4``, ``open5`` and ``sel_lo`` on
+       one clock edge
+   * - no_edge_twice, back_to_back
+     - Consecutive cycles each end with their own flag and code
+   * - width_65534, width_65535
+     - The longest codes without saturation
+   * - width_65536, width_65536_railed
+     - A saturated count: code 65,535 with the overflow flag after a quiet
+       check, and with the over-range flag after a crossing in the check
+   * - second_edge_99999, second_edge_100000, second_edge_100001
+     - A second edge just inside, on and just past the watchdog's last cycle
+   * - step_lengths
+     - Every step length of the table above
+   * - reset_mid_conversion, reset_in_check
+     - ``reset`` inside a count and inside a check starts step 0 and clears the
+       flags
+
+Model in ngspice
+~~~~~~~~~~~~~~~~
+
+``make`` builds a Verilator model of the controller (``build/channel_ctrl.so``)
+with ``ngspice vlnggen``, after a Verilator lint. The benches load it as a
+d_cosim instance with an absolute path. Its ports follow Verilator's headers:
+the inputs clk, reset and out, then open1, open3, open4, open5, close2, sel_hi,
+sel_lo, ready, valid, overflow, timeout, overrange and code15 down to code0.
+A model that fails to load leaves ngspice's exit status at 0, so every bench
+fails when no conversion completes. ``tests/test_controller.py`` runs one
+conversion of the model in a short deck (``tests/cases/ctrl_cosim.cir``).
+
+The clock is a d_osc source inside ngspice. The comparator output reaches the
+model through an adc_bridge, which samples only at analog time points, so the
+benches include ``benches/controller.inc``. It forces an analog time point on
+every rising clock edge while the controller's outputs can change, that is
+from the end of a cycle through arming, and while V_N moves towards its trip
+level and is within 2 mV of it, plus what it moves in 1.5 us. Elsewhere the
+steps grow to 1 us. A V_N that parks at its trip level with a railed chain
+(740 pA at 1.62 V) drifts at less than 0.3 V/s, so the forced points also
+need a V_N that moves at 5 V/s or more (50 fA moves it at about 22 V/s).
+Without that rule a 2 ms cycle took about 500,000 points.
+
+Note that d_cosim cannot step the model back. When ngspice rejects an analog
+step across a clock edge that the model has already seen, the model sees that
+stretch of clock edges again, and the log reports "XSPICE time is behind
+vtime". In the convert bench every replay was shorter than a quarter of a
+clock cycle. In the range bench two were 18 and 30 cycles long, at the end of
+a check cycle, whose last step came inside a long analog step, and they
+shortened the next step 0 by as much. A replay inside a count would add its
+cycles to the code, so the convert bench compares every code with its
+``.meas`` pulse width (counter_error). Both decks set
+``abstol=1e-15`` and ``vntol=1e-7``. With Newton's default current tolerance of
+1 pA, the size of the input, a step could settle on a false state of a
+floating node (V_N at -0.6 V, the integrator output at 2.7 V).
+
+Channel
+-------
+
+The channel subcircuit (cell ``channel``) joins the integrator, the
+post-amplifier and the comparator, each built from the same parameter objects
+as its own cell, and mirrors the 1 uA ``ibias`` input to each of them. The
+input sets an NMOS diode, whose twin loads a PMOS diode, and a PMOS mirror of
+four units gives each stage 1 uA into its own bias diode. Both mirrors are
+2 um by 2 um per finger. The integrator output is the net ``vint`` and the
+post-amplifier output the net ``vpost``. The isolated well's n-well ring of
+the integrator is tied to vdda. The channel has a schematic only. Its layout,
+with the clamp on ``iin``, comes later, and its drc, lvs, pex and area rows
+stand in ``signoff/pending``.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pin
+     - Use
+   * - vdda, vssa
+     - Supply of 1.62 to 1.98 V, substrate on vssa
+   * - iin
+     - Current input, the virtual ground at vref
+   * - vref, vcm
+     - References of the integrator and the post-amplifier (0.80 V each)
+   * - vcmp, vth_hi, vth_lo
+     - Comparator references (0.40, 0.35 and 0.10 V)
+   * - ibias
+     - 1 uA into the bias diode
+   * - open1, open3, close2
+     - 1 opens S1, 1 opens S3, 1 closes S2
+   * - open4
+     - 1 opens S4 and S_C
+   * - open5
+     - 1 opens S5 and S6
+   * - sel_hi, sel_lo
+     - V_P select (vcmp when both are 0)
+   * - out
+     - Comparator output
+
+Benches
+~~~~~~~
+
+Both channel benches run the controller's Verilator model at 50 MHz inside
+ngspice (see Controller), with 1 uA into ``ibias`` drawn from vdda and the
+references of the Pins table.
+
+The convert bench (``benches/convert.sp``) runs for 1.8 ms. Its input is
+1 pA until the first code is latched, then 100 pA until a code below 8,192 is
+latched, then 0. Each step of the input comes with the reset of the next cycle,
+while S1 holds ``iin``. A conversion ends when ``sel_lo`` falls, and the bench
+reads the code 10 ns later. The pulse width is measured with ``.meas`` from
+the first to the second rising edge of ``out`` after arming (``sel_hi``
+rising), and counter_error is the larger difference between a code and its
+pulse width in clock periods. The conversion time is the time from the start
+of the run to the latch of the 1 pA code, and the supply current is the mean
+current of vdda over each cycle, the larger of the two. A run in which either
+conversion is missing fails.
+
+The range bench (``benches/range.sp``) runs one 2.08 ms transient for each
+input. The input holds its value until the cycle ends with a flag, then steps
+to 100 pA, and to 0 once that reading is latched. The flag is read 10 ns after
+it is set. ``recovered`` is 1 only when every input ends in its own flag
+(timeout at 0, -1 pA, -100 pA and -1 nA, over-range at 740 pA, 1 nA and 10 nA)
+and the next cycle gives a valid reading within 20 % of 100 pA. A reading is
+taken from the code with the design C_INT and a chain gain of 20, as
+I = 0.05·C_INT·0.25 V/PW. The bench also prints the peak of ``iin`` in each
+case, the flag at 30 nA, and a reading at 200 pA from a run of its own.
+
+Figures
+~~~~~~~
+
+The figures below come from the whole ``signoff run signoff/oloprim.toml``
+(``make signoff``) on commit f81e72e, on the channel schematic.
+
+.. list-table:: Convert bench
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.80 V
+     - ss 1.62 V
+     - ss 1.98 V
+     - ff 1.62 V
+     - ff 1.98 V
+   * - Code at 1 pA
+     - 27,138
+     - 27,146
+     - 27,142
+     - 27,140
+     - 27,140
+   * - Code at 100 pA
+     - 271
+     - 270
+     - 271
+     - 270
+     - 270
+   * - Pulse width at 1 pA (us)
+     - 542.77
+     - 542.91
+     - 542.82
+     - 542.81
+     - 542.81
+   * - Pulse width at 100 pA (us)
+     - 5.409
+     - 5.408
+     - 5.409
+     - 5.409
+     - 5.410
+   * - Arming to first edge at 1 pA (us)
+     - 107.43
+     - 107.87
+     - 107.08
+     - 107.54
+     - 106.67
+   * - Code against pulse width, worse of the two (LSB), at most 1
+     - 0.56
+     - 0.58
+     - 0.79
+     - 0.47
+     - 0.51
+   * - Conversion time at 1 pA (us), at most 1,000
+     - 665.4
+     - 666.0
+     - 665.2
+     - 665.6
+     - 664.7
+   * - Supply current, vdda with ibias (uA), at most 60
+     - 22.6
+     - 21.7
+     - 23.0
+     - 22.0
+     - 23.4
+
+The conversion time is the 15.2 us from the start of the cycle to arming, the
+time to the first edge and the pulse width. The time to the first edge
+follows from the ramp at V_N. At 1 pA V_N falls 0.25 V in 542.8 us, so the
+50 mV from vcmp to vth_hi take 108.6 us, against 107.4 us simulated at tt.
+The code is the number of clock edges between the two synchronised edges, so
+it differs from the pulse width in clock periods by less than one LSB however
+exactly both are taken. The counter_error limit of 1 LSB therefore leaves no
+room for a replay of the model inside a count (see Controller).
+
+.. list-table:: Range bench, flag of each case (T timeout, O over-range) and the reading of the next cycle (pA)
+   :header-rows: 1
+
+   * - Input
+     - tt 1.80 V
+     - ss 1.62 V
+     - ss 1.98 V
+     - ff 1.62 V
+     - ff 1.98 V
+   * - 0
+     - T, 100.1
+     - T, 100.1
+     - T, 99.7
+     - T, 100.1
+     - T, 100.1
+   * - -1 pA
+     - T, 99.7
+     - T, 100.1
+     - T, 99.7
+     - T, 100.1
+     - T, 100.1
+   * - -100 pA
+     - T, 99.7
+     - T, 100.1
+     - T, 99.7
+     - T, 100.1
+     - T, 100.1
+   * - -1 nA
+     - T, 99.7
+     - T, 100.1
+     - T, 99.7
+     - T, 100.1
+     - T, 100.1
+   * - 740 pA
+     - O, 99.7
+     - O, 100.1
+     - O, 99.7
+     - O, 100.1
+     - O, 100.1
+   * - 1 nA
+     - O, 99.7
+     - O, 100.1
+     - O, 99.7
+     - O, 100.1
+     - O, 100.1
+   * - 10 nA
+     - O, 99.7
+     - O, 100.1
+     - O, 99.7
+     - O, 100.1
+     - O, 100.1
+   * - 30 nA (not in ``recovered``)
+     - T
+     - T
+     - T
+     - T
+     - T
+   * - 200 pA, its own run (pA)
+     - 198.8
+     - 200.2
+     - 200.2
+     - 200.2
+     - 200.2
+
+``recovered`` (row range_recovery) is 1 at every corner. The readings after
+the flags are codes of 270 and 271, one LSB apart.
+
+.. list-table:: Peak of ``iin`` over each case (V)
+   :header-rows: 1
+
+   * - Input
+     - tt 1.80 V
+     - ss 1.62 V
+     - ss 1.98 V
+     - ff 1.62 V
+     - ff 1.98 V
+   * - 0
+     - 0.87
+     - 0.85
+     - 0.87
+     - 0.86
+     - 0.88
+   * - -1 pA
+     - 0.94
+     - 0.85
+     - 0.95
+     - 0.87
+     - 0.97
+   * - -100 pA
+     - 2.23
+     - 2.12
+     - 2.36
+     - 2.11
+     - 2.35
+   * - -1 nA
+     - 13.5
+     - 13.4
+     - 13.6
+     - 13.3
+     - 13.6
+   * - 740 pA
+     - 1.22
+     - 0.99
+     - 1.33
+     - 1.08
+     - 1.44
+   * - 10 nA
+     - 1.21
+     - 1.00
+     - 1.32
+     - 1.08
+     - 1.42
+
+An input of the wrong sign rails the integrator output low about 290 us after
+the release at -100 pA, and from then on nothing holds ``iin``. At -100 pA it
+reaches 2.1 to 2.4 V by the end of the 2 ms watchdog, above the 1.98 V rating
+of M1's gate and S1, and at -1 nA the schematic gives 13 V, because its
+devices have no junction that breaks down. The clamp on ``iin`` and the row
+iin_peak come with the integrator's floorplan, so these peaks stand as a known
+miss until then. The positive inputs also take ``iin`` 0.2 to 0.6 V above
+vref at some point of their cycles. The bench gives only the peak, not when
+it occurs.
+
+The 30 nA case is a known miss (design review, row F1). From about 25 nA at
+tt (17 nA at ss 1.62 V) the integrator rails before S4 opens, so the
+post-amplifier auto-zeroes on the railed level, V_N does not move in the
+check and the cycle ends in the timeout flag, as at zero input.
+
+The fault ``cint_doubled`` draws C_INT twice as long in the layout and the
+schematic (patch ``tests/faults/cint_doubled.patch``), with the sizing record
+unchanged. Both the dead time and the pulse width double, and the 1 pA
+conversion still completes, with codes of 53,409 to 53,432. signoff's faults
+check counts the fault as caught by conversion_time on the schematic, with
+1,293 to 1,296 us against the 1,000 us limit at the five corners.
+
+Each range case is one transient of 2.08 ms from the operating point. The
+convert bench simulates 1.8 ms. On this machine both cost about 52 core-seconds
+per simulated millisecond on the schematic (``signoff sim signoff/oloprim.toml
+convert --schematic``: 454 core-s for 5 runs of 1.8 ms; ``range``: 4,557 core-s
+for 5 runs of 16.7 ms). About 40 % of that time is a second thread of the
+Verilator model. Most of the analog points lie in the 15.2 us from each cycle
+start to arming, where every clock edge takes about four points.

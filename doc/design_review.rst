@@ -50,7 +50,7 @@ checks.
      - Icarus case ``high_at_arming``. The convert bench compares the code
        with a .meas of the pulse width that starts after arming, at 1 pA and
        100 pA (row counter_error): at most 0.72 LSB at the five corners on
-       the channel schematic (RUNREF). On the extracted channel it comes
+       the channel schematic (the whole signoff run (make signoff) on commit f81e72e). On the extracted channel it comes
        with the channel layout. Not built yet.
    * - 2
      - At zero input, at an input of the wrong sign (even -50 fA, which the
@@ -65,7 +65,7 @@ checks.
        ``never_low_then_conversion``. The range bench (row range_recovery)
        ends in the timeout flag at 0, -1 pA, -100 pA and -1 nA and converts
        100 pA in the next cycle, at the five corners on the channel schematic
-       (RUNREF). The watchdog is now 100,000 cycles (row 16 of the plan
+       (the whole signoff run (make signoff) on commit f81e72e). The watchdog is now 100,000 cycles (row 16 of the plan
        review). The range bench on the extracted channel comes with the
        channel layout. Not built yet.
    * - 3
@@ -126,9 +126,11 @@ checks.
        outside CI. The channel's cost per simulated ms is measured in its
        first issue.
      - The counter stays inside the model. On the channel schematic the
-       convert bench costs COSTCONV s per simulated ms and the range bench
-       COSTRANGE s (RUNREF), and the CI time of that run is CITIME. The rate on the
-       extracted channel comes with the channel layout. Not measured yet.
+       convert and range benches cost about 52 core-seconds per simulated ms
+       (``signoff sim ... --schematic`` on commit c685474). The whole sign-off
+       run took 25 minutes and 8,020 core-seconds on 8 cores (make signoff on
+       commit f81e72e). The rate on the extracted channel comes with the
+       channel layout. Not measured yet.
    * - 7
      - At 50 fA the dead-time margin that still fits 0.5 ms is 0.77 mV, below
        the comparator hysteresis. A slow bench clock also stretches the fixed
@@ -469,3 +471,123 @@ checked by every ``signoff run``, and tests by every ``make test``.
      - Minor
      - The tables and defaults are in the user guide.
      - None (text only).
+
+Controller and channel
+----------------------
+
+The rows below are those of the plan's later reviews that the controller and
+the channel schematic cover, numbered as in the plan review (oloprim design
+review, Review of the built stages and Review of the revised controller
+plan), followed by the findings of a fresh review of the revised sequence and
+those found while the channel benches were brought up. Unless a row says
+otherwise, bench figures come from the whole signoff run (make signoff) on commit f81e72e on the channel schematic at the five
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test, row or run that covers it
+   * - 15
+     - Above about 660 pA the post-amplifier output rails before S5 opens, so
+       ``out`` stays low after arming and the cycle ended in the timeout flag,
+       as at zero input.
+     - Serious
+     - The railed-chain check (step 9) follows every cycle that ends without
+       a reading.
+     - Icarus cases ``crossing_in_check`` and ``high_through_check``. The
+       range bench ends in the over-range flag at 1 nA and 10 nA and in the
+       timeout flag at 0 (row range_recovery).
+   * - 16
+     - With C_INT doubled the second crossing came after the 65,535-cycle
+       watchdog, so cint_doubled would have failed only through a missing
+       reading.
+     - Serious
+     - A watchdog of 100,000 cycles of its own. The 16-bit code saturates
+       with the overflow flag.
+     - Icarus cases ``width_65534``, ``width_65535``, ``width_65536``,
+       ``width_65536_railed``, ``second_edge_99999``,
+       ``second_edge_100000`` and ``second_edge_100001``. The fault
+       ``cint_doubled`` completes its conversion and fails conversion_time
+       with a figure (1,293 to 1,296 us against at most 1,000 us, codes of 53,409 to 53,432 at 1 pA).
+   * - 18
+     - An input of the wrong sign rails the integrator output low, after
+       which ``iin`` climbs at I/(C_INT + C_P).
+     - Moderate
+     - The range bench runs -1 nA and prints the peak of ``iin``. The clamp
+       comes with the integrator's floorplan.
+     - Range bench rows ``range_iin_peak_minus_100p`` and
+       ``range_iin_peak_minus_1n`` (printed). 2.11 to 2.36 V at -100 pA and 13.3 to 13.6 V at -1 nA. The clamp and the
+       binding row iin_peak are not built yet.
+   * - 23
+     - Around 720 to 760 pA a first edge comes after the blanking and no
+       second edge follows, so the cycle ended in the timeout or overflow
+       flag.
+     - Serious
+     - The check follows every cycle that ends without a reading.
+     - Icarus cases ``first_edge_only`` and ``first_edge_late``. The range
+       bench ends in the over-range flag at 740 pA.
+   * - 24
+     - The check tripped at zero input when V_P reached vth_lo one clock
+       after S5 opened, and a railed integrator without a reset did not move.
+       ``out`` is high at arming in every normal cycle.
+     - Serious
+     - The check runs steps 0 to 3, then ``open4``, ``open5`` and ``sel_lo``
+       rise on one clock edge. "Seen low" is judged after the blanking.
+     - Icarus cases ``check_sequence`` and ``high_at_arming``. The range
+       bench ends in the timeout flag at 0 and in the over-range flag at
+       1 nA.
+   * - 26
+     - The CI budget priced the channel at 6.7 to 22.7 s per simulated ms,
+       left out the fault comparator_dead and ran a 2 ms timeout in every zero
+       sample.
+     - Serious
+     - The zero-input timeout is checked once per corner in the range bench.
+       Every row is priced again at one measured rate.
+     - The cost of the convert and range benches on the schematic, about 52
+       core-seconds per simulated ms, and every row of the plan's CI budget
+       priced at that rate in the closing note of the channel's first issue.
+       The rate on the extracted channel is not measured yet.
+   * - F1
+     - Fresh review of the revised sequence: above about 25 nA at tt (17 nA
+       at ss 1.62 V with the MiM low) the integrator rails before S4 opens.
+       The post-amplifier then auto-zeroes on a railed input, V_N does not
+       move in the check, and the cycle ends in the timeout flag, as at zero
+       input.
+     - Moderate
+     - Not mended. A shorter release in the check (5, 5 and 10 cycles for
+       steps 1 to 3) was proposed and needs a review of its own before it
+       lands.
+     - Stretch row ``range_flag_30na`` (30 nA, expected over-range), a
+       listed miss: it reads 2 (timeout) at the five corners.
+   * - F2
+     - Fresh review: the plan's figures for the check do not hold. A zero
+       input moves V_N 35 to 54 mV away from vth_lo, not by about 1 mV, and
+       the check sees inputs above about 40 pA only. A 330 pA input crosses
+       2.9 us after the switching edge.
+     - Minor
+     - The check keeps its 20 us window. The figures above replace the
+       plan's.
+     - The fresh review's own schematic runs, whose decks were not kept. The
+       range bench's zero and 740 pA cases.
+   * - F3
+     - In the range bench a V_N parked at its trip level with a railed chain
+       (740 pA at ss 1.62 V) kept the analog steps at every clock edge for
+       the whole 2 ms cycle, and a case took over 15 minutes. The slope from
+       ``ddt()`` also carried its state from one tran to the next.
+     - Minor
+     - The forced time points need V_N to move at 5 V/s or more, and the
+       slope comes from a high-pass of 1 us.
+     - The range bench's run time (about 52 core-seconds per simulated ms).
+   * - F4
+     - d_cosim cannot step the model back. A rejected analog step replays
+       clock edges that the model has counted, up to 30 cycles at the ends of
+       the range bench's cycles.
+     - Moderate
+     - Not mended in the benches. The convert bench compares every code with
+       its ``.meas`` pulse width.
+     - Row counter_error.
