@@ -77,7 +77,7 @@ signoff: cells rebuilt
 	exit $$status
 
 handcalc: signoff
-	$(PYTHON) -m oloprim.handcalc $(VALUES)
+	$(PYTHON) -m oloprim.measure.handcalc $(VALUES)
 
 # every bench at the crossings of process, supply and passives, outside CI
 crossings: cells

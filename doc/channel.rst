@@ -33,7 +33,7 @@ Schematic
 ~~~~~~~~~
 
 The layout and the netlist are both built from one parameter object
-(``oloprim.integrator.Integrator``). The input pair and C_INT come from the
+(``oloprim.blocks.integrator.Integrator``). The input pair and C_INT come from the
 sizing record ``design/sizing.toml``, and the other sizes are the defaults of
 that object. Every device has L and W per finger as listed.
 
@@ -169,7 +169,7 @@ Layout
 ~~~~~~
 
 The integrator is placed in two rows with routing channels between and above
-them (``oloprim.block``). The upper row holds the pair, C_INT, the reset switch
+them (``oloprim.blocks.block``). The upper row holds the pair, C_INT, the reset switch
 S1 and S2, and S3, with the pair mirrored so that its ``iin`` gate is on the
 side of C_INT. The lower row holds the load, R_Z, C_C and the bias, with the
 load under the pair so that ``diode`` and ``stage1`` stay short. Every pin
@@ -275,7 +275,7 @@ counts its remaining peak-to-peak as overshoot. With the reset closed the loop
 runs near unity feedback through S1 and S3, so the reset state is the one that
 sets C_C.
 
-The loop gain is measured by ``oloprim.loopgain`` on the extracted netlist. It
+The loop gain is measured by ``oloprim.measure.loopgain`` on the extracted netlist. It
 moves the bottom plate of C_INT, and the wiring capacitance between ``iin`` and
 ``out``, onto a new node, and injects a voltage through a probe in series and a
 current at the same point in two AC runs. The two are combined by Middlebrook's
@@ -350,7 +350,7 @@ Schematic
 ~~~~~~~~~
 
 The layout and the netlist are built from one parameter object
-(``oloprim.postamp.Postamp``), whose defaults are the sizes below. Every device
+(``oloprim.blocks.postamp.Postamp``), whose defaults are the sizes below. Every device
 has L and W per finger as listed.
 
 .. list-table::
@@ -433,7 +433,7 @@ the layout, so that benches can probe them.
 Layout
 ~~~~~~
 
-The cell is placed in three rows (``oloprim.block``). The bias mirror and R_Z
+The cell is placed in three rows (``oloprim.blocks.block``). The bias mirror and R_Z
 form the lowest row. S4, the pair, the load and S_C form the middle row, and
 the C1/C_F array, C_C and C_C,reset the top row. The array is mirrored so that
 the pin of its shared top plate faces the middle row. S4 and the pair's gates
@@ -467,10 +467,10 @@ Figures
 
 The figures below come from the whole ``signoff run signoff/oloprim.toml`` on
 commit 9470f92, on the extracted cell with 0.5 pF on ``out`` and 1 uA into
-``ibias``. The bench is the command ``python3 -m oloprim.postgain``, which runs
+``ibias``. The bench is the command ``python3 -m oloprim.measure.postgain``, which runs
 ``benches/postamp.sp`` and reads C1 and C_F from the extracted array: the MiM
 units through the kit's model at each corner, plus the wiring between ``sum``
-and ``vin`` or ``out``. The loop figures come from ``python3 -m oloprim.loopgain
+and ``vin`` or ``out``. The loop figures come from ``python3 -m oloprim.measure.loopgain
 --cell postamp`` in the same run.
 
 .. list-table::
@@ -562,7 +562,7 @@ C1 and C_F hold it, while the loop removes the one on ``zero``. The coupling
 from ``open4`` takes back part of the step on ``sum`` (see Layout). By hand,
 S4's channel and overlap charge with the 0.62 fF from ``open4`` (row
 ``postamp_sum_open4``) gives 14.7 mV at tt against the 17.8 mV simulated
-(``oloprim.handcalc``). The output starts its window higher by the rest. The step happens before the
+(``oloprim.measure.handcalc``). The output starts its window higher by the rest. The step happens before the
 comparator's auto-zero ends, so the comparator absorbs it on C2.
 
 The reset settling is the time from S4 closing, with ``vin`` back at vcm,
@@ -632,7 +632,7 @@ Schematic
 ~~~~~~~~~
 
 The layout and the netlist are both built from one parameter object
-(``oloprim.comparator.Comparator``), with the defaults listed here. Sizes are
+(``oloprim.blocks.comparator.Comparator``), with the defaults listed here. Sizes are
 W/L per finger in um.
 
 .. list-table::
@@ -748,7 +748,7 @@ Layout
 ~~~~~~
 
 The comparator is placed in three rows with routing channels between them
-(``oloprim.block``). The lowest row holds the short parts: the hysteresis pair,
+(``oloprim.blocks.block``). The lowest row holds the short parts: the hysteresis pair,
 the load, the hysteresis sink and the PMOS bias. The middle row holds the
 inverters over the hysteresis pair, S6, R_Z, S5, the input pair and the NMOS
 bias. The top row holds C_C, the four multiplexer switches and C2, with C2 at

@@ -330,7 +330,7 @@ parameter sets drawn at random inside the documented ranges were built and run
 through signoff's drc and lvs. The cases below failed and were mended before
 the integrator uses the primitives. Their figures come from ``signoff run`` of
 commits b02b92a and 3cc9387, whose cells are the same, read with ``python3 -m
-oloprim.wiring`` where they are wiring, and for case 10 from the drawn gate
+oloprim.measure.wiring`` where they are wiring, and for case 10 from the drawn gate
 centres. The refused ratios of case 5 and the 0.675 um centroid shift of
 case 6 are given as the issue reported them and were not run again. Rows and cells in the last column are
 checked by every ``signoff run``, and tests by every ``make test``.
@@ -382,7 +382,7 @@ checked by every ``signoff run``, and tests by every ``make test``.
      - No figure gave the leakage into ``a`` while the switch is open.
      - Moderate
      - The bench ``switch_leakage`` holds ``a`` 5 mV above and below
-       ``vref``. ``oloprim.handcalc`` compares it at tt with the diode of the
+       ``vref``. ``oloprim.measure.handcalc`` compares it at tt with the diode of the
        extracted junction, from the PDK's junction parameters.
      - Rows ``switch_leakage_plus`` and ``switch_leakage_minus``. Tests
        ``test_leakage_by_hand`` and ``test_leakage_window``.
@@ -430,7 +430,7 @@ checked by every ``signoff run``, and tests by every ``make test``.
      - The drain tracks change order from row to row, and the source spine
        stands nearer the array than the drain spines.
      - Rows ``pair_da_wiring_n``, ``pair_db_wiring_n`` and their pfet
-       twins, held within 5 % of each other by ``oloprim.handcalc``. Tests
+       twins, held within 5 % of each other by ``oloprim.measure.handcalc``. Tests
        ``test_pair_tracks_alternate_between_rows`` and
        ``test_drawn_pair_drain_tracks_alternate``.
    * - 10

@@ -792,17 +792,17 @@ The Pelgrom estimate uses the PDK's threshold mismatch parameters
 L scaling that the nfet model applies. Each finger has its own sample, so a
 device of four 2 x 1 um fingers has a sigma of A / sqrt(8 um²), times the
 scaling, and the pair's offset is the difference of two devices.
-``python3 -m oloprim.handcalc`` compares every run with these estimates and
+``python3 -m oloprim.measure.handcalc`` compares every run with these estimates and
 fails when the ratio leaves 0.7 to 1.4. The pair with its body on the source
 has an offset 1.05 times the Pelgrom estimate, and the pair with its body on
 ``vdd`` 0.79 times, both within what 30 samples can tell apart.
 
 The benches ``pair_wiring_n`` and ``pair_wiring_p`` read the wiring
 capacitance of each drain from the extracted netlist with
-``python3 -m oloprim.wiring``. The total counts every other net, and the parts
+``python3 -m oloprim.measure.wiring``. The total counts every other net, and the parts
 count the rail, the source and the other drain alone. The parts to ``s`` and to
 the other drain are not rows of the run. They are taken from the output of the
-same benches, and ``python3 -m oloprim.wiring`` gives the same figures again
+same benches, and ``python3 -m oloprim.measure.wiring`` gives the same figures again
 from the run's netlists. The extraction does not change with the corner, so
 each figure is the same at all five.
 
@@ -840,7 +840,7 @@ stands outermost, next to the guard ring. It gives ``db`` 0.58 fF more to the
 rail of the nfet pair, where the rail is the substrate too, while ``da`` has
 0.35 fF more to ``s``. In the pfet pair ``db`` also has 0.39 fF of fringe to
 the substrate outside the n-well (read from the run's netlist with
-``python3 -m oloprim.wiring``). ``python3 -m oloprim.handcalc`` fails when
+``python3 -m oloprim.measure.wiring``). ``python3 -m oloprim.measure.handcalc`` fails when
 the totals differ by more than 5 %.
 
 The mirror bench feeds 10 uA into the diode-connected device A and holds the
@@ -943,7 +943,7 @@ W = 1 um and L = 0.15 um.
 
 The dummy cuts the charge by a factor of 56 to 284 over the five corners. The
 bench ``switch_wiring`` reads the wiring and the junction of ``a`` from the
-extracted netlist with ``python3 -m oloprim.wiring``, so these figures are the
+extracted netlist with ``python3 -m oloprim.measure.wiring``, so these figures are the
 same at every corner.
 
 .. list-table:: Wiring and junction of ``a`` in ``switch_compensated_w1``, extracted
@@ -984,7 +984,7 @@ Vth = 0.887 V at a body bias of 0.8 V, plus the overlap of the gate with ``a``
 over the rest of the gate swing, W Cgso (0.8 V + Vth) = 0.413 fC. The
 simulated figure is 1.35 times that, which leaves 0.17 fC for the extracted
 wiring between ``a`` and the gate net and for the uneven split.
-``python3 -m oloprim.handcalc`` fails when the ratio leaves 0.7 to 1.4, so a
+``python3 -m oloprim.measure.handcalc`` fails when the ratio leaves 0.7 to 1.4, so a
 charge of the wrong sign or twice the size is caught. The row
 ``switch_gd_after_gs`` is binding in the project's configuration, and the
 fault ``dummy_edge_swapped`` shows that it fails when the edges are swapped.
@@ -1029,7 +1029,7 @@ The leakage is the diode from the n+ of ``a`` to the p-well at vref. The hand
 figure takes the PDK's junction parameters of ``nfet_01v8`` (jss
 2.75e-3 A/m², jsws 6e-10 A/m, njs 1.2928 and xtis 2 at a tnom of 30 °C). The
 model has perMod 1, so each drain and source perimeter loses its gate edge.
-With the extracted junction of ``a``, ``python3 -m oloprim.handcalc`` gives
+With the extracted junction of ``a``, ``python3 -m oloprim.measure.handcalc`` gives
 0.519 fA and -0.603 fA at tt, and the simulated figures are 1.04 times that.
 It fails when the ratio leaves 0.7 to 1.4.
 
@@ -1276,13 +1276,13 @@ C1's and C_F's alike, because every unit has the same tabs and tracks beside
 it. The ratios therefore stay within 0.02 % of the unit count, below the
 ratio's mismatch sigma (0.1 % for 20:1). The ratio's hand sigma takes the
 model's 0.47 % over the square root of the unit area for each unit.
-``python3 -m oloprim.handcalc`` fails when a capacitance leaves 0.9 to 1.15 of
+``python3 -m oloprim.measure.handcalc`` fails when a capacitance leaves 0.9 to 1.15 of
 its hand figure, when a ratio is more than 5 % from the unit count, or when
 the sigma leaves 0.7 to 1.4 of its hand figure.
 
 The bench ``mim_single_wiring`` reads the wiring between the plates of
 ``mim_single_45f`` from the extracted netlist with
-``python3 -m oloprim.wiring``. ``python3 -m oloprim.handcalc`` compares it at
+``python3 -m oloprim.measure.wiring``. ``python3 -m oloprim.measure.handcalc`` compares it at
 every corner with the AC bench's capacitance less the lone unit,
 44.08 fF x 1.92 / 101.92 = 0.830 fF, and fails when the ratio leaves 0.95 to
 1.05. This is the one comparison of the wiring reader with a second
@@ -1301,7 +1301,7 @@ met4 tracks and tabs over the shield (about 0.05 to 0.07 fF for each um of
 track).
 The top-plate bus lies beyond the shield, and the top plate of
 ``mim_ratio_20_1`` has 6.25 fF to the substrate (read from the run's netlist
-with ``python3 -m oloprim.wiring``). Note that for a ratio of 20, the two raise
+with ``python3 -m oloprim.measure.wiring``). Note that for a ratio of 20, the two raise
 the noise gain of a charge amplifier by only (13.19 fF + 6.25 fF) / 1076 fF,
 about 1.8 %, because C1 lies in parallel with them.
 
@@ -1357,7 +1357,7 @@ The hand figure of the string is the PDK's 2000 Ohm/sq over the drawn squares,
 92 Ohm for each head, so the extracted string is 8.8 % higher. The five corners
 set the FET process and the supply only, so the resistor and the PNP move by
 less than 0.1 %. Their own corners are in Crossings. Delta Vbe is 1.2 % above
-kT/q ln 8 and kT/q ln 24 at 27 °C. ``python3 -m oloprim.handcalc`` fails when
+kT/q ln 8 and kT/q ln 24 at 27 °C. ``python3 -m oloprim.measure.handcalc`` fails when
 the resistance leaves 0.7 to 1.4 of its hand figure, when a tap is more than
 2 % from its segment count, or when Delta Vbe is more than 10 % from
 kT/q ln N.

@@ -4,8 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, channel, comparator, fets, files, integrator, layout_checks, mim, pnp, postamp, resistor, sizing, spice, switch
+from . import cells, files, spice
+from .blocks import channel, comparator, integrator, postamp
 from .cells import layout
+from .measure import layout_checks, sizing
+from .primitives import fets, mim, pnp, resistor, switch
 
 KINDS = {"fet": fets.FetArray, "switch": switch.Switch, "reset_switch": switch.ResetSwitch, "mim": mim.MimArray, "resistor": resistor.ResistorString, "pnp": pnp.PnpArray, "integrator": integrator.Integrator, "postamp": postamp.Postamp, "comparator": comparator.Comparator, "channel": channel.Channel}
 

@@ -4,26 +4,15 @@ import inspect
 import tomllib
 from pathlib import Path
 
-from . import channel, comparator, fets, integrator, mim, pnp, postamp, resistor, switch
+from .blocks import channel, comparator, integrator, postamp
+from .blocks.layout import layout
 from .params import check_cell_name
+from .primitives import fets, mim, pnp, resistor, switch
 
 DEFAULT = Path(__file__).with_name("cells.toml")
 
 # Parameters that name a file
 FILES = ("sizing",)
-
-DRAWERS = {
-    fets.FetArray: fets.draw_array,
-    switch.Switch: switch.draw_switch,
-    switch.ResetSwitch: switch.draw_reset_switch,
-    mim.MimArray: mim.draw_mim,
-    resistor.ResistorString: resistor.draw_string,
-    pnp.PnpArray: pnp.draw_array,
-    integrator.Integrator: integrator.draw_integrator,
-    postamp.Postamp: postamp.draw_postamp,
-    comparator.Comparator: comparator.draw_comparator,
-    comparator.Inverters: comparator.draw_inverters,
-}
 
 KINDS = {
     "pair": fets.pair,
@@ -47,13 +36,6 @@ SCHEMATIC_ONLY = (channel.Channel,)
 
 def has_layout(params):
     return not isinstance(params, SCHEMATIC_ONLY)
-
-
-def layout(params):
-    for kind, drawer in DRAWERS.items():
-        if isinstance(params, kind):
-            return drawer(params)
-    raise ValueError(f"cell: no layout generator for {type(params).__name__}")
 
 
 def make(entry):

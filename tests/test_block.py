@@ -3,7 +3,8 @@
 import klayout.db as kdb
 import pytest
 
-from oloprim import block, draw, fets
+from oloprim.blocks import block
+from oloprim.primitives import draw, fets
 from oloprim.cells import layout
 
 

@@ -3,7 +3,8 @@
 import klayout.db as kdb
 import pytest
 
-from oloprim import cells, fets, switch
+from oloprim import cells
+from oloprim.primitives import fets, switch
 from oloprim.__main__ import build, main
 
 PROJECT_CELLS = ["nfet_pair_w2_l1", "pfet_pair_w2_l1", "nfet_mirror_1_1_2", "pfet_mirror_1_1_2", "pfet_pair_w2_l1_body_s", "nfet_mirror_1_1_2_rows2"]

@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from oloprim import cells, channel, spice
+from oloprim import cells, spice
+from oloprim.blocks import channel
 from oloprim.__main__ import build, main
 
 from netlists import flatten

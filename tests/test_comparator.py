@@ -6,7 +6,8 @@ import re
 import klayout.db as kdb
 import pytest
 
-from oloprim import comparator, spice, tech
+from oloprim.blocks import comparator
+from oloprim import spice, tech
 from oloprim.__main__ import build
 from netlists import flatten
 from test_benches import needs_ngspice, run_bench

@@ -3,7 +3,8 @@
 import klayout.db as kdb
 import pytest
 
-from oloprim import fets, tech
+from oloprim.primitives import fets
+from oloprim import tech
 
 DEVICES = ["nfet_01v8", "pfet_01v8"]
 

@@ -10,7 +10,8 @@ import time
 import klayout.db as kdb
 import pytest
 
-from oloprim import draw, files
+from oloprim.primitives import draw
+from oloprim import files
 from oloprim import __main__ as cli
 from oloprim.__main__ import build
 

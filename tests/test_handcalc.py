@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from oloprim import cells, handcalc
+from oloprim import cells
+from oloprim.measure import handcalc
 
 CELLS = cells.load()
 

@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from oloprim import integrator, spice
+from oloprim.blocks import integrator
+from oloprim import spice
 
 from netlists import flatten
 

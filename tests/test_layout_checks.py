@@ -5,7 +5,7 @@ import random
 import klayout.db as kdb
 import pytest
 
-from oloprim.layout_checks import check_shield, main
+from oloprim.measure.layout_checks import check_shield, main
 
 PLATE = (0.0, 0.0, 10.0, 10.0)
 CAPM_MARGIN = 0.3

@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from oloprim import loopgain
+from oloprim.measure import loopgain
 
 
 def broken(cases, name):

@@ -8,7 +8,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from oloprim import cells, fets, layout_checks, mim, spice
+from oloprim import cells, spice
+from oloprim.primitives import fets, mim
+from oloprim.measure import layout_checks
 from oloprim.__main__ import build, layout
 
 ROOT = Path(__file__).resolve().parent.parent

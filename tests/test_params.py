@@ -7,7 +7,9 @@ import re
 
 import pytest
 
-from oloprim import cells, comparator, fets, integrator, mim, params, pnp, postamp, resistor, switch
+from oloprim import cells, params
+from oloprim.blocks import comparator, integrator, postamp
+from oloprim.primitives import fets, mim, pnp, resistor, switch
 from oloprim.__main__ import main
 
 BAD_NAMES = ["Vss", "1abc", "a-b", "", "abc\n", "ab\nc", " abc", "abc ", "a b", "_abc", 5, True, ("abc",)]

@@ -5,7 +5,8 @@ import re
 import klayout.db as kdb
 import pytest
 
-from oloprim import pnp, spice
+from oloprim.primitives import pnp
+from oloprim import spice
 from oloprim.__main__ import build, layout
 
 

@@ -7,7 +7,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from oloprim import block, cells, postamp, postgain, spice, tech
+from oloprim.blocks import block, postamp
+from oloprim.blocks import layout as blocks_layout
+from oloprim import cells, spice, tech
+from oloprim.measure import postgain
 
 from netlists import flatten
 
@@ -22,7 +25,7 @@ def params():
 
 @pytest.fixture(scope="module")
 def drawn(params):
-    return postamp.draw_postamp(params)
+    return blocks_layout.draw_postamp(params)
 
 
 # Parameters

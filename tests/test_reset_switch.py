@@ -5,7 +5,8 @@ import re
 import klayout.db as kdb
 import pytest
 
-from oloprim import cells, fets, route, spice, switch, tech
+from oloprim import cells, spice, tech
+from oloprim.primitives import fets, route, switch
 from oloprim.__main__ import build, layout
 from test_switch import net_shapes
 

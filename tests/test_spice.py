@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from oloprim import fets, spice
+from oloprim.primitives import fets
+from oloprim import spice
 
 ARRAYS = [
     pytest.param(lambda: fets.pair("nfet_pair_w2_l1"), id="nfet_pair"),

@@ -5,7 +5,8 @@ import re
 import klayout.db as kdb
 import pytest
 
-from oloprim import fets, route, spice, switch
+from oloprim.primitives import fets, route, switch
+from oloprim import spice
 from oloprim.__main__ import build, layout
 
 

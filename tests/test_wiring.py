@@ -2,7 +2,7 @@
 
 import pytest
 
-from oloprim import wiring
+from oloprim.measure import wiring
 
 
 def run(cases, *requests):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import tech
+from .. import tech
 
 DEFAULT_SHIELD = "vss"
 OVERHANG = 1.0

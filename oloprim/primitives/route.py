@@ -1,6 +1,7 @@
 # Stacks of FET arrays on shared spines
 
-from . import draw, fets, tech
+from .. import tech
+from . import draw, fets
 
 # Gaps between the rings of stacked arrays, in um
 GAP = 1.5

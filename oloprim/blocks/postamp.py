@@ -2,9 +2,11 @@
 
 from dataclasses import dataclass
 
-from . import block, fets, mim, resistor, switch, tech
+from .. import tech
+from ..params import check_block
+from ..primitives import mim, switch
+from . import block
 from .integrator import checked, miller_parts
-from .params import check_block
 
 PORTS = ("vin", "vcm", "out", "ibias", "open4", "vdd", "vss")
 PROBES = ("sum", "stage1", "diode", "tail", "zero")
@@ -100,21 +102,3 @@ class Postamp:
     @property
     def ports(self):
         return PORTS
-
-
-def draw_postamp(params):
-    from .cells import layout
-
-    rows = params.rows()
-    drawings = {part.name: layout(part.params) for row in rows for part in row}
-    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED, ALIGN).draw(drawings)
-
-
-def schematic(params):
-    from . import spice
-
-    title = (
-        f"{params.name}: two-stage Miller OTA post-amplifier, pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
-        f"C1 / C_F = {params.gain} units of {spice.number(params.unit)} x {spice.number(params.unit)} um"
-    )
-    return spice.block_cell(params, PORTS, title)

@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass
 
-from . import draw, guard, tech
-from .params import check_cell_name, check_count, check_name
+from .. import tech
+from ..params import check_cell_name, check_count, check_name
+from . import draw, guard
 
 # Emitter sides of the kit's pnp_05v5 models, in um
 UNITS = {"W3p40L3p40": 3.40, "W0p68L0p68": 0.68}

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import draw, tech
+from .. import tech
+from ..primitives import draw
 
 ORIENTATIONS = {"R0": kdb.Trans.R0, "R90": kdb.Trans.R90, "R180": kdb.Trans.R180, "R270": kdb.Trans.R270, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90}
 

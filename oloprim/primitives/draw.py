@@ -7,7 +7,7 @@ import re
 
 import klayout.db as kdb
 
-from . import tech
+from .. import tech
 
 
 def dbu(value):

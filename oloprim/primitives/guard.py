@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass
 
-from . import draw, tech
-from .params import check_name
+from .. import tech
+from ..params import check_name
+from . import draw
 
 # Ring cross-section in um
 TAP = 0.41

@@ -5,11 +5,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import block, fets, mim, resistor, switch, tech
-from .params import check_block
+from .. import tech
+from ..params import check_block
+from ..primitives import fets, mim, resistor, switch
+from . import block
 
 # The committed sizing record, found from the package so that any folder can build
-SIZING = Path(__file__).resolve().parent.parent / "design" / "sizing.toml"
+SIZING = Path(__file__).resolve().parents[2] / "design" / "sizing.toml"
 
 PORTS = ("iin", "vref", "out", "ibias", "open1", "open3", "close2", "vdd", "vss", "vwell")
 PROBES = ("diode", "stage1", "tail", "zero", "x")
@@ -141,21 +143,3 @@ def integrator(name, sizing=str(SIZING), **sizes):
         if key in sizes:
             raise ValueError(f"{key}: comes from the sizing record {path}, not from the cell list")
     return Integrator(name, pair_w, pair_l, cint_side, **sizes)
-
-
-def draw_integrator(params):
-    from .cells import layout
-
-    rows = params.rows()
-    drawings = {part.name: layout(part.params) for row in rows for part in row}
-    return block.Block(params.name, rows, PORTS, PROBES, ORDER, PREFERRED, ("top", "top")).draw(drawings)
-
-
-def schematic(params):
-    from . import spice
-
-    title = (
-        f"{params.name}: two-stage Miller OTA integrator, pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
-        f"C_INT {spice.number(params.cint_side)} x {spice.number(params.cint_side)} um"
-    )
-    return spice.block_cell(params, PORTS, title)

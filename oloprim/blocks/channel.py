@@ -2,9 +2,11 @@
 
 from dataclasses import dataclass
 
-from . import block, comparator, fets, integrator, postamp, tech
+from .. import tech
+from ..params import check_block
+from ..primitives import fets
+from . import block, comparator, integrator, postamp
 from .integrator import checked
-from .params import check_block
 
 PORTS = (
     "vdda", "vssa", "iin", "vref", "vcm", "vcmp", "vth_hi", "vth_lo", "ibias",
@@ -75,10 +77,3 @@ def channel(name, sizing=str(integrator.SIZING), **sizes):
     if not isinstance(sizing, str) or not sizing:
         raise ValueError(f"sizing: {sizing!r} is not the path of a sizing record")
     return Channel(name, sizing, **sizes)
-
-
-def schematic(params):
-    from . import spice
-
-    title = f"{params.name}: integrator, post-amplifier and comparator of the current-to-pulse-width channel, with their bias mirrors"
-    return spice.block_cell(params, PORTS, title)

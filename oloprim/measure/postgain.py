@@ -114,7 +114,7 @@ def measure(netlist, header, directory, deck=DECK):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m oloprim.postgain", description="Run the post-amplifier bench on an extracted cell and print its gain against C1 / C_F of the extracted array, as NAME = VALUE.")
+    parser = argparse.ArgumentParser(prog="python3 -m oloprim.measure.postgain", description="Run the post-amplifier bench on an extracted cell and print its gain against C1 / C_F of the extracted array, as NAME = VALUE.")
     add_inputs(parser)
     parser.add_argument("--deck", default=str(DECK), help="bench deck")
     args = parser.parse_args(argv)

@@ -4,8 +4,9 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import draw, fets, tech
-from .params import check_cell_name, check_length, check_list, check_name
+from .. import tech
+from ..params import check_cell_name, check_length, check_list, check_name
+from . import draw, fets
 
 DUMMY = "D"
 ROW = re.compile(r"[A-Z]+")

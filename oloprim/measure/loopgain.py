@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .integrator import PORTS
+from ..blocks.integrator import PORTS
 from .wiring import netlist_text, statements
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -470,7 +470,7 @@ def simulate(netlist, header, directory, cell="integrator"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m oloprim.loopgain",
+        prog="python3 -m oloprim.measure.loopgain",
         description="Print the loop gain as NAME = VALUE: the integrator's, broken at C_INT's bottom plate, or the post-amplifier's (--cell postamp) at each output level and as the follower.",
     )
     add_inputs(parser)

@@ -2,9 +2,11 @@
 
 from dataclasses import dataclass, replace
 
-from . import block, fets, mim, resistor, route, switch, tech
+from .. import tech
+from ..params import check_block
+from ..primitives import fets, mim, resistor, switch
+from . import block
 from .integrator import checked
-from .params import check_block
 
 PORTS = ("vin", "vcmp", "vth_hi", "vth_lo", "sel_hi", "sel_lo", "open5", "ibias", "out", "vdd", "vss")
 PROBES = ("vn", "vp", "stage1", "stage2", "diode", "tail", "outb")
@@ -174,29 +176,3 @@ class Inverters:
     @property
     def ports(self):
         return ("stage2", "outb", "out", "vdd", "vss")
-
-
-def draw_inverters(params):
-    return route.Stack(params.name, params.arrays(), params.ports).draw()
-
-
-def draw_comparator(params):
-    rows = params.rows()
-    from .cells import layout
-
-    drawings = {part.name: layout(part.params) for row in rows for part in row}
-    routed = block.Block(
-        params.name, rows, PORTS, PROBES, ORDER, PREFERRED, margin=CHANNEL_MARGIN, pitch=TRACK_PITCH,
-        trunk_margin=TRUNK_MARGIN, trunk_pitch=TRUNK_PITCH, share_lanes=True,
-    )
-    return routed.draw(drawings)
-
-
-def schematic(params):
-    from . import spice
-
-    title = (
-        f"{params.name}: two-stage comparator, pfet pair W={spice.number(4 * params.pair_w)} L={spice.number(params.pair_l)}, "
-        f"C2 {spice.number(params.c2_side)} x {spice.number(params.c2_side)} um, auto-zero by S5 and S6"
-    )
-    return spice.block_cell(params, PORTS, title)

@@ -168,7 +168,7 @@ def figures(capacitors, nets, requests, junction=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m oloprim.wiring", description="Print wiring capacitances and junctions of an extracted netlist as NAME = VALUE.")
+    parser = argparse.ArgumentParser(prog="python3 -m oloprim.measure.wiring", description="Print wiring capacitances and junctions of an extracted netlist as NAME = VALUE.")
     parser.add_argument("requests", nargs="+", metavar="NAME_af=NET[:NET] | NAME_um2=area:NET")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="extracted netlist (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)

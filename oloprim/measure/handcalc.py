@@ -6,10 +6,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import cells as cell_list
-from . import fets, mim, resistor, switch
+from .. import cells as cell_list
+from ..primitives import fets, mim, resistor, switch
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "oloprim.limits.toml"
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "oloprim.limits.toml"
 
 # Threshold mismatch of one device in V um, the kit's sw_mm_vth0 parameters
 MISMATCH = {
@@ -432,7 +432,7 @@ def compare(values, cells):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: python -m oloprim.handcalc VALUES_CSV", file=sys.stderr)
+        print("usage: python -m oloprim.measure.handcalc VALUES_CSV", file=sys.stderr)
         return 2
     try:
         lines, misses = compare(read_values(argv[0]), cell_list.load())

@@ -4,8 +4,9 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from . import fets, route, tech
-from .params import check_cell_name, check_length, check_name
+from .. import tech
+from ..params import check_cell_name, check_length, check_name
+from . import fets, route
 
 BODIES = ("substrate", "isolated")
 

@@ -3,8 +3,9 @@
 import re
 from dataclasses import dataclass, field
 
-from . import draw, guard, tech
-from .params import check_cell_name, check_count, check_length, check_list, check_name
+from .. import tech
+from ..params import check_cell_name, check_count, check_length, check_list, check_name
+from . import draw, guard
 
 DUMMY = "D"
 LETTERS = [letter for letter in "ABCEFGHIJKLMNOPQRSTUVWXYZ"]

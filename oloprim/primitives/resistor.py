@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass
 
-from . import draw, guard, tech
-from .params import check_cell_name, check_count, check_length, check_name
+from .. import tech
+from ..params import check_cell_name, check_count, check_length, check_name
+from . import draw, guard
 
 # The kit's widths of res_xhigh_po, each with a model of its own
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}

@@ -1,0 +1,1 @@
+# Measurements on extracted netlists, the sizing and the layout checks

@@ -1,0 +1,1 @@
+# Primitives: FET arrays, guard rings, switches, MiM arrays, resistor strings, PNP arrays

@@ -26,6 +26,19 @@ You can build single cells, or cells from a parameter file of your own, from any
 
 `make` installs the package with `pip install -e .`. The build backend (setuptools) comes from the wheel of Debian's `python3-setuptools-whl` package in `/usr/share/python-wheels`, so that nothing but the packages the library imports is fetched from PyPI.
 
+## Package
+
+The package is built in floors, and each floor imports only from the floors below it.
+
+| Folder or module | Holds |
+|---|---|
+| `oloprim/tech.py`, `params.py`, `files.py` | The kit's rules and layers, the parameter checks, the output files |
+| `oloprim/primitives/` | FET arrays, guard rings, switches, MiM arrays, resistor strings, PNP arrays, and their layouts and netlists |
+| `oloprim/blocks/` | The placer, the integrator, the post-amplifier, the comparator and the channel, and their layouts and netlists |
+| `oloprim/cells.py`, `spice.py` | The cell list and the netlist writer for any cell |
+| `oloprim/measure/` | The sizing, the layout checks, the wiring and loop-gain measurements and the hand calculations, run as `python3 -m oloprim.measure.NAME` |
+| `oloprim/__main__.py` | The `oloprim` command |
+
 ## Sign-off
 
 The project needs the command `signoff`, which is installed on the build machine. It runs the PDK's KLayout and Magic DRC decks, Magic extraction with netgen LVS, parasitic extraction, and the benches in `benches/` on the extracted netlists at the corners of `signoff/oloprim.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the open list `signoff/pending`, so it is not signed off either. The list names every binding row not met yet and every part of the specification not built yet. No release is cut while it holds a row.
