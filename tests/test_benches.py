@@ -2,14 +2,12 @@
 
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 # 23.03 mH with 1.1 pF rings at 1 MHz
 INDUCTANCE = 23.03e-3
@@ -40,7 +38,6 @@ def run_settle(tmp_path, cases, gain, resistance):
     return figures
 
 
-@needs_ngspice
 # 0.452 overshoots by 20.4 %, just past the limit of integrator_overshoot
 @pytest.mark.parametrize("zeta", [0.5, 0.452])
 def test_second_order_overshoot(tmp_path, cases, zeta):
@@ -51,13 +48,11 @@ def test_second_order_overshoot(tmp_path, cases, zeta):
     assert figures["overshoot_pct"] == max(figures["overshoot_reset_pct"], figures["overshoot_integrating_pct"])
 
 
-@needs_ngspice
 def test_ringing_response_reads_large(tmp_path, cases):
     figures = run_settle(tmp_path, cases, 1, damping_resistance(0.002))
     assert figures["overshoot_pct"] > 100
 
 
-@needs_ngspice
 def test_step_of_the_wrong_sign_reads_negative(tmp_path, cases):
     figures = run_settle(tmp_path, cases, -1, damping_resistance(1.0))
     assert figures["overshoot_pct"] < 0
@@ -78,19 +73,16 @@ def run_ideal(tmp_path, cases, name, cint=None, leak=0.0, kick=0.0):
     return figures
 
 
-@needs_ngspice
 def test_ramp_ratio_of_the_design_capacitor(tmp_path, cases):
     figures = run_ideal(tmp_path, cases, "integrator_ramp")
     assert figures["ramp_ratio"] == pytest.approx(1, abs=0.002)
     assert figures["slope_mv_ms"] == pytest.approx(1e-12 / (design_cint() * 1e-15), rel=0.002)
 
 
-@needs_ngspice
 def test_ramp_ratio_of_a_doubled_capacitor(tmp_path, cases):
     assert run_ideal(tmp_path, cases, "integrator_ramp", cint=2 * design_cint())["ramp_ratio"] == pytest.approx(0.5, abs=0.002)
 
 
-@needs_ngspice
 def test_release_charge(tmp_path, cases):
     # 1 nA for 10 ns plus half of each 1 ns edge puts 11 aC onto iin
     figures = run_ideal(tmp_path, cases, "integrator_release", kick=1.0)
@@ -98,7 +90,6 @@ def test_release_charge(tmp_path, cases):
     assert figures["release_step_mv"] == pytest.approx(-1000 * 0.011 / design_cint(), rel=0.01)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("leak", [10.0, -10.0])
 def test_equivalent_input_current(tmp_path, cases, leak):
     figures = run_ideal(tmp_path, cases, "integrator_zero", leak=leak)
@@ -114,7 +105,6 @@ def run_postamp(tmp_path, cases, gain=20.0, step=0.03, tau=0.5e-6, reset=6e-6, a
     return figures
 
 
-@needs_ngspice
 def test_postamp_gain_and_step(tmp_path, cases):
     figures = run_postamp(tmp_path, cases, gain=20.0, step=0.03)
     assert figures["gain"] == pytest.approx(20.0, rel=1e-3)
@@ -122,14 +112,12 @@ def test_postamp_gain_and_step(tmp_path, cases):
     assert figures["reset_start_v"] == pytest.approx(0.8 + 0.03 - 20.0 * 0.028, abs=1e-3)
 
 
-@needs_ngspice
 def test_postamp_step_of_the_other_sign(tmp_path, cases):
     figures = run_postamp(tmp_path, cases, gain=10.0, step=-0.02)
     assert figures["gain"] == pytest.approx(10.0, rel=1e-3)
     assert figures["s4_step_mv"] == pytest.approx(-20.0, abs=0.05)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("tau", [0.5e-6, 1.5e-6])
 def test_postamp_settling_by_hand(tmp_path, cases, tau):
     # first order from the start level back to vcm, to within 1 mV
@@ -138,7 +126,6 @@ def test_postamp_settling_by_hand(tmp_path, cases, tau):
     assert figures["settle_us"] == pytest.approx(expected, rel=0.02)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("reset, amplifying", [(6e-6, 5e-6), (5e-6, 6e-6)])
 def test_postamp_supply_takes_the_larger(tmp_path, cases, reset, amplifying):
     figures = run_postamp(tmp_path, cases, reset=reset, amplifying=amplifying)

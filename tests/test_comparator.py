@@ -10,7 +10,7 @@ from oloprim.blocks import comparator
 from oloprim import spice, tech
 from oloprim.__main__ import build
 from netlists import flatten
-from test_benches import needs_ngspice, run_bench
+from test_benches import run_bench
 
 SLOW = 0.44   # mV/us at V_N, 1 pA
 FAST = 44.0   # mV/us at V_N, 100 pA
@@ -146,7 +146,6 @@ def trips(tmp_path, cases, delay=2e-6, offset=1e-3, hysteresis=1e-3, stuck=0, ra
     return figures
 
 
-@needs_ngspice
 def test_trip_delay_and_offset_on_a_known_comparator(tmp_path, cases):
     figures = trips(tmp_path, cases)
     slope = SLOW / 0.957 * 20.0 / 21.0
@@ -162,13 +161,11 @@ def test_trip_delay_and_offset_on_a_known_comparator(tmp_path, cases):
     assert figures["step_mv"] == pytest.approx(0.0, abs=0.01)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("stuck", [1, -1])
 def test_stuck_comparator_does_not_trip(tmp_path, cases, stuck):
     assert trips(tmp_path, cases, stuck=stuck)["trips"] == 0
 
 
-@needs_ngspice
 # trip at V_P - (offset + 0.5 mV), less about 0.1 mV of the stand-in's soft edge:
 # 4.8 mV passes, 5.2 mV fails
 @pytest.mark.parametrize("offset, expected", [(4.3e-3, 1), (4.7e-3, 0)])
@@ -176,13 +173,11 @@ def test_late_trip_just_inside_and_past_the_margin(tmp_path, cases, offset, expe
     assert trips(tmp_path, cases, delay=10e-9, offset=offset)["trips"] == expected
 
 
-@needs_ngspice
 # out low during auto-zero, then an offset that moves the trip 8.5 mV above V_P
 def test_early_trip_fails(tmp_path, cases):
     assert trips(tmp_path, cases, delay=10e-9, shift=-10e-3)["trips"] == 0
 
 
-@needs_ngspice
 def test_fast_ramp_delays_and_window(tmp_path, cases):
     figures = run_bench(tmp_path, "comparator_fast", cases / "comparator_standin.spice", delay=100e-9, offset=1e-3, hyst=1e-3, stuck=0, ratio=20.0, shift=0.0)
     print(f"fast stand-in: {figures}")
@@ -193,7 +188,6 @@ def test_fast_ramp_delays_and_window(tmp_path, cases):
     assert figures["trip_lo_mv"] < 0 and figures["trip_hi_mv"] < 0
 
 
-@needs_ngspice
 @pytest.mark.parametrize("hysteresis", [2e-3, 5e-3])
 def test_hysteresis_on_a_known_comparator(tmp_path, cases, hysteresis):
     figures = run_bench(tmp_path, "comparator_hysteresis", cases / "comparator_standin.spice", delay=1e-6, offset=1e-3, hyst=hysteresis, stuck=0, ratio=20.0, shift=0.0)
@@ -202,7 +196,6 @@ def test_hysteresis_on_a_known_comparator(tmp_path, cases, hysteresis):
     assert figures["hysteresis_mv"] == pytest.approx(1000 * hysteresis + 2 * 0.044 * 1.0, abs=0.4)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("second_pole", [2e6, 0.5e6])
 def test_loop_margin_on_a_known_two_pole_loop(tmp_path, cases, second_pole):
     # DC loop gain 1000, first pole 1 kHz, second pole as given

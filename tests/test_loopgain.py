@@ -2,11 +2,15 @@
 
 import cmath
 import math
-import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from oloprim.measure import loopgain
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def broken(cases, name):
@@ -158,8 +162,6 @@ def test_short_data_row(tmp_path):
 
 
 # Against a hand calculation, with ngspice
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 def two_pole(frequency):
     """The two-pole case by hand: 1 uS into 1 GOhm || 1.59 pF, then 100 uS into
@@ -171,7 +173,6 @@ def two_pole(frequency):
     return first * second * cint / (cint + cp)
 
 
-@needs_ngspice
 def test_two_pole_against_hand_calculation(cases, tmp_path):
     gain_db, ugf, margin = loopgain.simulate(cases / "loopgain_two_pole.spice", (cases / "loopgain_header.spice").resolve(), tmp_path)
     low, high = 1e3, 1e8
@@ -184,7 +185,6 @@ def test_two_pole_against_hand_calculation(cases, tmp_path):
     assert margin == pytest.approx(180 + math.degrees(cmath.phase(two_pole(low))), abs=2)
 
 
-@needs_ngspice
 def test_simulation_failure_exits_non_zero(cases, tmp_path, capsys):
     status = loopgain.main(["--netlist", str(cases / "loopgain_bad_model.spice"), "--header", str(cases / "loopgain_header.spice"), "--dir", str(tmp_path)])
     assert status != 0
@@ -270,6 +270,7 @@ def test_least_gain_and_margin_in_both_orders(order):
     assert figures["ugf_mhz"] == pytest.approx(3.0)
     assert figures["loop_gain_350mv_db"] == 61.0 and figures["loop_gain_800mv_db"] == 75.0
     assert figures["follower_phase_margin_deg"] == 55.0
+    assert figures["follower_ugf_mhz"] == pytest.approx(5.0)
 
 
 def test_least_of_nothing_fails():
@@ -309,7 +310,6 @@ def hand_margins(follower):
     return 20 * math.log10(abs(postamp_standin(1.0, follower))), low, 180 + math.degrees(cmath.phase(postamp_standin(1.0, follower))) + phase
 
 
-@needs_ngspice
 def test_postamp_standin_against_hand_calculation(cases, tmp_path):
     results = loopgain.simulate_postamp(cases / "loopgain_postamp.spice", (cases / "loopgain_header.spice").resolve(), tmp_path, levels=(0.35, 0.8))
     for name, follower in (("l350", False), ("l800", False), ("follower", True)):
@@ -319,3 +319,29 @@ def test_postamp_standin_against_hand_calculation(cases, tmp_path):
         assert gain_db == pytest.approx(hand_gain, abs=0.05)
         assert ugf == pytest.approx(hand_ugf, rel=0.02)
         assert margin == pytest.approx(hand_margin, abs=2)
+
+
+# The command as signoff runs it for the post-amplifier
+def test_postamp_command_against_hand_calculation(cases, tmp_path):
+    done = subprocess.run(
+        [sys.executable, "-m", "oloprim.measure.loopgain", "--cell", "postamp", "--netlist", str(cases / "loopgain_postamp.spice"),
+         "--header", str(cases / "loopgain_header.spice"), "--dir", str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=600,
+    )
+    print(done.stderr)
+    assert done.returncode == 0
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    for prefix, follower in (("", False), ("follower_", True)):
+        hand_gain, hand_ugf, hand_margin = hand_margins(follower)
+        assert figures[f"{prefix}ugf_mhz"] == pytest.approx(hand_ugf / 1e6, rel=0.02)
+        assert figures[f"{prefix}phase_margin_deg"] == pytest.approx(hand_margin, abs=2)
+    assert figures["loop_gain_min_db"] == pytest.approx(hand_margins(False)[0], abs=0.05)
+
+
+def test_postamp_command_fails_without_its_cell(cases, tmp_path):
+    status = loopgain.main(["--cell", "postamp", "--netlist", str(cases / "loopgain_two_pole.spice"),
+                            "--header", str(cases / "loopgain_header.spice"), "--dir", str(tmp_path)])
+    assert status != 0

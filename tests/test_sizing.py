@@ -336,3 +336,74 @@ def test_header_leaves_out_the_folders():
     print("the record's command line without --out and --work")
     line = sizing.recorded_command(["size", "--out", "build/design", "--switch-cell", "s", "--work=build/x"])
     assert line == "python3 -m oloprim size --switch-cell s"
+
+
+# Fingers of the deck
+def test_deck_reads_back_every_finger_it_draws():
+    deck = sizing.fet_deck((1000, 6660), (500,), "/pdk")
+    for name in ("w1000l500", "w6660l500"):
+        drawn = [line.split()[0] for line in deck.splitlines() if line.startswith(f"x{name}f")]
+        assert len(drawn) == sizing.FINGERS
+        for quantity in sizing.QUANTITIES:
+            read = [line for line in deck.splitlines() if line.startswith(f"let {quantity}_{name} = ")]
+            assert len(read) == 1
+            terms = [term.strip() for term in read[0].split("=", 1)[1].split("+")]
+            assert [term.split(".")[1] for term in terms] == drawn
+
+
+# A flat step of C_P between neighbouring widths
+def test_capacitance_that_stays_flat_fails():
+    devices = synthetic()
+    devices[(4000, 1000)] = devices[(2000, 1000)]
+    with pytest.raises(ValueError, match=r"^C_P does not grow with w at l=1.0 um \(w=4.0 um\)"):
+        sizing.solve(devices, (1000, 2000, 4000, 8000), (500, 1000, 2000), 3.0, 25.0)
+
+
+# Kit sections without a MiM parameter
+def kit_library(tmp_path, high_params):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    (folder / "typical.spice").write_text(".param camimc=2e-15 cpmimc=0.1e-15\n.param m3_dw=0 tol_m3=0\n")
+    (folder / "high.spice").write_text(high_params)
+    library = folder / "sky130.lib.spice"
+    library.write_text(".lib tt\n.include typical.spice\n.endl\n.lib hh\n.include high.spice\n.endl\n")
+    return library
+
+
+@pytest.mark.parametrize("missing", ["camimc", "cpmimc", "m3_dw", "tol_m3"])
+def test_section_without_a_mim_parameter_names_it(tmp_path, missing):
+    values = {"camimc": "2.2e-15", "cpmimc": "0.11e-15", "m3_dw": "0", "tol_m3": "0.01e-6"}
+    del values[missing]
+    library = kit_library(tmp_path, ".param " + " ".join(f"{key}={value}" for key, value in values.items()) + "\n")
+    assert sizing.mim_corner(library, "tt").area_ff_um2 == pytest.approx(2.0)
+    with pytest.raises(ValueError, match=rf"^section hh sets no {missing}$"):
+        sizing.mim_corner(library, "hh")
+
+
+def test_kit_without_a_mim_parameter_takes_the_plan_factor(tmp_path):
+    library = kit_library(tmp_path, ".param camimc=2.2e-15 m3_dw=0 tol_m3=0\n")
+    model = tmp_path / sizing.MIM_MODEL
+    model.parent.mkdir(parents=True)
+    model.write_text(" ".join(sizing.MIM_FORM) + "'\n")
+    kit = tmp_path / sizing.LIBRARY
+    kit.parent.mkdir(parents=True)
+    for path in library.parent.iterdir():
+        (kit.parent / path.name).write_text(path.read_text())
+    high = sizing.read_mim_high(str(tmp_path))
+    assert high.high is None
+    assert "section hh sets no cpmimc" in high.source
+
+
+# Quotes and backslashes in a recorded path
+@pytest.mark.parametrize("text", ['build/"quoted"/switch.spice', "build\\\\share\\switch.spice", 'a"b\\"c'])
+def test_quoted_text_reads_back_from_toml(text):
+    assert tomllib.loads(f"path = {sizing.quoted(text)}\n")["path"] == text
+
+
+def test_record_with_a_quote_in_a_recorded_path_reads_back(cases, tmp_path):
+    netlist = 'build/run "one"/switch\\a.spice'
+    args = ["size", "--recorded", str(cases / "sizing_fets.out"), str(cases / "sizing_switch.out"),
+            "--switch-netlist", netlist, "--out", str(tmp_path / "design")]
+    assert cli.main(args) == 0
+    record = tomllib.loads((tmp_path / "design" / "sizing.toml").read_text())
+    assert record["inputs"]["switch_netlist"] == netlist

@@ -163,11 +163,11 @@ def fet_deck(widths, lengths, pdk_root):
     for l_nm in lengths:
         for w_nm in widths:
             name = device_name(w_nm, l_nm)
-            for finger in range(1, FINGERS + 1):
-                lines.append(f"x{name}f{finger} drain gate s{name} 0 {MODEL} w={um(w_nm)} l={um(l_nm)}")
+            fingers = [f"x{name}f{finger}" for finger in range(1, FINGERS + 1)]
+            lines += [f"{finger} drain gate s{name} 0 {MODEL} w={um(w_nm)} l={um(l_nm)}" for finger in fingers]
             lines.append(f"i{name} s{name} 0 {BIAS_A}")
             for quantity in QUANTITIES:
-                terms = " + ".join(f"@m.x{name}f{finger}.m{MODEL}[{quantity}]" for finger in range(1, FINGERS + 1))
+                terms = " + ".join(f"@m.{finger}.m{MODEL}[{quantity}]" for finger in fingers)
                 reads.append(f"let {quantity}_{name} = {terms}")
     prints = [f"print {' '.join(f'{quantity}_{device_name(w_nm, l_nm)}' for quantity in QUANTITIES)}"
               for l_nm in lengths for w_nm in widths]
