@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from oloprim.primitives import resistor
-from oloprim import spice
+from oloprim import spice, tech
 from oloprim.__main__ import build, layout
 
 
@@ -84,3 +84,40 @@ def test_ports_are_labelled(tmp_path, link, segments):
     for shape in loaded.top_cell().shapes(loaded.find_layer(68, 5)).each():
         texts.add(shape.text_string)
     assert texts == set(params.ports)
+
+
+# Met1 spacing of the links
+def met1_spaces(top, layer, space):
+    return kdb.Region(top.begin_shapes_rec(layer)).space_check(round(space * 1000)).count()
+
+
+def test_narrow_met1_links_meet_m1_2(tmp_path, cases):
+    build(["res_narrow_met1"], tmp_path, cases / "res_narrow_met1.toml")
+    loaded = kdb.Layout()
+    loaded.read(str(tmp_path / "gds" / "res_narrow_met1.gds"))
+    met1 = loaded.find_layer(68, 20)
+    rule = tech.rule("m1.2")
+    print(f"res_narrow_met1: met1 spacing against m1.2 = {rule} um")
+    assert met1_spaces(loaded.top_cell(), met1, rule) == 0
+
+    # check one grid step over the rule finds the four notches at each tap, so the pads are no narrower than they must be
+    assert met1_spaces(loaded.top_cell(), met1, rule + tech.GRID) == 3 * 4
+
+
+@pytest.mark.parametrize("width", list(resistor.WIDTHS))
+@pytest.mark.parametrize("link", resistor.LINKS)
+def test_met1_spacing_at_every_width(width, link):
+    params = resistor.ResistorString("r", width=width, length=4.0, segments=4, link=link)
+    canvas = layout(params)
+    print(f"width {width} um, links on {link}")
+    assert met1_spaces(canvas.cell, canvas.layer("met1"), tech.rule("m1.2")) == 0
+
+
+@pytest.mark.parametrize("width, across", [(0.35, 0.38), (0.69, resistor.PAD)])
+def test_tap_pad_across(width, across):
+    drawing = resistor.ResistorDrawing(resistor.ResistorString("r", width=width, length=4.0, segments=2, link="met1"))
+    drawing.draw()
+    [(layer, box)] = drawing.pins["t1"]
+    assert layer == "met1"
+    assert box[2] - box[0] == pytest.approx(across)
+    assert box[3] - box[1] == pytest.approx(resistor.PAD)

@@ -123,10 +123,15 @@ class ResistorDrawing(draw.Drawing):
                 canvas.rect("li", (first[0], outer[0], second[2], outer[1]))
                 self.port(nodes[index + 1], centre_x, centre_y)
             else:
-                for head in (first, second):
-                    draw.via_stack(canvas, tech.snap((head[0] + head[2]) / 2), centre_y, "li", "met1")
-                canvas.box("met1", tech.snap((first[0] + first[2]) / 2), tech.snap(centre_y - 0.15), tech.snap((second[0] + second[2]) / 2), tech.snap(centre_y + 0.15))
-                self.port(nodes[index + 1], centre_x, centre_y, stack=False)
+                via_x = [tech.snap((head[0] + head[2]) / 2) for head in (first, second)]
+                for x in via_x:
+                    via_half = draw.via_stack(canvas, x, centre_y, "li", "met1")["met1"]
+                canvas.box("met1", via_x[0], tech.snap(centre_y - 0.15), via_x[1], tech.snap(centre_y + 0.15))
+
+                # The tap pad is taller than the link, so on a narrow string it leaves a notch
+                # beside each head's via met1. Narrow the pad until that notch meets m1.2.
+                room = tech.snap_down(centre_x - via_x[0] - via_half - tech.rule("m1.2"))
+                self.port(nodes[index + 1], centre_x, centre_y, stack=False, across=min(PAD, 2 * room))
 
         # string ends
         last_end = "top" if (params.segments - 1) % 2 == 0 else "bottom"
@@ -151,12 +156,12 @@ class ResistorDrawing(draw.Drawing):
         self.ring = ring
         return canvas
 
-    def port(self, net, x, y, stack=True):
+    def port(self, net, x, y, stack=True, across=PAD):
         """A met1 pad at a node of the string, on li unless the link is met1 already, with its label."""
         canvas = self.canvas
         if stack:
             draw.via_stack(canvas, x, y, "li", "met1")
-        box = (tech.snap(x - PAD / 2), tech.snap(y - PAD / 2), tech.snap(x + PAD / 2), tech.snap(y + PAD / 2))
+        box = (tech.snap(x - across / 2), tech.snap(y - PAD / 2), tech.snap(x + across / 2), tech.snap(y + PAD / 2))
         canvas.rect("met1", box)
         self.pin(net, "met1", box)
 
