@@ -588,7 +588,10 @@ body length ``length`` (the model's l). A segment is a poly strip with a head
 marked by the poly resistor layer (66/13), and the whole string lies in one box
 of urpm, p+ implant and npc. Segments stand 0.6 um apart and are linked head to
 head, alternately at the top and the bottom, on li (``link = "li"``) or on met1.
-A dummy segment at each end has both heads on the rail, and a p-tap guard ring
+Each tap has a met1 pad 0.5 um square at the middle of its link. With met1 links
+the pad is taller than the link and leaves a notch beside the via met1 on each
+head, so on a 0.35 um string the pad is narrowed to 0.38 um, which keeps the
+notch at the 0.14 um of m1.2. A dummy segment at each end has both heads on the rail, and a p-tap guard ring
 on the rail surrounds the string. The substrate terminal of every segment is
 the rail.
 
