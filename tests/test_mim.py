@@ -1,5 +1,6 @@
 # MiM arrays: parameters, grid, netlist and shield
 
+import os
 import re
 import subprocess
 import sys
@@ -10,10 +11,11 @@ import pytest
 
 from oloprim import cells, spice
 from oloprim.primitives import fets, mim
-from oloprim.measure import layout_checks
+from oloprim.measure import layout_checks, sizing
 from oloprim.__main__ import build, layout
 
 ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PAIR = (mim.Capacitor("A", "top", "ba"), mim.Capacitor("B", "top", "bb"))
 
 
@@ -294,3 +296,40 @@ def test_top_plate_met4_holds_the_via3(tmp_path, unit):
             assert not (via3_on_capm & capm).is_empty()
             left, bottom, right, upper = drawing.met4(row, column)
             assert right - left <= mim.TOP_CONTACT + 1e-9 and upper - bottom <= mim.TOP_CONTACT + 1e-9
+
+
+# Capacitance by area and perimeter
+def test_unit_capacitance_of_the_45_um_cell():
+    print("4.5 um unit: 2.00 fF/um2 over 4.475 um squared, 0.19 fF/um over 4 x 4.475 um")
+    assert mim.unit_capacitance_ff(4.5, 4.5) == pytest.approx(2.00 * 4.475 * 4.475 + 0.19 * 4 * 4.475)
+    assert round(mim.unit_capacitance_ff(4.5, 4.5), 2) == 43.45
+
+
+@pytest.mark.parametrize("width, length", [(2.0, 7.5), (7.5, 2.0)])
+def test_unit_capacitance_of_a_long_unit(width, length):
+    assert mim.unit_capacitance_ff(width, length) == pytest.approx(2.00 * 1.975 * 7.475 + 0.38 * (1.975 + 7.475))
+
+
+def test_unit_capacitance_follows_the_kit_model_card():
+    typical = sizing.read_mim_high(PDK_ROOT).typical
+    assert typical is not None
+    print(f"kit tt: {typical.area_ff_um2} fF/um2, {typical.perimeter_ff_um} fF/um, growth {typical.offset_um} um")
+    assert (typical.area_ff_um2, typical.perimeter_ff_um, typical.offset_um) == pytest.approx(
+        (mim.CA_FF_PER_UM2, mim.CP_FF_PER_UM, mim.DW_UM))
+    for side in (1.0, 4.5, 5.0, 20.0):
+        assert mim.unit_capacitance_ff(side, side) == pytest.approx(typical.capacitance_ff(side))
+
+
+@pytest.mark.parametrize("name", ["unit_w", "unit_l"])
+def test_unit_capacitance_just_under_capm_minimum(name):
+    sides = {"unit_w": 5.0, "unit_l": 5.0, name: 0.995}
+    with pytest.raises(ValueError, match=rf"^{name}: 0.995 um is under the minimum of 1.0 um \(capm.1"):
+        mim.unit_capacitance_ff(**sides)
+    sides[name] = 1.0
+    assert mim.unit_capacitance_ff(**sides) > 0
+
+
+@pytest.mark.parametrize("value", [None, "4.5", float("nan"), True])
+def test_unit_capacitance_of_no_length(value):
+    with pytest.raises(ValueError, match="^unit_w: .* is not a length in um"):
+        mim.unit_capacitance_ff(value, 4.5)

@@ -39,9 +39,11 @@ UNIT_MAX = 100.0
 OVERHANG_MAX = 10.0
 PATTERN_MAX = 400
 
-# MiM model: C = CA (w + DW) (l + DW)
-CA_FF_PER_UM2 = 2.0
-DW_UM = 0.15
+# Typical terms of the ngspice model sky130_fd_pr__cap_mim_m3_1 (camimc, cpmimc
+# and the met3 growth m3_dw, with tol_m3 zero), for C = CA wc lc + 2 CP (wc + lc)
+CA_FF_PER_UM2 = 2.00
+CP_FF_PER_UM = 0.19
+DW_UM = -0.025
 
 
 @dataclass(frozen=True)
@@ -278,7 +280,13 @@ def single(name, unit_w=4.5, unit_l=4.5, top="top", bottom="bot", shield="vss", 
 
 
 def unit_capacitance_ff(unit_w, unit_l):
-    return CA_FF_PER_UM2 * (unit_w + DW_UM) * (unit_l + DW_UM)
+    for name, value in (("unit_w", unit_w), ("unit_l", unit_l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"{name}: {value!r} is not a length in um")
+        if value < UNIT_MIN - 1e-9:
+            raise ValueError(f"{name}: {value} um is under the minimum of {UNIT_MIN} um (capm.1, the smallest capm)")
+    width, length = unit_w + DW_UM, unit_l + DW_UM
+    return CA_FF_PER_UM2 * width * length + 2 * CP_FF_PER_UM * (width + length)
 
 
 # Layout
