@@ -265,15 +265,15 @@ def test_corner_vdd_missing(tmp_path):
 
 # MiM figures
 def test_mim_capacitance_by_hand():
-    # 2 fF/um2 over (5 + 0.15) x (5 + 0.15) um, and 20 of those for C1
+    # 2 fF/um2 over (5 - 0.025) x (5 - 0.025) um and 0.19 fF/um along its edge, and 20 of those for C1
     params = CELLS["mim_ratio_20_1"]
-    assert handcalc.mim_capacitance_ff(params, "B") == pytest.approx(2 * 5.15 * 5.15)
-    assert handcalc.mim_capacitance_ff(params, "A") == pytest.approx(20 * 2 * 5.15 * 5.15)
-    assert handcalc.mim_capacitance_ff(CELLS["mim_single_45f"], "A") == pytest.approx(2 * 4.65 * 4.65)
+    assert handcalc.mim_capacitance_ff(params, "B") == pytest.approx(2 * 4.975 * 4.975 + 0.19 * 4 * 4.975)
+    assert handcalc.mim_capacitance_ff(params, "A") == pytest.approx(20 * (2 * 4.975 * 4.975 + 0.19 * 4 * 4.975))
+    assert handcalc.mim_capacitance_ff(CELLS["mim_single_45f"], "A") == pytest.approx(2 * 4.475 * 4.475 + 0.19 * 4 * 4.475)
 
 
 def test_mim_ratio_sigma_by_hand():
-    unit = 0.0047 / 5.15
+    unit = 0.0047 / 4.975
     expected = 20 * math.sqrt(unit**2 + unit**2 / 20)
     assert handcalc.mim_ratio_sigma(CELLS["mim_ratio_20_1"], "A", "B") == pytest.approx(expected)
 
@@ -310,8 +310,8 @@ def test_mim_ratio_sigma_window(tmp_path, ratio, misses):
 
 # Post-amplifier's C1 and C1 / C_F
 def test_postamp_c1_by_hand():
-    print("C1 of the post-amplifier: 20 units of 2 fF/um2 over 5.15 x 5.15 um")
-    assert handcalc.mim.unit_capacitance_ff(5.0, 5.0) * CELLS["postamp"].gain == pytest.approx(20 * 2 * 5.15 * 5.15)
+    print("C1 of the post-amplifier: 20 units of 2 fF/um2 over 4.975 x 4.975 um and 0.19 fF/um along 4 x 4.975 um")
+    assert handcalc.mim.unit_capacitance_ff(5.0, 5.0) * CELLS["postamp"].gain == pytest.approx(20 * (2 * 4.975 * 4.975 + 0.19 * 4 * 4.975))
 
 
 @pytest.mark.parametrize("ratio, misses", [(0.89, 1), (0.9, 0), (0.91, 0), (1.14, 0), (1.15, 0), (1.16, 1), (0.5, 1), (2.0, 1)])
@@ -352,10 +352,11 @@ def test_postamp_supply_window(tmp_path, ratio, misses):
 def test_postamp_step_by_hand():
     print("S4 of 4/0.15 um at tt, Vth 0.887 V: its charge over one 5 um unit, then 0.62 fF from open4 rising by 1.8 V")
     s4 = handcalc.postamp_part(CELLS["postamp"], "s4")
-    expected = -1000 * handcalc.switch_charge_fc(s4, 1.8, 0.887) / (2 * 5.15 * 5.15)
+    unit = 2 * 4.975 * 4.975 + 0.19 * 4 * 4.975
+    expected = -1000 * handcalc.switch_charge_fc(s4, 1.8, 0.887) / unit
     assert handcalc.postamp_step_mv(CELLS["postamp"], 1.8, 0.887) == pytest.approx(expected)
     assert 20 < expected < 60
-    coupled = expected - 1000 * 0.62 * 1.8 / (2 * 5.15 * 5.15)
+    coupled = expected - 1000 * 0.62 * 1.8 / unit
     assert handcalc.postamp_step_mv(CELLS["postamp"], 1.8, 0.887, 0.62) == pytest.approx(coupled)
     assert coupled < expected / 2
 
@@ -381,8 +382,8 @@ def test_postamp_step_needs_threshold_and_coupling(tmp_path, missing):
 
 
 def test_postamp_slew_by_hand():
-    print("0.5 V over 400 + 1796 fF at 2 uA")
-    cc = 2 * 14.15 * 14.15 + 2 * 18.65 * 48.15
+    print("0.5 V over 401 + 1798 fF at 2 uA")
+    cc = 2 * 13.975 * 13.975 + 0.19 * 4 * 13.975 + 2 * 18.475 * 47.975 + 0.19 * 2 * (18.475 + 47.975)
     assert handcalc.postamp_slew_us(CELLS["postamp"], 0.5) == pytest.approx(0.5 * cc / 2 / 1000)
 
 

@@ -268,7 +268,7 @@ def charge_lines(row, values, params):
 
 
 def mim_capacitance_ff(params, letter):
-    """The kit's 2 fF/um2 over the unit area, with the model's 0.15 um growth of each side."""
+    """The kit's 2 fF/um2 over the unit area and 0.19 fF/um along its edge, each side 0.025 um short of its drawn size."""
     return params.units(letter) * mim.unit_capacitance_ff(params.unit_w, params.unit_l)
 
 
