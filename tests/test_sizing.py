@@ -52,21 +52,21 @@ def test_plan_point():
 
 
 def test_unit_just_inside_and_just_past_the_limit():
-    inside, past = sizing.candidate(4585, PLAN), sizing.candidate(4590, PLAN)
-    print(f"4.585 um: {inside.t_us:.2f} us, 4.59 um: {past.t_us:.2f} us")
+    inside, past = sizing.candidate(4575, PLAN), sizing.candidate(4580, PLAN)
+    print(f"4.575 um: {inside.t_us:.2f} us, 4.58 um: {past.t_us:.2f} us")
     assert sizing.LIMIT_US - 2 < inside.t_us <= sizing.LIMIT_US < past.t_us < sizing.LIMIT_US + 1
-    chosen, larger = sizing.choose_cint((4585, 4590), PLAN)
-    assert (chosen.side_nm, larger.side_nm) == (4585, 4590)
+    chosen, larger = sizing.choose_cint((4575, 4580), PLAN)
+    assert (chosen.side_nm, larger.side_nm) == (4575, 4580)
 
 
 def test_unit_just_past_the_limit_alone_fails():
     with pytest.raises(ValueError, match=r"^--side-grid: no unit converts 1 pA within 850 us"):
-        sizing.choose_cint((4590,), PLAN)
+        sizing.choose_cint((4580,), PLAN)
 
 
 def test_grid_entirely_under_the_limit_fails():
-    with pytest.raises(ValueError, match=r"^--side-grid: even the largest side, 4.585 um, converts"):
-        sizing.choose_cint((4000, 4585), PLAN)
+    with pytest.raises(ValueError, match=r"^--side-grid: even the largest side, 4.575 um, converts"):
+        sizing.choose_cint((4000, 4575), PLAN)
 
 
 @pytest.mark.parametrize("text", ["3.0:6.0:0.05", "6.0:3.0:0.05"])
