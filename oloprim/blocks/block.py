@@ -422,18 +422,20 @@ class Block:
             right = max(member.box[2] for member in group)
             middle = tech.snap((left + right) / 2)
             bottom = "met2" if any(member.layer == "met2" for member in group) else "met3"
-            width = None
+            width = height = None
             if len(group) > 1:
-                width = tech.snap(right - left)
+                # make the shared pads as tall as the track, so that they also fill the
+                # notch left between stubs that reach it from above and from below
+                width, height = tech.snap(right - left), TRACK
                 for layer in ("met2", "met3")[("met2", "met3").index(bottom):]:
-                    pad = (left, tech.snap(centre - 0.25), right, tech.snap(centre + 0.25))
+                    pad = (left, tech.snap(centre - TRACK / 2), right, tech.snap(centre + TRACK / 2))
                     if not self.clear(canvas, layer, pad, pad, None, stub.net):
                         raise Collision(f"the shared via pad of {stub.net} in channel {stub.channel} lies on a {layer} stub of another net")
             elif stub.layer == "met2":
                 pad = (tech.snap(middle - 0.25), tech.snap(centre - 0.25), tech.snap(middle + 0.25), tech.snap(centre + 0.25))
                 if not self.clear(canvas, "met3", pad, pad, "met2", stub.net):
                     raise Collision(f"the via pad of {stub.net} from part {stub.part} in channel {stub.channel} lies on a met3 stub of another net")
-            draw.via_stack(canvas, middle, centre, bottom, "met4", width=width)
+            draw.via_stack(canvas, middle, centre, bottom, "met4", width=width, height=height)
             low, high = extents.get((stub.channel, stub.net), (middle, middle))
             middles = self.middles(group)
             extents[(stub.channel, stub.net)] = (min(low, *middles), max(high, *middles))
