@@ -258,7 +258,7 @@ def test_every_unit_has_the_same_tabs():
             met4 = tracks[column]
             reaches.add((round(side * ((met3[0] + met3[1]) / 2 - edge), 6),
                          round(-side * ((met4[0] + met4[1]) / 2 - drawing.edge(column, -side)), 6)))
-    assert reaches == {(mim.TRACK_CLEAR + mim.TRACK / 2, mim.CHANNEL / 2)}
+    assert reaches == {(mim.TRACK_CLEAR + mim.TRACK / 2, mim.MET4_CHANNEL / 2)}
 
 
 def test_ratio_error_names_the_ratio():
@@ -268,7 +268,7 @@ def test_ratio_error_names_the_ratio():
 
 # Pins of the single capacitor
 def test_single_pins_apart():
-    drawing = mim.MimDrawing(mim.single("s"))
+    drawing = mim.drawing(mim.single("s"))
     drawing.draw()
     (top_layer, top), = drawing.pins["top"]
     (bottom_layer, bottom), = drawing.pins["bot"]
@@ -333,3 +333,90 @@ def test_unit_capacitance_just_under_capm_minimum(name):
 def test_unit_capacitance_of_no_length(value):
     with pytest.raises(ValueError, match="^unit_w: .* is not a length in um"):
         mim.unit_capacitance_ff(value, 4.5)
+
+
+# Compact single cell
+def box_of(params):
+    canvas = layout(params)
+    return canvas.bbox()
+
+
+def test_single_cell_within_twice_its_shield_outline():
+    params = cells.load()["mim_single_45f"]
+    left, bottom, right, top = box_of(params)
+    area = (right - left) * (top - bottom)
+    outline = (params.unit_w + 2) * (params.unit_l + 2)
+    print(f"mim_single_45f: {right - left:.2f} x {top - bottom:.2f} um = {area:.2f} um2 against 2 x {outline:.2f} um2")
+    assert isinstance(mim.drawing(params), mim.SingleDrawing)
+    assert area <= 2 * outline
+
+
+@pytest.mark.parametrize("sides", [(1.0, 1.0), (4.5, 4.5), (14.0, 14.0), (18.5, 48.0), (48.0, 18.5)])
+def test_single_sizes_pass_the_shield_check(tmp_path, sides):
+    path = tmp_path / "s.gds"
+    layout(mim.single("s", *sides)).write(path)
+    assert layout_checks.check_shield(path, "vss") == []
+
+
+def test_single_with_dummies_is_an_array():
+    assert isinstance(mim.drawing(mim.single("s", dummies=True)), mim.MimDrawing)
+
+
+def test_single_bottom_via_clears_the_capm():
+    drawing = mim.drawing(mim.single("s"))
+    drawing.draw()
+    via3 = drawing.canvas.region("via3") - drawing.canvas.region("capm")
+    assert via3.count() == 1
+    space = via3.separation_check(drawing.canvas.region("capm"), round(mim.tech.rule("capm.5") * 1000))
+    assert space.count() == 0
+    assert via3.bbox().right == -round(mim.tech.rule("capm.5") * 1000)
+
+
+# Edge of every cell clear of its capm
+def capm_to_edge(params):
+    canvas = layout(params)
+    left, bottom, right, top = canvas.bbox()
+    capm = canvas.region("capm").bbox()
+    return min(capm.left / 1000 - left, capm.bottom / 1000 - bottom, right - capm.right / 1000, top - capm.top / 1000)
+
+
+@pytest.mark.parametrize("params", [mim.single("s"), mim.single("s", 18.5, 48.0), mim.ratio_array("m", (20, 1)),
+                                    mim.ratio_array("m", (1, 1)), mim.ratio_array("m", (7, 2)), mim.ratio_array("m", (3, 4), unit=1.0)],
+                         ids=["single", "single_long", "20_1", "1_1", "7_2", "3_4_small"])
+def test_capm_clears_the_cell_edge(params):
+    assert capm_to_edge(params) >= mim.OUTLINE_CLEAR - 1e-9
+
+
+# Tighter pitch of the arrays
+@pytest.mark.parametrize("name", ["mim_ratio_20_1", "mim_ratio_1_1", "mim_ratio_7_2"])
+def test_array_gaps(name):
+    drawing = mim.MimDrawing(cells.load()[name])
+    gaps = [round(drawing.plate(0, column + 1)[0] - drawing.plate(0, column)[2], 6) for column in range(drawing.columns - 1)]
+    rows = [round(drawing.plate(row, 0)[1] - drawing.plate(row + 1, 0)[3], 6) for row in range(drawing.rows - 1)]
+    print(f"{name}: column gaps {gaps}, row gap {rows[0]} um")
+    assert gaps == gaps[::-1]
+    assert set(gaps) <= {mim.MET3_CHANNEL, mim.MET4_CHANNEL} and mim.MET4_CHANNEL in gaps
+    assert set(rows) == {mim.GAP}
+    assert drawing.plate_w == pytest.approx(drawing.params.unit_w + 2 * mim.tech.rule("capm.3"))
+
+
+@pytest.mark.parametrize("columns", [5, 6, 7, 8])
+def test_met4_gaps_mirror_about_the_middle(columns):
+    pattern = "A" * columns
+    drawing = mim.MimDrawing(mim.MimArray("m", 5.0, 5.0, pattern, (mim.Capacitor("A", "top", "bot"),), dummies=False))
+    gaps = [round(drawing.plate(0, column + 1)[0] - drawing.plate(0, column)[2], 6) for column in range(columns - 1)]
+    assert gaps == gaps[::-1]
+    sides = [drawing.met3_side(column) for column in range(columns)]
+    mixed = [column for column in range(columns - 1) if sides[column] == sides[column + 1]]
+    assert mixed == ([columns // 2] if columns % 2 else [])
+
+
+@pytest.mark.parametrize("ratio", [(20, 1), (7, 2), (1, 1), (3, 4), (5, 1, 3)])
+def test_top_tracks_keep_off_bottom_tracks(ratio):
+    names = tuple(f"c{index}" for index in range(len(ratio)))
+    drawing = mim.MimDrawing(mim.ratio_array("m", ratio=ratio, names=names))
+    met3 = [drawing.met3_track(column) for column in range(drawing.columns) if drawing.letter(column)]
+    met4 = set(drawing.met4_tracks().values())
+    apart = min(max(low4 - high3, low3 - high4) for low3, high3 in met3 for low4, high4 in met4)
+    print(f"{ratio}: top tracks at least {apart:.2f} um from bottom tracks")
+    assert apart >= 1.15 - 1e-9

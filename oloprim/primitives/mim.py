@@ -12,13 +12,14 @@ DUMMY = "D"
 ROW = re.compile(r"[A-Z]+")
 
 # Drawn sizes in um
-M3_MARGIN = 0.30       # met3 plate around capm, capm.3 with margin
-GAP = 1.20             # between rows; Magic's capm.11 (1.34 um from capm to other met3) then holds
-CHANNEL = 3.60         # between columns: two met3 tracks 1.2 um off the plates, or one met4 track
+M3_MARGIN = tech.rule("capm.3")
+GAP = 1.20             # between plates; Magic's capm.11 (1.34 um from capm to other met3) then holds
 TRACK = 0.40           # met3 track, holds via3 with its enclosure on both layers
 TRACK4 = 0.30          # met4 track, m4.1; it runs over the shield, so it is kept narrow
-TRACK_CLEAR = 1.20     # met3 track to a plate, 1.5 um to its capm
+TRACK_CLEAR = 1.20     # met3 track to a plate, Magic's capm.11 to its capm
 TRACK_SPACE = 0.30     # two met4 tracks of different top nets, m4.2
+MET3_CHANNEL = tech.snap(2 * (TRACK_CLEAR + TRACK) + tech.rule("m3.2"))
+MET4_CHANNEL = GAP     # two met4 tracks fit between plates at the plate spacing
 TAB = 0.50
 TRACK_EXTENSION = 1.20 # top track past its lowest unit, so that this unit sees the track as the others do
 M4_INSET = 0.30        # met4 inside capm, still 0.065 um around the via3 (m4.3); keeps top plates apart
@@ -27,11 +28,12 @@ STUB = 0.90            # dummy tie into its channel, m3.2 short of the track
 VIA3_INSET = 0.40      # via3 inside capm, well clear of capm.4 in both decks
 VIA3_SPACE = 0.40
 BUS = 0.60
-BUS_CLEAR = 1.20       # first bus below the array, as far as a track from a plate
-BUS_PITCH = 1.40       # holds the 1 um pads with m3.2 and m4.2 between them
+BUS_CLEAR = tech.rule("m4.2")  # first bus below the ends of the top-plate tracks
 PAD = 1.00
+BUS_PITCH = tech.snap(PAD + tech.rule("m4.2"))
 PAD_CLEAR = 0.50       # pads and the top buses off the shield
 OVERHANG_MIN = 1.0     # shield past every met3 plate
+OUTLINE_CLEAR = 1.40   # capm to the cell's edge, so that met3 of an abutting part keeps Magic's capm.11
 UNIT_MIN = tech.rule("capm.1")
 
 # Largest unit side and shield overhang in um, and most units in a pattern, its dummies included
@@ -62,7 +64,7 @@ class MimArray:
     capacitors: tuple
     shield: str = "vss"
     dummies: bool = True
-    overhang: float = 1.5
+    overhang: float = OVERHANG_MIN
     ratio: tuple = ()
     kit: str = tech.KIT
 
@@ -241,10 +243,11 @@ def centroid_grid(counts, row_pitch=1.0, column_pitch=1.0):
 
 
 def plate_pitches(unit_w, unit_l):
-    return unit_l + 2 * M3_MARGIN + GAP, unit_w + 2 * M3_MARGIN + CHANNEL
+    """Row pitch and mean column pitch, the columns alternating met3 and met4 channels."""
+    return unit_l + 2 * M3_MARGIN + GAP, unit_w + 2 * M3_MARGIN + (MET3_CHANNEL + MET4_CHANNEL) / 2
 
 
-def ratio_array(name, ratio=(20, 1), unit=5.0, names=("c1", "cf"), top="top", shield="vss", dummies=True, overhang=1.5, kit=tech.KIT):
+def ratio_array(name, ratio=(20, 1), unit=5.0, names=("c1", "cf"), top="top", shield="vss", dummies=True, overhang=OVERHANG_MIN, kit=tech.KIT):
     """Capacitors in a whole-unit ratio that share their top plate."""
     check_list("ratio", ratio, "unit counts, one for each capacitor")
     if not ratio:
@@ -272,7 +275,7 @@ def ratio_array(name, ratio=(20, 1), unit=5.0, names=("c1", "cf"), top="top", sh
     return MimArray(name, unit, unit, pattern, capacitors, shield, dummies, overhang, tuple(ratio), kit)
 
 
-def single(name, unit_w=4.5, unit_l=4.5, top="top", bottom="bot", shield="vss", dummies=False, overhang=1.5, kit=tech.KIT):
+def single(name, unit_w=4.5, unit_l=4.5, top="top", bottom="bot", shield="vss", dummies=False, overhang=OVERHANG_MIN, kit=tech.KIT):
     """One capacitor of one unit."""
     check_name("top", top)
     check_name("bottom", bottom)
@@ -297,11 +300,15 @@ class MimDrawing(draw.Drawing):
 
     A unit's bottom plate has a met3 tab to its column's met3 track on one
     side, and its top plate a met4 tab to a met4 track on the other side.
-    Columns alternate, so each gap between columns holds either met3 tracks
-    or met4 tracks, never both. The met3 tracks run down to the bottom-plate
-    buses below the array and the met4 tracks up to the top-plate buses above
-    it, so that no wire of a top plate crosses or runs beside one of a bottom
-    plate.
+    Columns alternate, so a gap between columns holds either met3 tracks
+    or met4 tracks, and the narrow met4 gaps lie mirrored about the middle
+    of the array, which keeps the common centroid. With an odd number of
+    columns the middle column turns its met4 side to the gap on its right,
+    which is as wide as a met3 gap and holds that track 1.15 um from the
+    met3 track of the next column. The met3 tracks run down to the
+    bottom-plate buses below the array and the met4 tracks up to the
+    top-plate buses above it, so that no wire of a top plate crosses a
+    bottom plate.
     """
 
     def __init__(self, params, canvas=None, labels=True):
@@ -312,21 +319,31 @@ class MimDrawing(draw.Drawing):
         self.columns = len(self.grid[0])
         self.plate_w = tech.snap(params.unit_w + 2 * M3_MARGIN)
         self.plate_l = tech.snap(params.unit_l + 2 * M3_MARGIN)
-        self.pitch_x = tech.snap(self.plate_w + CHANNEL)
         self.pitch_y = tech.snap(self.plate_l + GAP)
-        self.offset = CHANNEL if self.letter(0) else 0.0
+
+        # left edge of every column from the gaps before it
+        self.lefts = [MET4_CHANNEL if self.letter(0) and self.met3_side(0) > 0 else 0.0]
+        for column in range(self.columns - 1):
+            pair = (self.met3_side(column), self.met3_side(column + 1))
+            channel = MET4_CHANNEL if pair == (-1, 1) else MET3_CHANNEL
+            self.lefts.append(tech.snap(self.lefts[-1] + self.plate_w + channel))
 
     def letter(self, column):
         """The capacitor of a column, or None for a column of dummies."""
         held = {self.grid[row][column] for row in range(self.rows)} - {DUMMY}
         return held.pop() if held else None
 
-    @staticmethod
-    def met3_side(column):
-        return 1 if column % 2 == 0 else -1
+    def met3_side(self, column):
+        """1 where a column's met3 track lies right of it, -1 where it lies left."""
+        middle = self.columns // 2
+        if self.columns % 2 == 0 or column < middle:
+            return 1 if (column - middle) % 2 == 1 else -1
+        if column == middle:
+            return -1
+        return -self.met3_side(self.columns - 1 - column)
 
     def plate(self, row, column):
-        left = tech.snap(self.offset + column * self.pitch_x)
+        left = self.lefts[column]
         bottom = tech.snap((self.rows - 1 - row) * self.pitch_y)
         return (left, bottom, tech.snap(left + self.plate_w), tech.snap(bottom + self.plate_l))
 
@@ -335,17 +352,7 @@ class MimDrawing(draw.Drawing):
         return (tech.snap(left + M3_MARGIN), tech.snap(bottom + M3_MARGIN), tech.snap(right - M3_MARGIN), tech.snap(top - M3_MARGIN))
 
     def met4(self, row, column):
-        """The met4 on a unit's capm: a square of at most TOP_CONTACT in its middle.
-
-        The capm is the top plate, so the met4 only has to hold the via3. A
-        met4 as large as the capm added 7 fF from the top plate of the 20:1
-        array to the shield through its fringe.
-        """
-        left, bottom, right, top = self.capm(row, column)
-        half_w = min(TOP_CONTACT, right - left - 2 * M4_INSET) / 2
-        half_l = min(TOP_CONTACT, top - bottom - 2 * M4_INSET) / 2
-        centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
-        return (tech.snap_down(centre_x - half_w), tech.snap_down(centre_y - half_l), tech.snap_up(centre_x + half_w), tech.snap_up(centre_y + half_l))
+        return top_contact(self.capm(row, column))
 
     def active_rows(self, columns):
         """Lowest plate bottom and highest plate top of the units of some columns."""
@@ -364,21 +371,29 @@ class MimDrawing(draw.Drawing):
         return tuple(sorted((near, tech.snap(near + side * TRACK))))
 
     def met4_tracks(self):
-        """Top-plate tracks: {column: (left, right)} with one track per net in each met4 gap."""
-        tracks = {}
+        """Top-plate tracks: {column: (left, right)} with one track per net in each met4 gap.
+
+        A track that serves one column lies MET4_CHANNEL / 2 off its plate, as
+        a shared track in a met4 gap does, so that every unit sees its track
+        alike.
+        """
+        users = {}
         for column in range(self.columns):
-            if not self.letter(column):
-                continue
-            side = -self.met3_side(column)
-            gap = column if side > 0 else column - 1
-            if gap in {(other if -self.met3_side(other) > 0 else other - 1) for other in tracks}:
-                continue
-            neighbours = [item for item in (gap, gap + 1) if 0 <= item < self.columns and self.letter(item)]
-            nets = {item: self.params.capacitor(self.letter(item)).top for item in neighbours}
-            middle = tech.snap(self.plate(0, gap)[2] + CHANNEL / 2) if gap >= 0 else tech.snap(self.plate(0, 0)[0] - CHANNEL / 2)
-            if len(set(nets.values())) == 1:
-                for item in neighbours:
-                    tracks[item] = (tech.snap(middle - TRACK4 / 2), tech.snap(middle + TRACK4 / 2))
+            if self.letter(column):
+                side = -self.met3_side(column)
+                users.setdefault(column if side > 0 else column - 1, []).append(column)
+        tracks = {}
+        for gap, columns in users.items():
+            if len(columns) == 1:
+                column = columns[0]
+                side = -self.met3_side(column)
+                middle = tech.snap(self.edge(column, side) + side * MET4_CHANNEL / 2)
+            else:
+                middle = tech.snap(self.plate(0, gap)[2] + MET4_CHANNEL / 2)
+            nets = {self.params.capacitor(self.letter(column)).top for column in columns}
+            if len(nets) == 1:
+                for column in columns:
+                    tracks[column] = (tech.snap(middle - TRACK4 / 2), tech.snap(middle + TRACK4 / 2))
             else:
                 tracks[gap] = (tech.snap(middle - TRACK_SPACE / 2 - TRACK4), tech.snap(middle - TRACK_SPACE / 2))
                 tracks[gap + 1] = (tech.snap(middle + TRACK_SPACE / 2), tech.snap(middle + TRACK_SPACE / 2 + TRACK4))
@@ -391,18 +406,9 @@ class MimDrawing(draw.Drawing):
         top_edge = self.plate(0, 0)[3]
 
         # units
-        via3 = tech.rule("via3.1")
         for row in range(self.rows):
             for column in range(self.columns):
-                capm = self.capm(row, column)
-                canvas.rect("capm", capm)
-                canvas.rect("met3", self.plate(row, column))
-                plate4 = self.met4(row, column)
-                canvas.rect("met4", plate4)
-                enclosure = tech.rule("m4.3")
-                inner = (max(capm[0] + VIA3_INSET, plate4[0] + enclosure), max(capm[1] + VIA3_INSET, plate4[1] + enclosure),
-                         min(capm[2] - VIA3_INSET, plate4[2] - enclosure), min(capm[3] - VIA3_INSET, plate4[3] - enclosure))
-                draw.cuts(canvas, "via3", inner, via3, VIA3_SPACE, 0.0)
+                draw_unit(canvas, self.capm(row, column), self.plate(row, column))
 
         # tabs of every unit, ties of every dummy
         met4_tracks = self.met4_tracks()
@@ -436,7 +442,9 @@ class MimDrawing(draw.Drawing):
             if self.letter(column):
                 xs.extend(self.met3_track(column))
         margin = params.overhang
-        shield = (tech.snap(min(xs) - margin), tech.snap(lowest_bus - margin), tech.snap(max(xs) + margin), tech.snap(top_edge + margin))
+        capm_right = self.capm(0, self.columns - 1)[2]
+        shield = (tech.snap(min(xs) - margin), tech.snap(lowest_bus - margin),
+                  tech.snap(max(max(xs) + margin, capm_right + OUTLINE_CLEAR)), tech.snap(top_edge + margin))
         pad_right = tech.snap(shield[0] - PAD_CLEAR)
         pad_left = tech.snap(pad_right - PAD)
 
@@ -505,5 +513,102 @@ class MimDrawing(draw.Drawing):
         self.pin(net, layer, pad)
 
 
+def top_contact(capm):
+    """The met4 on a capm: a square of at most TOP_CONTACT in its middle.
+
+    The capm is the top plate, so the met4 only has to hold the via3. A
+    met4 as large as the capm added 7 fF from the top plate of the 20:1
+    array to the shield through its fringe.
+    """
+    left, bottom, right, top = capm
+    half_w = min(TOP_CONTACT, right - left - 2 * M4_INSET) / 2
+    half_l = min(TOP_CONTACT, top - bottom - 2 * M4_INSET) / 2
+    centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
+    return (tech.snap_down(centre_x - half_w), tech.snap_down(centre_y - half_l), tech.snap_up(centre_x + half_w), tech.snap_up(centre_y + half_l))
+
+
+def draw_unit(canvas, capm, plate):
+    """A capm on its met3 plate, with the met4 square and via3 cuts of its top plate."""
+    canvas.rect("capm", capm)
+    canvas.rect("met3", plate)
+    plate4 = top_contact(capm)
+    canvas.rect("met4", plate4)
+    enclosure = tech.rule("m4.3")
+    inner = (max(capm[0] + VIA3_INSET, plate4[0] + enclosure), max(capm[1] + VIA3_INSET, plate4[1] + enclosure),
+             min(capm[2] - VIA3_INSET, plate4[2] - enclosure), min(capm[3] - VIA3_INSET, plate4[3] - enclosure))
+    draw.cuts(canvas, "via3", inner, tech.rule("via3.1"), VIA3_SPACE, 0.0)
+
+
+class SingleDrawing(draw.Drawing):
+    """One unit with no dummies, drawn without tracks.
+
+    The bottom plate reaches its pad through a via3 beside the capm, and the
+    top plate through a met4 strip from its contact straight up past the
+    shield. Both pads lie left of the shield, the top one above it.
+    """
+
+    def __init__(self, params, canvas=None, labels=True):
+        super().__init__(params.name, canvas, labels)
+        self.params = params
+        self.capm = (0.0, 0.0, params.unit_w, params.unit_l)
+
+        # via3 of the bottom plate left of the capm, at capm.5 from it
+        via3 = tech.rule("via3.1")
+        self.via3_right = -tech.rule("capm.5")
+        self.via3_left = tech.snap(self.via3_right - via3)
+        self.via3_bottom = tech.snap(tech.rule("via3.5") - M3_MARGIN)
+        self.plate = (tech.snap(self.via3_left - tech.rule("via3.4")), -M3_MARGIN,
+                      tech.snap(params.unit_w + M3_MARGIN), tech.snap(params.unit_l + M3_MARGIN))
+        margin = params.overhang
+        self.shield = (tech.snap(min(self.plate[0] - margin, -OUTLINE_CLEAR)), tech.snap(min(self.plate[1] - margin, -OUTLINE_CLEAR)),
+                       tech.snap(max(self.plate[2] + margin, params.unit_w + OUTLINE_CLEAR)), tech.snap(self.plate[3] + margin))
+
+    def draw(self):
+        params = self.params
+        canvas = self.canvas
+        capacitor = params.capacitors[0]
+        shield = self.shield
+        draw_unit(canvas, self.capm, self.plate)
+        pad_right = tech.snap(shield[0] - PAD_CLEAR)
+        pad_left = tech.snap(pad_right - PAD)
+
+        # bottom plate: via3 beside the capm, met4 bus to its pad
+        via3 = tech.rule("via3.1")
+        enclosure = tech.rule("m4.3")
+        via3_top = tech.snap(self.via3_bottom + via3)
+        self.canvas.box("via3", self.via3_left, self.via3_bottom, self.via3_right, via3_top)
+        middle = tech.snap((self.via3_bottom + via3_top) / 2)
+        canvas.box("met4", pad_left, tech.snap(middle - BUS / 2), tech.snap(self.via3_right + enclosure), tech.snap(middle + BUS / 2))
+        self.pad(capacitor.bottom, pad_left, middle)
+
+        # top plate: strip up from its contact, bus above the shield to its pad
+        contact = top_contact(self.capm)
+        centre = tech.snap((contact[0] + contact[2]) / 2)
+        strip = (tech.snap(centre - TRACK4 / 2), tech.snap(centre + TRACK4 / 2))
+        bus_bottom = tech.snap(shield[3] + PAD_CLEAR)
+        bus_top = tech.snap(bus_bottom + BUS)
+        canvas.box("met4", strip[0], contact[1], strip[1], bus_top)
+        canvas.box("met4", pad_left, bus_bottom, strip[1], bus_top)
+        self.pad(capacitor.top, pad_left, tech.snap((bus_bottom + bus_top) / 2))
+
+        # shield under the plate
+        canvas.rect("met2", shield)
+        corner = (shield[0], shield[1], tech.snap(shield[0] + PAD), tech.snap(shield[1] + PAD))
+        self.pin(params.shield, "met2", corner)
+        return canvas
+
+    def pad(self, net, left, middle):
+        pad = (left, tech.snap(middle - PAD / 2), tech.snap(left + PAD), tech.snap(middle + PAD / 2))
+        self.canvas.rect("met4", pad)
+        self.pin(net, "met4", pad)
+
+
+def drawing(params):
+    """The drawing of a MiM cell: a lone unit without tracks, or an array."""
+    if len(params.grid()) == 1 and len(params.grid()[0]) == 1:
+        return SingleDrawing(params)
+    return MimDrawing(params)
+
+
 def draw_mim(params):
-    return MimDrawing(params).draw()
+    return drawing(params).draw()
