@@ -395,7 +395,8 @@ def test_array_gaps(name):
     rows = [round(drawing.plate(row, 0)[1] - drawing.plate(row + 1, 0)[3], 6) for row in range(drawing.rows - 1)]
     print(f"{name}: column gaps {gaps}, row gap {rows[0]} um")
     assert gaps == gaps[::-1]
-    assert set(gaps) <= {mim.MET3_CHANNEL, mim.MET4_CHANNEL} and mim.MET4_CHANNEL in gaps
+    assert set(gaps) <= {mim.MET3_CHANNEL, mim.MET4_CHANNEL, mim.MIXED_CHANNEL} and mim.MET4_CHANNEL in gaps
+    assert (mim.MIXED_CHANNEL in gaps) == (drawing.columns % 2 == 1)
     assert set(rows) == {mim.GAP}
     assert drawing.plate_w == pytest.approx(drawing.params.unit_w + 2 * mim.tech.rule("capm.3"))
 
@@ -419,4 +420,4 @@ def test_top_tracks_keep_off_bottom_tracks(ratio):
     met4 = set(drawing.met4_tracks().values())
     apart = min(max(low4 - high3, low3 - high4) for low3, high3 in met3 for low4, high4 in met4)
     print(f"{ratio}: top tracks at least {apart:.2f} um from bottom tracks")
-    assert apart >= 1.15 - 1e-9
+    assert apart >= mim.MIXED_CHANNEL - mim.TRACK_CLEAR - mim.TRACK - mim.MET4_CHANNEL / 2 - mim.TRACK4 / 2 - 1e-9

@@ -20,6 +20,9 @@ TRACK_CLEAR = 1.20     # met3 track to a plate, Magic's capm.11 to its capm
 TRACK_SPACE = 0.30     # two met4 tracks of different top nets, m4.2
 MET3_CHANNEL = tech.snap(2 * (TRACK_CLEAR + TRACK) + tech.rule("m3.2"))
 MET4_CHANNEL = GAP     # two met4 tracks fit between plates at the plate spacing
+# Gap that holds a met4 track and a met3 track of different plates, 5.65 um apart. At
+# 1.15 um the top plate's coupling to the next column's bottom plate moved 7:2 by -0.21 %.
+MIXED_CHANNEL = 8.00
 TAB = 0.50
 TRACK_EXTENSION = 1.20 # top track past its lowest unit, so that this unit sees the track as the others do
 M4_INSET = 0.30        # met4 inside capm, still 0.065 um around the via3 (m4.3); keeps top plates apart
@@ -304,8 +307,8 @@ class MimDrawing(draw.Drawing):
     or met4 tracks, and the narrow met4 gaps lie mirrored about the middle
     of the array, which keeps the common centroid. With an odd number of
     columns the middle column turns its met4 side to the gap on its right,
-    which is as wide as a met3 gap and holds that track 1.15 um from the
-    met3 track of the next column. The met3 tracks run down to the
+    which also holds the met3 track of the next column, and that gap and
+    its mirror are MIXED_CHANNEL wide. The met3 tracks run down to the
     bottom-plate buses below the array and the met4 tracks up to the
     top-plate buses above it, so that no wire of a top plate crosses a
     bottom plate.
@@ -323,9 +326,12 @@ class MimDrawing(draw.Drawing):
 
         # left edge of every column from the gaps before it
         self.lefts = [MET4_CHANNEL if self.letter(0) and self.met3_side(0) > 0 else 0.0]
+        middle = self.columns // 2
         for column in range(self.columns - 1):
             pair = (self.met3_side(column), self.met3_side(column + 1))
             channel = MET4_CHANNEL if pair == (-1, 1) else MET3_CHANNEL
+            if self.columns % 2 and column in (middle - 1, middle):
+                channel = MIXED_CHANNEL
             self.lefts.append(tech.snap(self.lefts[-1] + self.plate_w + channel))
 
     def letter(self, column):
