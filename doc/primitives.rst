@@ -471,8 +471,8 @@ MiM array
 ---------
 
 ``mim.MimArray`` is an array of ``cap_mim_m3_1`` units of one size. Each unit
-is a capm top plate on a met3 bottom plate that overhangs it by 0.3 um. The
-capm is reached through via3 from a met4 square of at most 1 x 1 um in its
+is a capm top plate on a met3 bottom plate that overhangs it by 0.14 um
+(capm.3). The capm is reached through via3 from a met4 square of at most 1 x 1 um in its
 middle (0.3 um inside the capm edge on a smaller unit), because a met4 as large
 as the capm added 7.6 fF from the top plate of ``mim_ratio_20_1`` to the shield
 (20.80 fF in the ``signoff run`` of commit 33c1837 against 13.19 fF in that of
@@ -483,14 +483,22 @@ centroid. Each capacitor names its top and bottom net. With ``dummies`` on, a
 ring of dummy units surrounds the pattern. Every dummy has both plates on the
 shield net. A met2 plate under the whole array is the shield, tied to the
 ``shield`` port and overhanging every met3 plate and track by ``overhang``
-(1.5 um by default, at least 1 um).
+(1 um by default, which is also the least). Where the shield is the edge of the
+cell, it reaches at least 1.4 um past every capm, so that a part placed against
+the cell keeps Magic's capm.11 (1.34 um from a capm to other met3).
 
 Every unit is wired alike. Its bottom plate has a met3 tab 0.5 um wide to a
 met3 track 1.2 um from the plate, on one side of its column, and its top plate
-has a met4 tab to a met4 track in the middle of the gap on the other side.
-Columns alternate in direction, so each 3.6 um gap between columns holds either
-met3 tracks or one met4 track, never both, and rows are 1.2 um apart with
-nothing between them. The met3 tracks run down to one met4 bus for each bottom
+has a met4 tab to a met4 track 0.6 um from the plate on the other side.
+Columns alternate in direction, so a gap between columns holds either two met3
+tracks (3.5 um) or the met4 tracks (1.2 um, the plate spacing), and rows are
+1.2 um apart with nothing between them. The narrow gaps lie mirrored about the
+middle of the array, which keeps the common centroid. With an odd number of
+columns this cannot hold everywhere, so the middle column turns its met4 side
+to the right, into a gap that also holds the next column's met3 track. That gap
+and its mirror are 8 um wide. At 3.5 um the top track lay 1.15 um from the
+other capacitor's bottom track, and the 7:2 ratio moved from +0.009 % to
+-0.21 % (``signoff sim signoff/oloprim.toml mim_ratio`` on commit 54499a5). The met3 tracks run down to one met4 bus for each bottom
 net below the array, and the met4 tracks run up to the top-plate bus above the
 shield. No unit has a bridge to a neighbour, and no top-plate wire runs over or
 beside a bottom-plate wire. Each column therefore holds the units of one
@@ -509,6 +517,33 @@ with the fewest dummies. The capacitors share their top plate, which takes the
 sensitive node (the post-amplifier's summing node for C1 and C_F). Each
 bottom plate named in ``names`` must differ from the others, from ``top`` and
 from ``shield``. ``mim.single`` is one unit without dummies.
+
+A single unit without dummies is drawn without tracks. Its bottom plate
+reaches a met4 bus through a via3 beside the capm, 0.14 um from it (capm.5),
+and its top plate reaches the bus above the shield through a met4 strip 0.3 um
+wide, straight up from its contact. Both pads lie 0.5 um left of the shield.
+The box of ``mim_single_45f`` is compared below with the generator cell that
+Magic draws for the same unit and with the shield outline (the 4.5 um plate
+with 1 um of shield on each side).
+
+.. list-table:: Box of the 4.5 x 4.5 um single capacitor
+   :header-rows: 1
+
+   * - Layout
+     - Box
+   * - Magic's generator cell, no shield (issue 19, not rerun here)
+     - 31.2 um²
+   * - Shield outline, 6.5 x 6.5 um
+     - 42.25 um²
+   * - ``mim_single_45f``, 8.80 x 8.34 um
+     - 73.39 um²
+   * - ``mim_single_45f`` on commit 23887fa
+     - 125.4 um²
+
+The figure on commit ac5bf3e is ``mim_single_45f.area_um2`` of ``signoff run
+signoff/oloprim.toml --only drc,lvs,pex``, and the one on commit 23887fa is the
+bounding box of the cell that ``python3 -m oloprim build`` wrote there.
+``tests/test_mim.py`` holds the box within twice the shield outline.
 
 .. list-table:: Parameters of a MiM array
    :header-rows: 1
@@ -567,8 +602,9 @@ from ``shield``. ``mim.single`` is one unit without dummies.
      - Shield and dummies
 
 ``mim_single_45f`` has the same pins, with ``bot`` for the bottom plate. Its
-``top`` pin lies above the shield and its ``bot`` pin below the unit, more
-than 1 um apart, and no metal of another net lies over or under either pin
+``top`` pin lies left of the shield at the height of the bus above it, and its
+``bot`` pin left of the shield level with the foot of the unit, more than 1 um
+apart, and no metal of another net lies over or under either pin
 (a via3 dropped on one of them cannot reach the other plate).
 
 The shield is checked by ``python3 -m oloprim check-layout build/gds/CELL.gds
