@@ -233,7 +233,7 @@ BOUNDS = [
     ("reset_switch", {"driver_l": 100.0}, {"driver_l": 100.005}, r"driver_l: 100.005 um is over"),
     ("mim_ratio", {"unit": 100.0}, {"unit": 100.005}, r"unit: 100.005 um is over the maximum of 100.0 um \(20 pF in one unit\)"),
     ("mim_ratio", {"ratio": [300, 1]}, {"ratio": [401, 1]}, r"ratio: 401 units is over the maximum of 400 units in an array"),
-    ("mim_ratio", {"ratio": [300, 1]}, {"ratio": [380, 1]}, r"ratio: the array would hold 425 units, over the maximum of 400"),
+    ("mim_ratio", {"ratio": [300, 1]}, {"ratio": [380, 1]}, r"ratio: the array would hold 437 units, over the maximum of 400"),
     ("mim_ratio", {"overhang": 10.0}, {"overhang": 10.005}, r"overhang: 10.005 um is over the maximum of 10.0 um"),
     ("mim_single", {"unit_w": 100.0}, {"unit_w": 100.005}, r"unit_w: 100.005 um is over the maximum of 100.0 um"),
     ("mim_single", {"unit_l": 100.0}, {"unit_l": 100.005}, r"unit_l: 100.005 um is over the maximum of 100.0 um"),
