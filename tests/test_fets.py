@@ -332,10 +332,11 @@ def test_two_row_mirror_reference_nearer_centre():
 
     one = fets.mirror("x")
     two = fets.mirror("x", rows=2)
-    assert spread(one, "A") == pytest.approx(7.5)
-    assert spread(one, "B") == pytest.approx(4.5)
+    pitch = fets.FetDrawing(one).pitch
+    assert spread(one, "A") == pytest.approx(5 * pitch)
+    assert spread(one, "B") == pytest.approx(3 * pitch)
     assert spread(two, "A") == pytest.approx(spread(two, "B"))
-    assert spread(two, "A") < 4.5
+    assert spread(two, "A") < 3 * pitch
 
 
 def test_mirror_rows_with_own_pattern():
@@ -361,7 +362,11 @@ def test_net_order_sets_tracks_and_spines():
     drawing = fets.FetDrawing(array)
     tracks = drawing.rows[0].tracks
     assert tracks["a"][1] > tracks["vref"][1] > tracks["b"][1]
-    assert drawing.columns.net_x("a")[0] < drawing.columns.net_x("b")[0]
+
+    # a lone array stands the first spine at its right end, a stack's columns beside it
+    assert drawing.columns.net_x("a")[0] > drawing.columns.net_x("b")[0]
+    beside = fets.Columns(drawing.columns.gates, drawing.columns.nets, drawing.columns.width)
+    assert beside.net_x("a")[0] < beside.net_x("b")[0]
 
 
 @pytest.mark.parametrize("order", [("a", "vref"), ("a", "vref", "b", "b"), ("a", "vref", "x"), ["a", "vref", "b"]])
@@ -388,16 +393,47 @@ def test_gate_shield_lifts_the_gate_contacts_clear_of_it():
     assert min(row.levels.values()) >= min(plain.levels.values())
 
 
-def test_tracks_start_at_their_first_strap(tmp_path):
+def test_tracks_reach_their_first_strap_and_spine(tmp_path):
     array = shielded(net_order=("a", "vref", "b"))
     path = tmp_path / "core.gds"
     fets.FetDrawing(array).draw().write(path)
     layout = kdb.Layout()
     layout.read(str(path))
     met2 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(69, 20)))
-    row = fets.FetDrawing(array).rows[0]
+    drawing = fets.FetDrawing(array)
+    row = drawing.rows[0]
     for net, (bottom, top) in row.tracks.items():
         first = min(x for x, region_net in row.regions if region_net == net)
         band = kdb.Region(kdb.Box(-100000, round(bottom * 1000) + 1, 100000, round(top * 1000) - 1))
         start = (met2 & band).bbox().left
-        assert start == round((first + fets.SD / 2 - tech.rule("via.1a") / 2 - tech.rule("via.5a")) * 1000), net
+        strap = first + drawing.sd / 2 - tech.rule("via.1a") / 2 - tech.rule("via.5a")
+        assert start == round(min(strap, drawing.columns.net_x(net)[0]) * 1000), net
+
+
+# diffusion between gates
+def test_gate_space_from_the_licon_rules():
+    rule = 2 * tech.rule("licon.11") + tech.rule("licon.1")
+    assert fets.SD == pytest.approx(rule)
+    assert fets.gate_space(0.5) == pytest.approx(rule)
+    assert fets.gate_space(0.2) == pytest.approx(rule)
+
+
+@pytest.mark.parametrize("l, space", [(0.195, 0.285), (0.15, 0.33)])
+def test_gate_space_keeps_poly_pads_apart(l, space):
+    # poly contact pads of licon.1 + 2 licon.8 wider than the gate keep poly.2
+    pad = tech.rule("licon.1") + 2 * tech.rule("licon.8")
+    assert fets.gate_space(l) == pytest.approx(space)
+    assert l + fets.gate_space(l) - pad >= tech.rule("poly.2") - 1e-9
+
+
+def test_lone_array_with_its_guard_has_no_inner_tap():
+    terminals = (fets.Terminal("A", "d", "g", "s"),)
+    guarded = fets.FetArray("one", "nfet_01v8", 6.66, 0.5, "DAAAAD", terminals, "vss", ("vss", "d", "g", "s"), True, matched=False)
+    bare = fets.FetArray("one", "nfet_01v8", 6.66, 0.5, "DAAAAD", terminals, "vss", ("vss", "d", "g", "s"), False, matched=False)
+    guarded_canvas = fets.FetDrawing(guarded).draw()
+    bare_canvas = fets.FetDrawing(bare).draw()
+    ring = guarded_canvas.region("tap").merged()
+    tap = bare_canvas.region("tap").merged()
+    print("tap shapes, guarded and bare:", ring.count(), tap.count())
+    assert tap.count() == 1
+    assert ring.count() == 1 and next(iter(ring.each())).holes() == 1

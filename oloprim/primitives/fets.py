@@ -17,12 +17,12 @@ UNITS_MAX = 64
 FINGERS_MAX = 16
 
 # Drawn pitches in um, each larger than the rules it serves
-SD = 0.50           # diffusion between gates: licon.11 + licon.1 + licon.11 with room for a 0.26 um met1 strap
-ISLAND_GAP = 0.30   # difftap.3
+SD = tech.snap_up(2 * tech.rule("licon.11") + tech.rule("licon.1"))   # diffusion between gates, licon.11 on both sides
+ISLAND_GAP = tech.rule("difftap.3")
 POLY_END = 0.15     # poly.8
 TRACK = 0.30        # met2 strap height, holds via2.4 around a via2
 TRACK_PITCH = 0.46
-FIRST_LEVEL = 0.45  # diffusion top to the first poly contact, licon.14 with margin
+FIRST_LEVEL = 0.30  # diffusion top to the first poly contact, the gate bus m1.2 above the straps
 LEVEL_PITCH = 0.55
 BUS = 0.30          # met1 gate bus height
 LI_PAD = (0.25, 0.33)
@@ -30,8 +30,11 @@ ROW_SPACE = 0.45
 GATE_SPINE = (0.40, 0.30)    # met2 width and spacing
 NET_SPINE = (0.50, 0.40)     # met3 width and spacing
 SPINE_MARGIN = 0.60
+OVER = True
+GATE_MARGIN = 0.35    # a lone array's gate spine to its diffusion, keeping the blocks' 0.3 um wiring clearance from the first track
 TAP_HEIGHT = 0.41
 RING_SPACE = 0.60
+LONE_RING_SPACE = tech.rule("difftap.3")
 STRAP_HALF = 0.13   # half the met1 strap on a diffusion
 SHIELD = 0.20       # met1 gate shield height
 
@@ -445,6 +448,13 @@ def facing(array, row, index):
     return source, drain
 
 
+def gate_space(l):
+    """Diffusion between gates of length l: SD, or more where the poly contact
+    pads of neighbouring gates would come closer than poly.2."""
+    pad = max(l, tech.rule("licon.1") + 2 * tech.rule("licon.8"))
+    return max(SD, tech.snap_up(pad + tech.rule("poly.2") - l))
+
+
 @dataclass
 class RowGeometry:
     base: float
@@ -466,22 +476,31 @@ class Columns:
 
     Gate nets get met2 spines at the left of the arrays, the last one nearest;
     channel nets (rails, drains, sources) get met3 spines at the right, the
-    first one nearest.
+    first one nearest. A lone array (over) stands its met3 spines over its own
+    diffusion instead, the first one at the right end.
     """
 
     gates: list
     nets: list
     width: float
+    over: bool = False
 
     def gate_x(self, net):
         width, space = GATE_SPINE
         index = self.gates.index(net)
-        right = tech.snap(-SPINE_MARGIN - (len(self.gates) - 1 - index) * (width + space))
+        margin = GATE_MARGIN if self.over else SPINE_MARGIN
+        right = tech.snap(-margin - (len(self.gates) - 1 - index) * (width + space))
         return (tech.snap(right - width), right)
 
     def net_x(self, net):
         width, space = NET_SPINE
         index = self.nets.index(net)
+
+        # over the array, the first net at its right end, and past that end where they do not fit
+        if self.over:
+            total = len(self.nets) * width + (len(self.nets) - 1) * space
+            right = tech.snap(max(self.width, total) - index * (width + space))
+            return (tech.snap(right - width), right)
         left = tech.snap(self.width + SPINE_MARGIN + index * (width + space))
         return (left, tech.snap(left + width))
 
@@ -489,7 +508,7 @@ class Columns:
         return self.gate_x(self.gates[0])[0] if self.gates else -SPINE_MARGIN
 
     def right(self):
-        return self.net_x(self.nets[-1])[1]
+        return max(self.net_x(net)[1] for net in self.nets)
 
 
 class FetDrawing(draw.Drawing):
@@ -498,13 +517,15 @@ class FetDrawing(draw.Drawing):
         self.array = array
         self.w = array.w
         self.l = array.l
-        self.pitch = tech.snap(array.l + SD)
+        self.sd = gate_space(array.l)
+        self.pitch = tech.snap(array.l + self.sd)
         self.gate_nets = array.gate_nets()
         self.net_order = array.channel_nets()
         self.rows = self.plan()
         width = max(row.right for row in self.rows)
+        self.lone = columns is None
         if columns is None:
-            columns = Columns(list(self.gate_nets), list(self.net_order), width)
+            columns = Columns(list(self.gate_nets), list(self.net_order), width, over=OVER)
         missing = [net for net in self.gate_nets if net not in columns.gates] + [net for net in self.net_order if net not in columns.nets]
         if missing or columns.width < width - 1e-9:
             raise ValueError(f"columns: the stack's columns miss {', '.join(missing) or 'the array width'}")
@@ -521,11 +542,11 @@ class FetDrawing(draw.Drawing):
             start = x
             geometry.regions.append((start, island[0][1]))
             for index, (letter, _, right) in enumerate(island):
-                poly_left = tech.snap(start + SD + index * self.pitch)
+                poly_left = tech.snap(start + self.sd + index * self.pitch)
                 gate = self.array.terminal(letter)[1]
                 geometry.fingers.append((poly_left, letter, gate, island_index, index))
                 geometry.regions.append((tech.snap(poly_left + self.l), right))
-            x = tech.snap(start + SD + len(island) * self.pitch)
+            x = tech.snap(start + self.sd + len(island) * self.pitch)
         geometry.right = x
 
         # met2 straps, one for each net of the row, from the diffusion top down
@@ -623,44 +644,74 @@ class FetDrawing(draw.Drawing):
             bottom = tech.snap_down(low - via / 2 - tech.rule("m2.5"))
             top = tech.snap_up(high + via / 2 + tech.rule("m2.5"))
             if top - bottom < 0.6:
+                bottom = tech.snap_down((low + high) / 2 - 0.3)
                 top = tech.snap(bottom + 0.6)
             canvas.box("met2", spine_left, bottom, spine_right, top)
             self.pin(net, "met2", (spine_left, bottom, spine_right, top))
 
-        # met2 straps to met3 spines at the right
+        # met2 tracks from the straps of their net to its met3 spine
         net_extent = {}
         for geometry in rows:
             for net, (bottom, top) in geometry.tracks.items():
                 spine_left, spine_right = self.columns.net_x(net)
                 spine_centre = tech.snap((spine_left + spine_right) / 2)
 
-                # start the track at its first strap, with via.5a past the via
-                first = min(x_left for x_left, region_net in geometry.regions if region_net == net)
-                start = tech.snap(first + SD / 2 - via / 2 - tech.rule("via.5a"))
-                canvas.box("met2", start, bottom, spine_right, top)
+                # reach the first and last strap with via.5a past the via
+                straps = [x_left for x_left, region_net in geometry.regions if region_net == net]
+                start = tech.snap(min(straps) + self.sd / 2 - via / 2 - tech.rule("via.5a"))
+                end = tech.snap(max(straps) + self.sd / 2 + via / 2 + tech.rule("via.5a"))
+                canvas.box("met2", min(start, spine_left), bottom, max(end, spine_right), top)
                 centre = tech.snap((bottom + top) / 2)
                 canvas.box("via2", spine_centre - via2 / 2, centre - via2 / 2, spine_centre + via2 / 2, centre + via2 / 2)
                 low, high = net_extent.get(net, (centre, centre))
                 net_extent[net] = (min(low, centre), max(high, centre))
 
-        # body tap below the first row, across every column
-        first = rows[0]
-        implant_bottom = first.base - tech.rule("nsd.5a")
-        tap_top = tech.snap_down(min(implant_bottom - tech.rule("nsd.5a") - 0.05, first.bottom - 0.3))
-        tap_bottom = tech.snap(tap_top - TAP_HEIGHT)
-        tap_left = tech.snap(self.columns.left())
-        tap_right = tech.snap(self.columns.right())
-        tap = (tap_left, tap_bottom, tap_right, tap_top)
-        canvas.rect("tap", tap)
-        draw.cuts(canvas, "licon", tap, licon, tech.rule("licon.2"), tech.rule("licon.7"), tech.rule("licon.7"))
-        canvas.box("li", tap_left, tap_bottom + 0.04, tap_right, tap_top - 0.04)
-        draw.cuts(canvas, "mcon", tap, mcon, tech.rule("ct.2"), 0.12, 0.12)
-        canvas.rect("met1", tap)
-        canvas.rect(tap_implant, guard.grow(tap, tech.rule("nsd.5a")))
-
-        # rail spine down to the tap
+        # body tap below the first row, across every column, where no guard ring stands in for it
         rail = self.array.rail
-        rail_centre = tech.snap((tap_bottom + tap_top) / 2)
+        first = rows[0]
+        tap = None
+        if not (self.lone and self.array.guard):
+            implant_bottom = first.base - tech.rule("nsd.5a")
+            tap_top = tech.snap_down(min(implant_bottom - tech.rule("nsd.5a") - 0.05, first.bottom - 0.3))
+            tap_bottom = tech.snap(tap_top - TAP_HEIGHT)
+            tap_left = tech.snap(self.columns.left())
+            tap_right = tech.snap(self.columns.right())
+            tap = (tap_left, tap_bottom, tap_right, tap_top)
+            canvas.rect("tap", tap)
+            draw.cuts(canvas, "licon", tap, licon, tech.rule("licon.2"), tech.rule("licon.7"), tech.rule("licon.7"))
+            canvas.box("li", tap_left, tap_bottom + 0.04, tap_right, tap_top - 0.04)
+            draw.cuts(canvas, "mcon", tap, mcon, tech.rule("ct.2"), 0.12, 0.12)
+            canvas.rect("met1", tap)
+            canvas.rect(tap_implant, guard.grow(tap, tech.rule("nsd.5a")))
+
+        # implant over every diffusion
+        diff_box = canvas.region("diff").bbox()
+        grow = tech.rule("nsd.5a")
+        canvas.box(implant, diff_box.left * tech.DBU - grow, diff_box.bottom * tech.DBU - grow, diff_box.right * tech.DBU + grow, diff_box.top * tech.DBU + grow)
+
+        # guard ring joined to the body tap, or the tap alone
+        content = canvas.bbox()
+        self.ring = None
+        if self.array.guard:
+            kind = "ptap" if self.array.polarity == "n" else "ntap"
+            ring = guard.ring_around(kind, rail, content, RING_SPACE if tap else LONE_RING_SPACE)
+            ring_m1 = guard.draw_ring(canvas, ring)
+            if tap:
+                canvas.box("met1", ring_m1[0], tap[1], ring_m1[2], tap[3])
+            self.pin(rail, "met1", (ring_m1[0], ring_m1[1], ring_m1[2], ring_m1[1] + guard.MET1))
+            if self.array.polarity == "p":
+                canvas.rect("nwell", guard.grow(ring.outer, guard.WELL))
+            self.ring = ring
+        else:
+            self.pin(rail, "met1", tap)
+            if self.array.polarity == "p":
+                canvas.rect("nwell", guard.grow(content, tech.rule("difftap.8")))
+
+        # rail spine down to the tap, or to the bottom side of the ring
+        if tap:
+            rail_centre = tech.snap((tap[1] + tap[3]) / 2)
+        else:
+            rail_centre = tech.snap(ring_m1[1] + guard.MET1 / 2)
         spine_left, spine_right = self.columns.net_x(rail)
         draw.via_stack(canvas, tech.snap((spine_left + spine_right) / 2), rail_centre, "met1", "met3")
         low, high = net_extent.get(rail, (rail_centre, rail_centre))
@@ -674,28 +725,6 @@ class FetDrawing(draw.Drawing):
                 top = tech.snap(bottom + 0.6)
             canvas.box("met3", spine_left, bottom, spine_right, top)
             self.pin(net, "met3", (spine_left, bottom, spine_right, top))
-
-        # implant over every diffusion
-        diff_box = canvas.region("diff").bbox()
-        grow = tech.rule("nsd.5a")
-        canvas.box(implant, diff_box.left * tech.DBU - grow, diff_box.bottom * tech.DBU - grow, diff_box.right * tech.DBU + grow, diff_box.top * tech.DBU + grow)
-
-        # guard ring joined to the body tap, or the tap alone
-        content = canvas.bbox()
-        self.ring = None
-        if self.array.guard:
-            kind = "ptap" if self.array.polarity == "n" else "ntap"
-            ring = guard.ring_around(kind, rail, content, RING_SPACE)
-            ring_m1 = guard.draw_ring(canvas, ring)
-            canvas.box("met1", ring_m1[0], tap_bottom, ring_m1[2], tap_top)
-            self.pin(rail, "met1", (ring_m1[0], ring_m1[1], ring_m1[2], ring_m1[1] + guard.MET1))
-            if self.array.polarity == "p":
-                canvas.rect("nwell", guard.grow(ring.outer, guard.WELL))
-            self.ring = ring
-        else:
-            self.pin(rail, "met1", tap)
-            if self.array.polarity == "p":
-                canvas.rect("nwell", guard.grow(content, tech.rule("difftap.8")))
 
         # isolated p-well: deep n-well under an n-well ring
         if self.array.isolated:
@@ -713,13 +742,13 @@ class FetDrawing(draw.Drawing):
         top_diff = tech.snap(base + geometry.w)
         for island_index, island in enumerate(geometry.islands):
             fingers = [finger for finger in geometry.fingers if finger[3] == island_index]
-            left = tech.snap(fingers[0][0] - SD)
-            right = tech.snap(fingers[-1][0] + self.l + SD)
+            left = tech.snap(fingers[0][0] - self.sd)
+            right = tech.snap(fingers[-1][0] + self.l + self.sd)
             canvas.box("diff", left, base, right, top_diff)
 
         ys, li_bottom, li_top, mcon_ys = self.contacts(base, geometry.w)
         for x_left, net in geometry.regions:
-            x_centre = tech.snap(x_left + SD / 2)
+            x_centre = tech.snap(x_left + self.sd / 2)
             for y in ys:
                 canvas.box("licon", x_centre - licon / 2, y, x_centre + licon / 2, y + licon)
             canvas.box("li", x_centre - licon / 2, li_bottom, x_centre + licon / 2, li_top)
@@ -736,8 +765,8 @@ class FetDrawing(draw.Drawing):
 
         # gate shield over the whole row, on the rail
         if geometry.shield:
-            first = tech.snap(geometry.regions[0][0] + SD / 2 - STRAP_HALF)
-            last = tech.snap(geometry.regions[-1][0] + SD / 2 + STRAP_HALF)
+            first = tech.snap(geometry.regions[0][0] + self.sd / 2 - STRAP_HALF)
+            last = tech.snap(geometry.regions[-1][0] + self.sd / 2 + STRAP_HALF)
             canvas.box("met1", first, geometry.shield[0], last, geometry.shield[1])
 
     def contacts(self, base, w=None):
@@ -766,8 +795,8 @@ class FetDrawing(draw.Drawing):
         fingers = geometry.fingers
         position = fingers.index(next(finger for finger in fingers if finger[0] == x_left))
         outer_left = position < len(fingers) / 2
-        region_x = tech.snap(x_left - SD) if outer_left else tech.snap(x_left + self.l)
-        region_centre = tech.snap(region_x + SD / 2)
+        region_x = tech.snap(x_left - self.sd) if outer_left else tech.snap(x_left + self.l)
+        region_centre = tech.snap(region_x + self.sd / 2)
         x_centre = tech.snap(x_left + self.l / 2)
         li_half = tech.rule("li.1") / 2
         level_centre = level + licon / 2
