@@ -1,0 +1,2 @@
+* No FET at all
+R1 a b 1k
