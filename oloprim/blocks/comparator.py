@@ -26,8 +26,8 @@ PREFERRED = {
     "open5": 2, "vn": 2, "vp": 2, "vin": 2, "vmid": 2, "vcmp": 2, "sel_hi": 2, "sel_lo": 2, "vth_hi": 2, "vth_lo": 2,
 }
 
-# Drawn sizes in um; parts stand 2.5 um apart, since at 2 um no row offset routes the dense arrays
-PART_GAP = 2.5
+# Drawn sizes in um; parts stand 3.5 um apart, where the router gives the dense FET arrays a clean route
+PART_GAP = 3.5
 CHANNEL_MARGIN = 0.5
 TRACK_PITCH = 1.1
 TRUNK_MARGIN = 1.0
