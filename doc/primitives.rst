@@ -60,7 +60,7 @@ one centroid over the whole pattern, so ``DABBAD/DBAABD`` is a valid pair and
 
 Within a row, neighbouring fingers share a diffusion wherever the shared side
 is one net. The generator turns each finger so that this happens as often as it
-can, and it breaks the diffusion (0.30 um gap) where it cannot. The dummies of
+can, and it breaks the diffusion (0.27 um gap, difftap.3) where it cannot. The dummies of
 a pair therefore sit on their own diffusion, while the dummies of a mirror
 share the source diffusion on the rail.
 
@@ -72,15 +72,54 @@ source spine stands nearer the array than the drain spines, so every drain
 strap runs under the rail and source spines alike. A mirror of one row keeps
 one order.
 
-Each diffusion between gates carries a column of contacts, an li strap and a
-met1 strap. The met1 straps drop onto one horizontal met2 strap for each net of
-the row, and the met2 straps end on vertical met3 spines at the right of the
-array, one spine for each drain and source net and one for the rail. Every gate
-has a poly contact above the row, at a height of its own for each gate net, and
-a met1 bus for each gate net runs to a vertical met2 spine at the left. A dummy
-has its gate tied with li to its outer diffusion, and its diffusions go to the
-rail strap, so gate, drain and source of every dummy sit on the rail. A body tap
-runs below the first row and is joined to the rail spine.
+Each diffusion between gates is 0.28 um wide, the licon rules alone
+(licon.11, licon.1 and licon.11), and carries a column of contacts, an li strap
+and a met1 strap over the contacts. Gates shorter than 0.2 um get more
+diffusion between them (0.33 um at L = 0.15 um), because their poly contact
+pads are wider than the gate and must keep poly.2 to each other. The met1
+straps drop onto one horizontal met2 strap for each net of the row, and the
+met2 straps end on vertical met3 spines, one spine for each drain and source
+net and one for the rail. In a cell of its own the spines stand over the
+diffusion, the rail's at its right end. In a stack of arrays (switches and
+inverters) they stand at the right of the arrays, where every array can reach
+them. Every gate has a poly contact 0.30 um above the row, at a height of its
+own for each gate net, and a met1 bus for each gate net runs to a vertical met2
+spine at the left. A dummy has its gate tied with li to its outer diffusion,
+and its diffusions go to the rail strap, so gate, drain and source of every
+dummy sit on the rail. An array without a guard ring has a body tap below its
+first row, joined to the rail spine. In a guarded cell of its own the ring is
+the body tap, and the rail spine drops onto the ring's bottom side.
+
+The table compares the footprint with Magic's device generator of the kit
+(``sky130_fd_pr__nfet_01v8``, 4 fingers of 6.66/0.5 um, the input pair's
+device). The area is that of the box around diffusion, poly and their
+contacts, divided by the gates under it, so oloprim's two dummies count as
+gates. The guarded figure is the whole cell, ring and implants included, and
+the drain junction is read from Magic's extraction of both layouts. Magic's
+device has no finger wiring, guard or shield, so its figures are bounds rather
+than a target. You can make the table again with ``python3 -m
+oloprim.measure.footprint``, which runs Magic in batch mode and exits non-zero
+when a figure is past its bound.
+
+.. list-table:: nfet_01v8, 4 fingers of 6.66/0.5 um (python3 -m oloprim.measure.footprint on commit a4feb22)
+   :header-rows: 1
+
+   * - Figure
+     - Magic
+     - oloprim
+     - Bound
+   * - Area a gate, diffusion, poly and contacts
+     - 6.50 um²
+     - 7.43 um² (``DAAAAD``)
+     - 1.25 times Magic's
+   * - Cell with guard ring
+     - 40.83 um²
+     - 78.27 um²
+     - 2 times Magic's
+   * - Drain junction
+     - 3.86 um²
+     - 3.73 um²
+     - 1.2 times Magic's
 
 .. list-table:: Parameters of every FET array
    :header-rows: 1
@@ -237,8 +276,10 @@ Guard rings
 A guard ring is a closed tap ring 0.41 um wide with li, met1 and contacts on
 all four sides. A ``ptap`` ring sits in the substrate with p+ implant. An
 ``ntap`` ring has n+ implant and sits in an n-well that encloses it by 0.18 um.
-Every FET cell of the cell list has a ring 0.60 um outside its content, tied to
-the rail, with the body tap strap run into it on met1. The pfet arrays sit in
+Every FET cell of the cell list has a ring tied to the rail. A FET cell of its
+own has its ring 0.27 um (difftap.3) outside its content, with no body tap
+inside. The arrays of a stack keep a ring 0.60 um outside their content, with
+the body tap strap run into it on met1. The pfet arrays sit in
 one n-well that reaches out to the ring.
 
 Isolated p-well
@@ -1034,7 +1075,10 @@ With the extracted junction of ``a``, ``python3 -m oloprim.measure.handcalc`` gi
 It fails when the ratio leaves 0.7 to 1.4.
 
 The extraction gives ``a`` 0.875 um² and 7 um of junction, 2 um of it gate
-edge, against 0.5 um² and 2 um of perimeter off the gate in the drawn layout.
+edge, against 0.5 um² and 2 um of perimeter off the gate in the layout drawn
+before commit 57c5777. That commit narrows the diffusion between gates of
+L = 0.15 um from 0.50 to 0.33 um, so ``a`` now has 0.33 um² and 1.32 um off the
+gate drawn, and the figures of this section have not been run again since.
 Q_D has its drain and source both on ``a``, and Magic gives its source the
 whole node again. With the drawn junction, the same formula gives 0.247 fA and
 -0.287 fA. The simulated leakage and the junction capacitance of ``a`` are
