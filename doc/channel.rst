@@ -46,7 +46,7 @@ that object. Every device has L and W per finger as listed.
      - Drain, gate, source
    * - Input pair M1, M2
      - nfet_01v8, common centroid (DABBAD/DBAABD)
-     - 4 fingers of 6.66/0.5 each
+     - 4 fingers of 6.835/0.5 each
      - M1: diode, iin, tail. M2: stage1, vref, tail
    * - Load M3 (diode), M4
      - pfet_01v8, in one two-row array with M6
@@ -70,7 +70,7 @@ that object. Every device has L and W per finger as listed.
      - stage1 to zero
    * - C_INT
      - cap_mim_m3_1 on a grounded met2 shield
-     - 4.5 x 4.5 um (43.25 fF)
+     - 4.5 x 4.5 um (43.45 fF by the area and perimeter terms)
      - top plate on iin, bottom plate on out
    * - S1 with Q_D, S2
      - nfet_01v8 in one isolated p-well (cell ``switch_reset_w1``)
@@ -139,21 +139,21 @@ pair device at 1 uA) and the capacitance of the reset switch's node ``a``
 extracted ``switch_reset_w1`` with S1 open and S2 closed). The pair is solved
 for every L of the grid, and the L with the greatest gm is kept.
 
-.. list-table:: The sizing record, as written by ``make sizing`` on commit 7a885b4 and rebuilt unchanged by the CI run on commit 4fb2bf1
+.. list-table:: The sizing record, as written by ``make sizing`` on commit 0e3de6c
    :header-rows: 1
 
    * - Figure
      - Value
    * - C_INT
-     - 43.25 fF (4.50 um square), 844.4 us at the high corner
+     - 43.45 fF (4.50 um square), 848.3 us at the high corner
    * - Next larger unit
-     - 44.18 fF (4.55 um), 862.1 us
+     - 44.39 fF (4.55 um), 866.1 us
    * - C_P, pair part
-     - 38.43 fF
+     - 39.40 fF
    * - C_P, reset switch
-     - 4.82 fF
+     - 4.06 fF
    * - Input pair
-     - 4 fingers of 6.66/0.5 um (W = 26.64 um), gm 24.71 uS
+     - 4 fingers of 6.835/0.5 um (W = 27.34 um), gm 24.74 uS
    * - Hand check of the pair part
      - 0.82 of C'ox·W·L/3 plus the overlaps (test_sizing.py)
 
