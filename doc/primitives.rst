@@ -1303,62 +1303,65 @@ the extraction adds between the plates. The five corners of the configuration
 set the FET process and the supply only, so the MiM figures are the same at all
 five. The MiM's own corners (about ±11.5 %) are in Crossings.
 
-.. list-table:: MiM cells, extracted
+.. list-table:: MiM cells, extracted (make signoff on commit 0e3de6c)
    :header-rows: 1
 
    * - Figure
      - Value
      - By hand
    * - C1 of ``mim_ratio_20_1``
-     - 1076.3 fF
-     - 1060.9 fF
+     - 1078.4 fF
+     - 1065.6 fF
    * - C_F of ``mim_ratio_20_1``
-     - 53.81 fF
-     - 53.05 fF
+     - 53.91 fF
+     - 53.28 fF
    * - C1 / C_F
-     - 20.0029 (+0.014 %)
+     - 20.0036 (+0.018 %)
      - 20
    * - Sigma of C1 / C_F, 30 samples at tt
-     - 0.0202
-     - 0.0187
+     - 0.0173
+     - 0.0194
    * - Added by the extraction, C1 and C_F
-     - 1.45 % and 1.44 %
+     - 1.65 % and 1.63 %
      - 
    * - Top plate to shield, ``mim_ratio_20_1``
-     - 13.19 fF
+     - 9.41 fF
      - 
    * - C1 / C2 of ``mim_ratio_1_1`` (2 + 2 units)
-     - 1.0002 (+0.016 %)
+     - 1.0002 (+0.021 %)
      - 1
    * - Top plate to shield, ``mim_ratio_1_1``
-     - 3.63 fF
+     - 3.22 fF
      - 
    * - C1 / C2 of ``mim_ratio_7_2`` (7 + 2 units)
-     - 3.50033 (+0.009 %)
+     - 3.49966 (-0.010 %)
      - 3.5
    * - Top plate to shield, ``mim_ratio_7_2``
-     - 8.56 fF
+     - 7.83 fF
      - 
    * - ``mim_single_45f`` (4.5 x 4.5 um)
-     - 44.08 fF
-     - 43.25 fF
+     - 43.90 fF
+     - 43.45 fF
    * - Added by the extraction, single
-     - 1.92 %
+     - 1.52 %
      - 
    * - Wiring between the plates of ``mim_single_45f``
-     - 0.830 fF
+     - 0.659 fF
      - 
    * - Area of ``mim_ratio_20_1``, ``mim_ratio_1_1``, ``mim_ratio_7_2`` and ``mim_single_45f``
-     - 3568, 1498, 2668 and 125 um²
+     - 3284, 1148, 2427 and 73.4 um²
      - 
 
-The hand figures take the PDK's 2 fF/um² over the unit area, with the model's
-0.15 um added to the width and to the length: 2 x 5.15 x 5.15 = 53.05 fF for a
-5 um unit. The extraction adds 1.45 % between the plates of every 5 um unit,
-C1's and C_F's alike, because every unit has the same tabs and tracks beside
-it. The ratios therefore stay within 0.02 % of the unit count, below the
-ratio's mismatch sigma (0.1 % for 20:1). The ratio's hand sigma takes the
-model's 0.47 % over the square root of the unit area for each unit.
+The hand figures take the kit's area and perimeter terms of the ngspice card of
+``sky130_fd_pr__cap_mim_m3_1`` (``mim.unit_capacitance_ff``): 53.28 fF for a
+5 um unit and 43.45 fF for a 4.5 um unit. The benches simulate the kit's
+combined model, whose lone 4.5 um unit gives 43.25 fF by an area term alone,
+and the extracted figures above stay within 1.3 % of the hand figures. The
+extraction adds about 1.6 % between the plates of every 5 um unit, C1's and
+C_F's alike, because every unit has the same tabs and tracks beside it. The
+ratios therefore stay within 0.03 % of the unit count, below the ratio's
+mismatch sigma (0.1 % for 20:1). The ratio's hand sigma takes the model's
+0.47 % over the square root of the unit area for each unit.
 ``python3 -m oloprim.measure.handcalc`` fails when a capacitance leaves 0.9 to 1.15 of
 its hand figure, when a ratio is more than 5 % from the unit count, or when
 the sigma leaves 0.7 to 1.4 of its hand figure.
@@ -1366,17 +1369,15 @@ the sigma leaves 0.7 to 1.4 of its hand figure.
 The bench ``mim_single_wiring`` reads the wiring between the plates of
 ``mim_single_45f`` from the extracted netlist with
 ``python3 -m oloprim.measure.wiring``. ``python3 -m oloprim.measure.handcalc`` compares it at
-every corner with the AC bench's capacitance less the lone unit,
-44.08 fF x 1.92 / 101.92 = 0.830 fF, and fails when the ratio leaves 0.95 to
-1.05. This is the one comparison of the wiring reader with a second
-simulation.
+every corner with the AC bench's capacitance less the lone unit, and fails
+when the ratio leaves 0.95 to 1.05 (0.659 fF both ways in this run). This is
+the one comparison of the wiring reader with a second simulation.
 
 On commit 3cc9387 the 20:1 ratio was 20.114 (+0.57 %), with 10.30 fF from the
-top plate to the shield. It is now 20.0029 (+0.014 %, below the mismatch sigma
-of 0.0202) with 13.19 fF, the price of wiring every unit alike, because a met4
-track for the top plates runs over the shield in every other gap. The met4 of
-each unit is a square of at most 1 x 1 um (see MiM array), which brought the
-figure down from 20.80 fF on commit 33c1837.
+top plate to the shield. The unit tabs and tracks brought it to 20.0029 with
+13.19 fF, and the tighter pitch of the arrays (commit 54499a5) to 20.0036 with
+9.41 fF. The met4 of each unit is a square of at most 1 x 1 um (see MiM
+array), which brought the figure down from 20.80 fF on commit 33c1837.
 
 The top plate's capacitance to the shield adds to the summing node. About
 0.25 fF of it comes from each unit's own edge, and most of the rest from the
@@ -1386,7 +1387,8 @@ The top-plate bus lies beyond the shield, and the top plate of
 ``mim_ratio_20_1`` has 6.25 fF to the substrate (read from the run's netlist
 with ``python3 -m oloprim.measure.wiring``). Note that for a ratio of 20, the two raise
 the noise gain of a charge amplifier by only (13.19 fF + 6.25 fF) / 1076 fF,
-about 1.8 %, because C1 lies in parallel with them.
+about 1.8 %, because C1 lies in parallel with them (figures of the drawing
+before commit 54499a5, not read again).
 
 The resistor bench puts the supply across ``res_string_1meg`` (5 segments of
 ``res_xhigh_po_0p69`` with l = 63.4 um) and reads the current and the taps. The
