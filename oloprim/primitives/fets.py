@@ -455,6 +455,16 @@ def gate_space(l):
     return max(SD, tech.snap_up(pad + tech.rule("poly.2") - l))
 
 
+@dataclass(frozen=True)
+class Junction:
+    """Drain and source diffusion of one finger, in um2 and um."""
+
+    drain_area: float
+    drain_perimeter: float
+    source_area: float
+    source_perimeter: float
+
+
 @dataclass
 class RowGeometry:
     base: float
@@ -740,10 +750,8 @@ class FetDrawing(draw.Drawing):
         via = tech.rule("via.1a")
         base = geometry.base
         top_diff = tech.snap(base + geometry.w)
-        for island_index, island in enumerate(geometry.islands):
-            fingers = [finger for finger in geometry.fingers if finger[3] == island_index]
-            left = tech.snap(fingers[0][0] - self.sd)
-            right = tech.snap(fingers[-1][0] + self.l + self.sd)
+        for island_index in range(len(geometry.islands)):
+            _, left, right = self.island_span(geometry, island_index)
             canvas.box("diff", left, base, right, top_diff)
 
         ys, li_bottom, li_top, mcon_ys = self.contacts(base, geometry.w)
@@ -768,6 +776,41 @@ class FetDrawing(draw.Drawing):
             first = tech.snap(geometry.regions[0][0] + self.sd / 2 - STRAP_HALF)
             last = tech.snap(geometry.regions[-1][0] + self.sd / 2 + STRAP_HALF)
             canvas.box("met1", first, geometry.shield[0], last, geometry.shield[1])
+
+    def island_span(self, geometry, island_index):
+        """Fingers of a diffusion island and the island's left and right edges."""
+        fingers = [finger for finger in geometry.fingers if finger[3] == island_index]
+        left = tech.snap(fingers[0][0] - self.sd)
+        right = tech.snap(fingers[-1][0] + self.l + self.sd)
+        return fingers, left, right
+
+    def junctions(self):
+        """Drain and source junctions of every finger, row by row in pattern order.
+
+        A diffusion region counts its whole outline, the edges along the gates
+        included, and a region between two gates goes half to each finger, as
+        Magic's extraction splits it.
+        """
+        found = []
+        for geometry in self.rows:
+            w = geometry.w
+            for island_index, island in enumerate(geometry.islands):
+                fingers, left, right = self.island_span(geometry, island_index)
+
+                # split the island into regions between its ends and gates
+                starts = [left] + [tech.snap(x_left + self.l) for x_left, *_ in fingers]
+                ends = [x_left for x_left, *_ in fingers] + [right]
+                shares = [1] + [2] * (len(fingers) - 1) + [1]
+                regions = [((end - start) * w / share, 2 * (end - start + w) / share) for start, end, share in zip(starts, ends, shares)]
+
+                # hand each finger its two regions, drain first
+                for index, (letter, left_net, right_net) in enumerate(island):
+                    drain, _, source = self.array.terminal(letter)
+                    left_side, right_side = regions[index], regions[index + 1]
+                    if drain != source and (left_net, right_net) == (source, drain):
+                        left_side, right_side = right_side, left_side
+                    found.append(Junction(*left_side, *right_side))
+        return found
 
     def contacts(self, base, w=None):
         """Contact rows, li span and mcon rows of a diffusion strap."""
@@ -808,3 +851,8 @@ class FetDrawing(draw.Drawing):
 
 def draw_array(array):
     return FetDrawing(array).draw()
+
+
+def junctions(array):
+    """Junctions of every finger of an array, from the geometry that draws it."""
+    return FetDrawing(array).junctions()
