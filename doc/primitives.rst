@@ -153,6 +153,46 @@ when a figure is past its bound.
      - ``sky130A`` only
      - 
 
+Junctions
+~~~~~~~~~
+
+Every FET line of a written netlist carries the junctions of its finger
+(``ad`` and ``as`` in um², ``pd`` and ``ps`` in um), so that a simulation of
+the schematic sees the drain and source diffusion. The values come from the
+same row plan and gate spacing that draw the array, never from the GDS. A
+diffusion region is as wide as the drawn space between two gates, or between
+the last gate and the island's end, and as tall as its row's fingers. Its
+perimeter is the whole outline, the edges along the gates included, which is
+what the kit's models take (permod = 1). A region between two gates is split
+equally between its two fingers, as Magic's extraction splits it, so a finger
+at the end of an island has its outer side whole and its inner side halved.
+
+Magic keeps a device with drain and source on one net as a single terminal.
+This applies to every dummy and to Q_D of a compensated switch. It writes one
+region's share as that device's drain, the net's whole diffusion as the source
+of the first such device, and zero for the others. Such nets are compared as a
+whole, and every other finger is compared terminal by terminal. A value more
+than 5 % from Magic's fails the test. Magic's extractions of the two cells in
+the table are kept as test fixtures. When you change how the diffusion is
+drawn, build and extract both cells again and replace the fixtures, whose first
+line names the command and the commit.
+
+.. list-table:: Written junctions against Magic's (signoff extract signoff/oloprim.toml CELL on commit a73e807)
+   :header-rows: 1
+
+   * - Cell
+     - Values compared
+     - Nets compared whole
+     - Largest difference
+   * - ``nfet_pair_w2_l1``
+     - 34
+     - vss
+     - 0 %
+   * - ``switch_compensated_w1``
+     - 80
+     - a, vref, vss, vdd
+     - 0 %
+
 Pair
 ~~~~
 

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from oloprim.primitives import fets
+from oloprim.primitives import fets, netlist
 from oloprim import spice
 
 ARRAYS = [
@@ -82,6 +82,19 @@ def test_w_and_l_on_every_line(array):
         values = settings(device)
         assert float(values["w"]) == array.w
         assert float(values["l"]) == array.l
+
+
+def test_junctions_on_every_line(array):
+    _, devices = parse(spice.write(array))
+    for device in devices:
+        values = settings(device)
+        assert all(float(values[key]) > 0 for key in ("ad", "as", "pd", "ps")), device
+
+
+@pytest.mark.parametrize("value, text", [(0.0693, "0.0693"), (0.13860000000000003, "0.1386"), (0.0000005, "0.0000005"), (4.48, "4.48"), (0.0, "0")])
+def test_areas_keep_half_a_square_nanometre_step(value, text):
+    print(f"{value} um2 is written as {text}")
+    assert netlist.area(value) == text
 
 
 def test_model_name(array):
