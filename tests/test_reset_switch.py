@@ -155,7 +155,7 @@ def test_s1_devices():
 def test_s2_from_b_to_the_body_net(w2, text):
     lines = devices(make(w2=w2, body_net="vbody"))
     s2 = [line for line in lines if line[2] == "g2"]
-    assert s2 == [[s2[0][0], "b", "g2", "vbody", "vbody", "sky130_fd_pr__nfet_01v8", text, "l=0.15"]]
+    assert [line[:8] for line in s2] == [[s2[0][0], "b", "g2", "vbody", "vbody", "sky130_fd_pr__nfet_01v8", text, "l=0.15"]]
 
 
 def test_nothing_else_on_a():
@@ -372,7 +372,7 @@ def test_track_orders_one_for_each_row():
 
 def test_width_of_each_row_in_the_netlist():
     lines = spice.fet_lines(core_array(widths=(0.5, 1.5)))
-    assert [line.split()[-2] for line in lines] == ["w=0.5"] * 3 + ["w=1.5"] * 3
+    assert [line.split()[6] for line in lines] == ["w=0.5"] * 3 + ["w=1.5"] * 3
 
 
 def test_dummies_take_their_row_first_level():
