@@ -36,7 +36,7 @@ The package is built in floors, and each floor imports only from the floors belo
 | `oloprim/primitives/` | FET arrays, guard rings, switches, MiM arrays, resistor strings, PNP arrays, and their layouts and netlists |
 | `oloprim/blocks/` | The placer, the integrator, the post-amplifier, the comparator and the channel, and their layouts and netlists |
 | `oloprim/cells.py`, `spice.py` | The cell list and the netlist writer for any cell |
-| `oloprim/measure/` | The sizing, the layout checks, the wiring and loop-gain measurements and the hand calculations, run as `python3 -m oloprim.measure.NAME` |
+| `oloprim/measure/` | The sizing, the layout checks, the wiring and loop-gain measurements, the hand calculations and the footprint against the kit's Magic generator, run as `python3 -m oloprim.measure.NAME` |
 | `oloprim/__main__.py` | The `oloprim` command |
 
 ## Sign-off
@@ -53,7 +53,7 @@ The build and the benches use the tools of the machine as installed: Python 3.11
 
 | Part | State |
 |---|---|
-| FET arrays, common-centroid pairs with balanced drains, mirror arrays in one or two rows | Built, in sign-off |
+| FET arrays at the rules' minimum, common-centroid pairs with balanced drains, mirror arrays in one or two rows, junctions (ad, as, pd, ps) in every netlist | Built, in sign-off |
 | Guard rings (p-tap, n-tap) | Built, around every FET cell |
 | Isolated p-well, charge-compensated switch, plain switch | Built, in sign-off |
 | MiM arrays with a grounded shield, every whole-unit ratio, and the shield check | Built, in sign-off |
