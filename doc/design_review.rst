@@ -472,6 +472,112 @@ checked by every ``signoff run``, and tests by every ``make test``.
      - The tables and defaults are in the user guide.
      - None (text only).
 
+Primitives, second review
+-------------------------
+
+A second review read the primitives against the kit's own Magic generator for
+the same devices, drew parameter sets at random inside the documented ranges,
+and ran a mutation draw over the measurement code. The Magic figures come from
+``python3 -m oloprim.measure.footprint`` on commit a4feb22, which draws and
+extracts both layouts, and the other figures from ``make signoff`` on commit
+0e3de6c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 8 27 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test, row or cell that covers it
+   * - 1
+     - An nfet_01v8 of 4 fingers of 6.66/0.5 um took about 10.1 um² of
+       diffusion, poly and contacts a gate against Magic's 6.5, the cell with
+       its guard ring 158.9 um² against 40.8, and 6.66 um² of drain junction
+       against 3.86. The three stages took 33,871 um² of the channel's
+       40,000 um².
+     - Serious
+     - The diffusion between gates comes from the licon rules alone (0.28 um,
+       0.33 um at L = 0.15 um), the gate contacts sit closer to the
+       diffusion, a lone array's guard ring is its tap. Now 7.43 um² a gate,
+       78.3 um² with the ring and 3.73 um² of drain. The stages take 9,100,
+       12,926 and 8,440 um² (30,466 um² in all).
+     - ``python3 -m oloprim.measure.footprint`` fails past 1.25, 2 and 1.2
+       times Magic's figures (``tests/test_footprint.py``). Tests
+       ``test_gate_space_from_the_licon_rules``,
+       ``test_gate_space_keeps_poly_pads_apart`` and
+       ``test_lone_array_with_its_guard_has_no_inner_tap``. Rows
+       ``integrator_area``, ``postamp_area`` and ``comparator_area``.
+   * - 2
+     - The written netlists gave no drain and source junctions, so a
+       schematic simulation saw none.
+     - Moderate
+     - Every FET line carries ad, as, pd and ps from the geometry that draws
+       it, split between fingers as Magic splits them.
+     - ``tests/test_junctions.py``: the written values against Magic's
+       extraction of ``nfet_pair_w2_l1`` and ``switch_compensated_w1``
+       (fixtures in ``tests/fixtures/``), equal within 5 % per device, or
+       per net where Magic merges the fingers.
+   * - 3
+     - The 4.5 um MiM cell's box was 125.4 um² with its shield, four times
+       its capacitor, and ``mim.py`` gave 43.25 fF by the area term alone
+       against 43.45 fF by the kit's ngspice card.
+     - Moderate
+     - Plates overhang the capm by the rule's minimum, the gaps of the ratio
+       arrays alternate between track widths, and the capacitance takes the
+       area and perimeter terms. The single cell is 73.4 um², the ratio
+       arrays 8 to 23 % smaller. The sizing record follows (C_INT 43.45 fF,
+       pair fingers of 6.835/0.5 um).
+     - Tests ``test_single_cell_within_twice_its_shield_outline``,
+       ``test_unit_capacitance_of_the_45_um_cell`` and
+       ``test_unit_capacitance_follows_the_kit_model_card``. Rows
+       ``mim_error_20_1``, ``mim_error_1_1``, ``mim_error_7_2`` and
+       ``mim_shield_20_1``. The shield check on every MiM cell.
+   * - 4
+     - Every res_xhigh_po string of 0.35 um with met1 links failed m1.2: the
+       tap pad left 0.08 um beside each head's via met1.
+     - Moderate
+     - The tap pad of a met1 link is narrowed to keep m1.2 beside the vias.
+     - Case ``tests/cases/res_narrow_met1.toml`` and
+       ``test_narrow_met1_links_meet_m1_2``,
+       ``test_met1_spacing_at_every_width`` and ``test_tap_pad_across``.
+   * - 5
+     - ``cells.py`` and ``spice.py`` imported the three blocks, which
+       imported them back.
+     - Minor
+     - The package is in floors: primitives, blocks and measurements each in
+       a folder of its own. The move left every layout and netlist
+       byte-identical.
+     - ``tests/test_floors.py``: no import runs upwards and none closes a
+       circle, with a planted upward import and a planted circle that must
+       be found.
+   * - 6
+     - ``Switch`` was to refuse a body or well net equal to one of its inner
+       nets, as ``ResetSwitch`` does. It already did.
+     - Minor
+     - None needed.
+     - ``tests/test_switch_nets.py``: every inner net of every variant, read
+       from the written subcircuit, is refused as ``body_net`` and as
+       ``well_net``.
+   * - 7
+     - Six mutants of the measurement code survived every test: the
+       follower's unity-gain frequency from the phase margin field, swapped
+       arguments in ``--cell postamp``, a sizing deck that draws one finger
+       more than it reads, a flat step of C_P that passes as growth, a kit
+       section without a MiM parameter, and an unescaped double quote in
+       the sizing record.
+     - Moderate
+     - The sizing deck draws and reads one list of fingers. The rest needed
+       tests only.
+     - Tests ``test_least_gain_and_margin_in_both_orders``,
+       ``test_postamp_command_against_hand_calculation``,
+       ``test_deck_reads_back_every_finger_it_draws``,
+       ``test_capacitance_that_stays_flat_fails``,
+       ``test_section_without_a_mim_parameter_names_it`` and
+       ``test_record_with_a_quote_in_a_recorded_path_reads_back``. Each was
+       run once against its mutant and failed.
+
 Controller and channel
 ----------------------
 
