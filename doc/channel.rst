@@ -1275,7 +1275,7 @@ Figures
 ~~~~~~~
 
 The figures below come from the whole ``signoff run signoff/oloprim.toml``
-(``make signoff``) on commit f81e72e, on the channel schematic.
+of the CI run on commit cef8ced, on the channel schematic.
 
 .. list-table:: Convert bench
    :header-rows: 1
@@ -1287,58 +1287,58 @@ The figures below come from the whole ``signoff run signoff/oloprim.toml``
      - ff 1.62 V
      - ff 1.98 V
    * - Code at 1 pA
+     - 27,143
+     - 27,149
+     - 27,143
+     - 27,143
      - 27,138
-     - 27,146
-     - 27,142
-     - 27,140
-     - 27,140
    * - Code at 100 pA
      - 271
      - 270
      - 271
-     - 270
+     - 271
      - 270
    * - Pulse width at 1 pA (us)
-     - 542.77
-     - 542.91
-     - 542.82
-     - 542.81
-     - 542.81
+     - 542.85
+     - 542.97
+     - 542.84
+     - 542.85
+     - 542.76
    * - Pulse width at 100 pA (us)
-     - 5.409
+     - 5.408
+     - 5.407
+     - 5.408
      - 5.408
      - 5.409
-     - 5.409
-     - 5.410
    * - Arming to first edge at 1 pA (us)
-     - 107.43
-     - 107.87
-     - 107.08
-     - 107.54
-     - 106.67
+     - 107.49
+     - 107.95
+     - 107.26
+     - 107.58
+     - 106.80
    * - Code against pulse width, worse of the two (LSB), at most 1
-     - 0.56
-     - 0.58
-     - 0.79
-     - 0.47
-     - 0.51
+     - 0.74
+     - 0.64
+     - 0.81
+     - 0.60
+     - 0.45
    * - Conversion time at 1 pA (us), at most 1,000
-     - 665.4
-     - 666.0
-     - 665.2
      - 665.6
-     - 664.7
+     - 666.2
+     - 665.4
+     - 665.7
+     - 664.8
    * - Supply current, vdda with ibias (uA), at most 60
      - 22.6
      - 21.7
-     - 23.0
+     - 23.1
      - 22.0
      - 23.4
 
 The conversion time is the 15.2 us from the start of the cycle to arming, the
 time to the first edge and the pulse width. The time to the first edge
 follows from the ramp at V_N. At 1 pA V_N falls 0.25 V in 542.8 us, so the
-50 mV from vcmp to vth_hi take 108.6 us, against 107.4 us simulated at tt.
+50 mV from vcmp to vth_hi take 108.6 us, against 107.5 us simulated at tt.
 The code is the number of clock edges between the two synchronised edges, so
 it differs from the pulse width in clock periods by less than one LSB however
 exactly both are taken. The counter_error limit of 1 LSB therefore leaves no
@@ -1354,47 +1354,47 @@ room for a replay of the model inside a count (see Controller).
      - ff 1.62 V
      - ff 1.98 V
    * - 0
-     - T, 100.1
-     - T, 100.1
-     - T, 99.7
-     - T, 100.1
-     - T, 100.1
+     - T, 100.2
+     - T, 100.6
+     - T, 100.2
+     - T, 100.2
+     - T, 100.6
    * - -1 pA
-     - T, 99.7
-     - T, 100.1
-     - T, 99.7
-     - T, 100.1
-     - T, 100.1
+     - T, 100.2
+     - T, 100.6
+     - T, 100.6
+     - T, 100.2
+     - T, 100.6
    * - -100 pA
-     - T, 99.7
-     - T, 100.1
-     - T, 99.7
-     - T, 100.1
-     - T, 100.1
+     - T, 100.2
+     - T, 100.6
+     - T, 100.6
+     - T, 100.2
+     - T, 100.6
    * - -1 nA
-     - T, 99.7
-     - T, 100.1
-     - T, 99.7
-     - T, 100.1
-     - T, 100.1
+     - T, 100.2
+     - T, 100.6
+     - T, 100.6
+     - T, 100.2
+     - T, 100.6
    * - 740 pA
-     - O, 99.7
-     - O, 100.1
-     - O, 99.7
-     - O, 100.1
-     - O, 100.1
+     - O, 100.2
+     - O, 100.6
+     - O, 100.6
+     - O, 100.2
+     - O, 100.6
    * - 1 nA
-     - O, 99.7
-     - O, 100.1
-     - O, 99.7
-     - O, 100.1
-     - O, 100.1
+     - O, 100.2
+     - O, 100.6
+     - O, 100.2
+     - O, 100.2
+     - O, 100.6
    * - 10 nA
-     - O, 99.7
-     - O, 100.1
-     - O, 99.7
-     - O, 100.1
-     - O, 100.1
+     - O, 100.2
+     - O, 100.6
+     - O, 100.2
+     - O, 100.2
+     - O, 100.6
    * - 30 nA (not in ``recovered``)
      - T
      - T
@@ -1402,11 +1402,11 @@ room for a replay of the model inside a count (see Controller).
      - T
      - T
    * - 200 pA, its own run (pA)
-     - 198.8
-     - 200.2
-     - 200.2
-     - 200.2
-     - 200.2
+     - 201.2
+     - 201.2
+     - 201.2
+     - 201.2
+     - 201.2
 
 ``recovered`` (row range_recovery) is 1 at every corner. The readings after
 the flags are codes of 270 and 271, one LSB apart.
@@ -1422,43 +1422,44 @@ the flags are codes of 270 and 271, one LSB apart.
      - ff 1.98 V
    * - 0
      - 0.87
-     - 0.85
-     - 0.87
+     - 0.84
      - 0.86
-     - 0.88
-   * - -1 pA
-     - 0.94
-     - 0.85
-     - 0.95
+     - 0.86
      - 0.87
-     - 0.97
+   * - -1 pA
+     - 0.93
+     - 0.84
+     - 0.91
+     - 0.87
+     - 0.94
    * - -100 pA
-     - 2.23
-     - 2.12
-     - 2.36
-     - 2.11
-     - 2.35
+     - 2.21
+     - 2.10
+     - 2.34
+     - 2.09
+     - 2.33
    * - -1 nA
-     - 13.5
+     - 13.2
+     - 13.1
      - 13.4
-     - 13.6
+     - 13.1
      - 13.3
-     - 13.6
    * - 740 pA
      - 1.22
-     - 0.99
+     - 1.00
      - 1.33
      - 1.08
-     - 1.44
+     - 1.45
    * - 10 nA
      - 1.21
-     - 1.00
+     - 0.99
      - 1.32
      - 1.08
      - 1.42
 
-An input of the wrong sign rails the integrator output low about 290 us after
-the release at -100 pA, and from then on nothing holds ``iin``. At -100 pA it
+An input of the wrong sign rails the integrator output low, about 290 us after
+the release at -100 pA by the plan's estimate (oloprim architecture,
+Sequence), and from then on nothing holds ``iin``. At -100 pA it
 reaches 2.1 to 2.4 V by the end of the 2 ms watchdog, above the 1.98 V rating
 of M1's gate and S1, and at -1 nA the schematic gives 13 V, because its
 devices have no junction that breaks down. The clamp on ``iin`` and the row
@@ -1475,7 +1476,7 @@ check and the cycle ends in the timeout flag, as at zero input.
 The fault ``cint_doubled`` draws C_INT twice as long in the layout and the
 schematic (patch ``tests/faults/cint_doubled.patch``), with the sizing record
 unchanged. Both the dead time and the pulse width double, and the 1 pA
-conversion still completes, with codes of 53,409 to 53,432. signoff's faults
+conversion still completes, with codes of 53,402 to 53,431. signoff's faults
 check counts the fault as caught by conversion_time on the schematic, with
 1,293 to 1,296 us against the 1,000 us limit at the five corners.
 
