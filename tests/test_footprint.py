@@ -1,6 +1,5 @@
 # Footprint of the FET arrays against Magic's device generator
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -73,7 +72,6 @@ def test_missing_magic_fails(monkeypatch, tmp_path):
 
 
 # the bounds against Magic's own device, both drawn and extracted here
-@pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not installed")
 def test_bounds_against_magic(tmp_path):
     rows = {figure: (magic, ours) for figure, magic, ours in footprint.compare(tmp_path)}
     for figure, (magic, ours) in rows.items():
