@@ -95,7 +95,8 @@ Pins
    * - Pin
      - Use
    * - iin
-     - Input, the virtual ground at vref
+     - Input, the virtual ground at vref, for a source with no capacitance of
+       its own
    * - vref
      - Reference of the input pair and of S2, tap ring of the isolated p-well
    * - out
@@ -138,6 +139,14 @@ pair device at 1 uA) and the capacitance of the reset switch's node ``a``
 (junctions of S1 and Q_D, gate overlap and wiring, from an AC run of the
 extracted ``switch_reset_w1`` with S1 open and S2 closed). The pair is solved
 for every L of the grid, and the L with the greatest gm is kept.
+
+C_P counts no capacitance of the source. The matching and every figure of
+this guide are therefore for a source with no capacitance of its own on
+``iin``, such as an on-chip device, the ammeter paper's case. A capacitance of
+the source adds to C_P: it raises the noise gain 1 + C_P/C_INT and puts a pole
+into the reset loop through S1 and S3. With 1 pF on ``iin`` the overshoot in
+the reset state misses integrator_overshoot at ss 1.62 V (a run on the
+channel built from the extracted stages, outside the project's benches).
 
 .. list-table:: The sizing record, as written by ``make sizing`` on commit 0e3de6c
    :header-rows: 1
@@ -1056,7 +1065,7 @@ Ports
    * - valid
      - The second rising edge comes before the count saturates and before the
        watchdog ends
-     - 1 pA to about 330 pA
+     - 1 pA to 200 pA
    * - timeout
      - The check cycle sees no crossing and the count did not saturate
      - Zero input, an input of the wrong sign
@@ -1065,7 +1074,12 @@ Ports
      - A pulse longer than 1.31 ms from a slow chain
    * - overrange
      - ``out`` never low after the blanking, or a crossing in the check
-     - About 330 pA and above, up to about 17 nA (see Channel)
+     - Above 200 pA, up to about 17 nA (see Channel)
+
+On the channel built from the three extracted stages, an input of 250 pA at
+tt, and of 300 pA at every corner, gives no reading: its cycle runs to the
+watchdog and ends with the over-range flag (runs outside the project's
+benches, whose decks are not kept).
 
 Parameters
 ~~~~~~~~~~
@@ -1224,7 +1238,8 @@ Pins
    * - vdda, vssa
      - Supply of 1.62 to 1.98 V, substrate on vssa
    * - iin
-     - Current input, the virtual ground at vref
+     - Current input, the virtual ground at vref, for a source with no
+       capacitance of its own
    * - vref, vcm
      - References of the integrator and the post-amplifier (0.80 V each)
    * - vcmp, vth_hi, vth_lo

@@ -697,3 +697,9 @@ corners.
      - Not mended in the benches. The convert bench compares every code with
        its ``.meas`` pulse width.
      - Row counter_error.
+   * - F5
+     - Extracted stages: 250 pA (tt) and 300 pA end in over-range; source
+       capacitance on ``iin`` adds to C_P.
+     - Minor
+     - Guide: valid to 200 pA; figures for a source without capacitance.
+     - None: runs outside the benches.
