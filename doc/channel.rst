@@ -1079,7 +1079,7 @@ Ports
 On the channel built from the three extracted stages, an input of 250 pA at
 tt, and of 300 pA at every corner, gives no reading: its cycle runs to the
 watchdog and ends with the over-range flag (runs outside the project's
-benches, whose decks are not kept).
+benches; their decks are not kept).
 
 Parameters
 ~~~~~~~~~~
